@@ -1,0 +1,70 @@
+"""Assemble and run the project's own ngspice decks from a command bench (iin, trim).
+
+A command bench simulates through signoff's header ($SIGNOFF_HEADER: models, temperature,
+corner parameters, mismatch seed) and the cells' netlist ($SIGNOFF_NETLIST); the decks and the
+levels above the cells are the project's files, read in here with their .include lines, with
+$ROOT replaced by the project's root and the sequencer's compiled model linked into the run's
+folder (ngspice lowers the case of a path in sim_args).
+"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|Timestep too small|"
+                    r"Unable to open|no such vector|measure .* failed", re.M)
+
+
+def inline(path, seen=()):
+    """The text of a SPICE file with the project's own .include files read in (kit files stay)."""
+    path = Path(path).resolve()
+    out = []
+    for line in path.read_text().replace("$ROOT", str(ROOT)).split("\n"):
+        m = re.match(r"""\s*\.include\s+['"]?([^'"\s]+)""", line, re.I)
+        if m and (path.parent / m[1]).exists() and (path.parent / m[1]).resolve() not in seen:
+            out.append(inline(path.parent / m[1], (*seen, path)))
+        else:
+            out.append(line)
+    return "\n".join(out)
+
+
+def write(template, folder, params):
+    """Write folder/run.sp: the template deck under signoff's header and netlist, params last."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    body = inline(template).split("\n", 1)
+    vvp = ROOT / "build" / "rtl" / "seq.vvp"
+    link = folder / "seq.vvp"
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(vvp)
+    text = body[1].replace(str(vvp), "./seq.vvp")
+    lines = [f"* {body[0]}", f".include {os.environ['SIGNOFF_HEADER']}",
+             f".include {os.environ['SIGNOFF_NETLIST']}", text]
+    lines += [f".param {name}={value}" for name, value in params.items()]
+    # The corner's own parameters come last, as in signoff's decks.
+    lines += [f".param vdd={os.environ['SIGNOFF_VDD']}", f".param vddd={os.environ['SIGNOFF_VDDD']}", ".end"]
+    deck = folder / "run.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck
+
+
+def run_all(decks):
+    """Run each deck in its own folder, all at once (one thread each); raise on any failure."""
+    procs = []
+    for deck in decks:
+        log = open(deck.with_suffix(".log"), "w")
+        procs.append((deck, log, subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent,
+                                                  stdout=log, stderr=subprocess.STDOUT)))
+    failed = []
+    for deck, log, proc in procs:
+        code = proc.wait()
+        log.close()
+        text = deck.with_suffix(".log").read_text(errors="replace")
+        bad = ERRORS.search(text)
+        if code != 0 or bad:
+            failed.append(f"{deck}: exit {code}" + (f", '{bad.group(0).strip()}'" if bad else ""))
+    if failed:
+        raise RuntimeError("simulation failed: " + "; ".join(failed))

@@ -1,0 +1,290 @@
+"""Gwalen bench measurements: the figures that the benches' post scripts compute from ngspice data.
+
+Everything here is plain numpy on sampled waveforms as ngspice writes them (`set wr_singlescale`,
+`set wr_vecnames`, `wrdata FILE vec ...`): a header line of names, then one row a time point.
+Waveforms are taken as piecewise linear between samples, which is what ngspice's own
+interpolation and its trapezoid integration assume.
+
+A figure is refused rather than computed from a dead circuit (design review R3): the `require_*`
+checks raise `Dead` with a message that says what was expected and what was seen.
+"""
+
+from __future__ import annotations
+
+import math
+from pathlib import Path
+from typing import Mapping
+
+import numpy as np
+
+__all__ = [
+    "Dead",
+    "NotSettled",
+    "read_wrdata",
+    "period_averages",
+    "settle_time",
+    "settle_time_periods",
+    "adjacent_slopes",
+    "worst_abs",
+    "gain_error_pct",
+    "require_chopping",
+    "require_not_stuck",
+    "require_near",
+]
+
+
+class Dead(Exception):
+    """The circuit shows no sign of life where the bench expects one: no figure is given."""
+
+
+class NotSettled(ValueError):
+    """The waveform is still outside its band at the end of the data."""
+
+
+# --- data --------------------------------------------------------------------------------------
+
+
+def read_wrdata(path) -> dict[str, np.ndarray]:
+    """Read a file written by ngspice's wrdata with wr_singlescale and wr_vecnames.
+
+    Returns {name: column} with the header's names ('time', 'v(out)', 'i(vinp)', ...).
+    Raises ValueError for a missing file, an empty file, a header with repeated names, a
+    non-numeric or non-finite field, a row whose length differs from the header's, and a time
+    scale that does not strictly increase.
+    """
+    p = Path(path)
+    try:
+        text = p.read_text()
+    except OSError as e:
+        raise ValueError(f"{p}: cannot read: {e}") from None
+    lines = [ln.split() for ln in text.splitlines() if ln.strip()]
+    if not lines:
+        raise ValueError(f"{p}: empty file")
+    names = lines[0]
+    if len(set(names)) != len(names):
+        raise ValueError(f"{p}: repeated names in the header: {names}")
+    for n in names:
+        try:
+            float(n)
+        except ValueError:
+            continue
+        raise ValueError(f"{p}: no header of names (first line is numeric)")
+    rows = lines[1:]
+    if not rows:
+        raise ValueError(f"{p}: a header and no data")
+    data = np.empty((len(rows), len(names)))
+    for i, row in enumerate(rows):
+        if len(row) != len(names):
+            raise ValueError(f"{p}: line {i + 2} has {len(row)} fields, the header {len(names)}")
+        try:
+            data[i] = [float(f) for f in row]
+        except ValueError:
+            raise ValueError(f"{p}: line {i + 2}: non-numeric field in {row}") from None
+    if not np.all(np.isfinite(data)):
+        bad = int(np.argwhere(~np.isfinite(data))[0][0])
+        raise ValueError(f"{p}: line {bad + 2}: non-finite value")
+    if names[0] == "time" and np.any(np.diff(data[:, 0]) <= 0):
+        bad = int(np.argmax(np.diff(data[:, 0]) <= 0))
+        raise ValueError(f"{p}: time does not increase at line {bad + 3}")
+    return {n: data[:, k].copy() for k, n in enumerate(names)}
+
+
+def _waveform(t, y) -> tuple[np.ndarray, np.ndarray]:
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if t.ndim != 1 or t.shape != y.shape:
+        raise ValueError("t and y must be 1-D and of one length")
+    if t.size < 2:
+        raise ValueError("a waveform needs at least 2 samples")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(y))):
+        raise ValueError("non-finite sample")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("time must strictly increase")
+    return t, y
+
+
+# --- averages and settling ---------------------------------------------------------------------
+
+
+def _integral_to(t: np.ndarray, y: np.ndarray, cum: np.ndarray, x: np.ndarray) -> np.ndarray:
+    """Integral of the piecewise-linear y from t[0] to each x (t[0] <= x <= t[-1])."""
+    k = np.clip(np.searchsorted(t, x, side="right") - 1, 0, t.size - 2)
+    dx = x - t[k]
+    slope = (y[k + 1] - y[k]) / (t[k + 1] - t[k])
+    return cum[k] + dx * (y[k] + 0.5 * slope * dx)
+
+
+def period_averages(t, y, t_start: float, period: float, count: int) -> np.ndarray:
+    """Averages of y over whole periods [t_start + k*period, t_start + (k+1)*period), k < count.
+
+    Exact for the piecewise-linear waveform: trapezoids between samples, the window edges
+    interpolated linearly. Raises ValueError if any window lies outside the data.
+    """
+    t, y = _waveform(t, y)
+    if not period > 0 or not math.isfinite(period):
+        raise ValueError(f"period must be positive, got {period}")
+    if int(count) != count or count < 1:
+        raise ValueError(f"count must be a positive integer, got {count}")
+    count = int(count)
+    edges = t_start + period * np.arange(count + 1)
+    slack = 1e-9 * period  # rounding of t_start + count*period only
+    if edges[0] < t[0] - slack or edges[-1] > t[-1] + slack:
+        raise ValueError(
+            f"windows {edges[0]:.6g}..{edges[-1]:.6g} lie outside the data {t[0]:.6g}..{t[-1]:.6g}"
+        )
+    edges = np.clip(edges, t[0], t[-1])
+    cum = np.concatenate(([0.0], np.cumsum(0.5 * (y[1:] + y[:-1]) * np.diff(t))))
+    integ = _integral_to(t, y, cum, edges)
+    return np.diff(integ) / period
+
+
+def settle_time(t, y, target: float, band: float, t_from: float | None = None) -> float:
+    """Time of the last exit from the band |y - target| <= band: from then on y stays inside.
+
+    Only samples at or after t_from count (the waveform is interpolated at t_from). The time
+    is that of the last crossing of the band's edge, interpolated linearly. If y is inside the
+    band from t_from on, returns t_from (t[0] when t_from is None). Raises NotSettled if the
+    last sample is outside the band.
+    """
+    t, y = _waveform(t, y)
+    if not band > 0:
+        raise ValueError(f"band must be positive, got {band}")
+    if t_from is None:
+        t_from = float(t[0])
+    if not t[0] <= t_from < t[-1]:
+        raise ValueError(f"t_from {t_from} outside the data {t[0]}..{t[-1]}")
+    keep = t > t_from
+    tw = np.concatenate(([t_from], t[keep]))
+    yw = np.concatenate(([np.interp(t_from, t, y)], y[keep]))
+    err = yw - target
+    outside = np.abs(err) > band
+    if outside[-1]:
+        raise NotSettled(
+            f"still outside the band at the end: y = {yw[-1]:.6g}, target {target:.6g} +/- {band:.3g}"
+        )
+    if not outside.any():
+        return float(t_from)
+    j = int(np.flatnonzero(outside)[-1])  # last sample outside; j + 1 is inside
+    edge = target + math.copysign(band, err[j])
+    frac = (edge - yw[j]) / (yw[j + 1] - yw[j])
+    return float(tw[j] + frac * (tw[j + 1] - tw[j]))
+
+
+def settle_time_periods(t_start: float, period: float, averages, target: float, band: float) -> float:
+    """Settling of period averages: average k is placed at its period's end, t_start + (k+1)*period.
+
+    Returns the end time of the first period after the last one outside the band (a measure
+    taken once a period is not interpolated between periods); the first period's end if all are
+    inside. Raises NotSettled if the last average is outside the band.
+    """
+    a = np.asarray(averages, dtype=float)
+    if a.ndim != 1 or a.size < 1 or not np.all(np.isfinite(a)):
+        raise ValueError("averages must be a non-empty 1-D array of finite values")
+    if not band > 0 or not period > 0:
+        raise ValueError("band and period must be positive")
+    outside = np.abs(a - target) > band
+    if outside[-1]:
+        raise NotSettled(
+            f"last period average {a[-1]:.6g} outside {target:.6g} +/- {band:.3g}"
+        )
+    first_in = int(np.flatnonzero(outside)[-1]) + 1 if outside.any() else 0
+    return float(t_start + (first_in + 1) * period)
+
+
+# --- sweeps and worst cases --------------------------------------------------------------------
+
+
+def adjacent_slopes(x, y) -> np.ndarray:
+    """(y[i+1] - y[i]) / (x[i+1] - x[i]) with the points sorted by x first (y follows x).
+
+    Raises ValueError on fewer than 2 points, a repeated x, or non-finite values.
+    """
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape:
+        raise ValueError("x and y must be 1-D and of one length")
+    if x.size < 2:
+        raise ValueError("slopes need at least 2 points")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise ValueError("non-finite point")
+    order = np.argsort(x, kind="stable")
+    xs, ys = x[order], y[order]
+    dx = np.diff(xs)
+    if np.any(dx == 0):
+        raise ValueError(f"repeated x: {xs[1:][dx == 0]}")
+    return np.diff(ys) / dx
+
+
+def worst_abs(mapping: Mapping[str, float]) -> tuple[str, float]:
+    """The entry of largest |value| (the first key on a tie), its value with its sign.
+
+    Raises ValueError on an empty mapping or a non-finite value.
+    """
+    if not mapping:
+        raise ValueError("no values to pick the worst from")
+    worst_key, worst_val = None, None
+    for k, v in mapping.items():
+        v = float(v)
+        if not math.isfinite(v):
+            raise ValueError(f"{k}: non-finite value {v}")
+        if worst_val is None or abs(v) > abs(worst_val):
+            worst_key, worst_val = k, v
+    return worst_key, worst_val
+
+
+def gain_error_pct(dout: float, dvin: float, ratio: float) -> float:
+    """Closed-loop gain error against the network's own ratio Rf/Rg (design review R8):
+
+        100 * ( (dout / dvin) / (1 + ratio) - 1 )
+    """
+    if dvin == 0:
+        raise ValueError("dvin is zero")
+    if not ratio > -1:
+        raise ValueError(f"ratio must be > -1, got {ratio}")
+    return 100.0 * (dout / dvin / (1.0 + ratio) - 1.0)
+
+
+# --- signs of life -----------------------------------------------------------------------------
+
+
+def require_chopping(t, v, min_swing: float, min_edges: int, t_from: float) -> int:
+    """The waveform after t_from must swing by >= min_swing peak to peak and cross its midpoint
+    at least min_edges times. A crossing counts when v goes from below mid - swing/10 to above
+    mid + swing/10 or back (noise at the midpoint does not count). Returns the edge count.
+    """
+    t, v = _waveform(t, v)
+    w = v[t >= t_from]
+    if w.size < 2:
+        raise Dead(f"chopping: fewer than 2 samples after t = {t_from:.6g}")
+    lo, hi = float(w.min()), float(w.max())
+    swing = hi - lo
+    if swing < min_swing:
+        raise Dead(f"chopping: peak-to-peak {swing:.4g} < {min_swing:.4g} after t = {t_from:.6g}")
+    mid, hyst = 0.5 * (lo + hi), 0.1 * swing
+    state = np.where(w > mid + hyst, 1, np.where(w < mid - hyst, -1, 0))
+    state = state[state != 0]
+    edges = int(np.count_nonzero(np.diff(state)))
+    if edges < min_edges:
+        raise Dead(f"chopping: {edges} midpoint crossings < {min_edges} after t = {t_from:.6g}")
+    return edges
+
+
+def require_not_stuck(t, v, lo_rail: float, hi_rail: float, margin: float) -> None:
+    """Fails (Dead) for a waveform that stays within margin of either rail over the whole window,
+    and for a constant waveform (a node that never moved)."""
+    t, v = _waveform(t, v)
+    lo, hi = float(v.min()), float(v.max())
+    if hi == lo:
+        raise Dead(f"stuck: constant at {lo:.6g} over the whole window")
+    if hi <= lo_rail + margin:
+        raise Dead(f"stuck at the low rail: max {hi:.6g} within {margin:.3g} of {lo_rail:.6g}")
+    if lo >= hi_rail - margin:
+        raise Dead(f"stuck at the high rail: min {lo:.6g} within {margin:.3g} of {hi_rail:.6g}")
+
+
+def require_near(value: float, target: float, tol: float, what: str) -> float:
+    """value must lie within tol of target (Dead otherwise); returns value."""
+    value = float(value)
+    if not math.isfinite(value) or abs(value - target) > tol:
+        raise Dead(f"{what}: {value:.6g} is not within {tol:.3g} of {target:.6g}")
+    return value

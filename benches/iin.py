@@ -1,0 +1,118 @@
+"""Command benches iin and trim: period-averaged input current of the whole IP behind the electrode.
+
+  python3 benches/iin.py iin     V_cm = 0.5, 1.0 and 1.6 V at the committed trim code, in three
+                                 parallel ngspice runs (one thread each). Prints each pin's current
+                                 at each point, iin_pa (worse pin and point, abs) and slope_pa_v
+                                 (worse pin, largest abs slope between adjacent points), in pA, pA/V.
+  python3 benches/iin.py trim    V_cm = 1.0 V at codes c-1, c, c+1 (c the committed code), three
+                                 parallel runs. c must give the least abs(I(inp)), and I(inp) must
+                                 change sign across the three codes; then code_delta = c - (the best
+                                 code) is printed, else no figure (design review R3, R5).
+  python3 benches/iin.py sweep   all 16 codes at V_cm = 1.0 V, eight runs at a time, for make
+                                 trim-sweep; prints i_code_NN_pa and writes sweep.csv.
+Signs of life in each run (R3): ga and gb chop with at least 0.8 of the expected gate swing, and out
+lies within 0.1 V of V_cm (the network's gain of 100 on a 1 MOhm source turns 1 nA into 0.1 V).
+Works in $SIGNOFF_DIR; exits non-zero when a simulation fails.
+"""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import deck
+import gwmeas as gm
+
+PERIOD = 10e-6
+T_AVG = 220e-6           # averaging window: the whole clk periods from here to the run's end
+COUNT = 8
+COUPLING = 0.84
+TEMPLATE = Path(__file__).with_name("iin_run.sp")
+POINTS = (0.5, 1.0, 1.6)
+
+
+def committed_code():
+    text = Path(__file__).with_name("trim_code.spice").read_text()
+    return int(re.search(r"(?m)^\.param trim_code=(\d+)", text)[1])
+
+
+def simulate(cases, jobs=3):
+    """cases: {label: params}. Returns {label: (I(inp), I(inn)) in A}, period-averaged."""
+    top = Path(os.environ.get("SIGNOFF_DIR", "."))
+    decks = {label: deck.write(TEMPLATE, top / label, params) for label, params in cases.items()}
+    labels = list(decks)
+    for i in range(0, len(labels), jobs):
+        deck.run_all([decks[label] for label in labels[i:i + jobs]])
+    found = {}
+    for label, params in cases.items():
+        d = gm.read_wrdata(decks[label].parent / "iin.dat")
+        t = d["time"]
+        vamp = float(gm.period_averages(t, d["v(xdut.xop.vamp)"], T_AVG, PERIOD, COUNT).mean())
+        for gate in ("v(xdut.ga)", "v(xdut.gb)"):
+            gm.require_chopping(t, d[gate], 0.8 * COUPLING * vamp, 2 * COUNT, T_AVG)
+        out = float(gm.period_averages(t, d["v(out)"], T_AVG, PERIOD, COUNT).mean())
+        ref = float(gm.period_averages(t, d["v(ref)"], T_AVG, PERIOD, COUNT).mean())
+        gm.require_near(out, ref, 0.1, f"{label}: out against V_cm")
+        found[label] = tuple(float(gm.period_averages(t, d[name], T_AVG, PERIOD, COUNT).mean())
+                             for name in ("i(vinp)", "i(vinn)"))
+    return found
+
+
+def bench_iin():
+    code = committed_code()
+    cases = {f"vcm{int(v * 100):03d}": {"vcm": v, "code": code} for v in POINTS}
+    found = simulate(cases)
+    per_pin = {"inp": [], "inn": []}
+    for label, (ip, im) in found.items():
+        print(f"iinp_{label}_pa = {ip * 1e12:.3f}")
+        print(f"iinn_{label}_pa = {im * 1e12:.3f}")
+        per_pin["inp"].append(ip * 1e12)
+        per_pin["inn"].append(im * 1e12)
+    worst = gm.worst_abs({f"{pin}@{v}": val for pin, vals in per_pin.items() for v, val in zip(POINTS, vals)})
+    print(f"iin_worst_at = {POINTS[[str(p) for p in POINTS].index(worst[0].split('@')[1])]}")
+    print(f"iin_pa = {abs(worst[1]):.3f}")
+    slopes = {pin: gm.adjacent_slopes(POINTS, vals) for pin, vals in per_pin.items()}
+    slope = gm.worst_abs({f"{pin}{k}": s for pin, vals in slopes.items() for k, s in enumerate(vals)})
+    print(f"slope_pa_v = {abs(slope[1]):.3f}")
+
+
+def bench_trim():
+    c = committed_code()
+    codes = [k for k in (c - 1, c, c + 1) if 0 <= k <= 15]
+    found = simulate({f"code{k:02d}": {"vcm": 1.0, "code": k} for k in codes})
+    current = {k: found[f"code{k:02d}"][0] * 1e12 for k in codes}
+    for k, i in current.items():
+        print(f"i_code_{k:02d}_pa = {i:.3f}")
+    best = min(codes, key=lambda k: (abs(current[k]), k))
+    signs = {np.sign(i) for i in current.values()}
+    if len(codes) < 3 or not ({-1.0, 1.0} <= signs):
+        print("trim: no figure: I(inp) does not change sign across codes "
+              + ", ".join(str(k) for k in codes) + " (a current of one sign proves no minimum)")
+        return
+    print(f"code_delta = {c - best}")
+
+
+def bench_sweep():
+    found = simulate({f"code{k:02d}": {"vcm": 1.0, "code": k} for k in range(16)}, jobs=8)
+    rows = ["code,i_inp_pa,i_inn_pa"]
+    for k in range(16):
+        ip, im = found[f"code{k:02d}"]
+        print(f"i_code_{k:02d}_pa = {ip * 1e12:.3f}")
+        rows.append(f"{k},{ip * 1e12:.3f},{im * 1e12:.3f}")
+    (Path(os.environ.get("SIGNOFF_DIR", ".")) / "sweep.csv").write_text("\n".join(rows) + "\n")
+
+
+if __name__ == "__main__":
+    mode = sys.argv[1] if len(sys.argv) > 1 else ""
+    benches = {"iin": bench_iin, "trim": bench_trim, "sweep": bench_sweep}
+    if mode not in benches:
+        sys.exit(f"usage: iin.py {'|'.join(benches)}")
+    try:
+        benches[mode]()
+    except (gm.Dead, gm.NotSettled) as e:
+        print(f"{mode}: no figure: {e}")
+    except (ValueError, KeyError, RuntimeError) as e:
+        print(f"{mode}: failed: {e}")
+        sys.exit(1)

@@ -1,0 +1,43 @@
+noise: input-referred thermal noise floor at the chopping frequency, choppers static
+* .noise of the closed gain-100 loop (network Rg = 1 rhigh unit, Rf = 99 units; design review R6)
+* with a 0 Ohm source at inp and phase A forced on ga through a 1 GOhm noiseless resistor (R9).
+* An estimate: ngspice has no periodic noise analysis and its devices are silent in transient, so
+* the chopped circuit's floor is taken as the static circuit's at 100 kHz, the chopping frequency.
+* Negative feedback is asserted (R9): out within 0.1 V of V_cm at .op (the static phase is not
+* chopped, so its offset is not removed) and a closed-loop gain within 5 % of 100 at 1 kHz.
+* One resistor's contribution (Rg) is printed, to show that the kit's resistors make noise.
+* Tolerances: reltol 1e-4; .noise 10 points a decade.
+.include ../netlist/opamp.spice
+.include gainnet.spice
+.include trim_code.spice
+.param code={trim_code}
+.param vcm=1.0 dv_force=1.6 force_gb=0
+.include rig_static.spice
+ven enh 0 {vdd}
+venb enbh 0 0
+vin inp 0 dc {vcm} ac 1
+vcm ref 0 {vcm}
+xnet out inn ref 0 gainnet
+cload out 0 10p
+.option reltol=1e-4
+.nodeset v(out)={vcm} v(inn)={vcm}
+.control
+op
+let vout_op = v(out)
+let vcm_op = v(ref)
+echo "out_op_v = $&vout_op"
+ac dec 5 100 10k
+let acl = real(v(out))
+meas ac gcl find acl at=1k
+noise v(out) vin lin 2 100k 101k
+setplot noise1
+let vnn = inoise_spectrum[0]*1e9
+let von = onoise_spectrum[0]*1e9
+echo "vn_out_nv = $&von"
+
+if (abs(op1.vout_op - op1.vcm_op) lt 0.1) & (abs(ac1.gcl - 100) lt 5)
+  echo "vn_nv = $&vnn"
+else
+  echo "noise: no figure: feedback is not negative (out at .op or gain at 1 kHz off)"
+end
+.endc

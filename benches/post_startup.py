@@ -1,0 +1,39 @@
+"""Post script of the startup bench: enable to bias current within 5 % of its final value.
+
+Reads startup.dat ($SIGNOFF_DIR) and prints t_bias_us (from en at 5 us to the last exit of the
+analog supply current from +-5 % of its final value, the average over 40-45 us) and ifinal_ua.
+The final current must lie within 10 % of the value expected at the corner (EXPECTED_UA), or no
+figure is given (design review R3: a bias that never starts must not pass with t_bias = 0).
+EXPECTED_UA: the opamp at rest (choppers static) draws bias + tail 20 + sinks 30 + stage 2 40
++ amplitude generator, every branch scaled by the bias block's unit current at that corner.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import gwmeas as gm
+
+T_EN = 5e-6
+EXPECTED_UA = {"tt": 112.0, "slow": 108.0, "fast": 118.0}
+
+
+def main():
+    d = gm.read_wrdata(Path(os.environ.get("SIGNOFF_DIR", ".")) / "startup.dat")
+    t, idd = d["time"], -d["i(vdda)"]
+    final = float(gm.period_averages(t, idd, 40e-6, 5e-6, 1)[0])
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    if corner not in EXPECTED_UA:
+        raise ValueError(f"no expected current for corner {corner!r}")
+    print(f"ifinal_ua = {final * 1e6:.3f}")
+    gm.require_near(final * 1e6, EXPECTED_UA[corner], 0.1 * EXPECTED_UA[corner], "final supply current (uA)")
+    t_set = gm.settle_time(t, idd, final, 0.05 * final, t_from=T_EN)
+    print(f"t_bias_us = {(t_set - T_EN) * 1e6:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (gm.Dead, gm.NotSettled, ValueError, KeyError) as e:
+        print(f"startup: no figure: {e}")
+        sys.exit(1)

@@ -1,0 +1,32 @@
+startup: the constant-gm bias starting with all its loads, from bias_en
+* The whole analog part (opamp) at rest (chop_en and ck low), en rising at 5 us with a 2 ns edge
+* from the shutdown state. The bias current is seen as the analog supply current, every branch of
+* which is a mirror of the bias: t_bias_us is the time from en to that current within 5 % of its
+* final value (the average of the last 5 us), taken by benches/post_startup.py as the last exit
+* from the +-5 % band. Sign of life (design review R3): the final current must lie within 10 % of
+* the value expected at the corner (in the post script), or no figure is printed.
+* Tolerances: gear, reltol 1e-4, at most 100 ns a step; the transient starts with uic.
+.include ../netlist/opamp.spice
+.include gainnet.spice
+.include trim_code.spice
+.param code={trim_code}
+.param vcm=1.0 t_en=5u dv_force=1.6 force_gb=0
+.include rig_static.spice
+ven enh 0 pwl(0 0 {t_en} 0 {t_en+2n} {vdd})
+venb enbh 0 pwl(0 {vdd} {t_en} {vdd} {t_en+2n} 0)
+vin inp 0 {vcm}
+vcm ref 0 {vcm}
+xnet out inn ref 0 gainnet
+cload out 0 10p
+.option method=gear reltol=1e-4
+* From shutdown with uic (the .op of the all-off circuit is not unique: floating gates and wells);
+* the slow nodes start where a long shutdown at V_cm leaves them.
+.ic v(out)={vcm} v(inn)={vcm} v(xop.cm)={vcm} v(xop.xfront.g1)={vcm} v(xop.xfront.g2)={vcm}
+.ic v(ga)={vcm-dv_force} v(gb)={vcm} v(xop.xfront.xchop.ip)={vcm} v(xop.xfront.xchop.in)={vcm}
+.control
+set wr_singlescale
+set wr_vecnames
+save i(vdda)
+tran 10n 45u 0 100n uic
+wrdata startup.dat i(vdda)
+.endc
