@@ -1,26 +1,27 @@
-# Gwalen: build, simulate and sign off.  `make sim` runs the closed bench at typical;
-# `make test` runs the unit tests and then the whole sign-off.
+# Gwalen: build, simulate and sign off.
+#   make sim    the closed bench at typical (gain error and supply current), after all the set-up
+#   make test   the unit tests, then the whole sign-off (signoff run signoff/gwalen.toml)
+# Longer records (make them by hand; each writes its result under doc/):
+#   make trim-sweep     input current at all 16 trim codes, 1.0 V, typical  -> doc/trim_sweep.md
+#   make iin-tolerance  the iin bench with its tolerances halved, typical    -> doc/iin_tolerance.md
+#   make blocks         each block's own bench at the three corners          -> doc/blocks.md
+#   make r9-check       stability and noise with gb forced (must fail)       -> doc/r9_check.txt
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 BLOCKS     := chop_in pair fold stage2 clkdrv ampgen bias lshift
+DRAWN      := lshift clkdrv bias ampgen
 BUILD      := build
 NETLISTS   := $(BLOCKS:%=$(BUILD)/xschem/%.spice)
 PYTHON     ?= python3
+CONFIG     := signoff/gwalen.toml
 
-.PHONY: all netlists rtl clean
+.PHONY: all netlists rtl schematics sim test unit signoff trim-sweep iin-tolerance blocks r9-check clean
 .SECONDEXPANSION:
 
 all: netlists rtl
 
 netlists: $(NETLISTS)
-
-# The sequencer, compiled for ngspice's d_cosim (Icarus through ivlng).
-rtl: $(BUILD)/rtl/seq.vvp
-
-$(BUILD)/rtl/seq.vvp: rtl/seq.sv
-	@mkdir -p $(BUILD)/rtl
-	iverilog -g2012 -o $@ $<
 
 # xschem comments out the top cell's .subckt/.ends; the levels above include the leaf as a
 # real subcircuit, so the comment marks are taken off and the trailing .end dropped.
@@ -30,6 +31,45 @@ $(BUILD)/xschem/%.spice: blocks/$$*/$$*.sch blocks/$$*/$$*.sym
 	  -o $(abspath $(BUILD)/xschem/raw) -N $*.spice $<
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
 	  $(BUILD)/xschem/raw/$*.spice > $@
+
+# The sequencer, compiled for ngspice's d_cosim (Icarus through ivlng).
+rtl: $(BUILD)/rtl/seq.vvp
+
+$(BUILD)/rtl/seq.vvp: rtl/seq.sv
+	@mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -Wall -o $@ $<
+
+# The drawn-from-a-list schematics (lshift, clkdrv, bias, ampgen): redraw after editing a list.
+schematics:
+	for b in $(DRAWN); do $(PYTHON) tools/schgen.py blocks/$$b/$${b}_devices.py blocks/$$b || exit 1; done
+
+sim: all
+	signoff sim $(CONFIG) closed --corner tt
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run $(CONFIG)
+
+test: all unit signoff
+
+trim-sweep: all
+	signoff sim $(CONFIG) trim_sweep --corner tt | tee $(BUILD)/trim_sweep.log
+	$(PYTHON) tools/record.py trim-sweep $(BUILD)/trim_sweep.log doc/trim_sweep.md
+
+iin-tolerance: all
+	signoff sim $(CONFIG) iin iin_halftol --corner tt | tee $(BUILD)/iin_tolerance.log
+	$(PYTHON) tools/record.py iin-tolerance $(BUILD)/iin_tolerance.log doc/iin_tolerance.md
+
+blocks: all
+	signoff sim $(CONFIG) lshift_blk clkdrv_blk bias_blk ampgen_blk seq_cosim --corner tt,slow,fast | tee $(BUILD)/blocks.log
+	signoff sim $(CONFIG) lshift_blk --corner slow --at vdd=3.6 --at vddd=1.08 | tee -a $(BUILD)/blocks.log
+	$(PYTHON) tools/record.py blocks $(BUILD)/blocks.log doc/blocks.md
+
+r9-check: all
+	-signoff sim $(CONFIG) stability noise --corner tt --at force_gb=1 | tee $(BUILD)/r9_check.log
+	cp $(BUILD)/r9_check.log doc/r9_check.txt
 
 clean:
 	rm -rf $(BUILD)

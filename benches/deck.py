@@ -30,8 +30,11 @@ def inline(path, seen=()):
     return "\n".join(out)
 
 
-def write(template, folder, params):
-    """Write folder/run.sp: the template deck under signoff's header and netlist, params last."""
+def write(template, folder, params, tol=1.0):
+    """Write folder/run.sp: the template deck under signoff's header and netlist, params last.
+
+    tol scales the template's tolerances (reltol, abstol, vntol, chgtol), by a later .option line.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     body = inline(template).split("\n", 1)
@@ -44,6 +47,8 @@ def write(template, folder, params):
     lines = [f"* {body[0]}", f".include {os.environ['SIGNOFF_HEADER']}",
              f".include {os.environ['SIGNOFF_NETLIST']}", text]
     lines += [f".param {name}={value}" for name, value in params.items()]
+    if tol != 1.0:
+        lines.append(f".option reltol={1e-4 * tol:.3g} abstol={1e-11 * tol:.3g} vntol={1e-5 * tol:.3g} chgtol={1e-15 * tol:.3g}")
     # The corner's own parameters come last, as in signoff's decks.
     lines += [f".param vdd={os.environ['SIGNOFF_VDD']}", f".param vddd={os.environ['SIGNOFF_VDDD']}", ".end"]
     deck = folder / "run.sp"

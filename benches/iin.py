@@ -8,6 +8,7 @@
                                  parallel runs. c must give the least abs(I(inp)), and I(inp) must
                                  change sign across the three codes; then code_delta = c - (the best
                                  code) is printed, else no figure (design review R3, R5).
+  python3 benches/iin.py iin --tol 0.5   the same with the tolerances halved (make iin-tolerance).
   python3 benches/iin.py sweep   all 16 codes at V_cm = 1.0 V, eight runs at a time, for make
                                  trim-sweep; prints i_code_NN_pa and writes sweep.csv.
 Signs of life in each run (R3): ga and gb chop with at least 0.8 of the expected gate swing, and out
@@ -20,7 +21,6 @@ import re
 import sys
 from pathlib import Path
 
-import numpy as np
 
 import deck
 import gwmeas as gm
@@ -38,10 +38,13 @@ def committed_code():
     return int(re.search(r"(?m)^\.param trim_code=(\d+)", text)[1])
 
 
+TOL = 1.0                # --tol scales the deck's tolerances (make iin-tolerance: 0.5)
+
+
 def simulate(cases, jobs=3):
     """cases: {label: params}. Returns {label: (I(inp), I(inn)) in A}, period-averaged."""
     top = Path(os.environ.get("SIGNOFF_DIR", "."))
-    decks = {label: deck.write(TEMPLATE, top / label, params) for label, params in cases.items()}
+    decks = {label: deck.write(TEMPLATE, top / label, params, TOL) for label, params in cases.items()}
     labels = list(decks)
     for i in range(0, len(labels), jobs):
         deck.run_all([decks[label] for label in labels[i:i + jobs]])
@@ -60,6 +63,15 @@ def simulate(cases, jobs=3):
     return found
 
 
+def summarize(points, per_pin):
+    """per_pin: {pin: [current at each point, pA]}. Returns (iin_pa, slope_pa_v): the largest
+    abs(current) over pins and points, and the largest abs(slope) between adjacent points."""
+    iin = gm.worst_abs({f"{pin}@{v}": val for pin, vals in per_pin.items() for v, val in zip(points, vals)})
+    slope = gm.worst_abs({f"{pin}{k}": s for pin, vals in per_pin.items()
+                          for k, s in enumerate(gm.adjacent_slopes(points, vals))})
+    return abs(iin[1]), abs(slope[1])
+
+
 def bench_iin():
     code = committed_code()
     cases = {f"vcm{int(v * 100):03d}": {"vcm": v, "code": code} for v in POINTS}
@@ -70,12 +82,21 @@ def bench_iin():
         print(f"iinn_{label}_pa = {im * 1e12:.3f}")
         per_pin["inp"].append(ip * 1e12)
         per_pin["inn"].append(im * 1e12)
-    worst = gm.worst_abs({f"{pin}@{v}": val for pin, vals in per_pin.items() for v, val in zip(POINTS, vals)})
-    print(f"iin_worst_at = {POINTS[[str(p) for p in POINTS].index(worst[0].split('@')[1])]}")
-    print(f"iin_pa = {abs(worst[1]):.3f}")
-    slopes = {pin: gm.adjacent_slopes(POINTS, vals) for pin, vals in per_pin.items()}
-    slope = gm.worst_abs({f"{pin}{k}": s for pin, vals in slopes.items() for k, s in enumerate(vals)})
-    print(f"slope_pa_v = {abs(slope[1]):.3f}")
+    iin, slope = summarize(POINTS, per_pin)
+    print(f"iin_pa = {iin:.3f}")
+    print(f"slope_pa_v = {slope:.3f}")
+
+
+def trim_delta(current, c):
+    """current: {code: I(inp) in pA} at c-1, c, c+1 (those within 0..15). Returns c - the code of
+    least abs(current), or None when the current does not change sign across them (a current of
+    one sign shows no minimum: design review R3) or a neighbour is missing."""
+    codes = sorted(current)
+    if codes != [k for k in (c - 1, c, c + 1) if 0 <= k <= 15] or len(codes) < 3:
+        return None
+    if not (min(current.values()) < 0 < max(current.values())):
+        return None
+    return c - min(codes, key=lambda k: (abs(current[k]), k))
 
 
 def bench_trim():
@@ -85,13 +106,12 @@ def bench_trim():
     current = {k: found[f"code{k:02d}"][0] * 1e12 for k in codes}
     for k, i in current.items():
         print(f"i_code_{k:02d}_pa = {i:.3f}")
-    best = min(codes, key=lambda k: (abs(current[k]), k))
-    signs = {np.sign(i) for i in current.values()}
-    if len(codes) < 3 or not ({-1.0, 1.0} <= signs):
+    delta = trim_delta(current, c)
+    if delta is None:
         print("trim: no figure: I(inp) does not change sign across codes "
               + ", ".join(str(k) for k in codes) + " (a current of one sign proves no minimum)")
         return
-    print(f"code_delta = {c - best}")
+    print(f"code_delta = {delta}")
 
 
 def bench_sweep():
@@ -106,6 +126,10 @@ def bench_sweep():
 
 if __name__ == "__main__":
     mode = sys.argv[1] if len(sys.argv) > 1 else ""
+    if len(sys.argv) == 4 and sys.argv[2] == "--tol":
+        TOL = float(sys.argv[3])
+    elif len(sys.argv) != 2:
+        sys.exit("usage: iin.py iin|trim|sweep [--tol SCALE]")
     benches = {"iin": bench_iin, "trim": bench_trim, "sweep": bench_sweep}
     if mode not in benches:
         sys.exit(f"usage: iin.py {'|'.join(benches)}")

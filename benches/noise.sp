@@ -40,4 +40,5 @@ if (abs(op1.vout_op - op1.vcm_op) lt 0.1) & (abs(ac1.gcl - 100) lt 5)
 else
   echo "noise: no figure: feedback is not negative (out at .op or gain at 1 kHz off)"
 end
+rusage totaltime
 .endc

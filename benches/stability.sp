@@ -46,4 +46,5 @@ if (l0_re gt 0) & (abs(op1.vout_op - op1.vcm_op) lt 0.1)
 else
   echo "stability: no figure: the loop is not negative at low frequency, or out is off V_cm at .op"
 end
+rusage totaltime
 .endc

@@ -29,4 +29,5 @@ set wr_vecnames
 save i(vdda)
 tran 10n 45u 0 100n uic
 wrdata startup.dat i(vdda)
+rusage totaltime
 .endc

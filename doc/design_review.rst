@@ -1,0 +1,98 @@
+Gwalen design review
+====================
+
+The plan was reviewed once before design work (the architecture's design review, R1 to R11), by
+working concrete cases through it; the architecture carries each fix. This table keeps the result
+in the project's terms, with the test or run of this project that covers each finding. Severity:
+H high, M medium, L low. "Later" names the part of the work that brings a check not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 4 32 27
+
+   * - #
+     - Failing case
+     - Sev.
+     - Fix in the design
+     - Test or run that covers it
+   * - R1
+     - Offset, tt, 30 samples: unchopped NMOS cascodes after CH2 and a break-before-make gap at the
+       folding nodes give 21-64 uV against 20 uV.
+     - H
+     - CH2 at the NMOS cascode drains and CH3 over the PMOS mirror and its cascodes (fold), so every
+       device between the choppers is chopped; A1 >= 80 dB. The folding nodes are never switched.
+       CH2/CH3 are break-before-make by ~1.6 ns, not make-before-break: with CH2 at the cascode
+       drains an overlap bridges o1 to the mirror's diode node (gain error -0.57 %, see the failures
+       list); a 1.6 ns gap moves the floating cascode drains by ~0.1 V only.
+     - offset row (30 samples, tt); clkdrv block bench (pgap_min_ns, never_both_on, inside_gap).
+       Later: the cascode-gate 1 mV test and the per-edge folding-node dip, outside CI.
+   * - R2
+     - iin at slow and fast with the typical code held: an amplitude ratiometric to vdda misses the
+       switch's threshold by 3-5 codes.
+     - H
+     - ampgen: V_GS multiplier on a replica of the switch (L 0.45 um, n-well on source), rppd taps
+       as the trim, PMOS follower; vamp / abs(V_GS) = 3.27 +- 0.5 % over corners (ampgen bench).
+     - iin rows at slow and fast with the committed code; ampgen block bench (vamp per code and
+       corner). Later: the 16-code sweep at slow and fast.
+   * - R3
+     - A dead circuit passes: bias that never starts, a clock that never runs, a trim search on a
+       current of one sign.
+     - H
+     - Every bench refuses a figure without signs of life: startup's final current within 10 % of
+       the corner's expected value; closed, iin, wakeup and offset need ga and gb chopping with at
+       least 0.8 of the expected swing and out on target; wakeup needs ready; trim needs a sign
+       change across c-1..c+1.
+     - tests/test_gwmeas.py (constant-zero, rail-stuck, missing and garbled inputs must fail);
+       the benches' post scripts. Later: planted faults (start-up device removed; clock held).
+   * - R4
+     - Shutdown at fast, V_cm 1.6 V: out pulled low drains the network (1.6 uA).
+     - H
+     - stage2 pulls o1 to vdda in shutdown (driver off) and its load's gate is at vssa: out is high
+       impedance; the logic has its own ground vssd.
+     - shutdown row (fast, 1.6 V, network and electrode attached, max of abs I(vdda), abs I(vssa)).
+   * - R5
+     - CI time: tight tolerances and a serial trim search reach 230-480 CPU-min.
+     - M
+     - Trim bench runs c-1, c, c+1 in parallel; tolerances stated in each deck (xtrtol 7, reltol
+       1e-4); the 16-code sweep is a make target.
+     - CI prints each bench's time; make iin-tolerance (tolerances halved).
+   * - R6
+     - Noise at fast: electrode's real part and a 10 kOhm network push the floor to 33.5 nV.
+     - M
+     - Noise bench with a 0 Ohm source and Rg = one rhigh unit, Rf = 99 units.
+     - noise row at all corners; the deck prints the output noise beside the input-referred figure.
+   * - R7
+     - Level shifter at ss, -40 C, vddd 1.08 V, vdda 3.6 V sticks with < 1.6x pull-down margin.
+     - M
+     - lshift pull-downs 4u/0.45u against 0.5u/2u cross-coupled PMOS: 3.9x at that crossing.
+     - lshift block bench at that crossing (signoff sim ... lshift_blk --corner slow --at vdd=3.6
+       --at vddd=1.08), recorded in doc/blocks.md.
+   * - R8
+     - Gain rows at fast: Rf and Rg of different lengths give 98.48, -0.52 % from the network alone.
+     - M
+     - Rf = 99 identical rhigh units, Rg = one; the gain is judged against the network's own ratio
+       measured in the run; the network and the electrode return to the one V_cm source.
+     - closed rows at all corners (network_ratio printed); tests/test_gwmeas.py (99.00 and 98.48
+       give the same IP error).
+   * - R9
+     - Static-phase benches forcing gb while CH2/CH3 rest in phase A invert the first stage.
+     - M
+     - ga is forced (phase A); the stability bench asserts L(0) > 0 and out at V_cm at .op, the noise
+       bench out at V_cm and a closed-loop gain of 100 +- 5 %.
+     - stability and noise rows; the run with gb forced (force_gb = 1) is recorded below.
+   * - R10
+     - Wake-up at slow: floating pair gates and the first edge's kick into the electrode.
+     - L
+     - At rest ca, cb are high (all switches off); chop_en rises while ck is low, so the first edge
+       is a fall of ca into phase A (clkdrv bench: first_edge_ok).
+     - wakeup row at all corners with en just after a clk edge; q_first_pc printed.
+   * - R11
+     - Seven level shifters for six signals.
+     - L
+     - chop_en has its own shifter: seven instances in netlist/gwalen.spice, each its own.
+     - the top-level netlist (xlsen, xlsce, xlsck, xlst0-3).
+
+The run of R9's check
+---------------------
+
+Not run yet in this draft.

@@ -1,0 +1,100 @@
+"""Tests of the bench code that is not measurement (benches/iin.py's verdicts, benches/deck.py's
+reading of decks) and of the drawn schematics (tools/schgen.py)."""
+
+import filecmp
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import deck  # noqa: E402
+import iin  # noqa: E402
+
+POINTS = (0.5, 1.0, 1.6)
+
+
+# --- iin: worst pin and slope ----------------------------------------------------------------
+
+
+def test_summarize_picks_worst_pin_and_point():
+    iin_pa, slope = iin.summarize(POINTS, {"inp": [-3.0, 1.0, 2.0], "inn": [10.0, -40.0, 5.0]})
+    assert iin_pa == pytest.approx(40.0)
+    # inn from 0.5 to 1.0 V: (-40 - 10) / 0.5 = -100 pA/V, larger than (5 - -40) / 0.6 = 75
+    assert slope == pytest.approx(100.0)
+
+
+def test_summarize_same_answer_with_pins_swapped():
+    a = iin.summarize(POINTS, {"inp": [-3.0, 1.0, 2.0], "inn": [10.0, -40.0, 5.0]})
+    b = iin.summarize(POINTS, {"inp": [10.0, -40.0, 5.0], "inn": [-3.0, 1.0, 2.0]})
+    assert a == b
+
+
+def test_summarize_slope_uses_the_points_spacing():
+    # 20 pA over 0.5 V (0.5 -> 1.0) is 40 pA/V; 20 pA over 0.6 V is 33.3 pA/V: the first is worse
+    _, slope = iin.summarize(POINTS, {"inp": [0.0, 20.0, 40.0], "inn": [0.0, 0.0, 0.0]})
+    assert slope == pytest.approx(40.0)
+
+
+def test_summarize_refuses_a_missing_point():
+    with pytest.raises(ValueError):
+        iin.summarize(POINTS, {"inp": [1.0, float("nan"), 2.0], "inn": [0.0, 0.0, 0.0]})
+
+
+# --- trim: code_delta needs a sign change ------------------------------------------------------
+
+
+def test_trim_delta_committed_code_is_best():
+    assert iin.trim_delta({7: -12.0, 8: 1.5, 9: 14.0}, 8) == 0
+
+
+@pytest.mark.parametrize("current, delta", [
+    ({7: -12.0, 8: 3.0, 9: 2.0}, -1),    # code 9 is better: c - 9
+    ({7: -2.0, 8: 3.0, 9: 9.0}, 1),      # code 7 is better: c - 7
+])
+def test_trim_delta_points_at_the_better_neighbour(current, delta):
+    assert iin.trim_delta(current, 8) == delta
+
+
+def test_trim_delta_refuses_one_sign():
+    assert iin.trim_delta({7: 1.0, 8: 2.0, 9: 3.0}, 8) is None
+    assert iin.trim_delta({7: -3.0, 8: -2.0, 9: -1.0}, 8) is None
+
+
+def test_trim_delta_refuses_a_missing_neighbour():
+    assert iin.trim_delta({7: -1.0, 8: 2.0}, 8) is None
+    assert iin.trim_delta({14: -1.0, 15: 2.0}, 15) is None
+
+
+# --- deck: the project's includes are read in, $ROOT replaced ---------------------------------
+
+
+def test_inline_reads_project_includes(tmp_path):
+    (tmp_path / "inner.spice").write_text("r1 a b 1k\n.param p=$ROOT\n")
+    (tmp_path / "top.sp").write_text("title\n.include inner.spice\n.include /opt/nokit/models.lib\n")
+    text = deck.inline(tmp_path / "top.sp")
+    assert "r1 a b 1k" in text
+    assert f".param p={deck.ROOT}" in text
+    assert ".include /opt/nokit/models.lib" in text   # not a project file: kept as it is
+
+
+def test_run_all_fails_on_a_broken_deck(tmp_path):
+    bad = tmp_path / "run.sp"
+    bad.write_text("broken\nv1 a 0 1\nr1 a 0 nosuchvalue\n.control\nop\n.endc\n.end\n")
+    with pytest.raises(RuntimeError):
+        deck.run_all([bad])
+
+
+# --- the drawn schematics are what tools/schgen.py makes of the committed device lists ----------
+
+
+@pytest.mark.parametrize("block", ["lshift", "clkdrv", "bias", "ampgen"])
+def test_drawn_schematics_are_up_to_date(block, tmp_path):
+    subprocess.run([sys.executable, str(ROOT / "tools" / "schgen.py"),
+                    str(ROOT / "blocks" / block / f"{block}_devices.py"), str(tmp_path)], check=True)
+    for ext in ("sch", "sym"):
+        assert filecmp.cmp(tmp_path / f"{block}.{ext}", ROOT / "blocks" / block / f"{block}.{ext}", shallow=False), \
+            f"blocks/{block}/{block}.{ext} differs from what tools/schgen.py draws: run make schematics"

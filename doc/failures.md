@@ -1,0 +1,62 @@
+# Design failures met, with cause and fix
+
+Each entry: what failed, in which run, why, and what changed. Figures are from the schematic
+(kind-models configuration) unless stated.
+
+## Issue: the whole circuit on transistors (first cut)
+
+1. **Input current about 1 nA at inp, with no zero across the clock amplitude** (core with ideal
+   clocks, scratch run, tt, V_cm 1.0 V: -0.45 nA at vamp 1.4 V to -1.36 nA at 2.6 V; I(inn) = -I(inp)).
+   Cause: each input switch's channel charge splits at turn-off between its two terminals by their
+   impedances. The switches on inp see the electrode's capacitance (low impedance at the edge), the
+   switches on inn the feedback network's resistance (2.5 kOhm); the pair's gate nodes g1, g2 then
+   carry the difference from inn to inp every period. Fix: R_s (rppd, ~4 kOhm) and C_s (cmim, 5 pF)
+   on each input inside chop_in, so both switch pairs see the same local capacitance at the edge
+   (R_s C_s = 20 ns against 1-3 ns edges). Result: -16 to -39 pA with 10 ns edges, -7 to -10 pA with
+   1-3 ns edges (scratch runs); it costs about 8 nV/rtHz of noise and adds 5 pF to the electrode.
+
+2. **Stability and noise benches: no operating point.** Cause: in the static phase the gate node
+   that is not forced (gb) floats; the cross-coupled clamps then leave ga half-way and the
+   constant-gm bias has a zero-current solution that Newton's steps fall into. Fix: force both gate
+   nodes through 1 GOhm noiseless resistors (ga to V_cm - dV, gb to V_cm) and give the .op a start
+   near the bias's running state (.nodeset on the bias lines).
+
+3. **Whole-circuit transient: no operating point (all nodes NaN).** Cause: in shutdown the IP's
+   gates and wells float by design and the co-simulated logic holds both outputs of each pair low at
+   the .op, so the DC solution is not unique. Fix: the transient benches start with `uic` from a
+   power-up (supplies ramped over 2 us) and set the slow nodes (electrode, network, chopper nodes)
+   by .ic to where a long shutdown at V_cm leaves them.
+
+4. **Whole-circuit transient too slow** (70 us took 64 s; 3,500 time points a chopping period, steps
+   down to 1 fs). Cause: ngspice cuts the truncation-error tolerance to 1 when XSPICE devices are
+   present (the co-simulated sequencer), and abstol 1 pA, vntol 1 uV, chgtol 1e-17 C were tighter
+   than needed. Fix: xtrtol 7, abstol 10 pA, vntol 10 uV, chgtol 1 fC, reltol kept at 1e-4, at most
+   100 ns a step: 2.4 times faster; the iin bench keeps a make target that halves the tolerances.
+
+5. **Gain error -0.57 % at typical** (closed bench, tt: input error +46 uV at out 1.5 V and +97 uV
+   at out 0.5 V, with a 1 Ohm source too, so not the input current). Cause: the output choppers sit
+   at the cascode drains and were make-before-break with a 37 ns overlap: each overlap bridged o1 to
+   the mirror's diode node x, a switched conductance of about 0.3 uS at o1 that cut the chopped
+   first stage's gain to about 54 dB. Fix: CH2/CH3 break-before-make by ~1.6 ns (a NOR pair with
+   delayed cross-feedback in clkdrv, switching at G/4 inside the input chopper's gap); the cascode
+   drains n1, n2, m1, m2 then float for 1.6 ns only (about 0.1 V at 5 uA into ~60 fF).
+
+## Failures met inside the blocks (each block's own bench)
+
+6. **lshift pull-down margin** (R7 crossing: ss, -40 C, vdda 3.6 V, vddd 1.08 V): 2u pull-downs gave
+   2.24x the cross-coupled PMOS, short of the 2x margin's intent at sf. Fix: 4u pull-downs, 3.9x.
+7. **lshift skew 1.5 ns**: the first output inverter switched at mid-rail on the slow rise of the
+   internal node. Fix: a low switching point (1.5u PMOS, 4u NMOS): 0.04-0.49 ns.
+8. **clkdrv gap 92 ns at typical** (slow would pass 100 ns). Fix: shorter delay-line resistors
+   (91/182 um): 59-84 ns over the corners.
+9. **bias current spread -25 % / +36 % over corners** with a plain constant-gm core (its units in
+   strong inversion follow 1/(mu R^2)), which would push the supply current over 160 uA at fast.
+   Fix: a level-shift diode in the core (I R = V_GS(MN1) + V_GS(MN3) - V_GS(MN2)): -4 % / +5 %.
+10. **ampgen dead** (vamp 0.07 V): the enable switches' gates were on en instead of en_b. Fixed.
+11. **ampgen droop**: a 4 pF reservoir droops 150 mV under 0.6 pC edges; 16.2 pF keeps it under 50 mV.
+12. **Sequencer's bias_en never rose in co-simulation**: an output that is only an alias of an input
+    (`assign bias_en = en`) never fires the co-simulator's value-change callback. Fix: a net of its
+    own (two inversions).
+13. **ngspice control scripts**: `<` and `>` inside `let`/`if` are read as redirection (use lt, gt);
+    a `let` after one analysis is lost at the next (name it with its plot, op1.x); a failed `meas`
+    keeps its old value (preset, or check it); brace expressions in `.option` fail to parse.
