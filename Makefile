@@ -7,6 +7,7 @@
 #   make blocks         each block's own bench at the three corners          -> doc/blocks.md
 #   make r9-check       stability and noise with gb forced (must fail)       -> doc/r9_check.txt
 SHELL      := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 BLOCKS     := chop_in pair fold stage2 clkdrv ampgen bias lshift
@@ -63,12 +64,14 @@ iin-tolerance: all
 	$(PYTHON) tools/record.py iin-tolerance $(BUILD)/iin_tolerance.log doc/iin_tolerance.md
 
 blocks: all
-	signoff sim $(CONFIG) lshift_blk clkdrv_blk bias_blk ampgen_blk seq_cosim --corner tt,slow,fast | tee $(BUILD)/blocks.log
+	signoff sim $(CONFIG) lshift_blk clkdrv_blk bias_blk ampgen_blk --corner tt,slow,fast | tee $(BUILD)/blocks.log
 	signoff sim $(CONFIG) lshift_blk --corner slow --at vdd=3.6 --at vddd=1.08 | tee -a $(BUILD)/blocks.log
+	for c in tt slow fast; do signoff sim $(CONFIG) seq_cosim --corner $$c | tee -a $(BUILD)/blocks.log || exit 1; done
 	$(PYTHON) tools/record.py blocks $(BUILD)/blocks.log doc/blocks.md
 
+# Both benches must fail here (no figure): the make target succeeds only if signoff sim fails.
 r9-check: all
-	-signoff sim $(CONFIG) stability noise --corner tt --at force_gb=1 | tee $(BUILD)/r9_check.log
+	! signoff sim $(CONFIG) stability noise --corner tt --at force_gb=1 | tee $(BUILD)/r9_check.log
 	cp $(BUILD)/r9_check.log doc/r9_check.txt
 
 clean:

@@ -22,5 +22,5 @@ set wr_vecnames
 save v(out) v(inn) v(ref) v(emf) v(ready) v(xdut.ga) v(xdut.gb) v(xdut.xop.vamp) i(vdda)
 tran 10n 420u 0 100n uic
 wrdata closed.dat v(out) v(inn) v(ref) v(emf) v(ready) v(xdut.ga) v(xdut.gb) v(xdut.xop.vamp) i(vdda)
-rusage totaltime
+rusage all
 .endc

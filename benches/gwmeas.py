@@ -288,3 +288,23 @@ def require_near(value: float, target: float, tol: float, what: str) -> float:
     if not math.isfinite(value) or abs(value - target) > tol:
         raise Dead(f"{what}: {value:.6g} is not within {tol:.3g} of {target:.6g}")
     return value
+
+
+# --- post scripts -------------------------------------------------------------------------------
+
+
+def run_data(name):
+    """The waveforms that a deck wrote with wrdata into its run's folder ($SIGNOFF_DIR)."""
+    import os
+    return read_wrdata(Path(os.environ.get("SIGNOFF_DIR", ".")) / name)
+
+
+def run_post(bench, main):
+    """Run a post script's main(); a dead circuit or an unreadable input prints why no figure is
+    given and exits 1, so that the run's row is not measured (never a pass)."""
+    import sys
+    try:
+        main()
+    except (Dead, ValueError, KeyError) as e:
+        print(f"{bench}: no figure: {e}")
+        sys.exit(1)

@@ -21,5 +21,5 @@ set wr_vecnames
 save i(vinp) i(vinn) v(out) v(ref) v(xdut.ga) v(xdut.gb) v(xdut.xop.vamp)
 tran 10n 300u 0 100n uic
 wrdata iin.dat i(vinp) i(vinn) v(out) v(ref) v(xdut.ga) v(xdut.gb) v(xdut.xop.vamp)
-rusage totaltime
+rusage all
 .endc

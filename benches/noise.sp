@@ -6,7 +6,7 @@ noise: input-referred thermal noise floor at the chopping frequency, choppers st
 * Negative feedback is asserted (R9): out within 0.1 V of V_cm at .op (the static phase is not
 * chopped, so its offset is not removed) and a closed-loop gain within 5 % of 100 at 1 kHz.
 * One resistor's contribution (Rg) is printed, to show that the kit's resistors make noise.
-* Tolerances: reltol 1e-4; .noise 10 points a decade.
+* Tolerances: reltol 1e-4, up to 500 Newton iterations for the .op (itl1).
 .include ../netlist/opamp.spice
 .include gainnet.spice
 .include trim_code.spice
@@ -19,7 +19,7 @@ vin inp 0 dc {vcm} ac 1
 vcm ref 0 {vcm}
 xnet out inn ref 0 gainnet
 cload out 0 10p
-.option reltol=1e-4
+.option reltol=1e-4 itl1=500
 .nodeset v(out)={vcm} v(inn)={vcm}
 .control
 op
@@ -40,5 +40,5 @@ if (abs(op1.vout_op - op1.vcm_op) lt 0.1) & (abs(ac1.gcl - 100) lt 5)
 else
   echo "noise: no figure: feedback is not negative (out at .op or gain at 1 kHz off)"
 end
-rusage totaltime
+rusage all
 .endc

@@ -25,5 +25,5 @@ if (gapp gt 0.8) & (gbpp gt 0.8) & (abs(vo - vr) lt 0.1)
 else
   echo "offset: no figure: no chopping or out far from V_cm"
 end
-rusage totaltime
+rusage all
 .endc

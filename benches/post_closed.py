@@ -10,8 +10,6 @@ V_ref + 100 * V_in at each level, and ready has risen.
 """
 
 import os
-import sys
-from pathlib import Path
 
 import gwmeas as gm
 
@@ -23,7 +21,7 @@ COUPLING = 0.84                 # gate swing / vamp: Cc / (Cc + gate load), chop
 
 
 def main():
-    d = gm.read_wrdata(Path(os.environ.get("SIGNOFF_DIR", ".")) / "closed.dat")
+    d = gm.run_data("closed.dat")
     t = d["time"]
     avg = {name: [float(gm.period_averages(t, d[name], w, PERIOD, COUNT).mean()) for w in WINDOWS]
            for name in ("v(out)", "v(inn)", "v(ref)", "v(emf)", "i(vdda)")}
@@ -46,8 +44,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (gm.Dead, ValueError, KeyError) as e:
-        print(f"closed: no figure: {e}")
-        sys.exit(1)
+    gm.run_post("closed", main)

@@ -8,8 +8,6 @@ risen, and ga, gb chopping with at least 0.8 of the expected gate swing.
 """
 
 import os
-import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -23,7 +21,7 @@ COUPLING = 0.84
 
 
 def main():
-    d = gm.read_wrdata(Path(os.environ.get("SIGNOFF_DIR", ".")) / "wakeup.dat")
+    d = gm.run_data("wakeup.dat")
     t = d["time"]
     count = int((t[-1] - T_FIRST) // PERIOD)
     avgs = gm.period_averages(t, d["v(out)"], T_FIRST, PERIOD, count)
@@ -48,8 +46,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (gm.Dead, gm.NotSettled, ValueError, KeyError) as e:
-        print(f"wakeup: no figure: {e}")
-        sys.exit(1)
+    gm.run_post("wakeup", main)

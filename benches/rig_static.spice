@@ -36,3 +36,4 @@ rforce_b gb fb 1g noisy=0
 * solution, and Newton's steps from all-zero get lost in it): bias lines and the loop's nodes.
 .nodeset v(xop.vbp)={vdd-1.1} v(xop.vbpc)={vdd-1.5} v(xop.vbn)=0.9 v(xop.vbnc)=1.4
 .nodeset v(ga)={force_gb ? vcm : vcm-dv_force} v(gb)={force_gb ? vcm-dv_force : vcm} v(xop.cm)={vcm}
+.nodeset v(xop.o1)={vdd-1.1} v(xop.xfold.x)={vdd-1.1}

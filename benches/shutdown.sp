@@ -27,5 +27,5 @@ if (abs(vo - vr) lt 0.01) & (va lt 0.2)
 else
   echo "shutdown: no figure: out is not held at V_cm or vamp is not off"
 end
-rusage totaltime
+rusage all
 .endc

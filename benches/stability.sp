@@ -3,7 +3,7 @@ stability: phase margin of the gain-100 loop into 10 pF, choppers static (phase 
 * and a 1 F capacitor injects the test signal there. L(f) = -v(out)/v(net) is the loop gain:
 * negative feedback needs L(0) > 0 (T(0) = -L(0) < 0; design review R9), and pm_deg = 180 +
 * phase(L) where abs(L) = 1. The out node keeps its 10 pF load; the network loads net.
-* Tolerances: .op default (reltol 1e-4 here), .ac 20 points a decade.
+* Tolerances: reltol 1e-4, up to 500 Newton iterations for the .op (itl1); .ac 20 points a decade.
 .include ../netlist/opamp.spice
 .include gainnet.spice
 .include trim_code.spice
@@ -20,7 +20,7 @@ cinj net inj 1
 vinj inj 0 dc 0 ac 1
 xnet net inn ref 0 gainnet
 cload out 0 10p
-.option reltol=1e-4
+.option reltol=1e-4 itl1=500
 * The loop is closed at DC through the inductor: a start near the solution helps the .op.
 .nodeset v(out)={vcm} v(net)={vcm} v(inn)={vcm}
 .control
@@ -46,5 +46,5 @@ if (l0_re gt 0) & (abs(op1.vout_op - op1.vcm_op) lt 0.1)
 else
   echo "stability: no figure: the loop is not negative at low frequency, or out is off V_cm at .op"
 end
-rusage totaltime
+rusage all
 .endc

@@ -29,5 +29,5 @@ set wr_vecnames
 save i(vdda)
 tran 10n 45u 0 100n uic
 wrdata startup.dat i(vdda)
-rusage totaltime
+rusage all
 .endc

@@ -22,5 +22,5 @@ set wr_vecnames
 save v(out) v(ref) v(ready) v(xdut.ga) v(xdut.gb) v(xdut.xop.vamp) v(xdut.ce_h) i(vinp)
 tran 10n 320u 0 100n uic
 wrdata wakeup.dat v(out) v(ref) v(ready) v(xdut.ga) v(xdut.gb) v(xdut.xop.vamp) v(xdut.ce_h) i(vinp)
-rusage totaltime
+rusage all
 .endc

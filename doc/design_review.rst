@@ -95,4 +95,15 @@ H high, M medium, L low. "Later" names the part of the work that brings a check 
 The run of R9's check
 ---------------------
 
-Not run yet in this draft.
+Run once with ``make r9-check`` (``signoff sim signoff/gwalen.toml stability noise --corner tt
+--at force_gb=1``), output kept in ``doc/r9_check.txt``. With gb forced low instead of ga, the
+input chopper sits in phase B while CH2/CH3 rest in phase A, and the first stage's sign is
+inverted. Both benches then give no figure, as they must:
+
+- noise: out at .op is 3.19 V (the rail), the closed-loop gain at 1 kHz is -5.8e-6, so the deck's
+  negative-feedback check refuses vn_nv;
+- stability: the loop gain never crosses 0 dB, its crossover and phase measures find nothing, and
+  pm_deg is not printed.
+
+With ga forced (the product's static phase) the same benches give pm_deg = 87.8 and vn_nv = 24.8
+at tt (runs of this issue, schematic).

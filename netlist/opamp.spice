@@ -27,6 +27,9 @@ xcwp2 p2 vssa cparasitic c=5f
 xcwo1 o1 vssa cparasitic c=10f
 * vamp from the amplitude generator to the driver's last inverters: ~100 um: 15 fF.
 xcwvamp vamp vssa cparasitic c=15f
+* stage2's Miller cap (63 um x 63 um cmim) has its lower plate on out: ~4000 um2 at ~0.02 fF/um2 to
+* substrate, 80 fF. The other cmims of the leaves have their lower plate on vssa (no estimate needed).
+xcbpcc out vssa cparasitic c=80f
 * output to the pad ring: ~200 um of Metal3: 25 fF.
 xcwout out vssa cparasitic c=25f
 .ends opamp

@@ -2,7 +2,7 @@
 
     python3 tools/bench_times.py build/signoff/gwalen
 
-Reads the "Total analysis time" line (rusage totaltime, at the end of each deck) of every log
+Reads the "Total analysis time" line (rusage all, at the end of each deck) of every log
 under FOLDER/spec (the decks' run.log and the command benches' per-run logs). Exits 1 if the
 folder holds no such log: a run that printed no time is not reported as taking none.
 """

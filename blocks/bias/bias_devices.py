@@ -40,6 +40,6 @@ BLOCK = dict(
         ('nmos', 'MU1', 'vbp', 'x', 'sx', 'vssa', '1u', '1u', 'kick: pulls vbp down, pushes nt up'),
         ('nmos', 'MU2', 'sx', 'en', 'nt', 'vssa', '1u', '0.45u', 'open while en low: no shutdown path'),
         ('nmos', 'MU4', 'x', 'vbn', 'vssa', 'vssa', '1u', '1u', 'core up: x to vssa, start-up off (no static current)'),
-        ('cmim', 'CU', 'vdda', 'x', '8e-6', '8e-6', '~100 fF: vdda ramping with en already high also lifts x (start-up kick)'),
+        ('cmim', 'CU', 'x', 'vdda', '8e-6', '8e-6', '~100 fF: vdda ramping with en already high also lifts x (start-up kick); lower plate on vdda, so its parasitic goes to an AC ground'),
     ],
 )

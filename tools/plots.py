@@ -1,0 +1,88 @@
+"""Draw the datasheet's curves (small PNGs in doc/img/) from a finished signoff run.
+
+    python3 tools/plots.py build/signoff/gwalen
+
+- trim_sweep.png: input current at inp against the trim code (from doc/trim_sweep.md, the record
+  of make trim-sweep), typical, 1.0 V common mode;
+- iin_vcm.png: period-averaged current at each pin against common mode, each corner, at the
+  committed trim code (the iin bench's printed figures in RUN/spec/iin/CORNER/command.log);
+- wakeup.png: output averaged over each clk period from en, each corner (RUN/spec/wakeup/CORNER/
+  wakeup.dat).
+Every figure comes from the schematic (kind-models configuration). Generated files: rerun this
+script after a run that moves them. Exits 1 if a source it needs is missing.
+"""
+
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import gwmeas as gm  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+OUT = ROOT / "doc" / "img"
+CORNERS = ("tt", "slow", "fast")
+STYLE = {"tt": "k-", "slow": "b--", "fast": "r-."}
+
+
+def trim_sweep():
+    rows = re.findall(r"^\| (\d+) \| (-?[\d.]+) \|$", (ROOT / "doc" / "trim_sweep.md").read_text(), re.M)
+    if len(rows) != 16:
+        raise SystemExit("plots: doc/trim_sweep.md does not hold 16 codes")
+    fig, ax = plt.subplots(figsize=(4.2, 3))
+    ax.plot([int(c) for c, _ in rows], [float(i) for _, i in rows], "ko-", ms=3)
+    ax.axhline(0, color="0.6", lw=0.8)
+    ax.set_xlabel("trim code")
+    ax.set_ylabel("I(inp), pA")
+    ax.set_title("Input current vs trim code (tt, 1.0 V)", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(OUT / "trim_sweep.png", dpi=110)
+
+
+def iin_vcm(run):
+    fig, ax = plt.subplots(figsize=(4.2, 3))
+    for corner in CORNERS:
+        log = run / "spec" / "iin" / corner / "command.log"
+        text = log.read_text()
+        for pin, mark in (("inp", "o"), ("inn", "s")):
+            pts = sorted((int(v) / 100, float(i)) for v, i in re.findall(rf"iin{pin[-1]}_vcm(\d+)_pa = (-?[\d.]+)", text))
+            if len(pts) != 3:
+                raise SystemExit(f"plots: {log} lacks the {pin} currents")
+            ax.plot(*zip(*pts), STYLE[corner], marker=mark, ms=3, label=f"{pin} {corner}")
+    ax.set_xlabel("common mode, V")
+    ax.set_ylabel("input current, pA")
+    ax.set_title("Period-averaged input current (committed code)", fontsize=9)
+    ax.legend(fontsize=6, ncol=2)
+    fig.tight_layout()
+    fig.savefig(OUT / "iin_vcm.png", dpi=110)
+
+
+def wakeup(run):
+    fig, ax = plt.subplots(figsize=(4.2, 3))
+    for corner in CORNERS:
+        d = gm.read_wrdata(run / "spec" / "wakeup" / corner / "wakeup.dat")
+        t = d["time"]
+        count = int((t[-1] - 10e-6) // 10e-6)
+        avgs = gm.period_averages(t, d["v(out)"], 10e-6, 10e-6, count)
+        ends = [10e-6 + 10e-6 * (k + 1) - 10.2e-6 for k in range(count)]
+        ax.plot([e * 1e6 for e in ends], avgs, STYLE[corner], label=corner)
+    ax.set_xlabel("time from en, us")
+    ax.set_ylabel("out, period average, V")
+    ax.set_title("Wake-up (gain 100, V_in 5 mV, V_cm 1.0 V)", fontsize=9)
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(OUT / "wakeup.png", dpi=110)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        sys.exit("usage: plots.py RUN_FOLDER")
+    OUT.mkdir(parents=True, exist_ok=True)
+    run = Path(sys.argv[1])
+    trim_sweep()
+    iin_vcm(run)
+    wakeup(run)
