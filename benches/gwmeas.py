@@ -89,15 +89,21 @@ def read_wrdata(path) -> dict[str, np.ndarray]:
     return {n: data[:, k].copy() for k, n in enumerate(names)}
 
 
-def _waveform(t, y) -> tuple[np.ndarray, np.ndarray]:
-    t = np.asarray(t, dtype=float)
+def _pair(x, y, what: str) -> tuple[np.ndarray, np.ndarray]:
+    """x and y as 1-D float arrays of one length, at least 2 long, all finite (else ValueError)."""
+    x = np.asarray(x, dtype=float)
     y = np.asarray(y, dtype=float)
-    if t.ndim != 1 or t.shape != y.shape:
-        raise ValueError("t and y must be 1-D and of one length")
-    if t.size < 2:
-        raise ValueError("a waveform needs at least 2 samples")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(y))):
-        raise ValueError("non-finite sample")
+    if x.ndim != 1 or x.shape != y.shape:
+        raise ValueError(f"{what}: the two arrays must be 1-D and of one length")
+    if x.size < 2:
+        raise ValueError(f"{what} needs at least 2 samples")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise ValueError(f"{what}: non-finite sample")
+    return x, y
+
+
+def _waveform(t, y) -> tuple[np.ndarray, np.ndarray]:
+    t, y = _pair(t, y, "a waveform")
     if np.any(np.diff(t) <= 0):
         raise ValueError("time must strictly increase")
     return t, y
@@ -199,14 +205,7 @@ def adjacent_slopes(x, y) -> np.ndarray:
 
     Raises ValueError on fewer than 2 points, a repeated x, or non-finite values.
     """
-    x = np.asarray(x, dtype=float)
-    y = np.asarray(y, dtype=float)
-    if x.ndim != 1 or x.shape != y.shape:
-        raise ValueError("x and y must be 1-D and of one length")
-    if x.size < 2:
-        raise ValueError("slopes need at least 2 points")
-    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
-        raise ValueError("non-finite point")
+    x, y = _pair(x, y, "slopes")
     order = np.argsort(x, kind="stable")
     xs, ys = x[order], y[order]
     dx = np.diff(xs)

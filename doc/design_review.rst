@@ -55,7 +55,10 @@ H high, M medium, L low. "Later" names the part of the work that brings a check 
      - M
      - Trim bench runs c-1, c, c+1 in parallel; tolerances stated in each deck (xtrtol 7, reltol
        1e-4); the 16-code sweep is a make target.
-     - CI prints each bench's time; make iin-tolerance (tolerances halved).
+     - CI prints each bench's time; make iin-tolerance (tolerances halved), run once
+       (doc/iin_tolerance.md): I(inp) moved by at most 0.64 pA, I(inn) by up to 4.6 pA, more than
+       the 2 pA asked: open, for the corners issue. The offset half of that check (< 0.5 uV) is not
+       built yet.
    * - R6
      - Noise at fast: electrode's real part and a 10 kOhm network push the floor to 33.5 nV.
      - M

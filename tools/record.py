@@ -34,6 +34,23 @@ def main(kind, log, out):
         body += ["| code | I(inp), pA |", "|---|---|"] + [f"| {int(k)} | {float(v):.2f} |" for k, v in sorted(rows.items())]
         best = min(rows, key=lambda k: (abs(float(rows[k])), int(k)))
         body += ["", f"Least abs(I(inp)): code {int(best)}.", ""]
+    if kind == "iin-tolerance":
+        runs = {}
+        for bench in ("iin", "iin_halftol"):
+            line = next((l for l in lines if l.startswith(f"{bench} tt:")), "")
+            runs[bench] = dict(re.findall(r"(iin[pn]_vcm\d+)_pa=(-?[\d.e+-]+)", line))
+            if len(runs[bench]) != 6:
+                sys.exit(f"record: {log} lacks the six currents of {bench}")
+        body += ["| pin, point | tolerances as in the deck, pA | halved, pA | move, pA |", "|---|---|---|---|"]
+        moves = {}
+        for key in sorted(runs["iin"]):
+            a, b = float(runs["iin"][key]), float(runs["iin_halftol"][key])
+            moves[key] = abs(b - a)
+            body.append(f"| {key} | {a:.3f} | {b:.3f} | {moves[key]:.3f} |")
+        worst = max(moves, key=moves.get)
+        verdict = "within" if moves[worst] < 2 else "NOT within"
+        body += ["", f"Largest move: {moves[worst]:.2f} pA ({worst}), {verdict} the 2 pA that the architecture's "
+                 "bench table asks of the iin bench's tolerances.", ""]
     body += ["```"] + lines + ["```", ""]
     Path(out).write_text("\n".join(body))
 

@@ -25,24 +25,18 @@ def line(x, inp):
     # input buffer, then three pairs of RC + inverter; a pair's rise and fall delays are equal
     devs.append(("row", f"delay line {x} (from {inp}): taps {x}1 = G/4, {x}2 = 3G/4, {x}3 = G, each the inverse of {inp} delayed"))
     inv(inp, f"{x}0", "buffer: the RC sees a sharp edge, the input one small gate", wp="1u", wn="0.5u")
-    devs.append(("row",))
-    rc(f"{x}0", f"{x}r1", R1_L, "pair 1, tau1 = 47k*200f = 9.4 ns")
-    inv(f"{x}r1", f"{x}s1", "reads the RC node; small, so little crowbar on the slow ramp")
-    devs.append(("row",))
-    rc(f"{x}s1", f"{x}r2", R1_L, "pair 1, tau1")
-    inv(f"{x}r2", f"{x}1", "tap 1 (G/4): incoming output-chopper phase turns on")
-    devs.append(("row",))
-    rc(f"{x}1", f"{x}r3", R2_L, "pair 2, tau2 = 2 tau1")
-    inv(f"{x}r3", f"{x}s3", "reads the RC node")
-    devs.append(("row",))
-    rc(f"{x}s3", f"{x}r4", R2_L, "pair 2, tau2")
-    inv(f"{x}r4", f"{x}2", "tap 2 (3G/4): outgoing output-chopper phase turns off")
-    devs.append(("row",))
-    rc(f"{x}2", f"{x}r5", R1_L, "pair 3, tau1")
-    inv(f"{x}r5", f"{x}s5", "reads the RC node")
-    devs.append(("row",))
-    rc(f"{x}s5", f"{x}r6", R1_L, "pair 3, tau1")
-    inv(f"{x}r6", f"{x}3", "tap 3 (G): input-chopper phase may start")
+    taps = ((R1_L, "pair 1, tau1 = 47k*200f = 9.4 ns", "tap 1 (G/4): on line b, the output choppers change phase"),
+            (R2_L, "pair 2, tau2 = 2 tau1", "tap 2 (3G/4): the line's midpoint, no other load"),
+            (R1_L, "pair 3, tau1", "tap 3 (G): the incoming input-chopper phase may start"))
+    node = f"{x}0"
+    for k, (rl, pair, tap) in enumerate(taps, start=1):
+        devs.append(("row",))
+        rc(node, f"{x}r{2 * k - 1}", rl, pair)
+        inv(f"{x}r{2 * k - 1}", f"{x}s{2 * k - 1}", "reads the RC node; small, so little crowbar on the slow ramp")
+        devs.append(("row",))
+        rc(f"{x}s{2 * k - 1}", f"{x}r{2 * k}", rl, pair)
+        inv(f"{x}r{2 * k}", f"{x}{k}", tap)
+        node = f"{x}{k}"
 
 # line a from ck: taps a1..a3 are ck_b delayed (phase A side); line b from ck_b: taps b1..b3 = ck delayed
 line("a", "ck")

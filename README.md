@@ -79,6 +79,11 @@ Known behaviour of this first cut, seen in the runs above and left for the corne
   carries; it moves with the clock amplitude (-8.6 pA at code 0 to -14.4 pA at code 7, typical) but
   not with common mode. Its path has not been traced yet (the chopper's static leakage is in the fA
   range, a DC run of chop_in alone).
+- With the iin bench's tolerances halved (`make iin-tolerance`, `doc/iin_tolerance.md`), I(inp)
+  moves by at most 0.64 pA but I(inn) by up to 4.6 pA (to 14-15 pA): the inn figure is not yet
+  resolved to the 2 pA that the architecture asks of the iin bench, so the inn figures above carry
+  that uncertainty. The whole trim range spans only +2 to -1.1 pA at inp (typical), so the choice
+  of code 11 over its neighbours is within the same resolution.
 
 ![Input current against the trim code](doc/img/trim_sweep.png)
 ![Input current against common mode](doc/img/iin_vcm.png)
