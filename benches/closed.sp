@@ -14,6 +14,7 @@ closed: whole IP at gain 100, +-5 mV steps at 1.0 V common mode, sequencer actin
 .param code={trim_code}
 .param vcm=1.0 t_en=10.2u t_step=240u emf_a={vcm+5m} emf_b={vcm-5m}
 .param src_r=1meg src_c=5p src_cp=5p inn_r=1
+.param t_ramp=2u
 .include rig.spice
 .option method=gear xtrtol=7 reltol=1e-4 abstol=1e-11 vntol=1e-5 chgtol=1e-15
 .control

@@ -13,6 +13,7 @@ iin_run: whole IP at gain 100 behind the electrode, EMF = V_cm, sequencer acting
 .param code={trim_code}
 .param vcm=1.0 t_en=10.2u t_step=1 emf_a={vcm} emf_b={vcm}
 .param src_r=1meg src_c=5p src_cp=5p inn_r=1
+.param t_ramp=2u
 .include rig.spice
 .option method=gear xtrtol=7 reltol=1e-4 abstol=1e-11 vntol=1e-5 chgtol=1e-15
 .control

@@ -6,7 +6,7 @@ noise: input-referred thermal noise floor at the chopping frequency, choppers st
 * Negative feedback is asserted (R9): out within 0.1 V of V_cm at .op (the static phase is not
 * chopped, so its offset is not removed) and a closed-loop gain within 5 % of 100 at 1 kHz.
 * One resistor's contribution (Rg) is printed, to show that the kit's resistors make noise.
-* Tolerances: reltol 1e-4, up to 500 Newton iterations for the .op (itl1).
+* Tolerances: reltol 1e-4, up to 5000 Newton iterations for the .op (itl1).
 .include ../netlist/opamp.spice
 .include gainnet.spice
 .include trim_code.spice
@@ -17,10 +17,13 @@ ven enh 0 {vdd}
 venb enbh 0 0
 vin inp 0 dc {vcm} ac 1
 vcm ref 0 {vcm}
-xnet out inn ref 0 gainnet
+* The network hangs on out through a 1 nH short (0.6 mOhm at 100 kHz): the stability bench's
+* topology, whose .op converges at every corner; without it the .op failed at typical.
+lshort out net 1n
+xnet net inn ref 0 gainnet
 cload out 0 10p
-.option reltol=1e-4 itl1=500
-.nodeset v(out)={vcm} v(inn)={vcm}
+.option reltol=1e-4 itl1=5000
+.nodeset v(out)={vcm} v(net)={vcm} v(inn)={vcm}
 .control
 op
 let vout_op = v(out)

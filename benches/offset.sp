@@ -10,6 +10,7 @@ offset: residual input offset, untrimmed (code 8), 10 kOhm at each input, one mi
 .param code=8
 .param vcm=1.0 t_en=10.2u t_step=1 emf_a={vcm} emf_b={vcm}
 .param src_r=10k src_c=1f src_cp=1f inn_r=10k
+.param t_ramp=2u
 .include rig.spice
 .option method=gear xtrtol=7 reltol=1e-4 abstol=1e-11 vntol=1e-5 chgtol=1e-15
 .control

@@ -5,15 +5,17 @@ Each entry: what failed, in which run, why, and what changed. Figures are from t
 
 ## Issue: the whole circuit on transistors (first cut)
 
-1. **Input current about 1 nA at inp, with no zero across the clock amplitude** (core with ideal
-   clocks, scratch run, tt, V_cm 1.0 V: -0.45 nA at vamp 1.4 V to -1.36 nA at 2.6 V; I(inn) = -I(inp)).
+1. **Input current about 1 nA at inp, with no zero across the clock amplitude** (the core alone
+   with ideal clock and bias sources, a run outside the benches; tt, V_cm 1.0 V: -0.45 nA at
+   vamp 1.4 V to -1.36 nA at 2.6 V; I(inn) = -I(inp)).
    Cause: each input switch's channel charge splits at turn-off between its two terminals by their
    impedances. The switches on inp see the electrode's capacitance (low impedance at the edge), the
    switches on inn the feedback network's resistance (2.5 kOhm); the pair's gate nodes g1, g2 then
    carry the difference from inn to inp every period. Fix: R_s (rppd, ~4 kOhm) and C_s (cmim, 5 pF)
    on each input inside chop_in, so both switch pairs see the same local capacitance at the edge
-   (R_s C_s = 20 ns against 1-3 ns edges). Result: -16 to -39 pA with 10 ns edges, -7 to -10 pA with
-   1-3 ns edges (scratch runs); it costs about 8 nV/rtHz of noise and adds 5 pF to the electrode.
+   (R_s C_s = 20 ns against 1-3 ns edges). Result: -16 to -39 pA with 10 ns edges, -7 to -10 pA
+   with 1-3 ns edges (the same kind of run); it costs about 8 nV/rtHz of noise and adds 5 pF to
+   the electrode.
    In the whole circuit I(inp) then runs from +2.0 pA (code 0) to -1.1 pA (code 15) at typical and
    crosses zero at code 11, the committed code (trim sweep, doc/trim_sweep.md).
 
@@ -56,22 +58,33 @@ Each entry: what failed, in which run, why, and what changed. Figures are from t
    first whole run measured at each corner (102.1 / 94.7 / 112.9 uA), so a bias that is off, stuck
    or 10 % away from its unit current is still refused.
 
+8. **CI run: noise at typical found no .op, shutdown at fast stopped at 0.76 us** (the first clean-clone
+   CI run; both had passed in the runs before, with the same decks and an unchanged circuit but for
+   a cmim's plate order in bias and one wire load). Cause: ngspice's convergence on this circuit is
+   sensitive to small changes (a matrix entry, a node's order): the static .op has no unique easy
+   path (the bias's two solutions, the floating chopper gates), and during the 2 us power-up ramp
+   the time step collapsed (1e-19 s) at the enable shifter's latch node. Fix: the noise bench hangs
+   the network on out through a 1 nH short (the stability bench's topology) and allows 5000 .op
+   iterations; the shutdown bench ramps the supplies over 5 us. Each was run at every corner it
+   serves before the next CI run. This fragility stays a risk for every bench until the corners
+   issue makes the .op robust (a defined state for every node in shutdown and at rest).
+
 ## Failures met inside the blocks (each block's own bench)
 
-8. **lshift pull-down margin** (R7 crossing: ss, -40 C, vdda 3.6 V, vddd 1.08 V): 2u pull-downs gave
+9. **lshift pull-down margin** (R7 crossing: ss, -40 C, vdda 3.6 V, vddd 1.08 V): 2u pull-downs gave
    2.24x the cross-coupled PMOS, short of the 2x margin's intent at sf. Fix: 4u pull-downs, 3.9x.
-9. **lshift skew 1.5 ns**: the first output inverter switched at mid-rail on the slow rise of the
+10. **lshift skew 1.5 ns**: the first output inverter switched at mid-rail on the slow rise of the
    internal node. Fix: a low switching point (1.5u PMOS, 4u NMOS): 0.04-0.49 ns.
-10. **clkdrv gap 92 ns at typical** (slow would pass 100 ns). Fix: shorter delay-line resistors
+11. **clkdrv gap 92 ns at typical** (slow would pass 100 ns). Fix: shorter delay-line resistors
    (91/182 um): 59-84 ns over the corners.
-11. **bias current spread -25 % / +36 % over corners** with a plain constant-gm core (its units in
+12. **bias current spread -25 % / +36 % over corners** with a plain constant-gm core (its units in
    strong inversion follow 1/(mu R^2)), which would push the supply current over 160 uA at fast.
    Fix: a level-shift diode in the core (I R = V_GS(MN1) + V_GS(MN3) - V_GS(MN2)): -4 % / +5 %.
-12. **ampgen dead** (vamp 0.07 V): the enable switches' gates were on en instead of en_b. Fixed.
-13. **ampgen droop**: a 4 pF reservoir droops 150 mV under 0.6 pC edges; 16.2 pF keeps it under 50 mV.
-14. **Sequencer's bias_en never rose in co-simulation**: an output that is only an alias of an input
+13. **ampgen dead** (vamp 0.07 V): the enable switches' gates were on en instead of en_b. Fixed.
+14. **ampgen droop**: a 4 pF reservoir droops 150 mV under 0.6 pC edges; 16.2 pF keeps it under 50 mV.
+15. **Sequencer's bias_en never rose in co-simulation**: an output that is only an alias of an input
     (`assign bias_en = en`) never fires the co-simulator's value-change callback. Fix: a net of its
     own (two inversions).
-15. **ngspice control scripts**: `<` and `>` inside `let`/`if` are read as redirection (use lt, gt);
+16. **ngspice control scripts**: `<` and `>` inside `let`/`if` are read as redirection (use lt, gt);
     a `let` after one analysis is lost at the next (name it with its plot, op1.x); a failed `meas`
     keeps its old value (preset, or check it); brace expressions in `.option` fail to parse.
