@@ -103,10 +103,11 @@ Run once with ``make r9-check`` (``signoff sim signoff/gwalen.toml stability noi
 input chopper sits in phase B while CH2/CH3 rest in phase A, and the first stage's sign is
 inverted. Both benches then give no figure, as they must:
 
-- noise: out at .op is 3.19 V (the rail), the closed-loop gain at 1 kHz is -5.8e-6, so the deck's
+- noise: out at .op is 3.23 V (the rail), the closed-loop gain at 1 kHz is -0.115, so the deck's
   negative-feedback check refuses vn_nv;
 - stability: the loop gain never crosses 0 dB, its crossover and phase measures find nothing, and
   pm_deg is not printed.
 
-With ga forced (the product's static phase) the same benches give pm_deg = 87.8 and vn_nv = 24.8
-at tt (runs of this issue, schematic).
+With ga forced (the product's static phase) the same benches give pm_deg = 87.7 and vn_nv = 24.8
+at tt (runs of this issue, schematic). The check was run again after the noise bench's last change
+(its network on a 1 nH short); the figures above are from that run.
