@@ -36,38 +36,35 @@ specification. What is not met or not built yet stands in `signoff/pending`.
 
 Every figure below comes from the **schematic** (leaf xschem netlists, estimated wire loads, no
 layout yet), simulated in ngspice through `signoff` (configuration of kind models). None comes from
-an extracted layout or from the model (neither exists yet). Runs, all on 2026-12-21:
+an extracted layout or from the model (neither exists yet). Runs, both on 2026-12-21:
 
-- **A**: `signoff run signoff/gwalen.toml`, the first whole run of this issue (31.5 min on 8 cores);
-- **B**: `signoff sim signoff/gwalen.toml stability noise startup --corner tt,slow,fast`, after the
-  fixes that run A's failures asked for (the static benches' operating point, the start-up bench's
-  expected currents);
+- **D**: `bash .ci/run` on a fresh clone with an empty HOME, which ran `make test` and so
+  `signoff run signoff/gwalen.toml` whole: SIGNOFF OPEN, 1195 s on 8 cores, 193 CPU-min of
+  ngspice (each bench's time is in the run's last lines);
 - **C**: `signoff sim signoff/gwalen.toml trim_sweep --corner tt`, what `make trim-sweep` runs (all
   16 codes at 1.0 V, typical; recorded in `doc/trim_sweep.md`).
 
-The last CI run repeats all of them; its log is the record of what is signed off.
-
 | Row (specification) | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| Input current, worse pin, 0.5-1.6 V, after trim | ≤ 100 pA | 18.9 | 21.7 | 21.3 | A |
-| — of which at inp (the electrode's pin) | | ≤ 1.1 | ≤ 1.0 | ≤ 1.0 | A |
-| Slope of input current over 0.5-1.6 V | ≤ 20 pA/V | 2.10 | 2.64 | 0.50 | A |
-| Stretch: input current at typical | ≤ 20 pA | 18.9 | — | — | A |
-| Residual offset, mean ± 3σ, 30 samples, 10 kΩ, code 8 | ±20 µV | −0.04 … 10.8 | — | — | A |
-| Noise floor at 100 kHz (.noise estimate, static) | ≤ 30 nV/√Hz | 24.8 | 21.3 | 27.5 | B |
-| Wake-up, en to output within 0.1 % (period averages) | ≤ 150 µs | 119.8 | 129.8 | 119.8 | A |
-| Supply current while chopping | ≤ 160 µA | 96.4 | (91.7) | (102.3) | A |
-| Shutdown current, 1.6 V, network attached | ≤ 100 nA | — | — | 3.35 | A |
-| Gain error, gain 100, chopping, sequencer acting | ±0.5 % | −0.023 | −0.020 | −0.035 | A |
-| Phase margin, gain-100 loop into 10 pF (static) | ≥ 60° | 87.7 | 87.6 | 87.8 | B |
-| Bias start-up, en to within 5 % | ≤ 20 µs | 13.5 | 7.7 | 17.3 | B |
-| Trim: committed code minus best code | 0 | 0 (code 11) | — | — | A, C |
+| Input current, worse pin, 0.5-1.6 V, after trim | ≤ 100 pA | 18.9 | 21.7 | 21.3 | D |
+| — of which at inp (the electrode's pin) | | ≤ 1.06 | ≤ 1.01 | ≤ 0.99 | D |
+| Slope of input current over 0.5-1.6 V | ≤ 20 pA/V | 2.10 | 2.63 | 0.48 | D |
+| Stretch: input current at typical | ≤ 20 pA | 18.9 | — | — | D |
+| Residual offset, mean ± 3σ, 30 samples, 10 kΩ, code 8 | ±20 µV | −0.04 … 10.8 | — | — | D |
+| Noise floor at 100 kHz (.noise estimate, static) | ≤ 30 nV/√Hz | 24.8 | 21.3 | 27.5 | D |
+| Wake-up, en to output within 0.1 % (period averages) | ≤ 150 µs | 119.8 | 129.8 | 119.8 | D |
+| Supply current while chopping | ≤ 160 µA | 96.4 | (91.7) | (102.3) | D |
+| Shutdown current, 1.6 V, network attached | ≤ 100 nA | — | — | 3.43 | D |
+| Gain error, gain 100, chopping, sequencer acting | ±0.5 % | −0.023 | −0.020 | −0.035 | D |
+| Phase margin, gain-100 loop into 10 pF (static) | ≥ 60° | 87.7 | 87.6 | 87.8 | D |
+| Bias start-up, en to within 5 % | ≤ 20 µs | 13.5 | 7.7 | 17.3 | D |
+| Trim: committed code minus best code | 0 | 0 (code 11) | — | — | D, C |
 | Model against transistors | ≤ 20 pA | not built | | | — |
 | Sequencer bench, reset test, flow (route, slack) | 0 / ≥ 0 | not built | | | — |
 
 Figures in brackets are printed by the bench but judged by no row (the supply row is typical
-only). The trim code 11 is held at every corner; at typical, I(inp) is +0.23, −0.006 and −0.34 pA
-at codes 10, 11 and 12. The inn pin carries a steady 18-22 pA (the network side); at inp it is
+only). The trim code 11 is held at every corner; at typical, I(inp) is +0.23, −0.006 and −0.33 pA
+at codes 10, 11 and 12 (run D). The inn pin carries a steady 18-22 pA (the network side); at inp it is
 under 1.1 pA at every corner and common mode. Each bench's CPU time is printed by `.ci/run`.
 
 Known behaviour of this first cut, seen in the runs above and left for the corners issue:
@@ -84,6 +81,8 @@ Known behaviour of this first cut, seen in the runs above and left for the corne
   resolved to the 2 pA that the architecture asks of the iin bench, so the inn figures above carry
   that uncertainty. The whole trim range spans only +2 to -1.1 pA at inp (typical), so the choice
   of code 11 over its neighbours is within the same resolution.
+
+The plots below are drawn by `tools/plots.py` from run D (input current, wake-up) and run C (trim).
 
 ![Input current against the trim code](doc/img/trim_sweep.png)
 ![Input current against common mode](doc/img/iin_vcm.png)
