@@ -98,8 +98,8 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 
 - `make sim`: all the set-up (xschem netlists, the sequencer's Icarus build), then the closed bench
   at typical: gain error and supply current.
-- `make test`: the unit tests, then `signoff run signoff/gwalen.toml`, whole (about 30 minutes on
-  8 cores). This is the test command; `.ci/run` calls it.
+- `make test`: the unit tests, then `signoff run signoff/gwalen.toml`, whole (about 20 minutes on
+  8 cores, 193 CPU-min of ngspice: run D). This is the test command; `.ci/run` calls it.
 - `signoff sim signoff/gwalen.toml BENCH --corner tt`: one bench at one corner, while working.
 - `make trim-sweep`, `make iin-tolerance`, `make blocks`, `make r9-check`: longer records, written
   to `doc/`.
