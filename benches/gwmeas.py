@@ -3,7 +3,10 @@
 Everything here is plain numpy on sampled waveforms as ngspice writes them (`set wr_singlescale`,
 `set wr_vecnames`, `wrdata FILE vec ...`): a header line of names, then one row a time point.
 Waveforms are taken as piecewise linear between samples, which is what ngspice's own
-interpolation and its trapezoid integration assume.
+interpolation and its trapezoid integration assume. A current that feeds capacitors is not
+averaged from its samples when ngspice integrates with gear (its capacitors' currents do not add
+up to their charge by the trapezoid rule, design review R18): it is read from a charge meter that
+ngspice integrates itself (meter_averages).
 
 A figure is refused rather than computed from a dead circuit (design review R3): the `require_*`
 checks raise `Dead` with a message that says what was expected and what was seen.
@@ -22,6 +25,8 @@ __all__ = [
     "NotSettled",
     "read_wrdata",
     "period_averages",
+    "meter_averages",
+    "source_averages",
     "settle_time",
     "settle_time_periods",
     "adjacent_slopes",
@@ -120,6 +125,21 @@ def _integral_to(t: np.ndarray, y: np.ndarray, cum: np.ndarray, x: np.ndarray) -
     return cum[k] + dx * (y[k] + 0.5 * slope * dx)
 
 
+def _period_edges(t: np.ndarray, t_start: float, period: float, count: int) -> np.ndarray:
+    """t_start + k*period, k = 0..count, checked to lie inside the data (else ValueError)."""
+    if not period > 0 or not math.isfinite(period):
+        raise ValueError(f"period must be positive, got {period}")
+    if int(count) != count or count < 1:
+        raise ValueError(f"count must be a positive integer, got {count}")
+    edges = t_start + period * np.arange(int(count) + 1)
+    slack = 1e-9 * period  # rounding of t_start + count*period only
+    if not math.isfinite(t_start) or edges[0] < t[0] - slack or edges[-1] > t[-1] + slack:
+        raise ValueError(
+            f"windows {edges[0]:.6g}..{edges[-1]:.6g} lie outside the data {t[0]:.6g}..{t[-1]:.6g}"
+        )
+    return np.clip(edges, t[0], t[-1])
+
+
 def period_averages(t, y, t_start: float, period: float, count: int) -> np.ndarray:
     """Averages of y over whole periods [t_start + k*period, t_start + (k+1)*period), k < count.
 
@@ -127,21 +147,43 @@ def period_averages(t, y, t_start: float, period: float, count: int) -> np.ndarr
     interpolated linearly. Raises ValueError if any window lies outside the data.
     """
     t, y = _waveform(t, y)
-    if not period > 0 or not math.isfinite(period):
-        raise ValueError(f"period must be positive, got {period}")
-    if int(count) != count or count < 1:
-        raise ValueError(f"count must be a positive integer, got {count}")
-    count = int(count)
-    edges = t_start + period * np.arange(count + 1)
-    slack = 1e-9 * period  # rounding of t_start + count*period only
-    if edges[0] < t[0] - slack or edges[-1] > t[-1] + slack:
-        raise ValueError(
-            f"windows {edges[0]:.6g}..{edges[-1]:.6g} lie outside the data {t[0]:.6g}..{t[-1]:.6g}"
-        )
-    edges = np.clip(edges, t[0], t[-1])
+    edges = _period_edges(t, t_start, period, count)
     cum = np.concatenate(([0.0], np.cumsum(0.5 * (y[1:] + y[:-1]) * np.diff(t))))
     integ = _integral_to(t, y, cum, edges)
     return np.diff(integ) / period
+
+
+def meter_averages(t, q, t_start: float, period: float, count: int) -> np.ndarray:
+    """Average currents over whole periods from a charge meter: q(t) is the running integral of
+    the current (C), as a capacitor integrates it inside the simulator.
+
+        (q(t_start + (k+1)*period) - q(t_start + k*period)) / period,  k < count
+
+    q is interpolated linearly at the window edges, so they must lie where the current is small
+    and smooth (between switching edges). Raises ValueError if any edge lies outside the data.
+    """
+    t, q = _waveform(t, q)
+    edges = _period_edges(t, t_start, period, count)
+    return np.diff(np.interp(edges, t, q)) / period
+
+
+def source_averages(t, v_src, v_pin, r: float, c_series: float, c_shunt: float,
+                    t_start: float, period: float, count: int) -> np.ndarray:
+    """Average current over whole periods that a source delivers into a pin through r || c_series,
+    with c_shunt from the pin to ground (the bench's electrode): the resistor's current averaged
+    by trapezoids, plus the charge gained by c_series and lost by c_shunt over each period.
+
+        mean((v_src - v_pin) / r) + (c_series * d(v_src - v_pin) - c_shunt * d(v_pin)) / period
+    """
+    t, v_src = _waveform(t, v_src)
+    t, v_pin = _waveform(t, v_pin)
+    if not r > 0 or c_series < 0 or c_shunt < 0:
+        raise ValueError(f"r must be positive and the capacitors not negative: {r}, {c_series}, {c_shunt}")
+    edges = _period_edges(t, t_start, period, count)
+    drop = v_src - v_pin
+    resistive = period_averages(t, drop / r, t_start, period, count)
+    charge = c_series * np.interp(edges, t, drop) - c_shunt * np.interp(edges, t, v_pin)
+    return resistive + np.diff(charge) / period
 
 
 def settle_time(t, y, target: float, band: float, t_from: float | None = None) -> float:

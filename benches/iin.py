@@ -1,16 +1,20 @@
-"""Command benches iin and trim: period-averaged input current of the whole IP behind the electrode.
+"""Command benches iin, trim and iin_mc: period-averaged input current of the whole IP behind the electrode.
 
   python3 benches/iin.py iin     V_cm = 0.5, 1.0 and 1.6 V at the committed trim code, in three
                                  parallel ngspice runs (one thread each). Prints each pin's current
                                  at each point, iin_pa (worse pin and point, abs) and slope_pa_v
                                  (worse pin, largest abs slope between adjacent points), in pA, pA/V.
   python3 benches/iin.py trim    V_cm = 1.0 V at codes c-1, c, c+1 (c the committed code), three
-                                 parallel runs. c must give the least abs(I(inp)), and I(inp) must
-                                 change sign across the three codes; then code_delta = c - (the best
-                                 code) is printed, else no figure (design review R3, R5).
+                                 parallel runs. code_delta = 0 is printed only when the worse pin's
+                                 abs current at c is below both neighbours' by more than the bench's
+                                 resolution; else no figure (design review R3, R5, R20).
   python3 benches/iin.py iin --tol 0.5   the same with the tolerances halved (make iin-tolerance).
   python3 benches/iin.py sweep   all 16 codes at V_cm = 1.0 V, eight runs at a time, for make
-                                 trim-sweep; prints i_code_NN_pa and writes sweep.csv.
+                                 trim-sweep; prints i_code_NN_inp_pa, i_code_NN_inn_pa, writes sweep.csv.
+  python3 benches/iin.py mc      V_cm = 1.0 V at the committed code, one run: one mismatch sample
+                                 (the seed that signoff puts in $SIGNOFF_HEADER). Prints iinp_pa and
+                                 iinn_pa, each pin's signed current in pA (positive into the IP); no
+                                 figure without a seed ($SIGNOFF_SEED empty: no mismatch drawn).
 Signs of life in each run (R3): ga and gb chop with at least 0.8 of the expected gate swing, and out
 lies within 0.1 V of V_cm (the network's gain of 100 on a 1 MOhm source turns 1 nA into 0.1 V).
 Works in $SIGNOFF_DIR; exits non-zero when a simulation fails.
@@ -39,10 +43,18 @@ def committed_code():
 
 
 TOL = 1.0                # --tol scales the deck's tolerances (make iin-tolerance: 0.5)
+Q_METER = 10e-15         # the deck's charge meters (cqinp, cqinn)
+METER_START = T_AVG - PERIOD / 4   # meters read between chopping edges: 217.5 .. 297.5 us
+ELECTRODE = (1e6, 5e-12, 5e-12)    # R_m, C_m, C_p (the deck's src_r, src_c, src_cp)
+METER_AGREE = 0.5e-12    # inp meter against the electrode's current
 
 
 def simulate(cases, jobs=3):
-    """cases: {label: params}. Returns {label: (I(inp), I(inn)) in A}, period-averaged."""
+    """cases: {label: params}. Returns {label: (I(inp), I(inn)) in A}, positive into the IP: each
+    pin's charge meter over the whole periods from METER_START, checked at inp against the
+    electrode's own current (design review R18)."""
+    if ".param src_r=1meg src_c=5p src_cp=5p " not in TEMPLATE.read_text():
+        raise RuntimeError(f"{TEMPLATE.name}: the electrode differs from ELECTRODE {ELECTRODE}")
     top = Path(os.environ.get("SIGNOFF_DIR", "."))
     decks = {label: deck.write(TEMPLATE, top / label, params, TOL) for label, params in cases.items()}
     labels = list(decks)
@@ -58,8 +70,13 @@ def simulate(cases, jobs=3):
         out = float(gm.period_averages(t, d["v(out)"], T_AVG, PERIOD, COUNT).mean())
         ref = float(gm.period_averages(t, d["v(ref)"], T_AVG, PERIOD, COUNT).mean())
         gm.require_near(out, ref, 0.1, f"{label}: out against V_cm")
-        found[label] = tuple(float(gm.period_averages(t, d[name], T_AVG, PERIOD, COUNT).mean())
-                             for name in ("i(vinp)", "i(vinn)"))
+        ip, im = (float(gm.meter_averages(t, Q_METER * d[name], METER_START, PERIOD, COUNT).mean())
+                  for name in ("v(qinp)", "v(qinn)"))
+        src = float(gm.source_averages(t, d["v(emf)"], d["v(ex)"], *ELECTRODE, METER_START, PERIOD, COUNT).mean())
+        if abs(src - ip) > METER_AGREE:
+            raise RuntimeError(f"{label}: the inp meter reads {ip * 1e12:.3f} pA, the electrode "
+                               f"delivers {src * 1e12:.3f} pA (more than {METER_AGREE * 1e12:.1f} pA apart)")
+        found[label] = (ip, im)
     return found
 
 
@@ -87,31 +104,53 @@ def bench_iin():
     print(f"slope_pa_v = {slope:.3f}")
 
 
-def trim_delta(current, c):
-    """current: {code: I(inp) in pA} at c-1, c, c+1 (those within 0..15). Returns c - the code of
-    least abs(current), or None when the current does not change sign across them (a current of
-    one sign shows no minimum: design review R3) or a neighbour is missing."""
-    codes = sorted(current)
-    if codes != [k for k in (c - 1, c, c + 1) if 0 <= k <= 15] or len(codes) < 3:
+# Least difference between codes that the bench resolves: make iin-tolerance moves the pin
+# currents by at most 0.03 pA (doc/iin_tolerance.md), rounded up here.
+TRIM_RESOLUTION_PA = 0.1
+
+
+def worse_pin(found_pa):
+    """{code: (I(inp), I(inn)) in pA} -> {code: the larger abs current of the two pins}."""
+    return {k: max(abs(ip), abs(im)) for k, (ip, im) in found_pa.items()}
+
+
+def trim_delta(figure, c, resolution=TRIM_RESOLUTION_PA):
+    """figure: {code: worse-pin abs current in pA} at c-1, c, c+1. Returns 0 when c is a minimum
+    that the bench resolves (both neighbours above it by more than resolution), else None: an
+    edge of the range, a neighbour as low or lower, or a curve flatter than the resolution proves
+    no minimum at c (design review R20)."""
+    if sorted(figure) != [c - 1, c, c + 1] or not 0 < c < 15:
         return None
-    if not (min(current.values()) < 0 < max(current.values())):
-        return None
-    return c - min(codes, key=lambda k: (abs(current[k]), k))
+    if figure[c - 1] - figure[c] > resolution and figure[c + 1] - figure[c] > resolution:
+        return 0
+    return None
 
 
 def bench_trim():
     c = committed_code()
     codes = [k for k in (c - 1, c, c + 1) if 0 <= k <= 15]
     found = simulate({f"code{k:02d}": {"vcm": 1.0, "code": k} for k in codes})
-    current = {k: found[f"code{k:02d}"][0] * 1e12 for k in codes}
-    for k, i in current.items():
-        print(f"i_code_{k:02d}_pa = {i:.3f}")
-    delta = trim_delta(current, c)
+    currents = {k: (found[f"code{k:02d}"][0] * 1e12, found[f"code{k:02d}"][1] * 1e12) for k in codes}
+    for k, (ip, im) in currents.items():
+        print(f"i_code_{k:02d}_inp_pa = {ip:.3f}")
+        print(f"i_code_{k:02d}_inn_pa = {im:.3f}")
+    figure = worse_pin(currents)
+    delta = trim_delta(figure, c)
     if delta is None:
-        print("trim: no figure: I(inp) does not change sign across codes "
-              + ", ".join(str(k) for k in codes) + " (a current of one sign proves no minimum)")
+        print("trim: no figure: the worse pin's current at codes " + ", ".join(str(k) for k in codes)
+              + f" shows no minimum at {c} with both neighbours above it by more than {TRIM_RESOLUTION_PA} pA")
         return
     print(f"code_delta = {delta}")
+
+
+def bench_mc():
+    if not os.environ.get("SIGNOFF_SEED"):
+        print("mc: no figure: no mismatch seed ($SIGNOFF_SEED is empty), so the run would be the nominal circuit")
+        return
+    found = simulate({"vcm100": {"vcm": 1.0, "code": committed_code()}}, jobs=1)
+    ip, im = found["vcm100"]
+    print(f"iinp_pa = {ip * 1e12:.3f}")
+    print(f"iinn_pa = {im * 1e12:.3f}")
 
 
 def bench_sweep():
@@ -119,7 +158,8 @@ def bench_sweep():
     rows = ["code,i_inp_pa,i_inn_pa"]
     for k in range(16):
         ip, im = found[f"code{k:02d}"]
-        print(f"i_code_{k:02d}_pa = {ip * 1e12:.3f}")
+        print(f"i_code_{k:02d}_inp_pa = {ip * 1e12:.3f}")
+        print(f"i_code_{k:02d}_inn_pa = {im * 1e12:.3f}")
         rows.append(f"{k},{ip * 1e12:.3f},{im * 1e12:.3f}")
     (Path(os.environ.get("SIGNOFF_DIR", ".")) / "sweep.csv").write_text("\n".join(rows) + "\n")
 
@@ -129,8 +169,8 @@ if __name__ == "__main__":
     if len(sys.argv) == 4 and sys.argv[2] == "--tol":
         TOL = float(sys.argv[3])
     elif len(sys.argv) != 2:
-        sys.exit("usage: iin.py iin|trim|sweep [--tol SCALE]")
-    benches = {"iin": bench_iin, "trim": bench_trim, "sweep": bench_sweep}
+        sys.exit("usage: iin.py iin|trim|sweep|mc [--tol SCALE]")
+    benches = {"iin": bench_iin, "trim": bench_trim, "sweep": bench_sweep, "mc": bench_mc}
     if mode not in benches:
         sys.exit(f"usage: iin.py {'|'.join(benches)}")
     try:

@@ -1,8 +1,14 @@
 iin_run: whole IP at gain 100 behind the electrode, EMF = V_cm, sequencer acting (input current)
-* Run by benches/iin.py (the iin and trim benches), which sets vcm and code, and reads iin.dat.
-* Period-averaged current at each pin through 0 V ammeters right at the pins (vinp, vinn), over
-* the whole clk periods of 220-300 us: by then the electrode (tau = 1 MOhm * 15 pF) and the
-* chopper's common-mode node cm (R_sense * ~0.2 pF) have settled from the first edge.
+* Run by benches/iin.py (the iin, trim, iin_mc and sweep benches), which sets vcm and code, and
+* reads iin.dat. The current at each pin goes through a 0 V ammeter right at the pin (vinp, vinn)
+* and is integrated by a charge meter (fqinp/cqinp, fqinn/cqinn): ngspice integrates it on 10 fF
+* with the same formula and time steps as the circuit's own capacitors, so the meter's change over
+* whole clk periods is the charge that went through the pin. A trapezoid average of the sampled
+* ammeter current is not: with gear the capacitors' currents do not sum to their charge under the
+* trapezoid rule, which read -18 pA at inn for a true +1.8 pA (design review R18, doc/inn_trace.md).
+* The meters are read at 217.5 and 297.5 us, a quarter period away from the chopping edges: by then
+* the electrode (tau = 1 MOhm * 15 pF) and the chopper's common-mode node cm (R_sense * ~0.2 pF)
+* have settled from the first edge. The electrode's own current (R_m, C_m, C_p) checks the inp meter.
 * Tolerances: gear, reltol 1e-4, abstol 10 pA, vntol 10 uV, chgtol 1 fC, at most 100 ns a step, and
 * xtrtol 7 (ngspice otherwise cuts the truncation tolerance to 1 for the co-simulated logic);
 * make iin-tolerance reruns it with reltol, abstol, vntol and chgtol halved (benches/iin.py --tol 0.5;
@@ -16,11 +22,17 @@ iin_run: whole IP at gain 100 behind the electrode, EMF = V_cm, sequencer acting
 .param t_ramp=2u
 .include rig.spice
 .option method=gear xtrtol=7 reltol=1e-4 abstol=1e-11 vntol=1e-5 chgtol=1e-15
+* charge meters at the pins: v(qinp) = integral of I(inp) / 10 fF (1 pA over 80 us: 8 mV)
+fqinp 0 qinp vinp 1
+cqinp qinp 0 10f
+fqinn 0 qinn vinn 1
+cqinn qinn 0 10f
+.ic v(qinp)=0 v(qinn)=0
 .control
 set wr_singlescale
 set wr_vecnames
-save i(vinp) i(vinn) v(out) v(ref) v(xdut.ga) v(xdut.gb) v(xdut.xop.vamp)
+save v(qinp) v(qinn) v(emf) v(ex) v(out) v(ref) v(xdut.ga) v(xdut.gb) v(xdut.xop.vamp)
 tran 10n 300u 0 100n uic
-wrdata iin.dat i(vinp) i(vinn) v(out) v(ref) v(xdut.ga) v(xdut.gb) v(xdut.xop.vamp)
+wrdata iin.dat v(qinp) v(qinn) v(emf) v(ex) v(out) v(ref) v(xdut.ga) v(xdut.gb) v(xdut.xop.vamp)
 rusage all
 .endc

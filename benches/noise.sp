@@ -1,10 +1,13 @@
 noise: input-referred thermal noise floor at the chopping frequency, choppers static
 * .noise of the closed gain-100 loop (network Rg = 1 rhigh unit, Rf = 99 units; design review R6)
-* with a 0 Ohm source at inp and phase A forced on ga through a 1 GOhm noiseless resistor (R9).
+* with a 0 Ohm source at inp and phase A forced on ga through a 10 MOhm noiseless resistor (R9).
 * An estimate: ngspice has no periodic noise analysis and its devices are silent in transient, so
 * the chopped circuit's floor is taken as the static circuit's at 100 kHz, the chopping frequency.
 * Negative feedback is asserted (R9): out within 0.1 V of V_cm at .op (the static phase is not
-* chopped, so its offset is not removed) and a closed-loop gain within 5 % of 100 at 1 kHz.
+* chopped, so its offset is not removed), a closed-loop gain within 5 % of 100 at 1 kHz, and a
+* closed-loop phase that lags at 10 kHz. The .op can also settle on a positive-feedback loop's
+* balance point, where out and the gain's magnitude look the same; there the closed loop's pole
+* lies in the right half-plane and its phase leads instead.
 * One resistor's contribution (Rg) is printed, to show that the kit's resistors make noise.
 * Tolerances: reltol 1e-4, up to 5000 Newton iterations for the .op (itl1).
 .include ../netlist/opamp.spice
@@ -32,16 +35,18 @@ echo "out_op_v = $&vout_op"
 ac dec 5 100 10k
 let acl = real(v(out))
 meas ac gcl find acl at=1k
+let aci = imag(v(out))
+meas ac gcl_im find aci at=10k
 noise v(out) vin lin 2 100k 101k
 setplot noise1
 let vnn = inoise_spectrum[0]*1e9
 let von = onoise_spectrum[0]*1e9
 echo "vn_out_nv = $&von"
 
-if (abs(op1.vout_op - op1.vcm_op) lt 0.1) & (abs(ac1.gcl - 100) lt 5)
+if (abs(op1.vout_op - op1.vcm_op) lt 0.1) & (abs(ac1.gcl - 100) lt 5) & (ac1.gcl_im lt 0)
   echo "vn_nv = $&vnn"
 else
-  echo "noise: no figure: feedback is not negative (out at .op or gain at 1 kHz off)"
+  echo "noise: no figure: feedback is not negative (out at .op, gain at 1 kHz or phase at 10 kHz off)"
 end
 rusage all
 .endc

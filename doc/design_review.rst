@@ -55,10 +55,10 @@ H high, M medium, L low. "Later" names the part of the work that brings a check 
      - M
      - Trim bench runs c-1, c, c+1 in parallel; tolerances stated in each deck (xtrtol 7, reltol
        1e-4); the 16-code sweep is a make target.
-     - CI prints each bench's time; make iin-tolerance (tolerances halved), run once
-       (doc/iin_tolerance.md): I(inp) moved by at most 0.64 pA, I(inn) by up to 4.6 pA, more than
-       the 2 pA asked: open, for the corners issue. The offset half of that check (< 0.5 uV) is not
-       built yet.
+     - CI prints each bench's time; make iin-tolerance (tolerances halved, doc/iin_tolerance.md):
+       both pins move by at most 0.03 pA since the charge meters (R18). The offset bench was run
+       once each way at typical: 5.70 and 5.71 uV (first-cut core), against the 0.5 uV asked; no
+       make target holds that check yet.
    * - R6
      - Noise at fast: electrode's real part and a 10 kOhm network push the floor to 33.5 nV.
      - M
@@ -94,6 +94,65 @@ H high, M medium, L low. "Later" names the part of the work that brings a check 
      - L
      - chop_en has its own shifter: seven instances in netlist/gwalen.spice, each its own.
      - the top-level netlist (xlsen, xlsce, xlsck, xlst0-3).
+
+Findings on the first cut: input current over mismatch, the inn current and the trim
+------------------------------------------------------------------------------------------
+
+The first cut was run outside CI before these repairs (the architecture's review of the first cut,
+R14, R18, R20 and R21). Each fix below was made in this project and is covered as named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 4 32 27
+
+   * - #
+     - Failing case
+     - Sev.
+     - Fix in the design
+     - Test or run that covers it
+   * - R14
+     - Input current over mismatch, tt, 1.0 V: sigma about 22 pA at each pin, of opposite sign at
+       the two pins, beyond the trim's reach.
+     - H
+     - The switches' channel charge sets it: a part of each switch's charge leaves on the pair's
+       gate node and reaches the other input at the next phase. The kit's 3 nm of channel-length
+       mismatch per device dominates (7.6 pA per sigma for one 8 um switch; threshold, width,
+       clamps, capacitors, resistors and the pair each under 0.5 pA). Each switch is now four
+       separate 1 um units, 4 um in all: sigma 15.2 -> 4.0 pA at each pin on the core alone.
+     - iin_mismatch_inp and iin_mismatch_inn (10 samples, tt, whole IP); make iin-mechanism
+       (doc/iin_mechanism.md: one device moved at a time, and 30 samples of the core as designed,
+       with mismatch in the switches only, and with the first cut's switches); make iin-mc
+       (doc/iin_mc.md, 30 samples of the whole IP).
+   * - R18
+     - inn carried a steady -18 to -22 pA, moving 4.6 pA with the tolerances halved.
+     - M
+     - Not a circuit current: the iin bench's trapezoid average of gear-integrated ammeter currents
+       was wrong by about -20 pA at inn. Each pin now has a charge meter (the ammeter current
+       integrated by ngspice itself), checked at inp against the electrode's own current. The true
+       current is a differential 1.7 pA (typical, first-cut core): the switches hand the pair's
+       gate capacitance between the inputs while the loop's residual sits across them.
+     - make inn-trace (doc/inn_trace.md: every terminal of chop_in, the pair and the network, by
+       meter, trapezoid and method=trap); make iin-tolerance (doc/iin_tolerance.md: both pins move
+       by at most 0.03 pA with the tolerances halved).
+   * - R20
+     - The trim could not be chosen: the worse pin's curve had no minimum inside the range, and
+       ampgen's code 11 passed vdda - 0.3 V at slow.
+     - H
+     - ampgen: the replica (four switch units) is a diode at the foot of a current-fed rppd
+       string, and the code picks a tap: code 0 >= 1.61 V (R_on <= 3 kOhm), code 15 <= 2.65 V
+       (vdda - 0.3 V at slow) at every corner and at the 3.0 V fast and 3.6 V slow crossings. The
+       trim bench gives a figure only when the worse pin's current at the committed code lies
+       0.1 pA below both neighbours. With the balanced core the curve rises 0.02 pA a code and
+       has no such minimum: the untrimmed code 8 is held and the trim row stays pending.
+     - ampgen block bench (bounds checked in the deck); make trim-sweep (doc/trim_sweep.md); the
+       trim row (pending with three attempts, doc/attempts/trim.md).
+   * - R21
+     - A max-only row on the worse pin's magnitude judges a folded normal and misses the negative
+       tail.
+     - H
+     - Two signed rows, one a pin, min -100 and max 100 pA, statistic 3sigma over ten samples,
+       sigma printed by signoff; the 30-sample record whenever the core changes.
+     - iin_mismatch_inp, iin_mismatch_inn; make iin-mc (doc/iin_mc.md).
 
 The run of R9's check
 ---------------------

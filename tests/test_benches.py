@@ -44,29 +44,37 @@ def test_summarize_refuses_a_missing_point():
         iin.summarize(POINTS, {"inp": [1.0, float("nan"), 2.0], "inn": [0.0, 0.0, 0.0]})
 
 
-# --- trim: code_delta needs a sign change ------------------------------------------------------
+# --- trim: code_delta only at a resolved minimum (R20) -----------------------------------------
 
 
-def test_trim_delta_committed_code_is_best():
-    assert iin.trim_delta({7: -12.0, 8: 1.5, 9: 14.0}, 8) == 0
+def test_worse_pin_takes_the_larger_abs_current():
+    assert iin.worse_pin({7: (-3.0, 1.0), 8: (0.5, -2.5)}) == {7: 3.0, 8: 2.5}
 
 
-@pytest.mark.parametrize("current, delta", [
-    ({7: -12.0, 8: 3.0, 9: 2.0}, -1),    # code 9 is better: c - 9
-    ({7: -2.0, 8: 3.0, 9: 9.0}, 1),      # code 7 is better: c - 7
+def test_trim_delta_committed_code_is_a_resolved_minimum():
+    assert iin.trim_delta({7: 1.5, 8: 1.2, 9: 1.4}, 8) == 0
+
+
+@pytest.mark.parametrize("figure", [
+    {7: 1.5, 8: 1.2, 9: 1.25},   # code 9 only 0.05 pA above: not resolved
+    {7: 1.25, 8: 1.2, 9: 1.5},   # the same, the other side
+    {7: 1.0, 8: 1.2, 9: 1.4},    # rising: the minimum lies below c
+    {7: 1.4, 8: 1.2, 9: 1.0},    # falling: the minimum lies above c
+    {7: 1.2, 8: 1.2, 9: 1.2},    # flat
 ])
-def test_trim_delta_points_at_the_better_neighbour(current, delta):
-    assert iin.trim_delta(current, 8) == delta
+def test_trim_delta_refuses_no_resolved_minimum(figure):
+    assert iin.trim_delta(figure, 8) is None
 
 
-def test_trim_delta_refuses_one_sign():
-    assert iin.trim_delta({7: 1.0, 8: 2.0, 9: 3.0}, 8) is None
-    assert iin.trim_delta({7: -3.0, 8: -2.0, 9: -1.0}, 8) is None
+def test_trim_delta_uses_the_resolution_given():
+    assert iin.trim_delta({7: 1.5, 8: 1.2, 9: 1.25}, 8, resolution=0.01) == 0
+    assert iin.trim_delta({7: 1.5, 8: 1.2, 9: 1.5}, 8, resolution=0.5) is None
 
 
-def test_trim_delta_refuses_a_missing_neighbour():
-    assert iin.trim_delta({7: -1.0, 8: 2.0}, 8) is None
-    assert iin.trim_delta({14: -1.0, 15: 2.0}, 15) is None
+def test_trim_delta_refuses_an_edge_or_a_missing_neighbour():
+    assert iin.trim_delta({7: 2.0, 8: 1.0}, 8) is None
+    assert iin.trim_delta({0: 1.0, 1: 2.0}, 0) is None
+    assert iin.trim_delta({14: 2.0, 15: 1.0}, 15) is None
 
 
 # --- deck: the project's includes are read in, $ROOT replaced ---------------------------------

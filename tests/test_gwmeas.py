@@ -96,6 +96,82 @@ def test_period_averages_refuses_windows_outside_data():
     gm.period_averages(t, y, 0.0, T, 4)  # exactly the data: accepted
 
 
+# --- meter_averages and source_averages --------------------------------------------------------
+
+EDGE = 5e-9  # a charge meter's step at a switching edge
+
+
+def meter_wave(n_periods, i0, step=3e-15):
+    """A charge meter's waveform: i0 * t plus steps of +step at k*T and -step at k*T + T/2, each
+    over EDGE (the edges' charge spikes), sampled at every corner: piecewise linear, so exact."""
+    grid = np.linspace(0, n_periods * T, 40 * n_periods + 1)
+    corners = np.concatenate([k * T + np.array([0, EDGE, T / 2, T / 2 + EDGE]) for k in range(n_periods)])
+    t = np.unique(np.concatenate((grid, corners)))
+    ph = np.mod(t, T)
+    spikes = np.interp(ph, [0, EDGE, T / 2, T / 2 + EDGE, T], [0, step, step, 0, 0])
+    return t, i0 * t + spikes
+
+
+@pytest.mark.parametrize("i0", [1.76e-12, -18.5e-12])
+def test_meter_averages_steady_current_through_edge_spikes(i0):
+    t, q = meter_wave(12, i0)
+    avg = gm.meter_averages(t, q, 1.25 * T, T, 8)  # edges of the windows a quarter period in
+    np.testing.assert_allclose(avg, np.full(8, i0), rtol=1e-9, atol=0)
+
+
+def test_meter_averages_ramping_current():
+    # q = a t^2 / 2: the current a t averages to a * (t_start + (k + 1/2) T) over period k
+    a = 1e-6
+    t = np.linspace(0, 10 * T, 100001)
+    avg = gm.meter_averages(t, 0.5 * a * t * t, 2 * T, T, 3)
+    np.testing.assert_allclose(avg, a * (2 * T + (np.arange(3) + 0.5) * T), rtol=1e-6)
+
+
+def test_meter_averages_refuses():
+    t, q = meter_wave(4, 1e-12)
+    with pytest.raises(ValueError):
+        gm.meter_averages(t, q, 0.5 * T, T, 4)  # past the data
+    with pytest.raises(ValueError):
+        gm.meter_averages(t[::-1], q, 0.25 * T, T, 2)  # time runs back
+    with pytest.raises(ValueError):
+        gm.meter_averages(t, q[:-1], 0.25 * T, T, 2)  # lengths differ
+    bad = q.copy()
+    bad[7] = np.nan
+    with pytest.raises(ValueError):
+        gm.meter_averages(t, bad, 0.25 * T, T, 2)
+    with pytest.raises(ValueError):
+        gm.meter_averages(t, q, 0.25 * T, T, 0)
+
+
+def test_source_averages_electrode_closed_form():
+    # source v_src = 1 + u t; pin v_pin = 1 - r i0 + triangle (zero mean) + s t. Over period k:
+    # i0 + (u - s) t_mid / r from the resistor, + c_series (u - s) - c_shunt s from the capacitors
+    r, i0, u, s, cs, cp = 1e6, 2e-12, 0.3, 0.1, 5e-12, 2e-12
+    t = np.linspace(0, 10 * T, 4001)  # triangle corners at multiples of T/4: on the grid
+    tri = 1e-4 * np.interp(np.mod(t, T), [0, T / 4, 3 * T / 4, T], [0, 1, -1, 0])
+    v_src = 1 + u * t
+    v_pin = 1 - r * i0 + tri + s * t
+    t0 = 2 * T
+    avg = gm.source_averages(t, v_src, v_pin, r, cs, cp, t0, T, 4)
+    mid = t0 + (np.arange(4) + 0.5) * T
+    expect = i0 + (u - s) * mid / r + cs * (u - s) - cp * s
+    np.testing.assert_allclose(avg, expect, rtol=1e-9, atol=0)
+    assert expect[0] == pytest.approx(7.8e-12, rel=1e-9)  # 2 + 5 + 1 - 0.2 pA: each term shows
+
+
+def test_source_averages_refuses():
+    t = np.linspace(0, 4 * T, 401)
+    v = np.ones_like(t)
+    with pytest.raises(ValueError):
+        gm.source_averages(t, v, v, 0.0, 5e-12, 5e-12, 0.0, T, 2)
+    with pytest.raises(ValueError):
+        gm.source_averages(t, v, v, 1e6, -5e-12, 5e-12, 0.0, T, 2)
+    with pytest.raises(ValueError):
+        gm.source_averages(t, v, v[:-3], 1e6, 5e-12, 5e-12, 0.0, T, 2)
+    with pytest.raises(ValueError):
+        gm.source_averages(t, v, v, 1e6, 5e-12, 5e-12, 3.5 * T, T, 2)
+
+
 # --- settle_time -------------------------------------------------------------------------------
 
 

@@ -2,7 +2,7 @@
 
     python3 tools/plots.py build/signoff/gwalen
 
-- trim_sweep.png: input current at inp against the trim code (from doc/trim_sweep.md, the record
+- trim_sweep.png: input current at each pin against the trim code (from doc/trim_sweep.md, the record
   of make trim-sweep), typical, 1.0 V common mode;
 - iin_vcm.png: period-averaged current at each pin against common mode, each corner, at the
   committed trim code (the iin bench's printed figures in RUN/spec/iin/CORNER/command.log);
@@ -30,15 +30,19 @@ STYLE = {"tt": "k-", "slow": "b--", "fast": "r-."}
 
 
 def trim_sweep():
-    rows = re.findall(r"^\| (\d+) \| (-?[\d.]+) \|$", (ROOT / "doc" / "trim_sweep.md").read_text(), re.M)
+    rows = re.findall(r"^\| (\d+) \| (-?[\d.]+) \| (-?[\d.]+) \| [\d.]+ \|$",
+                      (ROOT / "doc" / "trim_sweep.md").read_text(), re.M)
     if len(rows) != 16:
         raise SystemExit("plots: doc/trim_sweep.md does not hold 16 codes")
     fig, ax = plt.subplots(figsize=(4.2, 3))
-    ax.plot([int(c) for c, _ in rows], [float(i) for _, i in rows], "ko-", ms=3)
+    codes = [int(r[0]) for r in rows]
+    ax.plot(codes, [float(r[1]) for r in rows], "ko-", ms=3, label="inp")
+    ax.plot(codes, [float(r[2]) for r in rows], "bs--", ms=3, label="inn")
     ax.axhline(0, color="0.6", lw=0.8)
     ax.set_xlabel("trim code")
-    ax.set_ylabel("I(inp), pA")
+    ax.set_ylabel("input current, pA")
     ax.set_title("Input current vs trim code (tt, 1.0 V)", fontsize=9)
+    ax.legend(fontsize=7)
     fig.tight_layout()
     fig.savefig(OUT / "trim_sweep.png", dpi=110)
 

@@ -1,110 +1,69 @@
 """ampgen: device list for tools/schgen.py (the schematic blocks/ampgen/ampgen.sch is drawn from it).
 
-  ampgen: vamp = m*|VGS(MR)| + |VGS(MFO)|, m = 1 + Rb/Ra set by the string tap that t3..t0 select
-  MR replicates the input switches (sg13_hv_pmos, L = 0.45u, n-well on its source): vamp tracks their |V_T|, not vdda
-  en low: feeds open (MSB, MSF), vtop and vamp to vssa; only leakage flows
+  ampgen: vamp = |VGS(MFO)| + |VGS(MR)| + I*R(tap), I = 2.5 uA (half unit from vbp)
+  MR replicates one input switch (four 1u/0.45u sg13_hv_pmos units, n-well on source) as a diode at
+  the foot of an rppd string; the string carries MR's current, and t3..t0 pick its tap
+  (16 equal steps). A PMOS follower (MFO) buffers the tap to vamp, with a cmim reservoir.
+  Tracking: one |VGS| of the replica and one of the follower (about +-0.23 V at slow/fast); the
+  string's drop does not track, since I*R follows the bias's own I*R_rppd (about +-5 %).
+  The first cut's multiplier (m = 1.2..3.2 on the replica, vamp 1.47x higher at slow than at fast)
+  left no code range that met both bounds at every corner (R20).
+  en low: feeds open (MSB, MSF), string top and vamp to vssa (d, taps and g follow through the
+  string); only leakage flows
 """
+
+# string: base 5 x 31u (d to tp0, 77 kOhm: sets code 0), steps 15 x 28.3u (14.5 kOhm: ~36 mV a code)
+BASE_L, STEP_L = "31e-6", "28.3e-6"
+
+DEVICES = [
+    ('row', 'feed, replica and string'),
+    ('pmos', 'MB', 'fb', 'vbp', 'vdda', 'vdda', '4u', '4u', "half unit: twin of the bias's 4u/4u diode, 2.5 uA into string and replica"),
+    ('pmos', 'MSB', 'tp15', 'en_b', 'fb', 'vdda', '4u', '0.45u', 'en low: feed off'),
+    ('nmos', 'MDT', 'tp15', 'en_b', 'vssa', 'vssa', '1u', '0.45u', 'en low: string to vssa'),
+    ('pmos', 'MR1', 'vssa', 'vssa', 'd', 'd', '1u', '0.45u', 'replica: switch unit 1u/0.45u, n-well on source; 4 units at 0.63 uA/um, near V_T'),
+    ('pmos', 'MR2', 'vssa', 'vssa', 'd', 'd', '1u', '0.45u', 'replica unit 2 of 4'),
+    ('pmos', 'MR3', 'vssa', 'vssa', 'd', 'd', '1u', '0.45u', 'replica unit 3 of 4'),
+    ('pmos', 'MR4', 'vssa', 'vssa', 'd', 'd', '1u', '0.45u', 'replica unit 4 of 4'),
+    ('row', 'string: base d to tp0, then 15 equal steps to tp15 (0.5u wide, as the bias resistor: I*R tracks it)'),
+]
+for i in range(5):
+    a = 'd' if i == 0 else f'rb{i}'
+    b = 'tp0' if i == 4 else f'rb{i + 1}'
+    DEVICES.append(('rppd', f'RB{i + 1}', a, b, 'vssa', '0.5e-6', BASE_L, 'base: code 0 >= 1.56 V at fast'))
+for k in range(15):
+    DEVICES.append(('rppd', f'RS{k + 1}', f'tp{k}', f'tp{k + 1}', 'vssa', '0.5e-6', STEP_L, 'step: code 15 <= vdda - 0.3 V at slow'))
+
+# mux: a binary tree of hv transmission gates, t0 at the taps, t3 at g
+DEVICES.append(('row', 'tap mux: hv transmission gates, t0 at the taps, t3 next to g'))
+lvl = [f'tp{k}' for k in range(16)]
+for s in range(4):
+    nxt = []
+    for j in range(len(lvl) // 2):
+        out = f'a{s + 1}_{j}' if s < 3 else 'g'
+        for h, src in ((0, lvl[2 * j]), (1, lvl[2 * j + 1])):
+            on, off = (f't{s}_b', f't{s}') if h == 0 else (f't{s}', f't{s}_b')
+            why = f"bit t{s} {'low' if h == 0 else 'high'}: pass {src}"
+            DEVICES.append(('nmos', f'MN{s + 1}_{2 * j + h}', out, on, src, 'vssa', '1u', '0.45u', why))
+            DEVICES.append(('pmos', f'MP{s + 1}_{2 * j + h}', out, off, src, 'vdda', '1u', '0.45u', why))
+        nxt.append(out)
+    lvl = nxt
+
+DEVICES += [
+    ('row', 'follower and reservoir'),
+    ('pmos', 'MF1', 'ff', 'vbp', 'vdda', 'vdda', '8u', '4u', 'unit: 5 uA follower bias; saturated to vamp = vdda - 0.3 V at slow'),
+    ('pmos', 'MSF', 'vamp', 'en_b', 'ff', 'vdda', '8u', '0.45u', 'en low: off; wide, ~5 mV of headroom'),
+    ('pmos', 'MFO', 'vssa', 'g', 'vamp', 'vamp', '1u', '0.45u', 'follower: switch unit, n-well on source; 5 uA/um, its |VGS| spreads +-0.10 V'),
+    ('nmos', 'MDA', 'vamp', 'en_b', 'vssa', 'vssa', '1u', '0.45u', 'en low: vamp to vssa'),
+    ('cmim', 'CR1', 'vamp', 'vssa', '52e-6', '52e-6', 'reservoir 4 x 4 pF: 0.6 pC per edge -> droop < 50 mV'),
+    ('cmim', 'CR2', 'vamp', 'vssa', '52e-6', '52e-6', 'reservoir 2 of 4'),
+    ('cmim', 'CR3', 'vamp', 'vssa', '52e-6', '52e-6', 'reservoir 3 of 4'),
+    ('cmim', 'CR4', 'vamp', 'vssa', '52e-6', '52e-6', 'reservoir 4 of 4'),
+]
 
 BLOCK = dict(
     name="ampgen",
-    title="ampgen: vamp = m*|VGS(MR)| + |VGS(MFO)|, m = 1 + Rb/Ra set by the string tap that t3..t0 select",
+    title="ampgen: vamp = |VGS(MFO)| + |VGS(MR)| + I*R(tap), I = 2.5 uA; t3..t0 pick one of 16 equal string taps",
     ports=[('vdda', 'io'), ('vssa', 'io'), ('en', 'in'), ('en_b', 'in'), ('vbp', 'in'), ('t0', 'in'), ('t0_b', 'in'), ('t1', 'in'), ('t1_b', 'in'), ('t2', 'in'), ('t2_b', 'in'), ('t3', 'in'), ('t3_b', 'in'), ('vamp', 'io')],
     ncol=6,
-    devices=[
-        ('pmos', 'MB1', 'fb', 'vbp', 'vdda', 'vdda', '8u', '4u', 'unit: 5 uA into the multiplier'),
-        ('pmos', 'MB2', 'fb', 'vbp', 'vdda', 'vdda', '4u', '4u', 'half unit: feed 7.5 uA in all (string <= 5.5 uA + MR)'),
-        ('pmos', 'MSB', 'vtop', 'en_b', 'fb', 'vdda', '4u', '0.45u', 'en low: feed off'),
-        ('pmos', 'MR', 'vssa', 'g', 'vtop', 'vtop', '16u', '0.45u', 'switch replica: L = 0.45u, n-well on source, ~0.1-0.3 uA/um (near V_T)'),
-        ('cmim', 'CT', 'vtop', 'vssa', '26e-6', '26e-6', '1 pF: dominant pole of the MR shunt loop (tap RC ~10 ns)'),
-        ('pmos', 'MF1', 'ff', 'vbp', 'vdda', 'vdda', '8u', '4u', 'unit: 5 uA follower bias, charges 16 pF in ~8 us, 0.6 pC in 0.12 us'),
-        ('pmos', 'MSF', 'vamp', 'en_b', 'ff', 'vdda', '8u', '0.45u', 'en low: off; wide, ~10 mV of headroom'),
-        ('pmos', 'MFO', 'vssa', 'vtop', 'vamp', 'vamp', '20u', '0.45u', 'follower: same L and density as MR (~0.25 uA/um), its |VGS| tracks too'),
-        ('cmim', 'CR1', 'vamp', 'vssa', '52e-6', '52e-6', 'reservoir: 0.6 pC per edge -> droop < 50 mV'),
-        ('cmim', 'CR2', 'vamp', 'vssa', '52e-6', '52e-6', 'reservoir: 0.6 pC per edge -> droop < 50 mV'),
-        ('cmim', 'CR3', 'vamp', 'vssa', '52e-6', '52e-6', 'reservoir: 0.6 pC per edge -> droop < 50 mV'),
-        ('cmim', 'CR4', 'vamp', 'vssa', '52e-6', '52e-6', 'reservoir: 0.6 pC per edge -> droop < 50 mV'),
-        ('nmos', 'MDA', 'vamp', 'en_b', 'vssa', 'vssa', '1u', '0.45u', 'en low: vamp to vssa'),
-        ('nmos', 'MDT', 'vtop', 'en_b', 'vssa', 'vssa', '1u', '0.45u', 'en low: vtop to vssa'),
-        ('rppd', 'R1', 'vtop', 'vtop_1', 'vssa', '0.5e-6', '57.14e-6', 'sets m at the tap: vtop to tp15'),
-        ('rppd', 'R2', 'vtop_1', 'vtop_2', 'vssa', '0.5e-6', '57.14e-6', 'sets m at the tap: vtop to tp15'),
-        ('rppd', 'R3', 'vtop_2', 'vtop_3', 'vssa', '0.5e-6', '57.14e-6', 'sets m at the tap: vtop to tp15'),
-        ('rppd', 'R4', 'vtop_3', 'tp15', 'vssa', '0.5e-6', '57.14e-6', 'sets m at the tap: vtop to tp15'),
-        ('rppd', 'R5', 'tp15', 'tp14', 'vssa', '0.5e-6', '11.92e-6', 'sets m at the tap: tp15 to tp14'),
-        ('rppd', 'R6', 'tp14', 'tp13', 'vssa', '0.5e-6', '12.92e-6', 'sets m at the tap: tp14 to tp13'),
-        ('rppd', 'R7', 'tp13', 'tp12', 'vssa', '0.5e-6', '14.07e-6', 'sets m at the tap: tp13 to tp12'),
-        ('rppd', 'R8', 'tp12', 'tp11', 'vssa', '0.5e-6', '15.42e-6', 'sets m at the tap: tp12 to tp11'),
-        ('rppd', 'R9', 'tp11', 'tp10', 'vssa', '0.5e-6', '17.00e-6', 'sets m at the tap: tp11 to tp10'),
-        ('rppd', 'R10', 'tp10', 'tp9', 'vssa', '0.5e-6', '18.86e-6', 'sets m at the tap: tp10 to tp9'),
-        ('rppd', 'R11', 'tp9', 'tp8', 'vssa', '0.5e-6', '21.07e-6', 'sets m at the tap: tp9 to tp8'),
-        ('rppd', 'R12', 'tp8', 'tp7', 'vssa', '0.5e-6', '23.70e-6', 'sets m at the tap: tp8 to tp7'),
-        ('rppd', 'R13', 'tp7', 'tp6', 'vssa', '0.5e-6', '26.89e-6', 'sets m at the tap: tp7 to tp6'),
-        ('rppd', 'R14', 'tp6', 'tp5', 'vssa', '0.5e-6', '30.77e-6', 'sets m at the tap: tp6 to tp5'),
-        ('rppd', 'R15', 'tp5', 'tp4', 'vssa', '0.5e-6', '35.59e-6', 'sets m at the tap: tp5 to tp4'),
-        ('rppd', 'R16', 'tp4', 'tp3', 'vssa', '0.5e-6', '41.64e-6', 'sets m at the tap: tp4 to tp3'),
-        ('rppd', 'R17', 'tp3', 'tp2', 'vssa', '0.5e-6', '49.41e-6', 'sets m at the tap: tp3 to tp2'),
-        ('rppd', 'R18', 'tp2', 'tp1', 'vssa', '0.5e-6', '59.57e-6', 'sets m at the tap: tp2 to tp1'),
-        ('rppd', 'R19', 'tp1', 'tp0', 'vssa', '0.5e-6', '73.25e-6', 'sets m at the tap: tp1 to tp0'),
-        ('rppd', 'R20', 'tp0', 'tp0_1', 'vssa', '0.5e-6', '46.58e-6', 'sets m at the tap: tp0 to vssa'),
-        ('rppd', 'R21', 'tp0_1', 'vssa', 'vssa', '0.5e-6', '46.58e-6', 'sets m at the tap: tp0 to vssa'),
-        ('nmos', 'MN1_0', 'a1_0', 't0_b', 'tp0', 'vssa', '1u', '0.45u', 'bit t0 low: pass tp0'),
-        ('pmos', 'MP1_0', 'a1_0', 't0', 'tp0', 'vdda', '1u', '0.45u', 'bit t0 low: pass tp0'),
-        ('nmos', 'MN1_1', 'a1_0', 't0', 'tp1', 'vssa', '1u', '0.45u', 'bit t0 high: pass tp1'),
-        ('pmos', 'MP1_1', 'a1_0', 't0_b', 'tp1', 'vdda', '1u', '0.45u', 'bit t0 high: pass tp1'),
-        ('nmos', 'MN1_2', 'a1_1', 't0_b', 'tp2', 'vssa', '1u', '0.45u', 'bit t0 low: pass tp2'),
-        ('pmos', 'MP1_2', 'a1_1', 't0', 'tp2', 'vdda', '1u', '0.45u', 'bit t0 low: pass tp2'),
-        ('nmos', 'MN1_3', 'a1_1', 't0', 'tp3', 'vssa', '1u', '0.45u', 'bit t0 high: pass tp3'),
-        ('pmos', 'MP1_3', 'a1_1', 't0_b', 'tp3', 'vdda', '1u', '0.45u', 'bit t0 high: pass tp3'),
-        ('nmos', 'MN1_4', 'a1_2', 't0_b', 'tp4', 'vssa', '1u', '0.45u', 'bit t0 low: pass tp4'),
-        ('pmos', 'MP1_4', 'a1_2', 't0', 'tp4', 'vdda', '1u', '0.45u', 'bit t0 low: pass tp4'),
-        ('nmos', 'MN1_5', 'a1_2', 't0', 'tp5', 'vssa', '1u', '0.45u', 'bit t0 high: pass tp5'),
-        ('pmos', 'MP1_5', 'a1_2', 't0_b', 'tp5', 'vdda', '1u', '0.45u', 'bit t0 high: pass tp5'),
-        ('nmos', 'MN1_6', 'a1_3', 't0_b', 'tp6', 'vssa', '1u', '0.45u', 'bit t0 low: pass tp6'),
-        ('pmos', 'MP1_6', 'a1_3', 't0', 'tp6', 'vdda', '1u', '0.45u', 'bit t0 low: pass tp6'),
-        ('nmos', 'MN1_7', 'a1_3', 't0', 'tp7', 'vssa', '1u', '0.45u', 'bit t0 high: pass tp7'),
-        ('pmos', 'MP1_7', 'a1_3', 't0_b', 'tp7', 'vdda', '1u', '0.45u', 'bit t0 high: pass tp7'),
-        ('nmos', 'MN1_8', 'a1_4', 't0_b', 'tp8', 'vssa', '1u', '0.45u', 'bit t0 low: pass tp8'),
-        ('pmos', 'MP1_8', 'a1_4', 't0', 'tp8', 'vdda', '1u', '0.45u', 'bit t0 low: pass tp8'),
-        ('nmos', 'MN1_9', 'a1_4', 't0', 'tp9', 'vssa', '1u', '0.45u', 'bit t0 high: pass tp9'),
-        ('pmos', 'MP1_9', 'a1_4', 't0_b', 'tp9', 'vdda', '1u', '0.45u', 'bit t0 high: pass tp9'),
-        ('nmos', 'MN1_10', 'a1_5', 't0_b', 'tp10', 'vssa', '1u', '0.45u', 'bit t0 low: pass tp10'),
-        ('pmos', 'MP1_10', 'a1_5', 't0', 'tp10', 'vdda', '1u', '0.45u', 'bit t0 low: pass tp10'),
-        ('nmos', 'MN1_11', 'a1_5', 't0', 'tp11', 'vssa', '1u', '0.45u', 'bit t0 high: pass tp11'),
-        ('pmos', 'MP1_11', 'a1_5', 't0_b', 'tp11', 'vdda', '1u', '0.45u', 'bit t0 high: pass tp11'),
-        ('nmos', 'MN1_12', 'a1_6', 't0_b', 'tp12', 'vssa', '1u', '0.45u', 'bit t0 low: pass tp12'),
-        ('pmos', 'MP1_12', 'a1_6', 't0', 'tp12', 'vdda', '1u', '0.45u', 'bit t0 low: pass tp12'),
-        ('nmos', 'MN1_13', 'a1_6', 't0', 'tp13', 'vssa', '1u', '0.45u', 'bit t0 high: pass tp13'),
-        ('pmos', 'MP1_13', 'a1_6', 't0_b', 'tp13', 'vdda', '1u', '0.45u', 'bit t0 high: pass tp13'),
-        ('nmos', 'MN1_14', 'a1_7', 't0_b', 'tp14', 'vssa', '1u', '0.45u', 'bit t0 low: pass tp14'),
-        ('pmos', 'MP1_14', 'a1_7', 't0', 'tp14', 'vdda', '1u', '0.45u', 'bit t0 low: pass tp14'),
-        ('nmos', 'MN1_15', 'a1_7', 't0', 'tp15', 'vssa', '1u', '0.45u', 'bit t0 high: pass tp15'),
-        ('pmos', 'MP1_15', 'a1_7', 't0_b', 'tp15', 'vdda', '1u', '0.45u', 'bit t0 high: pass tp15'),
-        ('nmos', 'MN2_0', 'a2_0', 't1_b', 'a1_0', 'vssa', '1u', '0.45u', 'bit t1 low: pass a1_0'),
-        ('pmos', 'MP2_0', 'a2_0', 't1', 'a1_0', 'vdda', '1u', '0.45u', 'bit t1 low: pass a1_0'),
-        ('nmos', 'MN2_1', 'a2_0', 't1', 'a1_1', 'vssa', '1u', '0.45u', 'bit t1 high: pass a1_1'),
-        ('pmos', 'MP2_1', 'a2_0', 't1_b', 'a1_1', 'vdda', '1u', '0.45u', 'bit t1 high: pass a1_1'),
-        ('nmos', 'MN2_2', 'a2_1', 't1_b', 'a1_2', 'vssa', '1u', '0.45u', 'bit t1 low: pass a1_2'),
-        ('pmos', 'MP2_2', 'a2_1', 't1', 'a1_2', 'vdda', '1u', '0.45u', 'bit t1 low: pass a1_2'),
-        ('nmos', 'MN2_3', 'a2_1', 't1', 'a1_3', 'vssa', '1u', '0.45u', 'bit t1 high: pass a1_3'),
-        ('pmos', 'MP2_3', 'a2_1', 't1_b', 'a1_3', 'vdda', '1u', '0.45u', 'bit t1 high: pass a1_3'),
-        ('nmos', 'MN2_4', 'a2_2', 't1_b', 'a1_4', 'vssa', '1u', '0.45u', 'bit t1 low: pass a1_4'),
-        ('pmos', 'MP2_4', 'a2_2', 't1', 'a1_4', 'vdda', '1u', '0.45u', 'bit t1 low: pass a1_4'),
-        ('nmos', 'MN2_5', 'a2_2', 't1', 'a1_5', 'vssa', '1u', '0.45u', 'bit t1 high: pass a1_5'),
-        ('pmos', 'MP2_5', 'a2_2', 't1_b', 'a1_5', 'vdda', '1u', '0.45u', 'bit t1 high: pass a1_5'),
-        ('nmos', 'MN2_6', 'a2_3', 't1_b', 'a1_6', 'vssa', '1u', '0.45u', 'bit t1 low: pass a1_6'),
-        ('pmos', 'MP2_6', 'a2_3', 't1', 'a1_6', 'vdda', '1u', '0.45u', 'bit t1 low: pass a1_6'),
-        ('nmos', 'MN2_7', 'a2_3', 't1', 'a1_7', 'vssa', '1u', '0.45u', 'bit t1 high: pass a1_7'),
-        ('pmos', 'MP2_7', 'a2_3', 't1_b', 'a1_7', 'vdda', '1u', '0.45u', 'bit t1 high: pass a1_7'),
-        ('nmos', 'MN3_0', 'a3_0', 't2_b', 'a2_0', 'vssa', '1u', '0.45u', 'bit t2 low: pass a2_0'),
-        ('pmos', 'MP3_0', 'a3_0', 't2', 'a2_0', 'vdda', '1u', '0.45u', 'bit t2 low: pass a2_0'),
-        ('nmos', 'MN3_1', 'a3_0', 't2', 'a2_1', 'vssa', '1u', '0.45u', 'bit t2 high: pass a2_1'),
-        ('pmos', 'MP3_1', 'a3_0', 't2_b', 'a2_1', 'vdda', '1u', '0.45u', 'bit t2 high: pass a2_1'),
-        ('nmos', 'MN3_2', 'a3_1', 't2_b', 'a2_2', 'vssa', '1u', '0.45u', 'bit t2 low: pass a2_2'),
-        ('pmos', 'MP3_2', 'a3_1', 't2', 'a2_2', 'vdda', '1u', '0.45u', 'bit t2 low: pass a2_2'),
-        ('nmos', 'MN3_3', 'a3_1', 't2', 'a2_3', 'vssa', '1u', '0.45u', 'bit t2 high: pass a2_3'),
-        ('pmos', 'MP3_3', 'a3_1', 't2_b', 'a2_3', 'vdda', '1u', '0.45u', 'bit t2 high: pass a2_3'),
-        ('nmos', 'MN4_0', 'g', 't3_b', 'a3_0', 'vssa', '1u', '0.45u', 'bit t3 low: pass a3_0'),
-        ('pmos', 'MP4_0', 'g', 't3', 'a3_0', 'vdda', '1u', '0.45u', 'bit t3 low: pass a3_0'),
-        ('nmos', 'MN4_1', 'g', 't3', 'a3_1', 'vssa', '1u', '0.45u', 'bit t3 high: pass a3_1'),
-        ('pmos', 'MP4_1', 'g', 't3_b', 'a3_1', 'vdda', '1u', '0.45u', 'bit t3 high: pass a3_1'),
-    ],
+    devices=DEVICES,
 )

@@ -9,32 +9,97 @@ Phase A (ca low): ga = cm - dV, S1 inp->g1 and S4 inn->g2 on. Phase B (cb low): 
 The clamps tie the higher of ga, gb to cm, so each gate swings between V_cm (off) and V_cm - dV (on),
 dV ~ vamp * Cc / (Cc + 2 Cgg + Cclamp). Every n-well is cm: V_sb ~ 0 at every common mode.
 No DC path on the gate side, so I(inp) = -I(inn) apart from junction leakage.} -600 -720 0 0 0.3 0.3 {}
-T {why: R_on <= 2.2 kOhm at dV = 1.2 V, ss -40 C (3 kOhm budget, noise);
-L minimum, since Q*R_on = L^2/mu; Q_ch ~ 13 fC at dV = 1.4 V} -600 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -400 -400 0 0 {name=M1 l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {why: each switch is four 1 um units, 4 um in all, each unit its own device.
+A switch on inp moves (Q_inp - Q_inn)/2 per edge into inn through the pair's gate node, so the pins'
+spread over mismatch is set by the switches' channel charge Q = Cox W L (dV - V_T), and the kit's
+3 nm of channel-length mismatch dominates it (threshold, width, clamps, caps: < 0.5 pA per sigma).
+The error is Cox W (dV - V_T) dL, so W is the least that keeps R_on <= 3 kOhm (noise) from
+dV = 1.45 V at every corner, and L is the minimum. Four units, interleaved inp/inn in the layout,
+average four draws of dL: sigma 16 -> 3.3 pA a pin against one 8 um device (core bench).} -600 -560 0 0 0.2 0.2 {}
 T {S1: inp (ip) -> g1, phase A} -360 -440 0 0 0.2 0.2 {}
-C {lab_pin.sym} -420 -400 0 0 {name=l1 sig_type=std_logic lab=ga}
-C {lab_pin.sym} -380 -430 0 1 {name=l2 sig_type=std_logic lab=ip}
-C {lab_pin.sym} -380 -370 0 1 {name=l3 sig_type=std_logic lab=g1}
-C {lab_pin.sym} -380 -400 0 1 {name=l4 sig_type=std_logic lab=cm}
-C {sg13g2_pr/sg13_hv_pmos.sym} -200 -400 0 0 {name=M2 l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -400 -400 0 0 {name=M1a l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -420 -400 0 0 {name=lm1a1 sig_type=std_logic lab=ga}
+C {lab_pin.sym} -380 -430 0 1 {name=lm1a2 sig_type=std_logic lab=ip}
+C {lab_pin.sym} -380 -370 0 1 {name=lm1a3 sig_type=std_logic lab=g1}
+C {lab_pin.sym} -380 -400 0 1 {name=lm1a4 sig_type=std_logic lab=cm}
+C {sg13g2_pr/sg13_hv_pmos.sym} -355 -400 0 0 {name=M1b l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -375 -400 0 0 {name=lm1b5 sig_type=std_logic lab=ga}
+C {lab_pin.sym} -335 -430 0 1 {name=lm1b6 sig_type=std_logic lab=ip}
+C {lab_pin.sym} -335 -370 0 1 {name=lm1b7 sig_type=std_logic lab=g1}
+C {lab_pin.sym} -335 -400 0 1 {name=lm1b8 sig_type=std_logic lab=cm}
+C {sg13g2_pr/sg13_hv_pmos.sym} -310 -400 0 0 {name=M1c l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -330 -400 0 0 {name=lm1c9 sig_type=std_logic lab=ga}
+C {lab_pin.sym} -290 -430 0 1 {name=lm1c10 sig_type=std_logic lab=ip}
+C {lab_pin.sym} -290 -370 0 1 {name=lm1c11 sig_type=std_logic lab=g1}
+C {lab_pin.sym} -290 -400 0 1 {name=lm1c12 sig_type=std_logic lab=cm}
+C {sg13g2_pr/sg13_hv_pmos.sym} -265 -400 0 0 {name=M1d l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -285 -400 0 0 {name=lm1d13 sig_type=std_logic lab=ga}
+C {lab_pin.sym} -245 -430 0 1 {name=lm1d14 sig_type=std_logic lab=ip}
+C {lab_pin.sym} -245 -370 0 1 {name=lm1d15 sig_type=std_logic lab=g1}
+C {lab_pin.sym} -245 -400 0 1 {name=lm1d16 sig_type=std_logic lab=cm}
 T {S4: inn (in) -> g2, phase A} -160 -440 0 0 0.2 0.2 {}
-C {lab_pin.sym} -220 -400 0 0 {name=l5 sig_type=std_logic lab=ga}
-C {lab_pin.sym} -180 -430 0 1 {name=l6 sig_type=std_logic lab=in}
-C {lab_pin.sym} -180 -370 0 1 {name=l7 sig_type=std_logic lab=g2}
-C {lab_pin.sym} -180 -400 0 1 {name=l8 sig_type=std_logic lab=cm}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=M3 l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -200 -400 0 0 {name=M2a l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -220 -400 0 0 {name=lm2a1 sig_type=std_logic lab=ga}
+C {lab_pin.sym} -180 -430 0 1 {name=lm2a2 sig_type=std_logic lab=in}
+C {lab_pin.sym} -180 -370 0 1 {name=lm2a3 sig_type=std_logic lab=g2}
+C {lab_pin.sym} -180 -400 0 1 {name=lm2a4 sig_type=std_logic lab=cm}
+C {sg13g2_pr/sg13_hv_pmos.sym} -155 -400 0 0 {name=M2b l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -175 -400 0 0 {name=lm2b5 sig_type=std_logic lab=ga}
+C {lab_pin.sym} -135 -430 0 1 {name=lm2b6 sig_type=std_logic lab=in}
+C {lab_pin.sym} -135 -370 0 1 {name=lm2b7 sig_type=std_logic lab=g2}
+C {lab_pin.sym} -135 -400 0 1 {name=lm2b8 sig_type=std_logic lab=cm}
+C {sg13g2_pr/sg13_hv_pmos.sym} -110 -400 0 0 {name=M2c l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -130 -400 0 0 {name=lm2c9 sig_type=std_logic lab=ga}
+C {lab_pin.sym} -90 -430 0 1 {name=lm2c10 sig_type=std_logic lab=in}
+C {lab_pin.sym} -90 -370 0 1 {name=lm2c11 sig_type=std_logic lab=g2}
+C {lab_pin.sym} -90 -400 0 1 {name=lm2c12 sig_type=std_logic lab=cm}
+C {sg13g2_pr/sg13_hv_pmos.sym} -65 -400 0 0 {name=M2d l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -85 -400 0 0 {name=lm2d13 sig_type=std_logic lab=ga}
+C {lab_pin.sym} -45 -430 0 1 {name=lm2d14 sig_type=std_logic lab=in}
+C {lab_pin.sym} -45 -370 0 1 {name=lm2d15 sig_type=std_logic lab=g2}
+C {lab_pin.sym} -45 -400 0 1 {name=lm2d16 sig_type=std_logic lab=cm}
 T {S2: inp (ip) -> g2, phase B} 40 -440 0 0 0.2 0.2 {}
-C {lab_pin.sym} -20 -400 0 0 {name=l9 sig_type=std_logic lab=gb}
-C {lab_pin.sym} 20 -430 0 1 {name=l10 sig_type=std_logic lab=ip}
-C {lab_pin.sym} 20 -370 0 1 {name=l11 sig_type=std_logic lab=g2}
-C {lab_pin.sym} 20 -400 0 1 {name=l12 sig_type=std_logic lab=cm}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -400 0 0 {name=M4 l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=M3a l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 -400 0 0 {name=lm3a1 sig_type=std_logic lab=gb}
+C {lab_pin.sym} 20 -430 0 1 {name=lm3a2 sig_type=std_logic lab=ip}
+C {lab_pin.sym} 20 -370 0 1 {name=lm3a3 sig_type=std_logic lab=g2}
+C {lab_pin.sym} 20 -400 0 1 {name=lm3a4 sig_type=std_logic lab=cm}
+C {sg13g2_pr/sg13_hv_pmos.sym} 45 -400 0 0 {name=M3b l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 25 -400 0 0 {name=lm3b5 sig_type=std_logic lab=gb}
+C {lab_pin.sym} 65 -430 0 1 {name=lm3b6 sig_type=std_logic lab=ip}
+C {lab_pin.sym} 65 -370 0 1 {name=lm3b7 sig_type=std_logic lab=g2}
+C {lab_pin.sym} 65 -400 0 1 {name=lm3b8 sig_type=std_logic lab=cm}
+C {sg13g2_pr/sg13_hv_pmos.sym} 90 -400 0 0 {name=M3c l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 70 -400 0 0 {name=lm3c9 sig_type=std_logic lab=gb}
+C {lab_pin.sym} 110 -430 0 1 {name=lm3c10 sig_type=std_logic lab=ip}
+C {lab_pin.sym} 110 -370 0 1 {name=lm3c11 sig_type=std_logic lab=g2}
+C {lab_pin.sym} 110 -400 0 1 {name=lm3c12 sig_type=std_logic lab=cm}
+C {sg13g2_pr/sg13_hv_pmos.sym} 135 -400 0 0 {name=M3d l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 115 -400 0 0 {name=lm3d13 sig_type=std_logic lab=gb}
+C {lab_pin.sym} 155 -430 0 1 {name=lm3d14 sig_type=std_logic lab=ip}
+C {lab_pin.sym} 155 -370 0 1 {name=lm3d15 sig_type=std_logic lab=g2}
+C {lab_pin.sym} 155 -400 0 1 {name=lm3d16 sig_type=std_logic lab=cm}
 T {S3: inn (in) -> g1, phase B} 240 -440 0 0 0.2 0.2 {}
-C {lab_pin.sym} 180 -400 0 0 {name=l13 sig_type=std_logic lab=gb}
-C {lab_pin.sym} 220 -430 0 1 {name=l14 sig_type=std_logic lab=in}
-C {lab_pin.sym} 220 -370 0 1 {name=l15 sig_type=std_logic lab=g1}
-C {lab_pin.sym} 220 -400 0 1 {name=l16 sig_type=std_logic lab=cm}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -400 0 0 {name=M4a l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 180 -400 0 0 {name=lm4a1 sig_type=std_logic lab=gb}
+C {lab_pin.sym} 220 -430 0 1 {name=lm4a2 sig_type=std_logic lab=in}
+C {lab_pin.sym} 220 -370 0 1 {name=lm4a3 sig_type=std_logic lab=g1}
+C {lab_pin.sym} 220 -400 0 1 {name=lm4a4 sig_type=std_logic lab=cm}
+C {sg13g2_pr/sg13_hv_pmos.sym} 245 -400 0 0 {name=M4b l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 225 -400 0 0 {name=lm4b5 sig_type=std_logic lab=gb}
+C {lab_pin.sym} 265 -430 0 1 {name=lm4b6 sig_type=std_logic lab=in}
+C {lab_pin.sym} 265 -370 0 1 {name=lm4b7 sig_type=std_logic lab=g1}
+C {lab_pin.sym} 265 -400 0 1 {name=lm4b8 sig_type=std_logic lab=cm}
+C {sg13g2_pr/sg13_hv_pmos.sym} 290 -400 0 0 {name=M4c l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 270 -400 0 0 {name=lm4c9 sig_type=std_logic lab=gb}
+C {lab_pin.sym} 310 -430 0 1 {name=lm4c10 sig_type=std_logic lab=in}
+C {lab_pin.sym} 310 -370 0 1 {name=lm4c11 sig_type=std_logic lab=g1}
+C {lab_pin.sym} 310 -400 0 1 {name=lm4c12 sig_type=std_logic lab=cm}
+C {sg13g2_pr/sg13_hv_pmos.sym} 335 -400 0 0 {name=M4d l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 315 -400 0 0 {name=lm4d13 sig_type=std_logic lab=gb}
+C {lab_pin.sym} 355 -430 0 1 {name=lm4d14 sig_type=std_logic lab=in}
+C {lab_pin.sym} 355 -370 0 1 {name=lm4d15 sig_type=std_logic lab=g1}
+C {lab_pin.sym} 355 -400 0 1 {name=lm4d16 sig_type=std_logic lab=cm}
 C {sg13g2_pr/sg13_hv_pmos.sym} -400 -200 0 0 {name=M5 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {clamp A: ga to cm while gb is low.
 why: small, its gate and drain load

@@ -16,12 +16,12 @@ specification. What is not met or not built yet stands in `signoff/pending`.
 
 ```
             ┌──────────────────────────── opamp (analog, vdda 3.0-3.6 V) ──────────────────────────────┐
- inp ──R_s─┬┤ chop_in: 4 PMOS switches,   │ pair: PMOS,   │ fold: sinks, NMOS cascodes, CH2,│ stage2:    │
- inn ──R_s─┼┤ Cc onto ga/gb, clamps, cm   ├─g1,g2─► tail ─┼─d1,d2─► PMOS mirror with CH3 ───o1─► class A, ├─► out
+ inp ──R_s─┬┤ chop_in: 4 PMOS switches of │ pair: PMOS,   │ fold: sinks, NMOS cascodes, CH2,│ stage2:    │
+ inn ──R_s─┼┤ 4×1 µm units, Cc, clamps, cm├─g1,g2─► tail ─┼─d1,d2─► PMOS mirror with CH3 ───o1─► class A, ├─► out
           C_s  (R_sense from inn)        │ 20 µA         │ (chopped mirror)                 │ Miller Cc  │
             │   ▲ ca, cb (0…vamp)                          ▲ p1_b, p2_b (0…vdda)                        │
             │ clkdrv: break-before-make (input, 60-84 ns gap; output, ~1.6 ns) ◄── ck, chop_en         │
-            │ ampgen: replica-V_GS multiplier, rppd taps = trim, PMOS follower ──► vamp               │
+            │ ampgen: replica diode + current-fed rppd string, tap = trim, PMOS follower ──► vamp     │
             │ bias: self-biased reference with start-up ──► vbp, vbpc, vbn, vbnc (every block)        │
             └────────────▲─────────────────▲──────────────────▲──────────────────────────────────────┘
                  lshift ×7 (vddd → vdda): ck, chop_en, bias_en, trim_q[3:0]

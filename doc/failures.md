@@ -88,3 +88,53 @@ Each entry: what failed, in which run, why, and what changed. Figures are from t
 16. **ngspice control scripts**: `<` and `>` inside `let`/`if` are read as redirection (use lt, gt);
     a `let` after one analysis is lost at the next (name it with its plot, op1.x); a failed `meas`
     keeps its old value (preset, or check it); brace expressions in `.option` fail to parse.
+
+## Issue: input current over mismatch, the inn current and the trim's choice
+
+17. **Input current spread over mismatch, sigma about 22 pA at each pin** (first cut, whole IP, 8
+    fixed-seed samples at typical; R14). Cause: the switches' channel charge. At each opening a part
+    of a switch's charge stays on the pair's gate node and goes to the other input at the next
+    phase, so an inp switch that carries more charge than its inn twin pumps the difference across.
+    The kit draws each device's channel length with 3 nm of sigma whatever its size, 0.67 % of
+    0.45 um, and that term alone moved 7.6 pA per sigma for one 8 um switch; threshold, width,
+    clamps, capacitors, resistors and the pair moved under 0.5 pA (core bench, make
+    iin-mechanism, doc/iin_mechanism.md). Fix: each switch four separate 1 um units (4 um in all,
+    the least width that keeps R_on <= 3 kOhm from dV = 1.45 V at every corner), so the error charge
+    Cox W (dV - V_T) dL halves and four draws of dL average: sigma 15.2 -> 4.0 pA at each pin (core
+    alone, 30 samples) and 4.9 pA (whole IP, 10 samples, code 11). The noise floor at fast rose from
+    27.5 to 28.2 nV/rtHz with the switches' higher R_on.
+18. **The iin bench read -18 to -22 pA at inn, and 4.6 pA less with its tolerances halved.** Cause:
+    the bench averaged the sampled 0 V ammeter current by trapezoids, while ngspice integrated the
+    circuit with gear: under gear with changing steps the capacitors' currents do not add up to their
+    charge by the trapezoid rule, and the chopper's edge spikes (about 185 fC a gate an edge) made
+    that error -20 pA at inn and +1.9 pA at inp (typical, 1.0 V, code 11). Fix: a charge meter at each
+    pin (the ammeter's current copied into 10 fF, integrated by ngspice with the circuit's own formula
+    and steps), read between chopping edges over whole periods and checked at inp against the
+    electrode's own current. The true current is +1.8 pA at inn and -1.8 pA at inp, differential (the
+    chopper hands the pair's gate capacitance between the inputs), and moves 0.03 pA with the
+    tolerances halved (doc/inn_trace.md, doc/iin_tolerance.md, both from the schematic).
+19. **ampgen range unbounded over the corners** (R20; first cut, ampgen_blk at tt/slow/fast): code 0
+    gave 1.13 V at fast (below the 1.56 V that keeps R_on <= 3 kOhm) while slow passed vdda - 0.3 V
+    from code 10 and saturated its follower source; no code range met both bounds. Cause: vamp =
+    m*|VGS(replica)| + |VGS(follower)| with m = 1.2..3.2, so 2.2 to 4.2 |V_GS| tracked |V_T| and vamp
+    at a code was 1.47x higher at slow than at fast. Fix: the replica (four switch units) becomes a
+    diode at the foot of a current-fed rppd string (m = 1) and the code picks a string tap: vamp =
+    |VGS(MFO)| + |VGS(MR)| + I*R, the follower at 5 uA/um. I*R follows the bias's own I*R_rppd
+    (+-5 %), so the bench now takes vbp from the bias block (an ideal 5 uA would give +-9 %).
+    Result (block bench, schematic): code 0 >= 1.610 V, code 15 <= 2.649 V at every corner and at
+    the 3.0 V fast / 3.6 V slow crossings, 36 mV steps at typical.
+20. **Trim code 11 chosen by integration error** (R20). Cause: the first cut's sweep crossed zero
+    at code 11 only through the estimator's error (entry 18). With the charge meters the whole IP's
+    worse-pin current rises 0.02 pA a code (0.84 to 1.12 pA), flatter than the trim bench's
+    0.1 pA resolution. Fix: no code is chosen from it; the untrimmed code 8 is held and the trim row
+    stands pending with three attempts (doc/attempts/trim.md). The trim bench now gives a figure
+    only at a resolved minimum of the worse pin's current.
+21. **Noise bench found no .op at fast after the ampgen change** (signoff sim noise --corner fast:
+    timestep too small in the transient .op). Cause: with ampgen's replica now a diode at the foot
+    of its string, Newton's steps from vamp = 0 did not reach the running state; the static benches
+    already needed starting values (R15, for the next issue). Fix: a .nodeset of vamp at 2.0 V in
+    rig_static.spice beside the others; noise and stability then converge at the three corners
+    (the fast .op still takes about 100 s through ngspice's fallback).
+22. **Core bench's data refused: "time does not increase"** (core_mech, typical). Cause: at the
+    bench pulses' breakpoints ngspice takes steps of a few fs, and wrdata's 10 digits print two
+    times alike. Fix: the deck sets numdgt to 15 before wrdata; the reader's check stays.
