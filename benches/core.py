@@ -141,12 +141,11 @@ def currents(folder, vamp):
     t = d["time"]
     for gate in ("v(ga)", "v(gb)"):
         gm.require_chopping(t, d[gate], 0.8 * vamp, 2 * COUNT, T_AVG)
-    inp, inn = (float(gm.meter_averages(t, Q_METER * d[name], T_AVG, PERIOD, COUNT).mean())
-                for name in ("v(qinp)", "v(qinn)"))
-    source = float(gm.source_averages(t, d["v(ref)"], d["v(ex)"], *ELECTRODE, T_AVG, PERIOD, COUNT).mean())
-    if abs(source - inp) > METER_AGREE:
-        raise RuntimeError(f"{folder}: the inp meter reads {inp * 1e12:.3f} pA, the electrode delivers "
-                           f"{source * 1e12:.3f} pA")
+    try:
+        inp, inn = gm.pin_currents(t, d["v(qinp)"], d["v(qinn)"], d["v(ref)"], d["v(ex)"], Q_METER,
+                                   ELECTRODE, METER_AGREE, T_AVG, PERIOD, COUNT)
+    except gm.Dead as e:
+        raise RuntimeError(f"{folder}: {e}") from None
     return inp * 1e12, inn * 1e12
 
 

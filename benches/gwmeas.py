@@ -27,6 +27,7 @@ __all__ = [
     "period_averages",
     "meter_averages",
     "source_averages",
+    "pin_currents",
     "settle_time",
     "settle_time_periods",
     "adjacent_slopes",
@@ -184,6 +185,21 @@ def source_averages(t, v_src, v_pin, r: float, c_series: float, c_shunt: float,
     resistive = period_averages(t, drop / r, t_start, period, count)
     charge = c_series * np.interp(edges, t, drop) - c_shunt * np.interp(edges, t, v_pin)
     return resistive + np.diff(charge) / period
+
+
+def pin_currents(t, q_inp, q_inn, v_src, v_pin, q_scale: float, electrode, agree: float,
+                 t_start: float, period: float, count: int) -> tuple[float, float]:
+    """Mean currents into inp and inn over whole periods from the benches' charge meters (their
+    voltages times q_scale, the meter's capacitance), with the inp meter checked against the
+    electrode's own current (electrode = (r, c_series, c_shunt) from v_src to v_pin).
+    Raises Dead when the two at inp lie more than agree apart."""
+    inp, inn = (float(meter_averages(t, q_scale * np.asarray(q, dtype=float), t_start, period, count).mean())
+                for q in (q_inp, q_inn))
+    source = float(source_averages(t, v_src, v_pin, *electrode, t_start, period, count).mean())
+    if abs(source - inp) > agree:
+        raise Dead(f"the inp meter reads {inp * 1e12:.3f} pA, the electrode delivers {source * 1e12:.3f} pA "
+                   f"(more than {agree * 1e12:.1f} pA apart)")
+    return inp, inn
 
 
 def settle_time(t, y, target: float, band: float, t_from: float | None = None) -> float:

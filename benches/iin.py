@@ -70,13 +70,11 @@ def simulate(cases, jobs=3):
         out = float(gm.period_averages(t, d["v(out)"], T_AVG, PERIOD, COUNT).mean())
         ref = float(gm.period_averages(t, d["v(ref)"], T_AVG, PERIOD, COUNT).mean())
         gm.require_near(out, ref, 0.1, f"{label}: out against V_cm")
-        ip, im = (float(gm.meter_averages(t, Q_METER * d[name], METER_START, PERIOD, COUNT).mean())
-                  for name in ("v(qinp)", "v(qinn)"))
-        src = float(gm.source_averages(t, d["v(emf)"], d["v(ex)"], *ELECTRODE, METER_START, PERIOD, COUNT).mean())
-        if abs(src - ip) > METER_AGREE:
-            raise RuntimeError(f"{label}: the inp meter reads {ip * 1e12:.3f} pA, the electrode "
-                               f"delivers {src * 1e12:.3f} pA (more than {METER_AGREE * 1e12:.1f} pA apart)")
-        found[label] = (ip, im)
+        try:
+            found[label] = gm.pin_currents(t, d["v(qinp)"], d["v(qinn)"], d["v(emf)"], d["v(ex)"], Q_METER,
+                                           ELECTRODE, METER_AGREE, METER_START, PERIOD, COUNT)
+        except gm.Dead as e:
+            raise RuntimeError(f"{label}: {e}") from None
     return found
 
 

@@ -293,7 +293,9 @@ def conclusion(fig, gear, chop):
         "the tolerances halved) is an artefact of the estimator: under gear with changing steps, "
         "the capacitors' currents do not add up to their charge by the trapezoid rule. With "
         f"method=trap the same average reads {fig['trap_trapz_inn'] * 1e12:+.2f} pA, as its meter does.")
-    at = lambda node, insts: sum(gear[m] for m in chop if m[3] == node and m[1] in insts and m[0] == "chop_in")
+    # a switch is one device or several units (xm2a, xm2b, ...): match the name's stem
+    at = lambda node, insts: sum(gear[m] for m in chop if m[3] == node and m[0] == "chop_in"
+                                 and re.fullmatch(r"(" + "|".join(insts) + r")[a-z]?", m[1]))
     gates = sum(abs(gear[m]) for m in chop if m[0] == "pair" and m[2] == 1)
     wells = sum(gear[m] for m in chop if m[0] == "chop_in" and m[2] == 3)
     out.append(

@@ -7,10 +7,10 @@
 * force_gb: 0 forces ga (the
 * product's static phase); 1 forces gb instead, only for the R9 check (both benches must then fail).
 * The other gate node is held at V_cm through 10 MOhm as well (its off level, where the clamps leave
-* it in operation), since at .op nothing else defines it. 10 MOhm, not 1 GOhm: at fast and 85 C the
-* leakage of the sixteen switch units and the clamps into ga, gb moved a 1 GOhm-forced node by tens
-* of mV and the .op found no solution; against the 255 fF coupling caps (6 MOhm at 100 kHz) and
-* being noiseless, the forcing moves the noise figure by 0.02 nV/rtHz.
+* it in operation), since at .op nothing else defines it. 10 MOhm, not 1 GOhm: with 1 GOhm the
+* node's level rested on the switches' and clamps' leakage, and at fast the .op found no solution
+* with the sixteen switch units; being noiseless and above the 255 fF coupling caps' 6 MOhm at
+* 100 kHz, the forcing moves the noise figure by 0.02 nV/rtHz.
 vdda vdda 0 {vdd}
 vssa vssa 0 0
 ren enh en 1k

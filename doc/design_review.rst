@@ -56,9 +56,10 @@ H high, M medium, L low. "Later" names the part of the work that brings a check 
      - Trim bench runs c-1, c, c+1 in parallel; tolerances stated in each deck (xtrtol 7, reltol
        1e-4); the 16-code sweep is a make target.
      - CI prints each bench's time; make iin-tolerance (tolerances halved, doc/iin_tolerance.md):
-       both pins move by at most 0.03 pA since the charge meters (R18). The offset bench was run
-       once each way at typical: 5.70 and 5.71 uV (first-cut core), against the 0.5 uV asked; no
-       make target holds that check yet.
+       both pins move by at most 0.02 pA since the charge meters (R18). The offset bench's deck
+       was run for two mismatch samples at typical, then again with reltol, abstol, vntol and
+       chgtol halved (a copy of signoff's deck, outside make): 3.85 and 3.86 uV, 4.07 and 4.08 uV,
+       against the 0.5 uV asked; no make target holds that check yet.
    * - R6
      - Noise at fast: electrode's real part and a 10 kOhm network push the floor to 33.5 nV.
      - M
@@ -129,11 +130,12 @@ R14, R18, R20 and R21). Each fix below was made in this project and is covered a
      - Not a circuit current: the iin bench's trapezoid average of gear-integrated ammeter currents
        was wrong by about -20 pA at inn. Each pin now has a charge meter (the ammeter current
        integrated by ngspice itself), checked at inp against the electrode's own current. The true
-       current is a differential 1.7 pA (typical, first-cut core): the switches hand the pair's
-       gate capacitance between the inputs while the loop's residual sits across them.
+       current is differential: 1.7 pA on the first cut, 0.95 pA as designed now (typical, code
+       8). The switches hand the pair's gate capacitance between the inputs while the loop's
+       residual sits across them; no supply path carries more than 0.02 pA.
      - make inn-trace (doc/inn_trace.md: every terminal of chop_in, the pair and the network, by
        meter, trapezoid and method=trap); make iin-tolerance (doc/iin_tolerance.md: both pins move
-       by at most 0.03 pA with the tolerances halved).
+       by at most 0.02 pA with the tolerances halved).
    * - R20
      - The trim could not be chosen: the worse pin's curve had no minimum inside the range, and
        ampgen's code 11 passed vdda - 0.3 V at slow.

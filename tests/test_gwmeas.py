@@ -172,6 +172,30 @@ def test_source_averages_refuses():
         gm.source_averages(t, v, v, 1e6, 5e-12, 5e-12, 3.5 * T, T, 2)
 
 
+def pin_case(i_inp, i_meter_inp, i_inn, r=1e6, c=10e-15):
+    """Meters (volts on c) for steady pin currents, and an electrode carrying i_inp through r."""
+    t = np.linspace(0, 10 * T, 2001)
+    v_src = np.ones_like(t)
+    v_pin = v_src - r * i_inp
+    return t, i_meter_inp * t / c, i_inn * t / c, v_src, v_pin
+
+
+def test_pin_currents_known_answer_and_signs():
+    t, qp, qn, vs, vp = pin_case(-0.95e-12, -0.95e-12, 0.94e-12)
+    inp, inn = gm.pin_currents(t, qp, qn, vs, vp, 10e-15, (1e6, 5e-12, 5e-12), 0.5e-12, 2.25 * T, T, 6)
+    assert inp == pytest.approx(-0.95e-12, rel=1e-9)
+    assert inn == pytest.approx(0.94e-12, rel=1e-9)
+
+
+def test_pin_currents_refuses_a_meter_off_the_electrode():
+    t, qp, qn, vs, vp = pin_case(-0.95e-12, 0.95e-12, 0.94e-12)   # the inp meter's sign swapped
+    with pytest.raises(gm.Dead):
+        gm.pin_currents(t, qp, qn, vs, vp, 10e-15, (1e6, 5e-12, 5e-12), 0.5e-12, 2.25 * T, T, 6)
+    t, qp, qn, vs, vp = pin_case(-0.95e-12, -1.9e-12, 0.94e-12)   # twice the electrode's
+    with pytest.raises(gm.Dead):
+        gm.pin_currents(t, qp, qn, vs, vp, 10e-15, (1e6, 5e-12, 5e-12), 0.5e-12, 2.25 * T, T, 6)
+
+
 # --- settle_time -------------------------------------------------------------------------------
 
 

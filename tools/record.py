@@ -136,22 +136,17 @@ def iin_mechanism_body(text):
             "moves one device by 5 sigma of one of the kit's mismatch parameters and gives the change of",
             "the period-averaged pin currents per sigma (`make iin-mechanism`: core_mech).", "",
             "| device moved | inp, pA per sigma | inn, pA per sigma |", "|---|---|---|"]
-    for key, what in MOVES.items():
-        pair = [figures.get(f"s_{key}_{pin}_pa") for pin in ("inp", "inn")]
+    def pin_pair(name, what, digits):
+        pair = [figures.get(name.format(pin=pin)) for pin in ("inp", "inn")]
         if None in pair:
-            sys.exit(f"record: core_mech printed no s_{key}_*_pa")
-        body.append(f"| {what} | {float(pair[0]):.3f} | {float(pair[1]):.3f} |")
-    for key in ("nominal_inp_pa", "nominal_inn_pa"):
-        if key not in figures:
-            sys.exit(f"record: core_mech printed no {key}")
-    amplitude = {"1.70": "vamp170", "2.35": "nominal", "2.70": "vamp270"}
+            sys.exit(f"record: core_mech printed no {name.format(pin='*')}")
+        return f"| {what} | {float(pair[0]):.{digits}f} | {float(pair[1]):.{digits}f} |"
+
+    body += [pin_pair(f"s_{key}_{{pin}}_pa", what, 3) for key, what in MOVES.items()]
     body += ["", "Without mismatch, against the clock amplitude:", "",
              "| clock amplitude, V | inp, pA | inn, pA |", "|---|---|---|"]
-    for volts, key in amplitude.items():
-        pair = [figures.get(f"{'i_' if key != 'nominal' else ''}{key}_{pin}_pa") for pin in ("inp", "inn")]
-        if None in pair:
-            sys.exit(f"record: core_mech printed no current at {volts} V")
-        body.append(f"| {volts} | {float(pair[0]):.2f} | {float(pair[1]):.2f} |")
+    amplitude = {"1.70": "i_vamp170_{pin}_pa", "2.35": "nominal_{pin}_pa", "2.70": "i_vamp270_{pin}_pa"}
+    body += [pin_pair(name, volts, 2) for volts, name in amplitude.items()]
     body += ["",
              f"Spread over {samples[1]} fixed-seed samples (core_mc; the pair keeps its own mismatch in each):", "",
              "| core | inp, sigma pA | inn, sigma pA |", "|---|---|---|"]

@@ -101,8 +101,8 @@ Each entry: what failed, in which run, why, and what changed. Figures are from t
     iin-mechanism, doc/iin_mechanism.md). Fix: each switch four separate 1 um units (4 um in all,
     the least width that keeps R_on <= 3 kOhm from dV = 1.45 V at every corner), so the error charge
     Cox W (dV - V_T) dL halves and four draws of dL average: sigma 15.2 -> 4.0 pA at each pin (core
-    alone, 30 samples) and 4.9 pA (whole IP, 10 samples, code 11). The noise floor at fast rose from
-    27.5 to 28.2 nV/rtHz with the switches' higher R_on.
+    alone, 30 samples) and 4.6 pA (whole IP, 30 samples, code 8; doc/iin_mc.md). The noise floor at
+    fast rose from 27.5 to 28.2 nV/rtHz with the switches' higher R_on.
 18. **The iin bench read -18 to -22 pA at inn, and 4.6 pA less with its tolerances halved.** Cause:
     the bench averaged the sampled 0 V ammeter current by trapezoids, while ngspice integrated the
     circuit with gear: under gear with changing steps the capacitors' currents do not add up to their
@@ -129,12 +129,22 @@ Each entry: what failed, in which run, why, and what changed. Figures are from t
     0.1 pA resolution. Fix: no code is chosen from it; the untrimmed code 8 is held and the trim row
     stands pending with three attempts (doc/attempts/trim.md). The trim bench now gives a figure
     only at a resolved minimum of the worse pin's current.
-21. **Noise bench found no .op at fast after the ampgen change** (signoff sim noise --corner fast:
-    timestep too small in the transient .op). Cause: with ampgen's replica now a diode at the foot
-    of its string, Newton's steps from vamp = 0 did not reach the running state; the static benches
-    already needed starting values (R15, for the next issue). Fix: a .nodeset of vamp at 2.0 V in
-    rig_static.spice beside the others; noise and stability then converge at the three corners
-    (the fast .op still takes about 100 s through ngspice's fallback).
-22. **Core bench's data refused: "time does not increase"** (core_mech, typical). Cause: at the
+21. **Noise bench found no .op at fast with the new switches** (signoff sim noise --corner fast:
+    gmin and source stepping and the transient .op all failed, NaN at every node). Cause, as far as
+    the runs show (not traced further): the static benches held ga and gb through 1 GOhm only, so
+    their level rested on the switches' and clamps' leakage, which is largest at fast and 85 C;
+    with the sixteen switch units Newton's steps lost it (the same deck converged with the first
+    cut's switches, and with 10 or 100 MOhm forcing). A .nodeset of
+    vamp passed at code 11 and failed again at code 8. Fix: the forcing resistors are 10 MOhm,
+    noiseless; noise and stability converge at the three corners without a vamp nodeset, and the
+    noise figure moves by 0.02 nV/rtHz. The static .op stays fragile until the rest state is
+    defined (R15, the next issue).
+22. **R9 check failed: the noise bench gave a figure with gb forced** (make r9-check, typical,
+    while the vamp nodeset of entry 21 was in). Cause: the .op settled on the positive-feedback
+    loop's balance point, where out sits at V_cm and the closed-loop gain's magnitude is 100, the
+    two things the bench checked. Fix: the bench also requires the closed loop's phase to lag at
+    10 kHz (a right-half-plane pole leads); with gb forced it now gives no figure (out at the rail
+    once the forcing resistors changed, and the phase check stands for the case where it is not).
+23. **Core bench's data refused: "time does not increase"** (core_mech, typical). Cause: at the
     bench pulses' breakpoints ngspice takes steps of a few fs, and wrdata's 10 digits print two
     times alike. Fix: the deck sets numdgt to 15 before wrdata; the reader's check stays.

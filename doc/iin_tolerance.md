@@ -5,21 +5,20 @@ figures from the schematic netlists (signoff sim, kind models), as the command p
 
 | pin, point | tolerances as in the deck, pA | halved, pA | move, pA |
 |---|---|---|---|
-| iinn_vcm050 | 1.775 | 1.769 | 0.006 |
-| iinn_vcm100 | 1.716 | 1.713 | 0.003 |
-| iinn_vcm160 | 1.681 | 1.670 | 0.011 |
-| iinp_vcm050 | -1.769 | -1.767 | 0.002 |
-| iinp_vcm100 | -1.705 | -1.704 | 0.001 |
-| iinp_vcm160 | -1.673 | -1.664 | 0.009 |
+| iinn_vcm050 | 1.044 | 1.023 | 0.021 |
+| iinn_vcm100 | 1.001 | 0.991 | 0.010 |
+| iinn_vcm160 | 0.976 | 0.974 | 0.002 |
+| iinp_vcm050 | -1.039 | -1.021 | 0.018 |
+| iinp_vcm100 | -0.975 | -0.969 | 0.006 |
+| iinp_vcm160 | -0.941 | -0.940 | 0.001 |
 
-Largest move: 0.01 pA (iinn_vcm160), within the 2 pA that the architecture's bench table asks of the iin bench's tolerances.
+Largest move: 0.02 pA (iinn_vcm050), within the 2 pA that the architecture's bench table asks of the iin bench's tolerances.
 
 ```
-command: signoff sim signoff/gwalen.toml iin iin_halftol --corner tt -j 1 (the make target's command, one bench at a time)
-iin tt: iinp_vcm050_pa=-1.769, iinn_vcm050_pa=1.775, iinp_vcm100_pa=-1.705, iinn_vcm100_pa=1.716, iinp_vcm160_pa=-1.673, iinn_vcm160_pa=1.681, iin_pa=1.775, slope_pa_v=0.128
-iin_halftol tt: iinp_vcm050_pa=-1.767, iinn_vcm050_pa=1.769, iinp_vcm100_pa=-1.704, iinn_vcm100_pa=1.713, iinp_vcm160_pa=-1.664, iinn_vcm160_pa=1.67, iin_pa=1.769, slope_pa_v=0.127
-row iin, met on the schematic: 1.775 pA (at most 100) at tt
-row iin_slope, met on the schematic: 0.128 pA/V (at most 20) at tt
-row iin_stretch, met on the schematic: 1.775 pA (at most 20) at tt
+iin tt: iinp_vcm050_pa=-1.039, iinn_vcm050_pa=1.044, iinp_vcm100_pa=-0.975, iinn_vcm100_pa=1.001, iinp_vcm160_pa=-0.941, iinn_vcm160_pa=0.976, iin_pa=1.044, slope_pa_v=0.129
+iin_halftol tt: iinp_vcm050_pa=-1.021, iinn_vcm050_pa=1.023, iinp_vcm100_pa=-0.969, iinn_vcm100_pa=0.991, iinp_vcm160_pa=-0.94, iinn_vcm160_pa=0.974, iin_pa=1.023, slope_pa_v=0.104
+row iin, met on the schematic: 1.044 pA (at most 100) at tt
+row iin_slope, met on the schematic: 0.129 pA/V (at most 20) at tt
+row iin_stretch, met on the schematic: 1.044 pA (at most 20) at tt
 Not a sign-off. Schematic of chop_in, pair, fold, stage2, clkdrv and 3 more; runs in build/signoff/gwalen.sim.iin+iin_halftol/spec
 ```
