@@ -303,7 +303,7 @@ def conclusion(fig, gear, chop):
         f"{at('in', ('xm2', 'xm4')) * 1e12:+.3f} pA, which hand it over g2 and g1 to XM3, XM1 and ip "
         f"({at('ip', ('xm1', 'xm3')) * 1e12:+.3f} pA into the switches from ip); ip to XR2 "
         f"{at('ip', ('xr2',)) * 1e12:+.3f} pA; inp. R_sense (XR1) carries {-cm * 1e12:+.3f} pA from inn to cm, "
-        f"the six wells' bulk terminals {wells * 1e12:+.3f} pA in all, the pair's gates "
+        f"the switches' and clamps' bulk terminals {wells * 1e12:+.3f} pA in all, the pair's gates "
         f"{gates * 1e12:.3f} pA (sum of magnitudes).")
     ratio = fig["switched_cap_pa"] / (fig["gear_meter_inn"] * 1e12)
     verdict = (f"{ratio * 100:.0f} % of the {fig['gear_meter_inn'] * 1e12:+.2f} pA metered (the switches' own "

@@ -4,10 +4,11 @@ Reads startup.dat ($SIGNOFF_DIR) and prints t_bias_us (from en at 5 us to the la
 analog supply current from +-5 % of its final value, the average over 40-45 us) and ifinal_ua.
 The final current must lie within 10 % of the value expected at the corner (EXPECTED_UA), or no
 figure is given (design review R3: a bias that never starts must not pass with t_bias = 0).
-EXPECTED_UA: the analog part at rest, as the first cut's first whole sign-off run measured it at
-each corner (schematic): bias 7.5, amplitude generator 12.5, tail 20, two mirror branches 10 and
-stage 2 40 uA at typical, plus the clock driver and shifters at rest; a bias that is off, stuck
-or off its unit current by more than 10 % is refused.
+EXPECTED_UA: the analog part at rest, as measured at each corner by the clean-clone CI run of the
+mismatch issue (schematic), with out at V_cm and ga held at V_cm - dv_force: bias 7.5, amplitude
+generator 7.5, tail 20, two mirror branches 10 and stage 2 40 uA at typical, plus the clock driver
+at rest; a bias that is off, stuck or off its unit current by more than 10 % is refused. (The first
+cut's 102.1 / 94.7 / 112.9 uA were taken with ga lost from its 1 GOhm forcing and out at the rail.)
 """
 
 import os
@@ -15,7 +16,7 @@ import os
 import gwmeas as gm
 
 T_EN = 5e-6
-EXPECTED_UA = {"tt": 102.1, "slow": 94.7, "fast": 112.9}
+EXPECTED_UA = {"tt": 87.7, "slow": 84.2, "fast": 92.2}
 
 
 def main():

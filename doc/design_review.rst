@@ -30,8 +30,9 @@ H high, M medium, L low. "Later" names the part of the work that brings a check 
      - iin at slow and fast with the typical code held: an amplitude ratiometric to vdda misses the
        switch's threshold by 3-5 codes.
      - H
-     - ampgen: V_GS multiplier on a replica of the switch (L 0.45 um, n-well on source), rppd taps
-       as the trim, PMOS follower; vamp / abs(V_GS) = 3.27 +- 0.5 % over corners (ampgen bench).
+     - ampgen: a replica of the switch (L 0.45 um, n-well on source) and a PMOS follower, so that
+       two abs(V_GS) track the switch's threshold, plus an rppd string's I*R whose tap is the trim
+       (the first cut's V_GS multiplier tracked so hard that no range fitted every corner: R20).
      - iin rows at slow and fast with the committed code; ampgen block bench (vamp per code and
        corner). Later: the 16-code sweep at slow and fast.
    * - R3
@@ -40,8 +41,8 @@ H high, M medium, L low. "Later" names the part of the work that brings a check 
      - H
      - Every bench refuses a figure without signs of life: startup's final current within 10 % of
        the corner's expected value; closed, iin, wakeup and offset need ga and gb chopping with at
-       least 0.8 of the expected swing and out on target; wakeup needs ready; trim needs a sign
-       change across c-1..c+1.
+       least 0.8 of the expected swing and out on target; wakeup needs ready; trim needs the worse
+       pin's current at c below both neighbours' by more than its 0.1 pA resolution (R20).
      - tests/test_gwmeas.py (constant-zero, rail-stuck, missing and garbled inputs must fail);
        the benches' post scripts. Later: planted faults (start-up device removed; clock held).
    * - R4

@@ -148,3 +148,12 @@ Each entry: what failed, in which run, why, and what changed. Figures are from t
 23. **Core bench's data refused: "time does not increase"** (core_mech, typical). Cause: at the
     bench pulses' breakpoints ngspice takes steps of a few fs, and wrdata's 10 digits print two
     times alike. Fix: the deck sets numdgt to 15 before wrdata; the reader's check stays.
+24. **Start-up bench refused every corner** (clean-clone CI run of this issue: final supply current
+    87.7 / 84.2 / 92.2 uA against the expected 102.1 / 94.7 / 112.9 uA). Cause: the expected values
+    were measured on the first cut while the static benches held ga through 1 GOhm, which lost it
+    to about 2 nA of leakage in the start-up transient: ga rose from -0.6 to 1.38 V, the chopper left
+    phase A and out sat at the rail (3.22 V at typical), so stage 2 and the fold ran off their rest
+    currents (97.2 uA at typical with the new ampgen). With the 10 MOhm forcing of entry 21, ga stays
+    at -0.6 V and out at V_cm at every corner. Fix: the expected currents are those of the correct
+    rest state, measured in that run at each corner.
+

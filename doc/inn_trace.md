@@ -71,5 +71,5 @@ The trapezoid averages are over 220-300 us (and 300-380 us); the meters and the 
 
 - The DC current at inn is +0.94 pA (into the IP) and at inp -0.95 pA: a differential current between the pins, their sum -0.001 pA to the supplies. The charge meters agree within 0.008 pA over the deck's tolerances, halved tolerances, method=trap and a second window, and the inp meter agrees with the electrode's own current within 0.005 pA.
 - The -8.8 pA that the trapezoid average of the gear run's ammeter reads at inn (-9.8 pA off the meter; -7.7 pA with the tolerances halved) is an artefact of the estimator: under gear with changing steps, the capacitors' currents do not add up to their charge by the trapezoid rule. With method=trap the same average reads +0.95 pA, as its meter does.
-- Path: inn to XR3 (rppd) +0.929 pA; in to the switches XM2, XM4 +0.000 pA, which hand it over g2 and g1 to XM3, XM1 and ip (+0.000 pA into the switches from ip); ip to XR2 +0.946 pA; inp. R_sense (XR1) carries +0.015 pA from inn to cm, the six wells' bulk terminals +0.011 pA in all, the pair's gates 0.005 pA (sum of magnitudes).
+- Path: inn to XR3 (rppd) +0.929 pA; in to the switches XM2, XM4 +0.932 pA, which hand it over g2 and g1 to XM3, XM1 and ip (-0.943 pA into the switches from ip); ip to XR2 +0.946 pA; inp. R_sense (XR1) carries +0.015 pA from inn to cm, the switches' and clamps' bulk terminals +0.011 pA in all, the pair's gates 0.005 pA (sum of magnitudes).
 - Mechanism: each half period the switches hand the pair's gate capacitance from one input to the other, so the chopper acts as a switched-capacitor resistor 1/(2 f C_g) between in and ip. With C_g = 1.04 pF (.ac of the pair at the run's bias) and V(in) - V(ip) = +3.52 uV as the switches open (the loop's chopped residual at the inputs), 2 f C_g dV = +0.74 pA: 78 % of the +0.94 pA metered (the switches' own and wires' capacitance at g1, g2 is not in C_g; the rest is not traced).
