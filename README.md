@@ -36,53 +36,68 @@ specification. What is not met or not built yet stands in `signoff/pending`.
 
 Every figure below comes from the **schematic** (leaf xschem netlists, estimated wire loads, no
 layout yet), simulated in ngspice through `signoff` (configuration of kind models). None comes from
-an extracted layout or from the model (neither exists yet). Runs, both on 2026-12-21:
+an extracted layout or from the model (neither exists yet). Runs, all on 2026-12-22:
 
-- **D**: `bash .ci/run` on a fresh clone with an empty HOME, which ran `make test` and so
-  `signoff run signoff/gwalen.toml` whole: SIGNOFF OPEN, 1195 s on 8 cores, 193 CPU-min of
+- **E**: `bash .ci/run` on a fresh clone with an empty HOME, which ran `make test` and so
+  `signoff run signoff/gwalen.toml` whole: SIGNOFF OPEN, 1766 s on 8 cores, 284 CPU-min of
   ngspice (each bench's time is in the run's last lines);
-- **C**: `signoff sim signoff/gwalen.toml trim_sweep --corner tt`, what `make trim-sweep` runs (all
-  16 codes at 1.0 V, typical; recorded in `doc/trim_sweep.md`).
+- **F**: `make iin-mc`, the iin_mc bench over 30 fixed-seed mismatch samples (`doc/iin_mc.md`);
+- **G**: `make trim-sweep`, all 16 codes at 1.0 V, typical (`doc/trim_sweep.md`);
+- **H**: `make iin-mechanism`, the input core alone (`doc/iin_mechanism.md`);
+- **I**: `make iin-tolerance` and `make inn-trace` (`doc/iin_tolerance.md`, `doc/inn_trace.md`).
 
 | Row (specification) | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| Input current, worse pin, 0.5-1.6 V, after trim | ≤ 100 pA | 18.9 | 21.7 | 21.3 | D |
-| — of which at inp (the electrode's pin) | | ≤ 1.06 | ≤ 1.01 | ≤ 0.99 | D |
-| Slope of input current over 0.5-1.6 V | ≤ 20 pA/V | 2.10 | 2.63 | 0.48 | D |
-| Stretch: input current at typical | ≤ 20 pA | 18.9 | — | — | D |
-| Residual offset, mean ± 3σ, 30 samples, 10 kΩ, code 8 | ±20 µV | −0.04 … 10.8 | — | — | D |
-| Noise floor at 100 kHz (.noise estimate, static) | ≤ 30 nV/√Hz | 24.8 | 21.3 | 27.5 | D |
-| Wake-up, en to output within 0.1 % (period averages) | ≤ 150 µs | 119.8 | 129.8 | 119.8 | D |
-| Supply current while chopping | ≤ 160 µA | 96.4 | (91.7) | (102.3) | D |
-| Shutdown current, 1.6 V, network attached | ≤ 100 nA | — | — | 3.43 | D |
-| Gain error, gain 100, chopping, sequencer acting | ±0.5 % | −0.023 | −0.020 | −0.035 | D |
-| Phase margin, gain-100 loop into 10 pF (static) | ≥ 60° | 87.7 | 87.6 | 87.8 | D |
-| Bias start-up, en to within 5 % | ≤ 20 µs | 13.5 | 7.7 | 17.3 | D |
-| Trim: committed code minus best code | 0 | 0 (code 11) | — | — | D, C |
+| Input current, worse pin, 0.5-1.6 V, after trim | ≤ 100 pA | 1.04 | 1.24 | 0.87 | E |
+| Slope of input current over 0.5-1.6 V | ≤ 20 pA/V | 0.13 | 0.13 | 0.14 | E |
+| Input current over mismatch, inp, mean ± 3σ (σ), 10 samples | ±100 pA | −15.7 … 11.5 (4.5) | — | — | E |
+| Input current over mismatch, inn, mean ± 3σ (σ), 10 samples | ±100 pA | −11.4 … 15.8 (4.5) | — | — | E |
+| — the same over 30 samples, inp (inn mirrors it) | | −15.9 … 11.8 (4.6) | — | — | F |
+| Stretch: input current at typical | ≤ 20 pA | 1.04 | — | — | E |
+| Residual offset, mean ± 3σ, 30 samples, 10 kΩ, code 8 | ±20 µV | −1.2 … 8.2 | — | — | E |
+| Noise floor at 100 kHz (.noise estimate, static) | ≤ 30 nV/√Hz | 25.5 | 22.0 | 28.2 | E |
+| Wake-up, en to output within 0.1 % (period averages) | ≤ 150 µs | 89.8 | 99.8 | 99.8 | E |
+| Supply current while chopping | ≤ 160 µA | 91.5 | (87.2) | (97.1) | E |
+| Shutdown current, 1.6 V, network attached | ≤ 100 nA | — | — | 3.43 | E |
+| Gain error, gain 100, chopping, sequencer acting | ±0.5 % | −0.023 | −0.019 | −0.035 | E |
+| Phase margin, gain-100 loop into 10 pF (static) | ≥ 60° | 87.7 | 87.5 | 87.8 | E |
+| Bias start-up, en to within 5 % | ≤ 20 µs | 0.51 | 0.65 | 0.40 | E |
+| Trim: committed code minus best code | 0 | no figure (pending) | — | — | E, G |
 | Model against transistors | ≤ 20 pA | not built | | | — |
 | Sequencer bench, reset test, flow (route, slack) | 0 / ≥ 0 | not built | | | — |
 
 Figures in brackets are printed by the bench but judged by no row (the supply row is typical
-only). The trim code 11 is held at every corner; at typical, I(inp) is +0.23, −0.006 and −0.33 pA
-at codes 10, 11 and 12 (run D). The inn pin carries a steady 18-22 pA (the network side); at inp it is
-under 1.1 pA at every corner and common mode. Each bench's CPU time is printed by `.ci/run`.
+only). The mismatch rows give the signed current at each pin, mean ± 3σ with σ in brackets. The
+input current is differential: at typical, 1.0 V, I(inp) is −0.98 pA and I(inn) +1.00 pA (run E).
+The spread over mismatch is set by the input switches (run H: one 1 µm switch unit's 3 nm of
+channel-length mismatch moves 0.98 pA; with the first cut's single 8 µm switches the core alone
+spreads with σ 15.2 pA, as designed 4.0 pA). The trim row gives no figure: across the 16 codes the
+worse pin moves from 0.84 to 1.12 pA (run G), flatter than the trim bench's 0.1 pA resolution,
+and the untrimmed code 8 is held (`doc/attempts/trim.md`). Each bench's CPU time is printed by
+`.ci/run`.
 
-Known behaviour of this first cut, seen in the runs above and left for the corners issue:
+Known behaviour, seen in the runs above and left for the corners issue unless stated:
 
+- The input current is a differential current of about 1 pA between the pins (inp -0.95, inn
+  +0.94 pA at typical, 1.0 V; their sum under 0.01 pA): the switches hand the pair's gate
+  capacitance between the inputs while the loop's chopped residual, a few µV, sits across them
+  (`make inn-trace`, `doc/inn_trace.md`). The first cut's 18-22 pA at inn was the bench's
+  estimator, not the circuit: the iin benches now read each pin with a charge meter, and halving
+  their tolerances moves both pins by at most 0.02 pA (`make iin-tolerance`).
+- Over mismatch the pins spread with sigma 4.6 pA (30 samples, `make iin-mc`, `doc/iin_mc.md`),
+  set by the input switches' channel-length mismatch (`make iin-mechanism`,
+  `doc/iin_mechanism.md`); each switch is four 1 µm units for that reason.
+- The trim has nothing to cancel in the balanced core: the worse pin's current rises from 0.84 pA
+  at code 0 to 1.12 pA at code 15 (`make trim-sweep`), flatter than the trim bench resolves, so the
+  untrimmed code 8 is held and the trim row stands pending (`doc/attempts/trim.md`).
 - During the bias phase (about 38 µs from en, before chopping starts) the input chopper is open,
-  so the loop is open and out falls to vssa; it returns once chopping closes the loop. This costs
-  about 20 µs of the wake-up time (see the wake-up plot).
-- The inn pin carries a steady 18-22 pA out of the IP at every corner, about 15 times what inp
-  carries; it moves with the clock amplitude (-8.6 pA at code 0 to -14.4 pA at code 7, typical) but
-  not with common mode. Its path has not been traced yet (the chopper's static leakage is in the fA
-  range, a DC run of chop_in alone).
-- With the iin bench's tolerances halved (`make iin-tolerance`, `doc/iin_tolerance.md`), I(inp)
-  moves by at most 0.64 pA but I(inn) by up to 4.6 pA (to 14-15 pA): the inn figure is not yet
-  resolved to the 2 pA that the architecture asks of the iin bench, so the inn figures above carry
-  that uncertainty. The whole trim range spans only +2 to -1.1 pA at inp (typical), so the choice
-  of code 11 over its neighbours is within the same resolution.
+  so the loop is open and out falls to vssa; it returns once chopping closes the loop.
+- The static benches (noise, stability, start-up) hold ga and gb through 10 MΩ bench resistors and
+  still start their .op from .nodeset values; the rest state is to be defined in the corners issue.
+  The noise bench forces a gate swing of 1.6 V, less than the committed code's at every corner
+  (1.75 to 2.22 V), so the switches' share of its figure is on the high side.
 
-The plots below are drawn by `tools/plots.py` from run D (input current, wake-up) and run C (trim).
+The plots below are drawn by `tools/plots.py` from run E (input current, wake-up) and run G (trim).
 
 ![Input current against the trim code](doc/img/trim_sweep.png)
 ![Input current against common mode](doc/img/iin_vcm.png)
@@ -92,17 +107,18 @@ The plots below are drawn by `tools/plots.py` from run D (input current, wake-up
 
 Tools this project needs, all on this machine's kind (`chip`): ngspice 45 with the kit's OSDI
 models, xschem, Icarus Verilog 13 (ngspice's d_cosim runs the sequencer through it), Python 3 with
-numpy and pytest, GNU make, the kit ihp-sg13g2 under `$PDK_ROOT` — and **`signoff`**, the
+numpy and pytest (matplotlib for `tools/plots.py` only), GNU make, the kit ihp-sg13g2 under `$PDK_ROOT` — and **`signoff`**, the
 project's sign-off command. Only a last line of **SIGNOFF PASS** from `signoff run` is signed off;
 SIGNOFF OPEN means that everything that failed is on the pending list.
 
 - `make sim`: all the set-up (xschem netlists, the sequencer's Icarus build), then the closed bench
   at typical: gain error and supply current.
-- `make test`: the unit tests, then `signoff run signoff/gwalen.toml`, whole (about 20 minutes on
-  8 cores, 193 CPU-min of ngspice: run D). This is the test command; `.ci/run` calls it.
+- `make test`: the unit tests, then `signoff run signoff/gwalen.toml`, whole (about 30 minutes on
+  8 cores, 284 CPU-min of ngspice: run E). This is the test command; `.ci/run` calls it.
 - `signoff sim signoff/gwalen.toml BENCH --corner tt`: one bench at one corner, while working.
-- `make trim-sweep`, `make iin-tolerance`, `make blocks`, `make r9-check`: longer records, written
-  to `doc/`.
+- `make trim-sweep`, `make iin-tolerance`, `make inn-trace`, `make iin-mc`, `make iin-mechanism`,
+  `make blocks`, `make r9-check`: longer records, written to `doc/` (the Makefile's head lists
+  what each holds). Rerun `make iin-mc` and `make iin-mechanism` whenever the input core changes.
 
 ## Layout of the repository
 
@@ -110,9 +126,9 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 |---|---|
 | `blocks/NAME/` | leaf schematics and symbols (xschem); lshift, clkdrv, bias and ampgen are drawn by `tools/schgen.py` from `NAME_devices.py` |
 | `netlist/` | hand-written SPICE above the leaves (front, opamp, gwalen) and the sequencer's d_cosim wrapper |
-| `benches/` | plain ngspice decks, their post scripts, the command benches (iin, trim) and the measurement code |
+| `benches/` | plain ngspice decks, their post scripts, the command benches (iin, trim, iin_mc, the input core alone, the trace) and the measurement code |
 | `benches/blocks/` | each block's own bench |
 | `rtl/` | the sequencer (SystemVerilog) |
 | `signoff/` | the configuration, the locked limits (copied unchanged) and the pending list |
 | `tests/` | unit tests; `tests/cases/` holds the inputs they read |
-| `doc/` | design review table, design failures, recorded runs |
+| `doc/` | design review table, design failures, recorded runs; `doc/attempts/` the recorded attempts at a row not met |
