@@ -32,7 +32,7 @@ import gwmeas as gm
 PERIOD = 10e-6
 T_AVG = 220e-6           # averaging window: the whole clk periods from here to the run's end
 COUNT = 8
-COUPLING = 0.84
+COUPLING = 0.93           # gate swing over vamp: Cc against two four-unit switches and a clamp
 TEMPLATE = Path(__file__).with_name("iin_run.sp")
 POINTS = (0.5, 1.0, 1.6)
 

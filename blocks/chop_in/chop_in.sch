@@ -103,7 +103,7 @@ C {lab_pin.sym} 355 -400 0 1 {name=lm4d16 sig_type=std_logic lab=cm}
 C {sg13g2_pr/sg13_hv_pmos.sym} -400 -200 0 0 {name=M5 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {clamp A: ga to cm while gb is low.
 why: small, its gate and drain load
-the coupling divider (1/8 of a switch)} -360 -260 0 0 0.2 0.2 {}
+the coupling divider (one switch unit)} -360 -260 0 0 0.2 0.2 {}
 C {lab_pin.sym} -420 -200 0 0 {name=l17 sig_type=std_logic lab=gb}
 C {lab_pin.sym} -380 -230 0 1 {name=l18 sig_type=std_logic lab=cm}
 C {lab_pin.sym} -380 -170 0 1 {name=l19 sig_type=std_logic lab=ga}
@@ -116,8 +116,8 @@ C {lab_pin.sym} -180 -170 0 1 {name=l23 sig_type=std_logic lab=gb}
 C {lab_pin.sym} -180 -200 0 1 {name=l24 sig_type=std_logic lab=cm}
 C {sg13g2_pr/cap_cmim.sym} 0 -200 0 0 {name=C1 model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
 T {Cc A: 255 fF, top plate on ga.
-why: about 6x the gate load (2 switches + clamp
-~45 fF) so dV ~ 0.84 vamp} 30 -250 0 0 0.2 0.2 {}
+why: about 12x the gate load (2 switches of
+4 units + clamp, ~20 fF) so dV ~ 0.93 vamp} 30 -250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 -230 0 1 {name=l25 sig_type=std_logic lab=ga}
 C {lab_pin.sym} 0 -170 0 1 {name=l26 sig_type=std_logic lab=ca}
 C {sg13g2_pr/cap_cmim.sym} 200 -200 0 0 {name=C2 model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
