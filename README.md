@@ -39,7 +39,7 @@ layout yet), simulated in ngspice through `signoff` (configuration of kind model
 an extracted layout or from the model (neither exists yet). Runs, all on 2026-12-22:
 
 - **E**: `bash .ci/run` on a fresh clone with an empty HOME, which ran `make test` and so
-  `signoff run signoff/gwalen.toml` whole: SIGNOFF OPEN, 1766 s on 8 cores, 284 CPU-min of
+  `signoff run signoff/gwalen.toml` whole: SIGNOFF OPEN, 1874 s on 8 cores, 290 CPU-min of
   ngspice (each bench's time is in the run's last lines);
 - **F**: `make iin-mc`, the iin_mc bench over 30 fixed-seed mismatch samples (`doc/iin_mc.md`);
 - **G**: `make trim-sweep`, all 16 codes at 1.0 V, typical (`doc/trim_sweep.md`);
@@ -114,7 +114,7 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 - `make sim`: all the set-up (xschem netlists, the sequencer's Icarus build), then the closed bench
   at typical: gain error and supply current.
 - `make test`: the unit tests, then `signoff run signoff/gwalen.toml`, whole (about 30 minutes on
-  8 cores, 284 CPU-min of ngspice: run E). This is the test command; `.ci/run` calls it.
+  8 cores, 290 CPU-min of ngspice: run E). This is the test command; `.ci/run` calls it.
 - `signoff sim signoff/gwalen.toml BENCH --corner tt`: one bench at one corner, while working.
 - `make trim-sweep`, `make iin-tolerance`, `make inn-trace`, `make iin-mc`, `make iin-mechanism`,
   `make blocks`, `make r9-check`: longer records, written to `doc/` (the Makefile's head lists
