@@ -9,6 +9,8 @@
 #   make iin-mc         the iin_mc bench over 30 mismatch samples, typical   -> doc/iin_mc.md
 #   make iin-mechanism  the input core alone: what sets the spread, typical  -> doc/iin_mechanism.md
 #   make r9-check       stability and noise with gb forced (must fail)       -> doc/r9_check.txt
+#   make r1-check       1 mV on one gate of the fold, tt; folding-node dips  -> doc/r1_check.md
+#   make trim-ends      input current at codes 0, 8, 15, 1.0 V, slow, fast   -> doc/trim_ends.md
 SHELL      := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 PDK_ROOT   ?= /opt/pdk
@@ -90,6 +92,34 @@ blocks: all
 	for c in tt slow fast; do signoff sim $(CONFIG) seq_cosim --corner $$c | tee -a $(BUILD)/blocks.log || exit 1; done
 	$(PYTHON) tools/record.py blocks $(BUILD)/blocks.log doc/blocks.md
 
+# make crossings: each leaf block's own bench once at each corner crossing (signoff/crossings.toml,
+# not run by CI), with one input switch's R_on bench (swron_blk: the least vamp that ampgen's code 0
+# must reach; the switch has no supply, so no vdd is swept on it) -> doc/crossings.md. Each signoff
+# command gets its own out folder, and each run's own figure lines (also those printed before a
+# failed check) are added to the log, prefixed by BENCH/RUN. At most 3 cores. The record is written
+# even when a bench fails its own checks, and the target then fails with signoff's status.
+.PHONY: crossings
+CROSS      := signoff sim signoff/crossings.toml -j 3
+CROSS_B    := lshift_blk clkdrv_blk bias_blk ampgen_blk swron_blk
+CROSS_A    := startup stability noise
+CROSS_LOG  := $(BUILD)/crossings.log
+CROSS_OUT  := $(BUILD)/signoff/crossings
+
+crossings: all
+	rm -rf $(CROSS_OUT) && mkdir -p $(CROSS_OUT) && : > $(CROSS_LOG); status=0; \
+	cross() { out=$(CROSS_OUT)/$$1; shift; echo "command: $(CROSS) $$*" >> $(CROSS_LOG); \
+	  $(CROSS) "$$@" --out $$out | tee -a $(CROSS_LOG) || status=1; \
+	  for log in $$out/spec/*/*/run.log; do run=$${log#$$out/spec/}; run=$${run%/run.log}; \
+	    grep -E '^[A-Za-z_][A-Za-z0-9_]* = |^Error' $$log | sed "s|^|$$run: |"; done >> $(CROSS_LOG); }; \
+	cross ss_cold_3v6 $(CROSS_B) --corner ss_cold_3v6; \
+	cross ss_cold_3v6_vddd lshift_blk --corner ss_cold_3v6 --at vddd=1.32; \
+	cross ff_hot_3v0 $(CROSS_B) --corner ff_hot_3v0; \
+	cross ff_rescap_wcs $(filter-out swron_blk,$(CROSS_B)) --corner ff_rescap_wcs --at vdd=3.6,3.0; \
+	cross ff_rescap_wcs_sw swron_blk --corner ff_rescap_wcs; \
+	cross ss_rescap_bcs $(CROSS_B) --corner ss_rescap_bcs; \
+	for c in ss_cold_3v6 ff_hot_3v0 ff_rescap_wcs ss_rescap_bcs; do cross analog_$$c $(CROSS_A) --corner $$c; done; \
+	$(PYTHON) tools/record.py crossings $(CROSS_LOG) doc/crossings.md && exit $$status
+
 # Both benches must fail here (no figure): the make target succeeds only if signoff sim fails.
 r9-check: all
 	! signoff sim $(CONFIG) stability noise --corner tt --at force_gb=1 | tee $(BUILD)/r9_check.log
@@ -106,3 +136,36 @@ iin-mechanism: all
 	echo "command: $(CORE_MC)" >> $(BUILD)/iin_mechanism.log
 	$(CORE_MC) | tee -a $(BUILD)/iin_mechanism.log
 	$(PYTHON) tools/record.py iin-mechanism $(BUILD)/iin_mechanism.log doc/iin_mechanism.md
+
+# make r1-check (design review R1, outside CI): r1_fold at typical (the offset bench's circuit on
+# nominal devices with 1 mV on one gate of the fold, four runs at once), then r1_dip at slow and fast
+# (the folding-node dips, one run a corner, the two at once) -> doc/r1_check.md. At most 4 cores. Each signoff
+# command gets its own out folder; signoff's summary shortens a long list of figures, so each run's own
+# lines are added to the log, prefixed by BENCH/CORNER. The record is written even when a run fails
+# (its message is in the log), and the target then fails with signoff's status.
+.PHONY: r1-check trim-ends
+R1_LOG     := $(BUILD)/r1_check.log
+R1_OUT     := $(BUILD)/signoff/r1_check
+
+r1-check: all
+	rm -rf $(R1_OUT) && mkdir -p $(R1_OUT) && : > $(R1_LOG); status=0; \
+	r1() { out=$(R1_OUT)/$$1; shift; echo "command: signoff sim $(CONFIG) $$*" >> $(R1_LOG); \
+	  signoff sim $(CONFIG) "$$@" --out $$out | tee -a $(R1_LOG) || status=1; \
+	  for log in $$out/spec/*/*/command.log; do run=$${log#$$out/spec/}; run=$${run%/command.log}; \
+	    sed "s|^|$$run: |" $$log || status=1; done >> $(R1_LOG); }; \
+	r1 fold r1_fold --corner tt; \
+	r1 dip r1_dip --corner slow,fast; \
+	$(PYTHON) tools/record.py r1-check $(R1_LOG) doc/r1_check.md && exit $$status
+
+# make trim-ends (design review R2, outside CI): the trim_ends bench (codes 0, the committed code and
+# 15 at 1.0 V, three runs at once) at slow, then at fast -> doc/trim_ends.md. At most 3 cores. Each
+# run's own lines are added to the log, prefixed by BENCH/CORNER, as for r1-check.
+TE_LOG     := $(BUILD)/trim_ends.log
+TE_OUT     := $(BUILD)/signoff/trim_ends
+
+trim-ends: all
+	rm -rf $(TE_OUT) && mkdir -p $(TE_OUT) && : > $(TE_LOG); status=0; \
+	for c in slow fast; do out=$(TE_OUT)/$$c; echo "command: signoff sim $(CONFIG) trim_ends --corner $$c" >> $(TE_LOG); \
+	  signoff sim $(CONFIG) trim_ends --corner $$c --out $$out | tee -a $(TE_LOG) || status=1; \
+	  sed "s|^|trim_ends/$$c: |" $$out/spec/trim_ends/$$c/command.log >> $(TE_LOG) || status=1; done; \
+	$(PYTHON) tools/record.py trim-ends $(TE_LOG) doc/trim_ends.md && exit $$status

@@ -21,7 +21,10 @@ vcb cb 0 pulse({vamp} 0 {10u+gap} {edge} {edge} {5u-gap-edge} 10u)
 * clock lines from the driver, as in the opamp level
 ccwa ca 0 12f
 ccwb cb 0 12f
-xfront vdda vssa inp inn ca cb ga gb cm d1 d2 vbp vbpc front
+* chopping: the rest devices off (chop_en at vdda)
+vce ce 0 {vdd}
+vceb ceb 0 0
+xfront vdda vssa inp inn ca cb ga gb cm d1 d2 vbp vbpc ce ceb front
 * electrode (bench model) and the feedback network's source impedance at inn (Rg || Rf)
 vcm ref 0 {vcm}
 rm ref ex 1meg

@@ -11,6 +11,11 @@
   python3 benches/iin.py iin --tol 0.5   the same with the tolerances halved (make iin-tolerance).
   python3 benches/iin.py sweep   all 16 codes at V_cm = 1.0 V, eight runs at a time, for make
                                  trim-sweep; prints i_code_NN_inp_pa, i_code_NN_inn_pa, writes sweep.csv.
+  python3 benches/iin.py ends    V_cm = 1.0 V at codes 0, c and 15 (c the committed code), three
+                                 parallel runs, for make trim-ends at slow and fast
+                                 (design review R2): prints i_code_NN_inp_pa, i_code_NN_inn_pa, and
+                                 held_excess_pa: the worse pin's abs current at c less the least of
+                                 the three codes' (0 when c is the best of them).
   python3 benches/iin.py mc      V_cm = 1.0 V at the committed code, one run: one mismatch sample
                                  (the seed that signoff puts in $SIGNOFF_HEADER). Prints iinp_pa and
                                  iinn_pa, each pin's signed current in pA (positive into the IP); no
@@ -30,7 +35,7 @@ import deck
 import gwmeas as gm
 
 PERIOD = 10e-6
-T_AVG = 220e-6           # averaging window: the whole clk periods from here to the run's end
+T_AVG = 220e-6           # averaging window: the whole chopping periods from here to the run's end
 COUNT = 8
 COUPLING = 0.93           # gate swing over vamp: Cc against two four-unit switches and a clamp
 TEMPLATE = Path(__file__).with_name("iin_run.sp")
@@ -162,6 +167,19 @@ def bench_sweep():
     (Path(os.environ.get("SIGNOFF_DIR", ".")) / "sweep.csv").write_text("\n".join(rows) + "\n")
 
 
+def bench_ends():
+    c = committed_code()
+    codes = sorted({0, c, 15})
+    found = simulate({f"code{k:02d}": {"vcm": 1.0, "code": k} for k in codes}, jobs=3)
+    currents = {k: (found[f"code{k:02d}"][0] * 1e12, found[f"code{k:02d}"][1] * 1e12) for k in codes}
+    for k, (ip, im) in currents.items():
+        print(f"i_code_{k:02d}_inp_pa = {ip:.3f}")
+        print(f"i_code_{k:02d}_inn_pa = {im:.3f}")
+    figure = worse_pin(currents)
+    print(f"held_code = {c}")
+    print(f"held_excess_pa = {figure[c] - min(figure.values()):.3f}")
+
+
 if __name__ == "__main__":
     mode = sys.argv[1] if len(sys.argv) > 1 else ""
     if len(sys.argv) == 4 and sys.argv[2] == "--tol":
@@ -169,6 +187,7 @@ if __name__ == "__main__":
     elif len(sys.argv) != 2:
         sys.exit("usage: iin.py iin|trim|sweep|mc [--tol SCALE]")
     benches = {"iin": bench_iin, "trim": bench_trim, "sweep": bench_sweep, "mc": bench_mc}
+    benches["ends"] = bench_ends
     if mode not in benches:
         sys.exit(f"usage: iin.py {'|'.join(benches)}")
     try:

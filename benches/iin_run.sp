@@ -3,7 +3,7 @@ iin_run: whole IP at gain 100 behind the electrode, EMF = V_cm, sequencer acting
 * reads iin.dat. The current at each pin goes through a 0 V ammeter right at the pin (vinp, vinn)
 * and is integrated by a charge meter (fqinp/cqinp, fqinn/cqinn): ngspice integrates it on 10 fF
 * with the same formula and time steps as the circuit's own capacitors, so the meter's change over
-* whole clk periods is the charge that went through the pin. A trapezoid average of the sampled
+* whole chopping periods is the charge that went through the pin. A trapezoid average of the sampled
 * ammeter current is not: with gear the capacitors' currents do not sum to their charge under the
 * trapezoid rule, which read -18 pA at inn for a true +1.8 pA (design review R18, doc/inn_trace.md).
 * The meters are read at 217.5 and 297.5 us, a quarter period away from the chopping edges: by then
@@ -19,7 +19,7 @@ iin_run: whole IP at gain 100 behind the electrode, EMF = V_cm, sequencer acting
 .param code={trim_code}
 .param vcm=1.0 t_en=10.2u t_step=1 emf_a={vcm} emf_b={vcm}
 .param src_r=1meg src_c=5p src_cp=5p inn_r=1
-.param t_ramp=2u
+.param t_ramp=2u clk_duty=0.5
 .include rig.spice
 .option method=gear xtrtol=7 reltol=1e-4 abstol=1e-11 vntol=1e-5 chgtol=1e-15
 * charge meters at the pins: v(qinp) = integral of I(inp) / 10 fF (1 pA over 80 us: 8 mV)

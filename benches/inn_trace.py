@@ -7,7 +7,7 @@ trim code, with the input chopper (chop_in), the input pair and the gain network
 0 V ammeter at every device terminal and beside it a charge meter, a current-controlled source
 copying the ammeter's current into 10 fF, so that ngspice integrates it with the same formula and
 time steps as every capacitor in the circuit. A terminal's DC current is its meter's change over
-whole clk periods, read between chopping edges. Three runs in parallel, one thread each:
+whole chopping periods, read between chopping edges. Three runs in parallel, one thread each:
   gear    the deck as it is, to 380 us (two windows of 8 periods: settling shows);
   half    reltol, abstol, vntol and chgtol halved;
   trap    method=trap, where the trapezoid average of a sampled current is its charge.

@@ -9,29 +9,35 @@ noise: input-referred thermal noise floor at the chopping frequency, choppers st
 * balance point, where out and the gain's magnitude look the same; there the closed loop's pole
 * lies in the right half-plane and its phase leads instead.
 * One resistor's contribution (Rg) is printed, to show that the kit's resistors make noise.
-* Tolerances: reltol 1e-4, up to 5000 Newton iterations for the .op (itl1).
+* The .op has no .nodeset (every node has a DC path, R15). It is solved by gmin stepping from the
+* start (noopiter) to reltol 1e-6 and vntol 1 nV: with ngspice's first plain Newton pass, or with
+* reltol 1e-4, it was accepted at points that are no solution (nA of error at the 10 MOhm-forced
+* ga, gb and at cm, out off by 30 mV to 1.9 V; a transient from such a point moves away at once).
+* So the .op is checked as a solution before any figure: the network's own equation at inn
+* (inn = ref + (out - ref)/100, within 20 uV) and the forcing resistors' currents (< 100 pA:
+* their ends within 1 mV). Tolerances of the small-signal analyses: reltol 1e-4 is not used by them.
 .include ../netlist/opamp.spice
 .include gainnet.spice
 .include trim_code.spice
 .param code={trim_code}
-.param vcm=1.0 dv_force=1.6 force_gb=0
+.param vcm=1.0 dv_force=1.6 force_gb=0 rest=0
 .include rig_static.spice
 ven enh 0 {vdd}
 venb enbh 0 0
 vin inp 0 dc {vcm} ac 1
 vcm ref 0 {vcm}
-* The network hangs on out through a 1 nH short (0.6 mOhm at 100 kHz): the stability bench's
-* topology, whose .op converges at every corner; without it the .op failed at typical.
-lshort out net 1n
-xnet net inn ref 0 gainnet
+xnet out inn ref 0 gainnet
 cload out 0 10p
-.option reltol=1e-4 itl1=5000
-.nodeset v(out)={vcm} v(net)={vcm} v(inn)={vcm}
+.option reltol=1e-6 vntol=1e-9 noopiter
 .control
 op
 let vout_op = v(out)
 let vcm_op = v(ref)
+let kcl_uv = abs(v(inn) - v(ref) - (v(out) - v(ref))/100)*1e6
+let force_mv = max(abs(v(ga) - v(fa)), abs(v(gb) - v(fb)))*1e3
 echo "out_op_v = $&vout_op"
+echo "op_kcl_uv = $&kcl_uv"
+echo "op_force_mv = $&force_mv"
 ac dec 5 100 10k
 let acl = real(v(out))
 meas ac gcl find acl at=1k
@@ -43,10 +49,14 @@ let vnn = inoise_spectrum[0]*1e9
 let von = onoise_spectrum[0]*1e9
 echo "vn_out_nv = $&von"
 
+if (op1.kcl_uv gt 20) | (op1.force_mv gt 1)
+  echo "noise: no figure: the .op is no solution (network or forcing off)"
+else
 if (abs(op1.vout_op - op1.vcm_op) lt 0.1) & (abs(ac1.gcl - 100) lt 5) & (ac1.gcl_im lt 0)
   echo "vn_nv = $&vnn"
 else
   echo "noise: no figure: feedback is not negative (out at .op, gain at 1 kHz or phase at 10 kHz off)"
+end
 end
 rusage all
 .endc

@@ -1,7 +1,7 @@
 offset: residual input offset, untrimmed (code 8), 10 kOhm at each input, one mismatch sample
 * Whole IP at gain 100 with 10 kOhm from V_cm to inp and 10 kOhm between the network and inn,
-* sequencer acting. vos_uv = (period-averaged out - V_cm) / 100, averaged over the four whole clk
-* periods of 150-190 us. The row's samples draw mismatch (signoff's seeds); no seed is set here.
+* sequencer acting. vos_uv = (period-averaged out - V_cm) / 100, averaged over the four whole chopping
+* periods of 150-190 us (chopping runs from 75 us). The row's samples draw mismatch (signoff's seeds); no seed is set here.
 * Sign of life: ga, gb chop (their swing is printed) and out lies within 0.1 V of V_cm.
 * Tolerances: gear, reltol 1e-4, abstol 10 pA, vntol 10 uV, chgtol 1 fC, at most 100 ns a step, and
 * xtrtol 7 (ngspice otherwise cuts the truncation tolerance to 1 for the co-simulated logic).
@@ -10,7 +10,7 @@ offset: residual input offset, untrimmed (code 8), 10 kOhm at each input, one mi
 .param code=8
 .param vcm=1.0 t_en=10.2u t_step=1 emf_a={vcm} emf_b={vcm}
 .param src_r=10k src_c=1f src_cp=1f inn_r=10k
-.param t_ramp=2u
+.param t_ramp=2u clk_duty=0.5
 .include rig.spice
 .option method=gear xtrtol=7 reltol=1e-4 abstol=1e-11 vntol=1e-5 chgtol=1e-15
 .control

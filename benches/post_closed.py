@@ -14,7 +14,7 @@ import os
 import gwmeas as gm
 
 PERIOD = 10e-6
-WINDOWS = (200e-6, 380e-6)      # start of each level's averaging window: 4 whole clk periods
+WINDOWS = (200e-6, 380e-6)      # start of each level's averaging window: 4 whole chopping periods
 COUNT = 4
 VSTEP = 5e-3                    # EMF - V_cm at the first level; minus that at the second
 COUPLING = 0.84                 # gate swing / vamp: Cc / (Cc + gate load), chop_in's divider

@@ -1,6 +1,6 @@
 * rig: the fixture of the whole-IP transient benches (closed, iin, wakeup, trim, offset, shutdown).
 * The deck sets, before including it: vcm (common mode and network return), code (trim code),
-* t_ramp (the supplies' power-up ramp),
+* t_ramp (the supplies' power-up ramp), clk_duty (clk's duty, 0.5 unless a row sets it),
 * t_en (en rising; past t_stop for shutdown), and emf_a / emf_b / t_step (electrode EMF before and
 * after the step); src_r, src_c, src_cp (the electrode: 1 MOhm, 5 pF, 5 pF; or a 10 kOhm source) and
 * inn_r (a series resistor at inn: 1 Ohm, or 10 kOhm for the offset bench).
@@ -11,19 +11,20 @@
 *  - clk, en and the trim pins are driven at vddd levels through 1 kOhm with 1 ns edges;
 *  - 0 V ammeters right at the IP's pins: vinp, vinn (inputs), vdda, vssa (analog supply and ground);
 *  - a power-up, not an operating point: the transient starts with uic from the .ic values below,
-*    the supplies ramp up over t_ramp (2 us; 5 us in the shutdown bench), and en rises after
-*    clk's first edges. In shutdown the IP's
-*    gates and wells float by design (the chopper's switches are off and the pair's gates hold
-*    their charge), so its DC solution is not unique and Newton's method fails on it; the .ic
-*    values put the slow nodes where a long shutdown at V_cm leaves them: the electrode, the
-*    network and the load at their DC levels, and the chopper's nodes (cm, the filtered inputs,
-*    the pair's gates, ga and gb) at V_cm.
+*    the supplies ramp up over t_ramp (2 us; 5 us in the shutdown bench), and en stays low through
+*    the ramp and rises only after both supplies are in range (the pins' power-up rule, R22).
+*    In shutdown every node of the IP has a DC path (the input chopper's rest devices, R15), but
+*    the supplies start at 0 V, so the .ic values put the slow nodes where a long shutdown at V_cm
+*    leaves them: the electrode, the network and the load at their DC levels, and the chopper's
+*    nodes (cm, the filtered inputs, the pair's gates, ga and gb) at V_cm.
 vdda vdda 0 pwl(0 0 {t_ramp} {vdd})
 vssa vssa 0 0
 vddd vddd 0 pwl(0 0 {t_ramp} {vddd})
 vssd vssd 0 0
-* clk: 100 kHz, 50 %, rising edges at 0, 10 us, 20 us ...
-vclk clkx 0 pulse(0 {vddd} 0 1n 1n {5u-1n} 10u)
+* clk: 200 kHz, rising edges at 0, 5 us, 10 us ...; high for clk_duty of the period (0.5; the pin
+* allows 40 to 60 %, design review R12). The sequencer divides it by two on rising edges, so the
+* chopping clock ck is 100 kHz at 50 % and its edges lie on the 5 us grid.
+vclk clkx 0 pulse(0 {vddd} 0 1n 1n {5u*clk_duty-1n} 5u)
 rclk clkx clk 1k
 ven enx 0 pwl(0 0 {t_en} 0 {t_en+1n} {vddd})
 ren enx en 1k

@@ -13,7 +13,7 @@ shutdown: analog supply and ground current with en low, network and electrode at
 .param src_r=1meg src_c=5p src_cp=5p inn_r=1
 * A 5 us power-up ramp: with the 2 us of the other benches, ngspice's time step collapsed (1e-19 s)
 * at the enable level shifter's latch node 0.76 us into the ramp at the fast corner; 5 us passes.
-.param t_ramp=5u
+.param t_ramp=5u clk_duty=0.5
 .include rig.spice
 .option method=gear xtrtol=7 reltol=1e-4 abstol=1e-11
 .control

@@ -1,5 +1,6 @@
 startup: the constant-gm bias starting with all its loads, from bias_en
-* The whole analog part (opamp) at rest (chop_en and ck low), en rising at 5 us with a 2 ns edge
+* The whole analog part (opamp) in its rest state (chop_en and ck low, rig_static's rest = 1: the loop
+* closed through the input chopper's rest devices, no bench forcing), en rising at 5 us with a 2 ns edge
 * from the shutdown state. The bias current is seen as the analog supply current, every branch of
 * which is a mirror of the bias: t_bias_us is the time from en to that current within 5 % of its
 * final value (the average of the last 5 us), taken by benches/post_startup.py as the last exit
@@ -10,7 +11,7 @@ startup: the constant-gm bias starting with all its loads, from bias_en
 .include gainnet.spice
 .include trim_code.spice
 .param code={trim_code}
-.param vcm=1.0 t_en=5u dv_force=1.6 force_gb=0
+.param vcm=1.0 t_en=5u dv_force=1.6 force_gb=0 rest=1
 .include rig_static.spice
 ven enh 0 pwl(0 0 {t_en} 0 {t_en+2n} {vdd})
 venb enbh 0 pwl(0 {vdd} {t_en} {vdd} {t_en+2n} 0)
@@ -19,10 +20,10 @@ vcm ref 0 {vcm}
 xnet out inn ref 0 gainnet
 cload out 0 10p
 .option method=gear reltol=1e-4
-* From shutdown with uic (the .op of the all-off circuit is not unique: floating gates and wells);
-* the slow nodes start where a long shutdown at V_cm leaves them.
+* From shutdown with uic (the supplies are on, en low); the slow nodes start where a long shutdown
+* at V_cm leaves them (the rest devices hold ga, gb and cm at V_cm and the pair's gates at the inputs).
 .ic v(out)={vcm} v(inn)={vcm} v(xop.cm)={vcm} v(xop.xfront.g1)={vcm} v(xop.xfront.g2)={vcm}
-.ic v(ga)={vcm-dv_force} v(gb)={vcm} v(xop.xfront.xchop.ip)={vcm} v(xop.xfront.xchop.in)={vcm}
+.ic v(ga)={vcm} v(gb)={vcm} v(xop.xfront.xchop.ip)={vcm} v(xop.xfront.xchop.in)={vcm}
 .control
 set wr_singlescale
 set wr_vecnames

@@ -1,27 +1,16 @@
 wakeup: enable to period-averaged output within 0.1 % of final, sequencer acting
-* Whole IP at gain 100, V_cm = 1.0 V, V_in = EMF - V_cm = +5 mV from the start, en rising at
-* 10.2 us, just after a clk rising edge (design review R10: the slowest case for the synchroniser).
-* benches/post_wakeup.py averages out over each whole clk period, takes the final value as the
-* average of the last two periods (300-320 us), which must lie within 1 % of V_ref + 100 V_in,
+* Whole IP at gain 100, V_cm = 1.0 V, V_in = EMF - V_cm = +5 mV from the start, supplies ramped
+* over 2 us, en rising at 120.2 us, just after a clk rising edge (design review R10: the slowest
+* case for the synchroniser). The wake-up is that of a part in use: from a settled shutdown. The
+* supplies' ramp moves the electrode's node by about -12 mV (the IP's junctions and wells on inp
+* start from 0 V), which settles with the electrode's own time constant (1 MOhm and ~15 pF: 16 us);
+* en 120 us after the ramp leaves under 10 uV of it. The first enable right after a power-up waits
+* for that too (the datasheet states it).
+* benches/post_wakeup.py averages out over whole chopping periods, takes the final value as the
+* average of the last two periods (405-425 us), which must lie within 1 % of V_ref + 100 V_in,
 * and reports the end of the first period after the last one outside +-0.1 % of final; ready
-* must have risen, and ga, gb must chop. It also prints the charge into inp over the first
-* chopping edge (R10 budget: <= 0.3 pC).
-* Tolerances: gear, reltol 1e-4, abstol 10 pA, vntol 10 uV, chgtol 1 fC, at most 100 ns a step, and
-* xtrtol 7 (ngspice otherwise cuts the truncation tolerance to 1 for the co-simulated logic).
-.include ../netlist/gwalen.spice
-.include gainnet.spice
-.include trim_code.spice
-.param code={trim_code}
-.param vcm=1.0 t_en=10.2u t_step=1 emf_a={vcm+5m} emf_b={vcm+5m}
-.param src_r=1meg src_c=5p src_cp=5p inn_r=1
-.param t_ramp=2u
-.include rig.spice
-.option method=gear xtrtol=7 reltol=1e-4 abstol=1e-11 vntol=1e-5 chgtol=1e-15
-.control
-set wr_singlescale
-set wr_vecnames
-save v(out) v(ref) v(ready) v(xdut.ga) v(xdut.gb) v(xdut.xop.vamp) v(xdut.ce_h) i(vinp)
-tran 10n 320u 0 100n uic
-wrdata wakeup.dat v(out) v(ref) v(ready) v(xdut.ga) v(xdut.gb) v(xdut.xop.vamp) v(xdut.ce_h) i(vinp)
-rusage all
-.endc
+* must rise after that and within 150 us of en (R13), and ga, gb must chop. It also prints the
+* charge into inp over the first chopping edge (R10 budget: <= 0.3 pC).
+* The body (the fixture, tolerances and run) is benches/wakeup_run.spice.
+.param t_en=120.2u
+.include wakeup_run.spice

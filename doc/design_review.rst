@@ -157,6 +157,86 @@ R14, R18, R20 and R21). Each fix below was made in this project and is covered a
        sigma printed by signoff; the 30-sample record whenever the core changes.
      - iin_mismatch_inp, iin_mismatch_inn; make iin-mc (doc/iin_mc.md).
 
+Findings on the first cut: clock duty, ready, rest state, wake-up and the corners
+------------------------------------------------------------------------------------
+
+The second half of the architecture's review of the first cut (R12, R13, R15, R16, R19, R22, R23,
+R24), and the two cases of the second review of the plan that they hold (cases 1 and 2 are R12 and
+R13). Figures are from signoff sim runs of this work on the schematic unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 4 32 27
+
+   * - #
+     - Failing case
+     - Sev.
+     - Fix in the design
+     - Test or run that covers it
+   * - R12
+     - The chopping phases followed clk: a 49 % clk leaves Vos*(2D-1) of the pair's offset, and
+       the offset bench's exact 50 % clock could not show it.
+     - H
+     - clk is 200 kHz with any duty from 40 to 60 %; the sequencer divides it by two on its
+       rising edges into ck, a flop output, so ck's high and low times are each one clk period.
+       The wake-up counts are in clk periods.
+     - seq_duty40 and seq_duty60 rows (the sequencer through d_cosim with clk at 40 and 60 %:
+       0.086 ns between ck's high and low times, against 1000 ns with the old sequencer);
+       offset_duty45 row (the offset bench with clk at 45 %, two mismatch samples).
+   * - R13
+     - ready was not tied to settling: it rose 20-30 us before the output's band.
+     - H
+     - The wakeup post script gives no figure unless ready rises after the end of the output's
+       last period outside its band and within 150 us of en. N_READY = 12 clk periods: ready at
+       119.8 us (115.2 us with en just before an edge), 20-25 us after the slowest settling.
+     - wakeup row (all corners) and wakeup_early row (slow, en 0.2 us before a clk edge): 94.8 us
+       at each corner, 95.2 us early at slow.
+   * - R15
+     - At rest ga, gb and the pair's gates floated; the static benches needed .nodeset lines, a
+       1 nH short and 5000 iterations.
+     - M
+     - Rest devices in the input chopper: both pair gates on the filtered inn, ga and gb on cm
+       (their gate from a small inverter between cm and vssa), every node with a DC path in
+       shutdown and through the bias phase. The static benches solve the .op with no .nodeset (gmin
+       stepping from the start, reltol 1e-6) and refuse a point that is no solution; the
+       .nodeset solution of the first cut was one (failures list, entry 25).
+     - noise and stability rows at every corner, R9's check (both still fail with gb forced).
+       The .op is still refused at two crossings outside CI (listed in signoff/pending).
+   * - R16
+     - Wake-up 119.8 / 129.8 / 119.8 us, set by the electrode's 16 us tail after chopping starts.
+     - M
+     - Stage 2 is off through the bias phase (out high impedance, so the network holds inn at
+       V_cm); two clk periods after the synchroniser, chop_en rises with ck held low, a static
+       phase A that closes the loop on the electrode; ck runs eight clk periods later. The
+       electrode then meets only the pair's gate charge times V_in. Wake-up 94.8 / 94.8 / 94.8 us.
+       The bench now wakes the part from a settled shutdown (en 120 us after the supplies' ramp):
+       the ramp moves the electrode's node by about -12 mV (failures list, entry 29).
+     - wakeup and wakeup_early rows; q_first_pc printed (0.010-0.011 pC).
+   * - R19
+     - Leaf schematics as grids of devices joined by labels; four generated from device lists.
+     - L
+     - Not done in this work: covered by the datasheet's issue, which redraws the leaves with
+       wires and retires the generator.
+     - Later (the datasheet's issue).
+   * - R22
+     - A power-up with en already high leaves the sequencer's flops anywhere.
+     - H
+     - The pins' rule: en low while vdda or vddd ramps, rising only once both are in range (the
+       README's pin table). Every transient bench keeps en low through the ramp.
+     - The benches' timelines (rig, rig_static with rest = 1). Later: the sequencer's reset test.
+   * - R23
+     - CI time: the added rows and faults reach about 373 CPU-min.
+     - M
+     - The en-before-edge case at slow only, the duty case in the sequencer's bench plus two
+       offset samples, the start-up fault on the short start-up bench.
+     - CI prints each bench's CPU time and the total (tools/bench_times.py).
+   * - R24
+     - The repairs as one work order needed about 160 min of simulation before any design.
+     - M
+     - Split into two orders: mismatch, inn and trim first; then duty, ready, rest state, wake-up
+       and the corners (this work), each ending with its own CI run.
+     - The order of the work.
+
 The run of R9's check
 ---------------------
 

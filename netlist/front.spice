@@ -1,8 +1,10 @@
 * front: the input chopper and the input pair, the core that is drawn later (hand-written level above
 * the leaves chop_in and pair). Until it is drawn, the estimated wire and well loads stand here, each
 * as the kit's corner-following wire capacitor (cparasitic), with its reason.
-.subckt front vdda vssa inp inn ca cb ga gb cm d1 d2 vbp vbpc
-xchop inp inn g1 g2 ca cb ga gb vssa cm chop_in
+.subckt front vdda vssa inp inn ca cb ga gb cm d1 d2 vbp vbpc chop_en chop_en_b
+* chop_en, chop_en_b (vdda levels): low / high at rest, where chop_in ties every node of the chopper
+* (design review R15).
+xchop inp inn g1 g2 ca cb ga gb vssa cm chop_en chop_en_b chop_in
 xpair vdda g1 g2 d1 d2 vbp vbpc tail pair
 * cap_cmim bottom plates (ca, cb side): 169 um2 of lower MIM plate at ~0.02 fF/um2 to substrate, plus
 * its strap: 5 fF each. The kit's cap_cmim has no bottom-plate parasitic, so it is estimated here.

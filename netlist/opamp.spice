@@ -6,9 +6,10 @@
 xbias vdda vssa en en_b vbp vbpc vbn vbnc bias
 xamp vdda vssa en en_b vbp t0 t0_b t1 t1_b t2 t2_b t3 t3_b vamp ampgen
 xclk vdda vssa vamp ck ck_b chop_en chop_en_b ca cb p1 p1_b p2 p2_b clkdrv
-xfront vdda vssa inp inn ca cb ga gb cm d1 d2 vbp vbpc front
+xfront vdda vssa inp inn ca cb ga gb cm d1 d2 vbp vbpc chop_en chop_en_b front
 xfold vdda vssa d1 d2 o1 vbn vbnc vbpc p1_b p2_b fold
-xout vdda vssa o1 out vbn en stage2
+* stage2 is enabled by chop_en: off (out high-Z) in shutdown and through the bias phase.
+xout vdda vssa o1 out vbn chop_en stage2
 * Estimated wire loads until the blocks are drawn (kit wire capacitor, follows the corner):
 * bias lines run to every block, ~300 um of Metal2 each: 40 fF.
 xcwvbp vbp vssa cparasitic c=40f

@@ -1,14 +1,16 @@
 * seq_cosim_tb: the wake-up sequencer through d_cosim (netlist seq_a), at vddd levels.
-* clk 100 kHz, rising edges at 0, 10, 20 ... us; en rises at 12 us (just after the edge at
-* 10 us, the slow case for the synchroniser) and falls at 200 us. Sources through 1 kOhm with
-* 1 ns edges, 2 fF at each input (one cell input), 5 fF on each output (a level shifter's hv
-* NMOS gate and its wire). Printed in us, relative to en's crossing of vddd/2:
+* clk 200 kHz, 50 %, rising edges at 0, 5, 10 ... us; en rises at 10.2 us (just after the edge
+* at 10 us, the slow case for the synchroniser) and falls at 197 us, while ck is high (ck must
+* then fall at once, not at the next clk edge). Sources through 1 kOhm with 1 ns edges, 2 fF at
+* each input (one cell input), 5 fF on each output (a level shifter's hv NMOS gate and its
+* wire). Printed in us, relative to en's crossing of vddd/2:
 *   t_bias_en_us, t_chop_en_us, t_ck_first_us, t_ready_us, chop_lead_us (chop_en before ck's
-*   first rise), ck_pulses, ck_short_pulses (high or low phase < 0.45 T while en is high),
-*   ck_min_high_us, ck_min_low_us, trim_q_code (trim_q read back at 100 us), clear_ok (1 if
-*   every true output is low and every complement high 10 ns after en falls), unknown_outputs
-*   (samples of any output away from both rails, en low and high), complement_errors.
-* Compile first: iverilog -g2012 -o build/rtl/seq.vvp rtl/seq.sv (from the project's root).
+*   first rise), ck_pulses, ck_short_pulses (high or low phase of ck < 0.45 T while en is high,
+*   T = 10 us the ck period), ck_min_high_us, ck_min_low_us, trim_q_code (trim_q read back at
+*   100 us), clear_ok (1 if every true output is low and every complement high 10 ns after en
+*   falls), unknown_outputs (samples of any output away from both rails, en low and high),
+*   complement_errors.
+* Compile first: make rtl (iverilog -g2012 -Wall -o build/rtl/seq.vvp rtl/seq.sv).
 
 .param vddd=1.2
 .param trim_code=8
@@ -18,11 +20,11 @@
 vvddd vddd 0 {vddd}
 vvssd vssd 0 0
 
-* clk: 50 % duty, mid-level to mid-level 5 us high
-vclk clk_s 0 PULSE(0 {vddd} 0 1n 1n {5u-1n} 10u)
+* clk: 50 % duty, mid-level to mid-level 2.5 us high
+vclk clk_s 0 PULSE(0 {vddd} 0 1n 1n {2.5u-1n} 5u)
 rclk clk_s clk 1k
 cclk clk 0 2f
-ven en_s 0 PWL(0 0 12u 0 {12u+1n} {vddd} 200u {vddd} {200u+1n} 0)
+ven en_s 0 PWL(0 0 10.2u 0 {10.2u+1n} {vddd} 197u {vddd} {197u+1n} 0)
 ren en_s en 1k
 cen en 0 2f
 * trim: static code, one source a bit
@@ -67,6 +69,7 @@ tran 1n 210u 0 20n
 
 let vd = v(vddd)[0]
 let vth = vd/2
+* ck period (clk / 2)
 let tper = 10u
 
 * --- edges, relative to en's rise ---
@@ -154,7 +157,7 @@ end
 * --- no unknown output (an X shows as vddd/2), true and complement opposite ---
 let unknown_outputs = 0
 let complement_errors = 0
-foreach tsm 1u 11u 13u 55u 100u 199u 201u 205u 209u
+foreach tsm 1u 11u 13u 56u 101u 196u 198u 205u 209u
   foreach s bias_en chop_en ck ready trim_q0 trim_q1 trim_q2 trim_q3
     let vv = vth
     meas tran vv find v($s) at=$tsm

@@ -163,3 +163,58 @@ C {ipin.sym} -500 -580 0 0 {name=p7 lab=cb}
 C {iopin.sym} -500 -560 0 0 {name=p8 lab=ga}
 C {iopin.sym} -500 -540 0 0 {name=p9 lab=gb}
 C {iopin.sym} -500 -520 0 0 {name=p10 lab=cm}
+T {Rest state (chop_en low: bias phase and shutdown), design review R15. Every node is defined by a DC
+path, so the operating point is unique: MR1, MR2 tie both of the pair's gates to the filtered inn (in),
+the low-impedance side (the feedback network), and MR3, MR4 tie ga, gb to cm (main switches off).
+The electrode's side (inp) is left alone at rest: when the bias starts, the pair's gate charge moves
+by ~0.4 pC, which on inp (1 MOhm, ~15 pF) took ~40 us to settle; on in the network takes it at once.
+The first edge (phase A) then finds g1 at inn's level, within V_in of inp. The loop is open at rest
+(both gates at inn), so out may rest at a rail; it recovers at the loop's bandwidth once chopping runs.
+Their gate gr is cm while chopping (MR3, MR4 off with no more than dV across their oxide) and vssa at
+rest, from the inverter MR5-MR7 that runs between cm and vssa. Leakage while chopping, ff 85 C: MR1,
+MR2 (gate at vdda) ~2 fA; MR3, MR4 ~0.3 pA, which only circulates cm -> ga -> clamp -> cm; MR6+MR7
+stacked and long: the current they draw from cm (through R_sense, from inn) is 0.17 pA at ff 85 C
+with cm at 1.6 V (0.42 pA for one 4 um device).} -600 300 0 0 0.2 0.2 {}
+T {MR1, MR2: 1 um / 0.45 um, the switch unit: at rest V_SG = V_cm, weakly on at 0.5 V (it only has to
+charge the pair's gates within the bias phase); off while chopping, gate at vdda, V_GD <= 3.1 V.} -600 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -400 620 0 0 {name=MR1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -420 620 0 0 {name=lmr1g sig_type=std_logic lab=chop_en}
+C {lab_pin.sym} -380 590 0 1 {name=lmr1s sig_type=std_logic lab=in}
+C {lab_pin.sym} -380 650 0 1 {name=lmr1d sig_type=std_logic lab=g1}
+C {lab_pin.sym} -380 620 0 1 {name=lmr1b sig_type=std_logic lab=cm}
+C {sg13g2_pr/sg13_hv_pmos.sym} -250 620 0 0 {name=MR2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -270 620 0 0 {name=lmr2g sig_type=std_logic lab=chop_en}
+C {lab_pin.sym} -230 590 0 1 {name=lmr2s sig_type=std_logic lab=in}
+C {lab_pin.sym} -230 650 0 1 {name=lmr2d sig_type=std_logic lab=g2}
+C {lab_pin.sym} -230 620 0 1 {name=lmr2b sig_type=std_logic lab=cm}
+T {MR3, MR4: 0.5 um / 4 um: only define ga, gb at rest; long so that
+their off current while chopping (V_SG = 0, V_SD = dV) is ~0.3 pA} -100 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -100 620 0 0 {name=MR3 l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -120 620 0 0 {name=lmr3g sig_type=std_logic lab=gr}
+C {lab_pin.sym} -80 590 0 1 {name=lmr3s sig_type=std_logic lab=cm}
+C {lab_pin.sym} -80 650 0 1 {name=lmr3d sig_type=std_logic lab=ga}
+C {lab_pin.sym} -80 620 0 1 {name=lmr3b sig_type=std_logic lab=cm}
+C {sg13g2_pr/sg13_hv_pmos.sym} 50 620 0 0 {name=MR4 l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 30 620 0 0 {name=lmr4g sig_type=std_logic lab=gr}
+C {lab_pin.sym} 70 590 0 1 {name=lmr4s sig_type=std_logic lab=cm}
+C {lab_pin.sym} 70 650 0 1 {name=lmr4d sig_type=std_logic lab=gb}
+C {lab_pin.sym} 70 620 0 1 {name=lmr4b sig_type=std_logic lab=cm}
+T {MR5-MR7: gr = cm while chopping, vssa at rest. MR5 1 um / 0.45 um (loads: two gates);
+MR6, MR7 0.5 um / 5 um in series: off while chopping, 0.17 pA from cm at ff 85 C} 200 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 250 620 0 0 {name=MR5 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 230 620 0 0 {name=lmr5g sig_type=std_logic lab=chop_en_b}
+C {lab_pin.sym} 270 590 0 1 {name=lmr5s sig_type=std_logic lab=cm}
+C {lab_pin.sym} 270 650 0 1 {name=lmr5d sig_type=std_logic lab=gr}
+C {lab_pin.sym} 270 620 0 1 {name=lmr5b sig_type=std_logic lab=cm}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 620 0 0 {name=MR6 l=5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 620 0 0 {name=lmr6g sig_type=std_logic lab=chop_en_b}
+C {lab_pin.sym} 420 590 0 1 {name=lmr6d sig_type=std_logic lab=gr}
+C {lab_pin.sym} 420 650 0 1 {name=lmr6s sig_type=std_logic lab=gn}
+C {lab_pin.sym} 420 620 0 1 {name=lmr6b sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_hv_nmos.sym} 550 620 0 0 {name=MR7 l=5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 530 620 0 0 {name=lmr7g sig_type=std_logic lab=chop_en_b}
+C {lab_pin.sym} 570 590 0 1 {name=lmr7d sig_type=std_logic lab=gn}
+C {lab_pin.sym} 570 650 0 1 {name=lmr7s sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 570 620 0 1 {name=lmr7b sig_type=std_logic lab=vssa}
+C {ipin.sym} -400 -600 0 0 {name=p11 lab=chop_en}
+C {ipin.sym} -400 -580 0 0 {name=p12 lab=chop_en_b}

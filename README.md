@@ -12,6 +12,19 @@ This is the first cut: every block on transistors (schematics, no layout yet), t
 SystemVerilog (co-simulated in ngspice), and a bench for every transistor row of the
 specification. What is not met or not built yet stands in `signoff/pending`.
 
+## Pins
+
+| Pin | Level | Meaning |
+|---|---|---|
+| vdda, vssa | 3.0–3.6 V | analog supply and ground (sg13_hv devices only) |
+| vddd, vssd | 1.08–1.32 V | the sequencer's kit standard cells (always on), with their own ground |
+| inp, inn | 0.5–1.6 V | inputs: the electrode drives inp, the feedback network inn |
+| out | 0.3 V to vdda − 0.3 V | output; high impedance in shutdown |
+| en | vddd logic | enable; low is shutdown. **Power-up rule:** en must be low while vdda or vddd ramps, and may rise only once both are in range. The sequencer's flops are cleared by en low and have no other reset, so a power-up with en already high leaves them in any state (design review R22). Every bench keeps en low through the supplies' ramp |
+| clk | vddd logic, 200 kHz, duty 40–60 % | the sequencer divides it by two on its rising edges, so the chopping clock is 100 kHz at 50 % whatever clk's duty (R12) |
+| trim[3:0] | vddd logic, static | clock-amplitude code; 8 is the held code |
+| ready | vddd logic | the output has settled: it rises after the output's last exit from its 0.1 % band and within 150 µs of en (R13) |
+
 ## Block diagram
 
 ```

@@ -157,3 +157,52 @@ Each entry: what failed, in which run, why, and what changed. Figures are from t
     at -0.6 V and out at V_cm at every corner. Fix: the expected currents are those of the correct
     rest state, measured in that run at each corner.
 
+
+## Issue: clock duty, ready, rest state and wake-up, and the corners closed
+
+25. **Static benches: the .op was accepted at points that are no solution** (noise and stability,
+    tt and slow, once the .nodeset lines were taken out; signoff sim noise stability). Cause: with
+    ngspice's first plain Newton pass, or with reltol 1e-4, the .op stopped where nA of current
+    was missing at the 10 MOhm-forced ga, gb and at cm: out 1.033 V (noise, slow), 2.92 V
+    (stability, slow), and the .nodeset solution of the first cut (out 1.077 V at typical) was one
+    of them too: a transient started from it moved out to 1.0001 V within 20 us. Fix: the benches
+    solve the .op by gmin stepping from the start (noopiter) to reltol 1e-6 and vntol 1 nV, with no
+    .nodeset, and check it as a solution before any figure (the network's equation at inn within
+    20 uV, the forcing resistors' ends within 1 mV). Every corner then gives out = V_cm + 8..12 uV.
+26. **Start-up bench: no first time point at typical** (startup, rest state of R15, supplies at
+    full value at t = 0 with uic). Cause: every node at 0 V under a 3.3 V supply at the first step.
+    Fix: the start-up bench ramps vdda from 0 over 2 us with en low, as the pins' power-up rule asks.
+27. **Planted start-up fault not caught: the bias started without its kick** (first try of planted
+    fault one: MU2's gate on en_b, so that the start-up's kick path is open; startup bench, tt).
+    The bias started anyway (87.7 uA, 0.56 us) in the bench's power-up, so the slip was invisible
+    to the row. Fix: the planted fault is now a start-up that never switches off (MU4's gate on
+    vssa), which the row catches at every corner (55.7 / 33.0 / 104.3 uA against the rest state's
+    45.8 / 44.0 / 48.2 uA +- 10 %). Whether the bias would stay off without its kick in some
+    power-up is shown by no bench: listed in signoff/pending.
+28. **Wake-up grew to 124.8 us with the pair's gates on the electrode at rest** (wakeup, tt; rest
+    devices tying g1 to inp and g2 to inn through the bias phase). Cause: when the bias starts, the
+    pair's gate charge moves by ~0.4 pC; on inp (1 MOhm and ~15 pF) that is +43 mV, which took the
+    loop's output to the rail for 20 us and settled with the electrode's 16 us. With both gates on
+    the filtered inn instead (the network takes the kick), the first phase A still moved ~12 fC
+    into inp (g1 14 mV off inp while out rested at a rail), and the electrode's 16 us tail set
+    124.8 us again. Fix: both gates rest on inn while the bias starts; the sequencer then raises
+    chop_en two clk periods after its synchroniser with ck held low, so the clock driver holds a
+    static phase A: the loop is closed on the electrode and the first move of the gates settles
+    through N_STATIC clk periods before ck runs. That gave 114.8 us at typical: g1 still met inp
+    14 mV off, since out rested at the low rail (inn = V_cm - 9 mV). Stage 2 is now off until
+    chop_en (out high impedance, inn held at V_cm by the network), so g1 meets inp within V_in.
+29. **The wake-up bench timed the power-up too** (wakeup, all corners; en 8 us after the supplies'
+    ramp). The ramp moves the electrode's node by about -12 mV (the IP's wells and junctions on inp
+    start from 0 V and its rest devices come up with the supply), and that settles with the
+    electrode's 16 us only, so the bench's figure held the power-up's settling as well as the
+    wake-up's. Fix: the wake-up benches raise en 120 us after the ramp (a part in use wakes from a
+    settled shutdown); the datasheet states the first enable after a power-up separately. With
+    this and entry 28: 94.8 us at every corner, 95.2 us with en just before a clk edge (slow).
+30. **Stability bench: broken .ac at slow after stage 2's load switch went in** (pm_deg 167.6,
+    loop gain rising above 10 kHz). Cause: the switch, 8u/0.45u, fully on at V_DS ~ 12 mV and
+    -40 C, gives an .ac response that is no circuit's (removing it, or 16u/1u or 4u/0.45u, restore
+    87.5 deg). Fix: 16u/1u, 0.3 kOhm on as before.
+31. **Static benches at two crossings: the .op is refused** (make crossings, outside CI): noise at
+    ss -40 C 3.6 V (out 1.071 V, 35 mV across a forcing resistor) and stability at ss with bcs
+    passives (out 2.90 V, 12 mV). The solution check refuses both, as it must; gmin stepping found
+    no true solution there. Not fixed: listed in signoff/pending.
