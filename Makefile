@@ -11,6 +11,7 @@
 #   make r9-check       stability and noise with gb forced (must fail)       -> doc/r9_check.txt
 #   make r1-check       1 mV on one gate of the fold, tt; folding-node dips  -> doc/r1_check.md
 #   make trim-ends      input current at codes 0, 8, 15, 1.0 V, slow, fast   -> doc/trim_ends.md
+#   make crossings      each leaf block's bench and the short analog benches at the corner crossings -> doc/crossings.md
 SHELL      := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 PDK_ROOT   ?= /opt/pdk
@@ -89,11 +90,12 @@ iin-mc: all
 blocks: all
 	signoff sim $(CONFIG) lshift_blk clkdrv_blk bias_blk ampgen_blk --corner tt,slow,fast | tee $(BUILD)/blocks.log
 	signoff sim $(CONFIG) lshift_blk --corner slow --at vdd=3.6 --at vddd=1.08 | tee -a $(BUILD)/blocks.log
-	for c in tt slow fast; do signoff sim $(CONFIG) seq_cosim --corner $$c | tee -a $(BUILD)/blocks.log || exit 1; done
+	for c in tt slow fast; do signoff sim $(CONFIG) seq_cosim seq_duty40 seq_duty60 --corner $$c | tee -a $(BUILD)/blocks.log || exit 1; done
 	$(PYTHON) tools/record.py blocks $(BUILD)/blocks.log doc/blocks.md
 
 # make crossings: each leaf block's own bench once at each corner crossing (signoff/crossings.toml,
-# not run by CI), with one input switch's R_on bench (swron_blk: the least vamp that ampgen's code 0
+# not run by CI), the analog part's short benches (startup, stability, noise: they stand for
+# chop_in, pair, fold and stage2, which have no bench of their own), and one input switch's R_on bench (swron_blk: the least vamp that ampgen's code 0
 # must reach; the switch has no supply, so no vdd is swept on it) -> doc/crossings.md. Each signoff
 # command gets its own out folder, and each run's own figure lines (also those printed before a
 # failed check) are added to the log, prefixed by BENCH/RUN. At most 3 cores. The record is written
@@ -109,8 +111,8 @@ crossings: all
 	rm -rf $(CROSS_OUT) && mkdir -p $(CROSS_OUT) && : > $(CROSS_LOG); status=0; \
 	cross() { out=$(CROSS_OUT)/$$1; shift; echo "command: $(CROSS) $$*" >> $(CROSS_LOG); \
 	  $(CROSS) "$$@" --out $$out | tee -a $(CROSS_LOG) || status=1; \
-	  for log in $$out/spec/*/*/run.log; do run=$${log#$$out/spec/}; run=$${run%/run.log}; \
-	    grep -E '^[A-Za-z_][A-Za-z0-9_]* = |^Error' $$log | sed "s|^|$$run: |"; done >> $(CROSS_LOG); }; \
+	  for dir in $$out/spec/*/*/; do run=$${dir#$$out/spec/}; run=$${run%/}; \
+	    cat $$dir/run.log $$(ls $$dir/post.log 2>/dev/null) | grep -E '^[A-Za-z_][A-Za-z0-9_]* = |^Error' | sed "s|^|$$run: |"; done >> $(CROSS_LOG); }; \
 	cross ss_cold_3v6 $(CROSS_B) --corner ss_cold_3v6; \
 	cross ss_cold_3v6_vddd lshift_blk --corner ss_cold_3v6 --at vddd=1.32; \
 	cross ff_hot_3v0 $(CROSS_B) --corner ff_hot_3v0; \

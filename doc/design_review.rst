@@ -24,8 +24,12 @@ H high, M medium, L low. "Later" names the part of the work that brings a check 
        CH2/CH3 are break-before-make by ~1.6 ns, not make-before-break: with CH2 at the cascode
        drains an overlap bridges o1 to the mirror's diode node (gain error -0.57 %, see the failures
        list); a 1.6 ns gap moves the floating cascode drains by ~0.1 V only.
-     - offset row (30 samples, tt); clkdrv block bench (pgap_min_ns, never_both_on, inside_gap).
-       Later: the cascode-gate 1 mV test and the per-edge folding-node dip, outside CI.
+     - offset row (30 samples, tt); clkdrv block bench (pgap_min_ns, never_both_on, inside_gap);
+       make r1-check (doc/r1_check.md, outside CI, nominal devices): 1 mV on one NMOS cascode
+       gate shifts the offset by +0.002 uV, on one sink +0.42 uV, on one PMOS mirror gate
+       -0.20 uV (limit 1 uV); the folding nodes dip by 44.4 / 49.2 / 39.2 mV at tt / slow / fast
+       per edge (limit 50 mV; the larger part at the input chopper's make edge, CH2's own
+       24.6-26.9 mV).
    * - R2
      - iin at slow and fast with the typical code held: an amplitude ratiometric to vdda misses the
        switch's threshold by 3-5 codes.
@@ -34,7 +38,9 @@ H high, M medium, L low. "Later" names the part of the work that brings a check 
        two abs(V_GS) track the switch's threshold, plus an rppd string's I*R whose tap is the trim
        (the first cut's V_GS multiplier tracked so hard that no range fitted every corner: R20).
      - iin rows at slow and fast with the committed code; ampgen block bench (vamp per code and
-       corner). Later: the 16-code sweep at slow and fast.
+       corner); make trim-ends (doc/trim_ends.md, outside CI): codes 0, 8 and 15 at 1.0 V, slow
+       and fast: the worse pin 1.27 / 1.41 / 1.58 pA at slow and 1.22 / 1.32 / 1.40 pA at fast,
+       so the held code 8 lies 0.14 and 0.10 pA above the best of the three (code 0).
    * - R3
      - A dead circuit passes: bias that never starts, a clock that never runs, a trim search on a
        current of one sign.
@@ -44,7 +50,9 @@ H high, M medium, L low. "Later" names the part of the work that brings a check 
        least 0.8 of the expected swing and out on target; wakeup needs ready; trim needs the worse
        pin's current at c below both neighbours' by more than its 0.1 pA resolution (R20).
      - tests/test_gwmeas.py (constant-zero, rail-stuck, missing and garbled inputs must fail);
-       the benches' post scripts. Later: planted faults (start-up device removed; clock held).
+       the benches' post scripts; planted circuit fault one (a start-up that never switches off,
+       tests/faults/startup_slip.patch: the startup row refuses it at every corner). Later: the
+       clock held, and the other planted faults.
    * - R4
      - Shutdown at fast, V_cm 1.6 V: out pulled low drains the network (1.6 uA).
      - H
@@ -245,11 +253,13 @@ Run once with ``make r9-check`` (``signoff sim signoff/gwalen.toml stability noi
 input chopper sits in phase B while CH2/CH3 rest in phase A, and the first stage's sign is
 inverted. Both benches then give no figure, as they must:
 
-- noise: out at .op is 3.23 V (the rail), the closed-loop gain at 1 kHz is -0.115, so the deck's
+- noise: out at .op is 3.23 V (the rail), the closed-loop gain at 1 kHz is -0.109, so the deck's
   negative-feedback check refuses vn_nv;
 - stability: the loop gain never crosses 0 dB, its crossover and phase measures find nothing, and
   pm_deg is not printed.
 
-With ga forced (the product's static phase) the same benches give pm_deg = 87.7 and vn_nv = 24.8
-at tt (runs of this issue, schematic). The check was run again after the noise bench's last change
-(its network on a 1 nH short); the figures above are from that run.
+With ga forced (the product's static phase) the same benches give pm_deg = 87.7 and vn_nv = 25.5
+at tt (signoff sim, schematic, in the work on the rest state). The check was run again after the
+static benches' last change (their .op solved with no .nodeset by gmin stepping from the start, to
+reltol 1e-6, and checked as a solution); with gb forced noise's out at .op is 3.23 V and its
+closed-loop gain -0.109 (doc/r9_check.txt), and stability's loop gain never crosses 0 dB.

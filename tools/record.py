@@ -203,8 +203,8 @@ SWITCH_DECK = ROOT / "benches" / "blocks" / "swron_tb.sp"
 CHOP_NETLIST = ROOT / "build" / "xschem" / "chop_in.spice"
 UNIT_UA = 5.0          # bias: the unit current the blocks are sized for
 UNIT_TOL = 0.15        # bias: +-15 % keeps the fold, the second stage and ampgen's string in range
-T_BIAS_MAX_US = 10.0   # bias: small, half the shortest bias phase before chopping (N_BIAS clk periods,
-                       # 4 x 5 us in the sequencer's revision; 38 us as the committed one simulates)
+T_BIAS_MAX_US = 10.0   # bias: small, half the bias phase before chop_en (20 us from the clk edge
+                       # before en: the synchroniser's two clk periods and N_BIAS = 2)
 VAMP_LO_V = 1.56       # ampgen code 0, its bench's bound: dV = 0.93 vamp >= 1.45 V (the slowest switch)
 VAMP_HEADROOM_V = 0.3  # ampgen code 15: vamp <= vdda - 0.3 V
 

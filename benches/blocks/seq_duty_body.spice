@@ -1,7 +1,7 @@
 * seq_duty_body: the body of the clk duty benches seq_duty40 and seq_duty60 (each sets .param duty
 * and includes this file). The sequencer through d_cosim (netlist seq_a) at vddd levels, clk
 * 200 kHz at the given duty, rising edges at 0, 5, 10 ... us; en rises at 10.2 us and stays high
-* (chopping from about 40 us, first ck rise at about 45 us); trim 0. Sources through 1 kOhm,
+* (chop_en at about 30 us, first ck rise at about 75 us after the static phase A); trim 0. Sources through 1 kOhm,
 * 2 fF at each input, 5 fF on each output, as in seq_cosim_tb; clk has 0.1 ns edges (as a kit
 * cell's output at vddd): the adc_bridge passes a crossing at the first time point past vddd/2,
 * late by up to the edge time, so clk's edge time sets this bench's resolution (with 1 ns edges
@@ -10,7 +10,7 @@
 * (5 us) whatever clk's duty. Over every complete ck period while chopping (a rise of ck, its
 * fall and the next rise, all in the run), printed:
 *   clk_duty_pct    clk's own duty (one period, mid-level to mid-level), to show what was applied
-*   ck_pulses       the number of complete ck periods (about 25)
+*   ck_pulses       the number of complete ck periods (about 22)
 *   ck_high_us      the mean high time of ck
 *   ck_low_us       the mean low time of ck
 *   ck_duty_err_ns  max over the periods of |t_high - t_low|, to 1 ps: |2D - 1| times ck's

@@ -89,26 +89,35 @@ worse pin moves from 0.84 to 1.12 pA (run G), flatter than the trim bench's 0.1 
 and the untrimmed code 8 is held (`doc/attempts/trim.md`). Each bench's CPU time is printed by
 `.ci/run`.
 
-Known behaviour, seen in the runs above and left for the corners issue unless stated:
+Known behaviour, seen in the runs above:
 
-- The input current is a differential current of about 1 pA between the pins (inp -0.95, inn
-  +0.94 pA at typical, 1.0 V; their sum under 0.01 pA): the switches hand the pair's gate
-  capacitance between the inputs while the loop's chopped residual, a few µV, sits across them
-  (`make inn-trace`, `doc/inn_trace.md`). The first cut's 18-22 pA at inn was the bench's
-  estimator, not the circuit: the iin benches now read each pin with a charge meter, and halving
-  their tolerances moves both pins by at most 0.02 pA (`make iin-tolerance`).
-- Over mismatch the pins spread with sigma 4.6 pA (30 samples, `make iin-mc`, `doc/iin_mc.md`),
-  set by the input switches' channel-length mismatch (`make iin-mechanism`,
-  `doc/iin_mechanism.md`); each switch is four 1 µm units for that reason.
-- The trim has nothing to cancel in the balanced core: the worse pin's current rises from 0.84 pA
-  at code 0 to 1.12 pA at code 15 (`make trim-sweep`), flatter than the trim bench resolves, so the
-  untrimmed code 8 is held and the trim row stands pending (`doc/attempts/trim.md`).
-- During the bias phase (about 38 µs from en, before chopping starts) the input chopper is open,
-  so the loop is open and out falls to vssa; it returns once chopping closes the loop.
-- The static benches (noise, stability, start-up) hold ga and gb through 10 MΩ bench resistors and
-  still start their .op from .nodeset values; the rest state is to be defined in the corners issue.
-  The noise bench forces a gate swing of 1.6 V, less than the committed code's at every corner
-  (1.75 to 2.22 V), so the switches' share of its figure is on the high side.
+- The input current is a differential current of about 1 pA between the pins (the switches hand
+  the pair's gate capacitance between the inputs while the loop's chopped residual, a few µV, sits
+  across them: `make inn-trace`, `doc/inn_trace.md`). The iin benches read each pin with a charge
+  meter; halving their tolerances moves both pins by at most 0.02 pA (`make iin-tolerance`).
+- Over mismatch the pins spread with a sigma of a few pA (`make iin-mc`, `doc/iin_mc.md`), set by
+  the input switches' channel-length mismatch (`make iin-mechanism`, `doc/iin_mechanism.md`); each
+  switch is four 1 µm units for that reason.
+- The trim has nothing to cancel in the balanced core: the worse pin's current changes by about
+  0.02 pA a code (`make trim-sweep`; codes 0, 8 and 15 at slow and fast in `doc/trim_ends.md`),
+  flatter than the trim bench resolves, so the untrimmed code 8 is held and the trim row stands
+  pending (`doc/attempts/trim.md`).
+- Wake-up (the sequencer's timeline at 200 kHz, en just after a clk edge at t0): bias and clock
+  amplitude start at en, with the pair's gates resting on inn (the network takes their charge)
+  and stage 2 off, so out rests at V_cm; at t0 + 20 µs chop_en closes the loop in a static phase A
+  on the electrode; at t0 + 65 µs the chopping clock runs; at t0 + 120 µs ready rises, 20-25 µs
+  after the slowest settling (95.2 µs with en just before a clk edge, slow). The bench wakes the
+  part from a settled shutdown. **The first enable after a power-up** waits longer: the supplies'
+  ramp moves the electrode's node by about -12 mV, which settles with the electrode's own time
+  constant (1 MΩ and ~15 pF, 16 µs); allow about 120 µs between the supplies reaching their range
+  and en, or expect the output to settle that much later.
+- The static benches (noise, stability) solve their operating point with no .nodeset and refuse a
+  point that is no solution (`doc/failures.md`, entry 25). At two corner crossings outside the
+  locked corners no true solution is found (listed in `signoff/pending`).
+- At the corner crossings (`make crossings`, `doc/crossings.md`) the bias current moves by -21 and
+  +25 %, ampgen's code 15 passes vdda - 0.3 V with ss transistors and bcs passives at 3.0 V, and
+  the noise floor is 31.0 nV/√Hz with ff transistors and wcs passives; each is listed in
+  `signoff/pending`. Design review R1's checks pass (`make r1-check`, `doc/r1_check.md`).
 
 The plots below are drawn by `tools/plots.py` from run E (input current, wake-up) and run G (trim).
 
@@ -130,8 +139,8 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
   8 cores, 290 CPU-min of ngspice: run E). This is the test command; `.ci/run` calls it.
 - `signoff sim signoff/gwalen.toml BENCH --corner tt`: one bench at one corner, while working.
 - `make trim-sweep`, `make iin-tolerance`, `make inn-trace`, `make iin-mc`, `make iin-mechanism`,
-  `make blocks`, `make r9-check`: longer records, written to `doc/` (the Makefile's head lists
-  what each holds). Rerun `make iin-mc` and `make iin-mechanism` whenever the input core changes.
+  `make blocks`, `make r9-check`, `make crossings`, `make r1-check`, `make trim-ends`: longer
+  records, written to `doc/` (the Makefile's head lists what each holds). Rerun `make iin-mc` and `make iin-mechanism` whenever the input core changes.
 
 ## Layout of the repository
 

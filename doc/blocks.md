@@ -19,10 +19,22 @@ ampgen_blk fast: vamp_c00_v=1.6114, vamp_c01_v=1.6458, vamp_c02_v=1.6801, vamp_c
 Not a sign-off. Schematic of lshift, clkdrv, bias, ampgen; runs in build/signoff/gwalen.sim.lshift_blk+clkdrv_blk+bias_blk+ampgen_blk/spec
 lshift_blk slow vdd=3.6 vddd=1.08: vsup=3.6, vin_hi=1.0802, t_r=2.3229e-09, t_f=2.2863e-09, tb_f=2.2869e-09, tb_r=2.3222e-09, i_x2=-8.8813e-05, i_x3=3.0675e-05, i_hi=-2.2687e-14, i_lo=-2.2706e-14, o_hi=3.6, ob_hi=1.1864e-12, o_lo=1.1864e-12, ob_lo=3.6, delay_rise_ns=2.3229, delay_fall_ns=2.3222, skew_ns=0.036586, skew_b_ns=0.035317, iq_na=2.2706e-05, pd_ratio=3.8953, works=1
 Not a sign-off. Schematic of lshift; runs in build/signoff/gwalen.sim.lshift_blk/spec
-seq_cosim tt: t_en=1.2e-05, t_enf=0.0002, t_bias=1.2001e-05, t_chop=5.0001e-05, t_ckr=6.0001e-05, t_rdy=0.00015, q0=0, q1=0, q2=0, q3=1.2, vv=0..1.2, vb=0..1.2, vddd_v=1.2, t_bias_en_us=0.00035, t_chop_en_us=38, t_ck_first_us=48, t_ready_us=138, chop_lead_us=10, ck_pulses=14, ck_short_pulses=0, ck_min_high_us=5, ck_min_low_us=5, trim_q_code=8, clear_ok=1, unknown_outputs=0, complement_errors=0
-Not a sign-off. Configured netlists; runs in build/signoff/gwalen.sim.seq_cosim/spec
-seq_cosim slow: t_en=1.2e-05, t_enf=0.0002, t_bias=1.2001e-05, t_chop=5.0001e-05, t_ckr=6.0001e-05, t_rdy=0.00015, q0=0, q1=0, q2=0, q3=1.08, vv=0..1.08, vb=0..1.08, vddd_v=1.08, t_bias_en_us=0.00035, t_chop_en_us=38, t_ck_first_us=48, t_ready_us=138, chop_lead_us=10, ck_pulses=14, ck_short_pulses=0, ck_min_high_us=5, ck_min_low_us=5, trim_q_code=8, clear_ok=1, unknown_outputs=0, complement_errors=0
-Not a sign-off. Configured netlists; runs in build/signoff/gwalen.sim.seq_cosim/spec
-seq_cosim fast: t_en=1.2e-05, t_enf=0.0002, t_bias=1.2001e-05, t_chop=5.0001e-05, t_ckr=6.0001e-05, t_rdy=0.00015, q0=0, q1=0, q2=0, q3=1.32, vv=0..1.32, vb=0..1.32, vddd_v=1.32, t_bias_en_us=0.00035, t_chop_en_us=38, t_ck_first_us=48, t_ready_us=138, chop_lead_us=10, ck_pulses=14, ck_short_pulses=0, ck_min_high_us=4.9997, ck_min_low_us=4.9997, trim_q_code=8, clear_ok=1, unknown_outputs=0, complement_errors=0
-Not a sign-off. Configured netlists; runs in build/signoff/gwalen.sim.seq_cosim/spec
+seq_duty40 tt: t_clkr=2e-05, t_clkf=2.2e-05, vddd_v=1.2, clk_duty_pct=40, ck_pulses=22, ck_high_us=5, ck_low_us=5, ck_duty_err_ns=0.086
+seq_duty60 tt: t_clkr=2e-05, t_clkf=2.3e-05, vddd_v=1.2, clk_duty_pct=60, ck_pulses=22, ck_high_us=5, ck_low_us=5, ck_duty_err_ns=0.086
+seq_cosim tt: t_en=1.02e-05, t_enf=0.000197, t_bias=1.0201e-05, t_chop=3.0001e-05, t_ckr=7.5001e-05, t_rdy=0.00013, q0=0, q1=0, q2=0, q3=1.2, vv=0..1.2, vb=0..1.2, vddd_v=1.2, t_bias_en_us=0.00035, t_chop_en_us=19.8, t_ck_first_us=64.8, t_ready_us=119.8, chop_lead_us=45, ck_pulses=13, ck_short_pulses=0, ck_min_high_us=5, ck_min_low_us=4.9998, trim_q_code=8, clear_ok=1, unknown_outputs=0, complement_errors=0
+row seq_duty40, met: 0.086 ns (at most 1) at tt
+row seq_duty60, met: 0.086 ns (at most 1) at tt
+Not a sign-off. Configured netlists; runs in build/signoff/gwalen.sim.seq_cosim+seq_duty40+seq_duty60/spec
+seq_duty40 slow: t_clkr=2e-05, t_clkf=2.2e-05, vddd_v=1.08, clk_duty_pct=40, ck_pulses=22, ck_high_us=5, ck_low_us=5, ck_duty_err_ns=0.064
+seq_duty60 slow: t_clkr=2e-05, t_clkf=2.3e-05, vddd_v=1.08, clk_duty_pct=60, ck_pulses=22, ck_high_us=5, ck_low_us=5, ck_duty_err_ns=0.064
+seq_cosim slow: t_en=1.02e-05, t_enf=0.000197, t_bias=1.0201e-05, t_chop=3.0001e-05, t_ckr=7.5001e-05, t_rdy=0.00013, q0=0, q1=0, q2=0, q3=1.08, vv=0..1.08, vb=0..1.08, vddd_v=1.08, t_bias_en_us=0.00035, t_chop_en_us=19.8, t_ck_first_us=64.8, t_ready_us=119.8, chop_lead_us=45, ck_pulses=13, ck_short_pulses=0, ck_min_high_us=4.9997, ck_min_low_us=5, trim_q_code=8, clear_ok=1, unknown_outputs=0, complement_errors=0
+row seq_duty40, met: 0.064 ns (at most 1) at slow
+row seq_duty60, met: 0.064 ns (at most 1) at slow
+Not a sign-off. Configured netlists; runs in build/signoff/gwalen.sim.seq_cosim+seq_duty40+seq_duty60/spec
+seq_duty40 fast: t_clkr=2e-05, t_clkf=2.2e-05, vddd_v=1.32, clk_duty_pct=40, ck_pulses=22, ck_high_us=5, ck_low_us=5, ck_duty_err_ns=0.087
+seq_duty60 fast: t_clkr=2e-05, t_clkf=2.3e-05, vddd_v=1.32, clk_duty_pct=60, ck_pulses=22, ck_high_us=5, ck_low_us=5, ck_duty_err_ns=0.087
+seq_cosim fast: t_en=1.02e-05, t_enf=0.000197, t_bias=1.0201e-05, t_chop=3.0001e-05, t_ckr=7.5001e-05, t_rdy=0.00013, q0=0, q1=0, q2=0, q3=1.32, vv=0..1.32, vb=0..1.32, vddd_v=1.32, t_bias_en_us=0.00035, t_chop_en_us=19.8, t_ck_first_us=64.8, t_ready_us=119.8, chop_lead_us=45, ck_pulses=13, ck_short_pulses=0, ck_min_high_us=5, ck_min_low_us=4.9999, trim_q_code=8, clear_ok=1, unknown_outputs=0, complement_errors=0
+row seq_duty40, met: 0.087 ns (at most 1) at fast
+row seq_duty60, met: 0.087 ns (at most 1) at fast
+Not a sign-off. Configured netlists; runs in build/signoff/gwalen.sim.seq_cosim+seq_duty40+seq_duty60/spec
 ```

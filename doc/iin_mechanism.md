@@ -9,38 +9,38 @@ the period-averaged pin currents per sigma (`make iin-mechanism`: core_mech).
 
 | device moved | inp, pA per sigma | inn, pA per sigma |
 |---|---|---|
-| channel length of one switch unit on inp (kit: 3 nm) | 0.981 | -0.970 |
-| channel length of one switch unit on inn | -0.984 | 0.977 |
-| width of one switch unit on inp (kit: 3 nm) | 0.331 | -0.332 |
-| threshold of one switch unit on inp (kit: 4.5 mV um / sqrt(W L)) | 0.151 | -0.160 |
-| threshold of one clamp | -0.000 | 0.007 |
-| channel length of one clamp | -0.000 | 0.005 |
-| one coupling capacitor (1 % of its area) | -0.001 | 0.007 |
-| C_s on inp (1 % of its area) | -0.052 | 0.142 |
-| R_s on inp (1 % of its length) | -0.000 | 0.006 |
-| threshold of one input-pair device | -0.001 | 0.001 |
-| channel length of one first-cut switch on inp (one 8 um device) | 7.603 | -7.601 |
+| channel length of one switch unit on inp (kit: 3 nm) | 0.980 | -0.970 |
+| channel length of one switch unit on inn | -0.978 | 0.995 |
+| width of one switch unit on inp (kit: 3 nm) | 0.332 | -0.327 |
+| threshold of one switch unit on inp (kit: 4.5 mV um / sqrt(W L)) | 0.150 | -0.151 |
+| threshold of one clamp | -0.000 | 0.014 |
+| channel length of one clamp | -0.001 | 0.015 |
+| one coupling capacitor (1 % of its area) | -0.002 | 0.021 |
+| C_s on inp (1 % of its area) | -0.053 | 0.148 |
+| R_s on inp (1 % of its length) | -0.001 | 0.016 |
+| threshold of one input-pair device | -0.000 | 0.009 |
+| channel length of one first-cut switch on inp (one 8 um device) | 7.587 | -7.588 |
 
 Without mismatch, against the clock amplitude:
 
 | clock amplitude, V | inp, pA | inn, pA |
 |---|---|---|
-| 1.70 | -1.14 | 0.49 |
-| 2.35 | -1.64 | 1.02 |
-| 2.70 | -1.92 | 1.45 |
+| 1.70 | -1.15 | 0.49 |
+| 2.35 | -1.67 | 0.98 |
+| 2.70 | -1.98 | 1.38 |
 
 Spread over 30 fixed-seed samples (core_mc; the pair keeps its own mismatch in each):
 
 | core | inp, sigma pA | inn, sigma pA |
 |---|---|---|
-| as designed (four 1 um units a switch) | 3.97 | 3.97 |
-| as designed, mismatch in the input switches only | 3.97 | 3.97 |
+| as designed (four 1 um units a switch) | 3.96 | 3.97 |
+| as designed, mismatch in the input switches only | 3.96 | 3.96 |
 | first cut's switches (one 8 um device each) | 15.20 | 15.20 |
 
 ```
-core_mech tt: nominal_inp_pa=-1.639, nominal_inn_pa=1.02, s_first_dl_sw_inp_inp_pa=7.603, s_first_dl_sw_inp_inn_pa=-7.601, s_dvt_pair_inp_pa=-0.001, s_dvt_pair_inn_pa=0.001, s_dl_sw_inp_inp_pa=0.981, s_dl_sw_inp_inn_pa=-0.97, s_dl_sw_inn_inp_pa=-0.984, s_dl_sw_inn_inn_pa=0.977, s_dw_sw_inp_inp_pa=0.331, s_dw_sw_inp_inn_pa=-0.332, s_dvt_sw_inp_inp_pa=0.151, s_dvt_sw_inp_inn_pa=-0.16, s_dvt_clamp_inp_pa=-0, s_dvt_clamp_inn_pa=0.007, s_dl_clamp_inp_pa=-0, s_dl_clamp_inn_pa=0.005, s_area_cc_inp_pa=-0.001, s_area_cc_inn_pa=0.007, s_area_cs_inp_inp_pa=-0.052, s_area_cs_inp_inn_pa=0.142, s_len_rs_inp_inp_pa=-0, s_len_rs_inp_inn_pa=0.006, i_vamp170_inp_pa=-1.136, i_vamp170_inn_pa=0.495, i_vamp270_inp_pa=-1.921, i_vamp270_inn_pa=1.454
+core_mech tt: nominal_inp_pa=-1.672, nominal_inn_pa=0.98, s_first_dl_sw_inp_inp_pa=7.587, s_first_dl_sw_inp_inn_pa=-7.588, s_dvt_pair_inp_pa=-0, s_dvt_pair_inn_pa=0.009, s_dl_sw_inp_inp_pa=0.98, s_dl_sw_inp_inn_pa=-0.97, s_dl_sw_inn_inp_pa=-0.978, s_dl_sw_inn_inn_pa=0.995, s_dw_sw_inp_inp_pa=0.332, s_dw_sw_inp_inn_pa=-0.327, s_dvt_sw_inp_inp_pa=0.15, s_dvt_sw_inp_inn_pa=-0.151, s_dvt_clamp_inp_pa=-0, s_dvt_clamp_inn_pa=0.014, s_dl_clamp_inp_pa=-0.001, s_dl_clamp_inn_pa=0.015, s_area_cc_inp_pa=-0.002, s_area_cc_inn_pa=0.021, s_area_cs_inp_inp_pa=-0.053, s_area_cs_inp_inn_pa=0.148, s_len_rs_inp_inp_pa=-0.001, s_len_rs_inp_inn_pa=0.016, i_vamp170_inp_pa=-1.15, i_vamp170_inn_pa=0.495, i_vamp270_inp_pa=-1.979, i_vamp270_inn_pa=1.382
 Not a sign-off. Schematic of chop_in, pair; runs in build/signoff/gwalen.sim.core_mech/spec
 command: signoff sim signoff/gwalen.toml core_mc --corner tt --samples 30
-core_mc tt mismatch: cur_inp_pa=-10.512..5.227(sigma 3.97), cur_inn_pa=-5.878..9.964(sigma 3.97), sw_inp_pa=-10.512..5.213(sigma 3.97), sw_inn_pa=-5.792..9.92(sigma 3.97), first_inp_pa=-48.359..38.472(sigma 15.2), first_inn_pa=-39.059..47.765(sigma 15.2)
+core_mc tt mismatch: cur_inp_pa=-10.516..5.179(sigma 3.96), cur_inn_pa=-5.792..9.888(sigma 3.97), sw_inp_pa=-10.525..5.177(sigma 3.96), sw_inn_pa=-5.791..9.923(sigma 3.96), first_inp_pa=-48.331..38.317(sigma 15.2), first_inn_pa=-38.932..47.705(sigma 15.2)
 Not a sign-off. Schematic of chop_in, pair; runs in build/signoff/gwalen.sim.core_mc/spec
 ```
