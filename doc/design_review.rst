@@ -46,7 +46,7 @@ H high, M medium, L low. "Later" names the part of the work that brings a check 
        current of one sign.
      - H
      - Every bench refuses a figure without signs of life: startup's final current within 10 % of
-       the corner's expected value; closed, iin, wakeup and offset need ga and gb chopping with at
+       the corner's expected value (else it prints t_bias = 1e6 us, a figure that fails); closed, iin, wakeup and offset need ga and gb chopping with at
        least 0.8 of the expected swing and out on target; wakeup needs ready; trim needs the worse
        pin's current at c below both neighbours' by more than its 0.1 pA resolution (R20).
      - tests/test_gwmeas.py (constant-zero, rail-stuck, missing and garbled inputs must fail);

@@ -206,3 +206,13 @@ Each entry: what failed, in which run, why, and what changed. Figures are from t
     ss -40 C 3.6 V (out 1.071 V, 35 mV across a forcing resistor) and stability at ss with bcs
     passives (out 2.90 V, 12 mV). The solution check refuses both, as it must; gmin stepping found
     no true solution there. Not fixed: listed in signoff/pending.
+32. **iin bench stopped during the power-up at fast, 1.6 V** (clean-clone CI run of this work:
+    "timestep too small" at 0.73 us, trouble at the bias_en shifter's latch). Cause: with vdda and
+    vddd ramping together the shifters' inputs are undefined until vddd is in range, and ngspice
+    stopped at one latch's balance point. Fix: the benches ramp vddd first, then vdda (the run
+    passes with that order, and with the truncation tolerance at 1; it failed with vdda first).
+    en stays low through both, as the pins' rule asks.
+33. **The planted start-up fault was no catch** (same CI run: "no item of spec:startup went from pass
+    to fail"). Cause: the start-up bench refused a figure when the current was off its expected
+    value, and signoff counts a run with no figure as a crash, not a fail. Fix: the bench prints
+    t_bias_us = 1e6 (the bias never reached its operating point), which the row fails with a figure.
