@@ -21,7 +21,7 @@ closed: whole IP at gain 100, +-5 mV steps at 1.0 V common mode, sequencer actin
 set wr_singlescale
 set wr_vecnames
 save v(out) v(inn) v(ref) v(emf) v(ready) v(xdut.ga) v(xdut.gb) v(xdut.xop.vamp) i(vdda)
-tran 10n 420u 0 100n uic
+tran 10n 420u 0 100n
 wrdata closed.dat v(out) v(inn) v(ref) v(emf) v(ready) v(xdut.ga) v(xdut.gb) v(xdut.xop.vamp) i(vdda)
 rusage all
 .endc

@@ -32,7 +32,7 @@ cqinn qinn 0 10f
 set wr_singlescale
 set wr_vecnames
 save v(qinp) v(qinn) v(emf) v(ex) v(out) v(ref) v(xdut.ga) v(xdut.gb) v(xdut.xop.vamp)
-tran 10n 300u 0 100n uic
+tran 10n 300u 0 100n
 wrdata iin.dat v(qinp) v(qinn) v(emf) v(ex) v(out) v(ref) v(xdut.ga) v(xdut.gb) v(xdut.xop.vamp)
 rusage all
 .endc

@@ -15,7 +15,7 @@ offset: residual input offset, untrimmed (code 8), 10 kOhm at each input, one mi
 .option method=gear xtrtol=7 reltol=1e-4 abstol=1e-11 vntol=1e-5 chgtol=1e-15
 .control
 save v(out) v(ref) v(xdut.ga) v(xdut.gb)
-tran 10n 190u 0 100n uic
+tran 10n 190u 0 100n
 meas tran vo avg v(out) from=150u to=190u
 meas tran vr avg v(ref) from=150u to=190u
 meas tran gapp pp v(xdut.ga) from=150u to=190u

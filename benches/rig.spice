@@ -10,18 +10,18 @@
 *  - the gain network of identical rhigh units (gainnet) into a 10 pF load;
 *  - clk, en and the trim pins are driven at vddd levels through 1 kOhm with 1 ns edges;
 *  - 0 V ammeters right at the IP's pins: vinp, vinn (inputs), vdda, vssa (analog supply and ground);
-*  - a power-up, not an operating point: the transient starts with uic from the .ic values below,
-*    the supplies ramp up over t_ramp each (2 us; 5 us in the shutdown bench), and en stays low through
+*  - a power-up: the transient starts from the all-off state at zero supply (.ic values below),
+*    the supplies ramp up over t_ramp (2 us; 5 us in the shutdown bench), and en stays low through
 *    the ramps and rises only after both supplies are in range (the pins' power-up rule, R22).
 *    In shutdown every node of the IP has a DC path (the input chopper's rest devices, R15), but
 *    the supplies start at 0 V, so the .ic values put the slow nodes where a long shutdown at V_cm
 *    leaves them: the electrode, the network and the load at their DC levels, and the chopper's
 *    nodes (cm, the filtered inputs, the pair's gates, ga and gb) at V_cm.
-* vddd ramps first (0 to t_ramp), then vdda (t_ramp to 2 t_ramp); en rises later still. With both
-* ramping at once, the level shifters' latches see no defined input until vddd is in range, and at
-* fast, 1.6 V, ngspice stopped at one latch's balance point during the ramp ("timestep too small"
-* at 0.73 us; design failures list, entry 32).
-vdda vdda 0 pwl(0 0 {t_ramp} 0 {2*t_ramp} {vdd})
+* Both supplies ramp from 0 over t_ramp. The transient starts from an operating point at t = 0
+* (supplies at 0 V, the .ic values below held during it), not from uic's unsolved state: with uic
+* the first step, or a level shifter's latch during the ramp, stopped ngspice at some corners and
+* common modes ("timestep too small"; design failures list, entry 32).
+vdda vdda 0 pwl(0 0 {t_ramp} {vdd})
 vssa vssa 0 0
 vddd vddd 0 pwl(0 0 {t_ramp} {vddd})
 vssd vssd 0 0
@@ -55,7 +55,7 @@ xnet out fb ref 0 gainnet
 rinn fb fbs {inn_r}
 vinn fbs inn 0
 cload out 0 10p
-* Initial state (with tran ... uic): the electrode, the network, the load and the chopper at V_cm.
+* Initial state (held during the operating point at t = 0): the electrode, the network, the load and the chopper at V_cm.
 .ic v(ex)={emf_a} v(inp)={emf_a} v(inn)={vcm} v(fb)={vcm} v(fbs)={vcm} v(out)={vcm}
 .ic v(xdut.xop.cm)={vcm} v(xdut.xop.xfront.g1)={vcm} v(xdut.xop.xfront.g2)={vcm}
 .ic v(xdut.ga)={vcm} v(xdut.gb)={vcm} v(xdut.xop.xfront.xchop.ip)={emf_a} v(xdut.xop.xfront.xchop.in)={vcm}

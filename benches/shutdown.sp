@@ -18,7 +18,7 @@ shutdown: analog supply and ground current with en low, network and electrode at
 .option method=gear xtrtol=7 reltol=1e-4 abstol=1e-11
 .control
 save i(vdda) i(vssa) v(out) v(ref) v(xdut.xop.vamp)
-tran 20n 60u 0 100n uic
+tran 20n 60u 0 100n
 meas tran idd avg i(vdda) from=40u to=60u
 meas tran iss avg i(vssa) from=40u to=60u
 meas tran vo avg v(out) from=40u to=60u

@@ -15,7 +15,7 @@
 set wr_singlescale
 set wr_vecnames
 save v(out) v(ref) v(ready) v(xdut.ga) v(xdut.gb) v(xdut.xop.vamp) v(xdut.ce_h) i(vinp)
-tran 10n 430u 0 100n uic
+tran 10n 430u 0 100n
 wrdata wakeup.dat v(out) v(ref) v(ready) v(xdut.ga) v(xdut.gb) v(xdut.xop.vamp) v(xdut.ce_h) i(vinp)
 rusage all
 .endc

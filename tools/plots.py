@@ -6,7 +6,7 @@
   of make trim-sweep), typical, 1.0 V common mode;
 - iin_vcm.png: period-averaged current at each pin against common mode, each corner, at the
   committed trim code (the iin bench's printed figures in RUN/spec/iin/CORNER/command.log);
-- wakeup.png: output averaged over each clk period from en, each corner (RUN/spec/wakeup/CORNER/
+- wakeup.png: output averaged over each chopping period from en, each corner (RUN/spec/wakeup/CORNER/
   wakeup.dat).
 Every figure comes from the schematic (kind-models configuration). Generated files: rerun this
 script after a run that moves them. Exits 1 if a source it needs is missing.
@@ -65,14 +65,18 @@ def iin_vcm(run):
     fig.savefig(OUT / "iin_vcm.png", dpi=110)
 
 
+T_EN = 120.2e-6    # the wake-up bench's en (benches/wakeup.sp), just after the clk edge at 120 us
+T_GRID = 120e-6    # chopping periods (10 us) on the clk grid from the edge before en
+
+
 def wakeup(run):
     fig, ax = plt.subplots(figsize=(4.2, 3))
     for corner in CORNERS:
         d = gm.read_wrdata(run / "spec" / "wakeup" / corner / "wakeup.dat")
         t = d["time"]
-        count = int((t[-1] - 10e-6) // 10e-6)
-        avgs = gm.period_averages(t, d["v(out)"], 10e-6, 10e-6, count)
-        ends = [10e-6 + 10e-6 * (k + 1) - 10.2e-6 for k in range(count)]
+        count = int((t[-1] - T_GRID) // 10e-6)
+        avgs = gm.period_averages(t, d["v(out)"], T_GRID, 10e-6, count)
+        ends = [T_GRID + 10e-6 * (k + 1) - T_EN for k in range(count)]
         ax.plot([e * 1e6 for e in ends], avgs, STYLE[corner], label=corner)
     ax.set_xlabel("time from en, us")
     ax.set_ylabel("out, period average, V")

@@ -206,12 +206,14 @@ Each entry: what failed, in which run, why, and what changed. Figures are from t
     ss -40 C 3.6 V (out 1.071 V, 35 mV across a forcing resistor) and stability at ss with bcs
     passives (out 2.90 V, 12 mV). The solution check refuses both, as it must; gmin stepping found
     no true solution there. Not fixed: listed in signoff/pending.
-32. **iin bench stopped during the power-up at fast, 1.6 V** (clean-clone CI run of this work:
-    "timestep too small" at 0.73 us, trouble at the bias_en shifter's latch). Cause: with vdda and
-    vddd ramping together the shifters' inputs are undefined until vddd is in range, and ngspice
-    stopped at one latch's balance point. Fix: the benches ramp vddd first, then vdda (the run
-    passes with that order, and with the truncation tolerance at 1; it failed with vdda first).
-    en stays low through both, as the pins' rule asks.
+32. **iin bench stopped during the power-up** (clean-clone CI runs of this work: "timestep too
+    small" at 0.73 us at fast, 1.6 V, at the bias_en shifter's latch; with vddd ramped before vdda,
+    at the first step at typical, 0.5 V, and at 2.4 us at slow, 1.6 V). Cause: the transient started
+    with uic from an unsolved state, and with some orders and tolerances the first step or a
+    shifter's latch during the ramp could not be solved; the truncation tolerance at 1 passed but
+    cost 1.6x the time. Fix: the whole-IP transients start from an operating point at t = 0 (both
+    supplies at 0 V, the .ic values held during it), with both supplies ramping together; every
+    bench's first 8 us then ran at every corner and common mode (the CI run's decks, rerun by hand).
 33. **The planted start-up fault was no catch** (same CI run: "no item of spec:startup went from pass
     to fail"). Cause: the start-up bench refused a figure when the current was off its expected
     value, and signoff counts a run with no figure as a crash, not a fail. Fix: the bench prints
