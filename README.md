@@ -49,37 +49,43 @@ specification. What is not met or not built yet stands in `signoff/pending`.
 
 Every figure below comes from the **schematic** (leaf xschem netlists, estimated wire loads, no
 layout yet), simulated in ngspice through `signoff` (configuration of kind models). None comes from
-an extracted layout or from the model (neither exists yet). Runs, all on 2026-12-22:
+an extracted layout or from the model (neither exists yet). Runs, all on 2026-12-22 (figures from the schematic):
 
-- **E**: `bash .ci/run` on a fresh clone with an empty HOME, which ran `make test` and so
-  `signoff run signoff/gwalen.toml` whole: SIGNOFF OPEN, 1874 s on 8 cores, 290 CPU-min of
-  ngspice (each bench's time is in the run's last lines);
-- **F**: `make iin-mc`, the iin_mc bench over 30 fixed-seed mismatch samples (`doc/iin_mc.md`);
-- **G**: `make trim-sweep`, all 16 codes at 1.0 V, typical (`doc/trim_sweep.md`);
-- **H**: `make iin-mechanism`, the input core alone (`doc/iin_mechanism.md`);
-- **I**: `make iin-tolerance` and `make inn-trace` (`doc/iin_tolerance.md`, `doc/inn_trace.md`).
+- **E**: `bash .ci/run` on a fresh clone (commit 6b7788f) with an empty HOME, which ran
+  `make test` and so `signoff run signoff/gwalen.toml` whole: SIGNOFF OPEN, 1781 s on 8 cores,
+  266 CPU-min of ngspice (each bench's time and the total are in the run's last lines);
+- **F**: `make iin-mc` (`doc/iin_mc.md`); **H**: `make iin-mechanism` (`doc/iin_mechanism.md`);
+  **J**: `make crossings`, `make r1-check`, `make trim-ends` (`doc/crossings.md`,
+  `doc/r1_check.md`, `doc/trim_ends.md`): all on the design of run E less its last bench change
+  (the transients' start), which moves no figure of these records;
+- **G**: `make trim-sweep` and **I**: `make iin-tolerance`, `make inn-trace`: from the previous
+  work, not rerun on this design (no rest devices, 100 kHz clk).
 
 | Row (specification) | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| Input current, worse pin, 0.5-1.6 V, after trim | ≤ 100 pA | 1.04 | 1.24 | 0.87 | E |
-| Slope of input current over 0.5-1.6 V | ≤ 20 pA/V | 0.13 | 0.13 | 0.14 | E |
-| Input current over mismatch, inp, mean ± 3σ (σ), 10 samples | ±100 pA | −15.7 … 11.5 (4.5) | — | — | E |
-| Input current over mismatch, inn, mean ± 3σ (σ), 10 samples | ±100 pA | −11.4 … 15.8 (4.5) | — | — | E |
-| — the same over 30 samples, inp (inn mirrors it) | | −15.9 … 11.8 (4.6) | — | — | F |
-| Stretch: input current at typical | ≤ 20 pA | 1.04 | — | — | E |
-| Residual offset, mean ± 3σ, 30 samples, 10 kΩ, code 8 | ±20 µV | −1.2 … 8.2 | — | — | E |
-| Noise floor at 100 kHz (.noise estimate, static) | ≤ 30 nV/√Hz | 25.5 | 22.0 | 28.2 | E |
-| Wake-up, en to output within 0.1 % (period averages) | ≤ 150 µs | 89.8 | 99.8 | 99.8 | E |
-| Supply current while chopping | ≤ 160 µA | 91.5 | (87.2) | (97.1) | E |
-| Shutdown current, 1.6 V, network attached | ≤ 100 nA | — | — | 3.43 | E |
-| Gain error, gain 100, chopping, sequencer acting | ±0.5 % | −0.023 | −0.019 | −0.035 | E |
-| Phase margin, gain-100 loop into 10 pF (static) | ≥ 60° | 87.7 | 87.5 | 87.8 | E |
-| Bias start-up, en to within 5 % | ≤ 20 µs | 0.51 | 0.65 | 0.40 | E |
+| Input current, worse pin, 0.5-1.6 V, after trim | ≤ 100 pA | 1.32 | 1.50 | 1.38 | E |
+| Slope of input current over 0.5-1.6 V | ≤ 20 pA/V | 0.145 | 0.159 | 0.152 | E |
+| Input current over mismatch, inp, mean ± 3σ, 10 samples | ±100 pA | −15.8 … 11.0 | — | — | E |
+| Input current over mismatch, inn, mean ± 3σ, 10 samples | ±100 pA | −10.9 … 15.8 | — | — | E |
+| — the same over 30 samples, inp, σ 4.58 pA | | −16.1 … 11.4 | — | — | F |
+| Stretch: input current at typical | ≤ 20 pA | 1.32 | — | — | E |
+| Residual offset, mean ± 3σ, 30 samples, 10 kΩ, code 8 | ±20 µV | 1.2 … 8.5 | — | — | E |
+| Offset with clk at 45 % duty, two samples (project row, R12) | ±20 µV | 5.43, 4.16 | — | — | E |
+| ck's high less low time, clk at 40 / 60 % (project rows, R12) | ≤ 1 ns | 0.086 / 0.086 | — | — | E |
+| Noise floor at 100 kHz (.noise estimate, static) | ≤ 30 nV/√Hz | 25.5 | 21.9 | 28.2 | E |
+| Wake-up, en to output within 0.1 %, ready after it (R13) | ≤ 150 µs | 94.8 | 94.8 | 84.8 | E |
+| Wake-up, en just before a clk edge (project row, R13) | ≤ 150 µs | — | 95.2 | — | E |
+| Supply current while chopping | ≤ 160 µA | 89.1 | — | — | E |
+| Shutdown current, 1.6 V, network attached | ≤ 100 nA | — | — | 3.49 | E |
+| Gain error, gain 100, chopping, sequencer acting | ±0.5 % | −0.023 | −0.019 | −0.036 | E |
+| Phase margin, gain-100 loop into 10 pF (static) | ≥ 60° | 87.7 | 87.5 | 87.7 | E |
+| Bias start-up, en to within 5 % | ≤ 20 µs | 0.51 | 0.61 | 0.46 | E |
 | Trim: committed code minus best code | 0 | no figure (pending) | — | — | E, G |
 | Model against transistors | ≤ 20 pA | not built | | | — |
 | Sequencer bench, reset test, flow (route, slack) | 0 / ≥ 0 | not built | | | — |
 
-Figures in brackets are printed by the bench but judged by no row (the supply row is typical
+The planted start-up fault (a start-up that never switches off) is caught by the startup row
+(run E, faults check). Figures in brackets are printed by the bench but judged by no row (the supply row is typical
 only). The mismatch rows give the signed current at each pin, mean ± 3σ with σ in brackets. The
 input current is differential: at typical, 1.0 V, I(inp) is −0.98 pA and I(inn) +1.00 pA (run E).
 The spread over mismatch is set by the input switches (run H: one 1 µm switch unit's 3 nm of
@@ -119,7 +125,7 @@ Known behaviour, seen in the runs above:
   the noise floor is 31.0 nV/√Hz with ff transistors and wcs passives; each is listed in
   `signoff/pending`. Design review R1's checks pass (`make r1-check`, `doc/r1_check.md`).
 
-The plots below are drawn by `tools/plots.py` from run E (input current, wake-up) and run G (trim).
+The plots below are drawn by `tools/plots.py` from run E (input current, wake-up) and run G (trim; the previous design).
 
 ![Input current against the trim code](doc/img/trim_sweep.png)
 ![Input current against common mode](doc/img/iin_vcm.png)
