@@ -1,6 +1,8 @@
 # Gwalen: build, simulate and sign off.
 #   make sim    the closed bench at typical (gain error and supply current), after all the set-up
-#   make test   the unit tests, then the whole sign-off (signoff run signoff/gwalen.toml)
+#   make test   the unit tests, then the whole sign-off (signoff run on signoff/front.toml, then on
+#               signoff/gwalen.toml)
+#   make layout the drawn core (layout/front.tcl) -> build/layout/front.gds; make layout-png draws it
 # Longer records (make them by hand; each writes its result under doc/):
 #   make trim-sweep     input current at all 16 trim codes, 1.0 V, typical  -> doc/trim_sweep.md
 #   make iin-tolerance  the iin bench with its tolerances halved, typical    -> doc/iin_tolerance.md
@@ -23,12 +25,16 @@ NETLISTS   := $(BLOCKS:%=$(BUILD)/xschem/%.spice)
 PYTHON     ?= python3
 CONFIG     := signoff/gwalen.toml
 
-.PHONY: all netlists rtl schematics sim test unit signoff trim-sweep iin-tolerance inn-trace iin-mc iin-mechanism blocks r9-check clean
+.PHONY: all netlists rtl layout layout-png schematics sim test unit signoff trim-sweep iin-tolerance inn-trace iin-mc iin-mechanism blocks r9-check clean
 .SECONDEXPANSION:
 
-all: netlists rtl
+all: netlists rtl layout
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(BUILD)/xschem/front.spice
+
+# The drawn core's schematic: its two leaves and the hand-written level above them, in one file.
+$(BUILD)/xschem/front.spice: $(BUILD)/xschem/chop_in.spice $(BUILD)/xschem/pair.spice netlist/front.spice
+	cat $^ > $@
 
 # xschem comments out the top cell's .subckt/.ends; the levels above include the leaf as a
 # real subcircuit, so the comment marks are taken off and the trailing .end dropped.
@@ -38,6 +44,25 @@ $(BUILD)/xschem/%.spice: blocks/$$*/$$*.sch blocks/$$*/$$*.sym
 	  -o $(abspath $(BUILD)/xschem/raw) -N $*.spice $<
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
 	  $(BUILD)/xschem/raw/$*.spice > $@
+
+# The drawn core: its resistors from the kit's KLayout PCells, then the cell in Magic (layout/front.tcl
+# writes build/layout/front.gds last, so a run that stops early leaves no GDS and make fails).
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: $(BUILD)/layout/front.gds
+
+$(BUILD)/layout/res_cells.gds: layout/res_cells.py
+	@mkdir -p $(BUILD)/layout
+	klayout -b -r $<
+	test -s $@
+
+$(BUILD)/layout/front.gds: layout/front.tcl $(BUILD)/layout/res_cells.gds
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(BUILD)/layout/front.log 2>&1
+	test -s $@ || { tail -20 $(BUILD)/layout/front.log; exit 1; }
+
+# The layout's picture in the README (drawn from the GDS by KLayout; committed).
+layout-png: $(BUILD)/layout/front.gds
+	klayout -b -r tools/layout_png.py -rd gds=$< -rd png=doc/img/front_layout.png
 
 # The sequencer, compiled for ngspice's d_cosim (Icarus through ivlng).
 rtl: $(BUILD)/rtl/seq.vvp
@@ -56,8 +81,13 @@ sim: all
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration in signoff/: the drawn core (front) first, then the whole IP; each prints its
+# own verdict, and the target fails if either does.
 signoff: all
-	signoff run $(CONFIG)
+	status=0; \
+	signoff run signoff/front.toml || status=1; \
+	signoff run $(CONFIG) || status=1; \
+	exit $$status
 
 test: all unit signoff
 
@@ -73,7 +103,7 @@ iin-tolerance: all
 
 # The bench writes the record itself (its tables need the runs' data, not only the printed figures).
 inn-trace: all
-	signoff sim $(CONFIG) inn_trace --corner tt | tee $(BUILD)/inn_trace.log
+	signoff sim $(CONFIG) inn_trace --corner tt --schematic | tee $(BUILD)/inn_trace.log
 
 # signoff prints only the spread of the samples, so each sample's own lines are added to the log
 # from its run folder. The record is written even when a row misses (signoff's lines on the rows
@@ -93,7 +123,7 @@ blocks: all
 	for c in tt slow fast; do signoff sim $(CONFIG) seq_cosim seq_duty40 seq_duty60 --corner $$c | tee -a $(BUILD)/blocks.log || exit 1; done
 	$(PYTHON) tools/record.py blocks $(BUILD)/blocks.log doc/blocks.md
 
-# make crossings: each leaf block's own bench once at each corner crossing (signoff/crossings.toml,
+# make crossings: each leaf block's own bench once at each corner crossing (benches/crossings.toml,
 # not run by CI), the analog part's short benches (startup, stability, noise: they stand for
 # chop_in, pair, fold and stage2, which have no bench of their own), and one input switch's R_on bench (swron_blk: the least vamp that ampgen's code 0
 # must reach; the switch has no supply, so no vdd is swept on it) -> doc/crossings.md. Each signoff
@@ -101,7 +131,7 @@ blocks: all
 # failed check) are added to the log, prefixed by BENCH/RUN. At most 3 cores. The record is written
 # even when a bench fails its own checks, and the target then fails with signoff's status.
 .PHONY: crossings
-CROSS      := signoff sim signoff/crossings.toml -j 3
+CROSS      := signoff sim benches/crossings.toml -j 3
 CROSS_B    := lshift_blk clkdrv_blk bias_blk ampgen_blk swron_blk
 CROSS_A    := startup stability noise
 CROSS_LOG  := $(BUILD)/crossings.log
@@ -131,10 +161,10 @@ clean:
 	rm -rf $(BUILD)
 
 # The input core alone: each mismatch parameter's share of the input current, and its spread.
-CORE_MC := signoff sim $(CONFIG) core_mc --corner tt --samples 30
+CORE_MC := signoff sim $(CONFIG) core_mc --corner tt --samples 30 --schematic
 
 iin-mechanism: all
-	signoff sim $(CONFIG) core_mech --corner tt | tee $(BUILD)/iin_mechanism.log
+	signoff sim $(CONFIG) core_mech --corner tt --schematic | tee $(BUILD)/iin_mechanism.log
 	echo "command: $(CORE_MC)" >> $(BUILD)/iin_mechanism.log
 	$(CORE_MC) | tee -a $(BUILD)/iin_mechanism.log
 	$(PYTHON) tools/record.py iin-mechanism $(BUILD)/iin_mechanism.log doc/iin_mechanism.md

@@ -1,6 +1,12 @@
-"""Command benches on the input core alone (chop_in and pair, benches/core_run.sp): what sets the
-input current's spread over mismatch (design review R14).
+"""Command benches on the input core alone (front: chop_in and pair, benches/core_run.sp): its
+input current at each corner (the row core_iin), and what sets its spread over mismatch (mech, mc;
+design review R14).
 
+  python3 benches/core.py core_iin  signoff/front.toml's core bench: the drawn core as it is (schematic
+                                 or extracted), at the corner's levels (LEVELS): the clock amplitude
+                                 that ampgen gives at the held code 8, the pair's bias and its drains
+                                 at the fold's level. Prints the period-averaged current at each pin
+                                 (iinp_pa, iinn_pa, signed) and the worse pin's size (iin_pa).
   python3 benches/core.py mech   no mismatch: the nominal core, then one device at a time moved by
                                  K sigma of one of the kit's mismatch parameters (channel length,
                                  width, threshold; coupling and filter capacitors, series resistor,
@@ -11,8 +17,11 @@ input current's spread over mismatch (design review R14).
                                  (cur_*), with mismatch in the input switches only (sw_*), and the
                                  first cut's switches, one 8 um device each (first_*). Prints the
                                  signed current at each pin; signoff prints their spread.
-Sign of life in each run: ga and gb chop with at least 0.8 of the clock amplitude.
-Works in $SIGNOFF_DIR; exits non-zero when a simulation fails.
+The cell front comes from $SIGNOFF_NETLIST (cell = ["front"]); mech and mc read chop_in and front
+from it too (--schematic) and simulate a renamed copy of both (front_v, chop_v) with the change.
+Sign of life in each run: ga and gb chop with at least 0.8 of the clock amplitude, and the inp meter
+agrees with the electrode's own current. Works in $SIGNOFF_DIR; exits non-zero when a simulation
+fails.
 """
 
 import os
@@ -27,11 +36,27 @@ import gwmeas as gm
 
 TEMPLATE = Path(__file__).with_name("core_run.sp")
 PERIOD = 10e-6
-T_AVG, COUNT = 97.5e-6, 10      # meters read a quarter period from the edges
+# Meters read a quarter period from the edges, over 10 periods from 197.5 us: the pins' period
+# averages settle from the first edges by about 0.45 a period, and at slow the inp meter's still
+# moved by 0.07 pA across a window from 97.5 us (signoff sim signoff/front.toml core, schematic).
+T_AVG, COUNT = 197.5e-6, 10
 Q_METER = 10e-15
 ELECTRODE = (1e6, 5e-12, 5e-12)  # R_m, C_m, C_p of core_run.sp
 METER_AGREE = 0.5e-12
+# mech and mc: the amplitude of the first records (doc/iin_mechanism.md), swept there to 1.7 and 2.7 V
 VAMP = 2.35
+# The levels that the whole IP gives the core at each corner, at the held trim code 8 (schematic):
+# vamp, vdd - vbp, vdd - vbpc and d1 (d2 within 0.1 mV of it) from benches/core_levels.sp's .op, run
+# with signoff sim (kind models, gwalen.toml's cells) at tt, slow and fast; vamp as ampgen's own
+# bench prints it at code 8 (doc/blocks.md, ampgen_blk: vamp_c08_v 2.1343, 2.3836, 1.8864 V).
+# The fold's level moves by -46 and +53 mV from typical at slow and fast, so the pair's drains
+# follow the corner as well. Rerun on the extracted core at tt (signoff sim gwalen.toml core_levels
+# --corner tt, this work): the same values to the digits kept here.
+LEVELS = {
+    "tt": {"vamp": 2.1343, "vsg_bp": 1.0780, "vsg_bpc": 1.4977, "vfold": 0.5371},
+    "slow": {"vamp": 2.3836, "vsg_bp": 1.1481, "vsg_bpc": 1.5094, "vfold": 0.4908},
+    "fast": {"vamp": 1.8864, "vsg_bp": 1.0068, "vsg_bpc": 1.4829, "vfold": 0.5900},
+}
 K = 5
 SWITCHES = ("XM1", "XM2", "XM3", "XM4")
 
@@ -42,20 +67,33 @@ SIGMA_DL = 3e-9
 SIGMA_DW = 3e-9
 
 
+def levels(corner):
+    """The bench levels at a corner (LEVELS); a corner not in the table is an error."""
+    if corner not in LEVELS:
+        raise RuntimeError(f"no levels for corner '{corner}' (LEVELS has {', '.join(LEVELS)})")
+    return dict(LEVELS[corner])
+
+
+def subckt(netlist, name):
+    """The text of subcircuit name in signoff's cell netlist."""
+    m = re.search(rf"(?ims)^\.subckt {name}\b.*?^\.ends\b[^\n]*", Path(netlist).read_text())
+    if not m:
+        raise RuntimeError(f"{netlist}: no {name} subcircuit")
+    return m[0]
+
+
 def chop_subckt(netlist):
     """The chop_in subcircuit's text in signoff's cell netlist."""
-    m = re.search(r"(?ims)^\.subckt chop_in\b.*?^\.ends\b[^\n]*", Path(netlist).read_text())
-    if not m:
-        raise RuntimeError(f"{netlist}: no chop_in subcircuit")
-    return m[0]
+    return subckt(netlist, "chop_in")
 
 
 def device_lines(text):
     return [line for line in text.split("\n") if line[:1].upper() == "X"]
 
 
-def rename(text, name):
-    return re.sub(r"(?im)^\.subckt chop_in\b", f".subckt {name}", text)
+def rename(text, name, old="chop_in"):
+    """text with subcircuit old's .subckt (and a named .ends) line renamed name."""
+    return re.sub(rf"(?im)^(\.subckt|\.ends)[ \t]+{old}\b", rf"\1 {name}", text)
 
 
 def first_cut(text):
@@ -118,18 +156,31 @@ def moved(text, device, what, sigmas):
     return "\n".join(out)
 
 
-def write(folder, chop, params, pair_vt=0.0):
-    """A core deck in folder whose front uses the chopper text chop (renamed chop_v)."""
-    path = deck.write(TEMPLATE, folder, params)
-    text = path.read_text()
-    text, n = re.subn(r"(?im)^(xchop\s.*\s)chop_in\s*$", r"\1chop_v", text)
+def variant(front, chop, pair_vt=0.0):
+    """front_v and chop_v: the cell front (its text) over the chopper text chop, and the pair's
+    gate g1 moved by pair_vt (a threshold shift of the pair's first device)."""
+    text, n = re.subn(r"(?im)^(xchop\s.*\s)chop_in\s*$", r"\1chop_v", rename(front, "front_v", "front"))
     if n != 1:
-        raise RuntimeError("core_run: the front has no single chop_in instance")
+        raise RuntimeError("front: no single chop_in instance")
     if pair_vt:
-        text, n = re.subn(r"(?im)^xpair vdda g1 ", "vdvt_pair g1 g1_vt " + f"{pair_vt:.6g}\nxpair vdda g1_vt ", text)
+        text, n = re.subn(r"(?im)^xpair vdda g1 ", f"vdvt_pair g1 g1_vt {pair_vt:.6g}\nxpair vdda g1_vt ", text)
         if n != 1:
-            raise RuntimeError("core_run: the front has no single pair instance")
-    text = text.replace("\n.end\n", "\n" + rename(chop, "chop_v") + "\n.end\n")
+            raise RuntimeError("front: no single pair instance")
+    return text + "\n" + rename(chop, "chop_v")
+
+
+def write(folder, chop, params, pair_vt=0.0):
+    """A core deck in folder: the cell front as signoff gives it (chop None), or the variant
+    front_v over the chopper text chop (renamed chop_v)."""
+    path = deck.write(TEMPLATE, folder, params)
+    if chop is None:
+        return path
+    text = path.read_text()
+    text, n = re.subn(r"(?im)^(xfront\s.*\s)front\s*$", r"\1front_v", text)
+    if n != 1:
+        raise RuntimeError("core_run: no single front instance")
+    front = subckt(os.environ["SIGNOFF_NETLIST"], "front")
+    text = text.replace("\n.end\n", "\n" + variant(front, chop, pair_vt) + "\n.end\n")
     path.write_text(text)
     return path
 
@@ -154,10 +205,25 @@ def run(cases):
     top = Path(os.environ.get("SIGNOFF_DIR", "."))
     decks = {label: write(top / label, *case) for label, case in cases.items()}
     labels = list(decks)
-    jobs = int(os.environ.get("CORE_JOBS", "4"))
+    jobs = int(os.environ.get("CORE_JOBS", "3"))   # at most 3 cores at once
     for i in range(0, len(labels), jobs):
         deck.run_all([decks[label] for label in labels[i:i + jobs]])
     return {label: currents(decks[label].parent, cases[label][1]["vamp"]) for label in labels}
+
+
+def base_levels():
+    """mech and mc: the corner's bias and drain levels, the clock at VAMP."""
+    return {**levels(os.environ.get("SIGNOFF_CORNER", "")), "vamp": VAMP}
+
+
+def bench_core_iin():
+    params = levels(os.environ.get("SIGNOFF_CORNER", ""))
+    ip, im = run({"core": (None, params, 0.0)})["core"]
+    for name, value in params.items():
+        print(f"{name}_v = {value:.4f}")
+    print(f"iinp_pa = {ip:.3f}")
+    print(f"iinn_pa = {im:.3f}")
+    print(f"iin_pa = {max(abs(ip), abs(im)):.3f}")
 
 
 def bench_mech():
@@ -165,7 +231,7 @@ def bench_mech():
     units = [line.split()[0] for line in device_lines(chop) if line.split()[0].upper().startswith(SWITCHES)]
     inp_unit = next(u for u in units if u.upper().startswith("XM1"))
     inn_unit = next(u for u in units if u.upper().startswith("XM2"))
-    base = {"vamp": VAMP}
+    base = base_levels()
     moves = {
         "dl_sw_inp": (inp_unit, "l"), "dl_sw_inn": (inn_unit, "l"),
         "dw_sw_inp": (inp_unit, "w"), "dvt_sw_inp": (inp_unit, "vt"),
@@ -178,7 +244,7 @@ def bench_mech():
     for name, (device, what) in moves.items():
         cases[name] = (moved(chop, device, what, K), base, 0.0)
     for v in (1.7, 2.7):
-        cases[f"vamp{int(v * 100)}"] = (chop, {"vamp": v}, 0.0)
+        cases[f"vamp{int(v * 100)}"] = (chop, {**base, "vamp": v}, 0.0)
     found = run(cases)
     nominal, first = found["nominal"], found["first_nominal"]
     print(f"nominal_inp_pa = {nominal[0]:.3f}")
@@ -200,7 +266,7 @@ def bench_mc():
         print("core mc: no figure: no mismatch seed ($SIGNOFF_SEED is empty)")
         return
     chop = chop_subckt(os.environ["SIGNOFF_NETLIST"])
-    base = {"vamp": VAMP}
+    base = base_levels()
     found = run({"cur": (chop, base, 0.0), "sw": (mismatch_only(chop, SWITCHES), base, 0.0),
                  "first": (first_cut(chop), base, 0.0)})
     for label, (ip, im) in found.items():
@@ -209,7 +275,7 @@ def bench_mc():
 
 
 if __name__ == "__main__":
-    benches = {"mech": bench_mech, "mc": bench_mc}
+    benches = {"core_iin": bench_core_iin, "mech": bench_mech, "mc": bench_mc}
     if len(sys.argv) != 2 or sys.argv[1] not in benches:
         sys.exit(f"usage: core.py {'|'.join(benches)}")
     try:

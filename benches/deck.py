@@ -49,8 +49,11 @@ def write(template, folder, params, tol=1.0):
     lines += [f".param {name}={value}" for name, value in params.items()]
     if tol != 1.0:
         lines.append(f".option reltol={1e-4 * tol:.3g} abstol={1e-11 * tol:.3g} vntol={1e-5 * tol:.3g} chgtol={1e-15 * tol:.3g}")
-    # The corner's own parameters come last, as in signoff's decks.
-    lines += [f".param vdd={os.environ['SIGNOFF_VDD']}", f".param vddd={os.environ['SIGNOFF_VDDD']}", ".end"]
+    # The corner's own parameters come last, as in signoff's decks (vddd only where the
+    # configuration has it: signoff/front.toml's corners have no digital supply).
+    lines += [f".param vdd={os.environ['SIGNOFF_VDD']}"]
+    lines += [f".param vddd={os.environ['SIGNOFF_VDDD']}"] if "SIGNOFF_VDDD" in os.environ else []
+    lines.append(".end")
     deck = folder / "run.sp"
     deck.write_text("\n".join(lines) + "\n")
     return deck

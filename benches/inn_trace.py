@@ -17,7 +17,8 @@ current (R_m, C_m, C_p). A small .ac run gives the input pair's differential gat
 at the gear run's mean bias, for the switched-capacitor estimate 2 f C_g dV, dV the mean of
 V(in) - V(ip) 20 ns before each switch opens.
 Figures are printed as name = value (pA); with --out the record is written there. Works in
-$SIGNOFF_DIR through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (the schematic cells); exits non-zero
+$SIGNOFF_DIR through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, which must hold front's schematic
+(signoff sim ... --schematic: the extracted front has no chop_in or pair to meter); exits non-zero
 when a simulation fails or a figure cannot be made.
 """
 
@@ -87,6 +88,9 @@ def write_deck(folder, tol, method, tstop):
     path = deck.write(iin.TEMPLATE, folder, {"vcm": 1.0, "code": iin.committed_code()}, tol)
     text = path.read_text()
     cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    if not re.search(r"(?im)^\.subckt chop_in\s", cells):
+        raise RuntimeError("inn_trace: $SIGNOFF_NETLIST has no chop_in: the bench meters front's devices "
+                           "in its schematic, so run it with --schematic")
     for name in ("chop_in", "pair"):
         cells = instrument(cells, name, meters)
     (path.parent / "cells_instr.spice").write_text(cells)
@@ -103,7 +107,7 @@ def write_deck(folder, tol, method, tstop):
     names += [meter_name(m) for m in meters]
     vecs = " ".join(names)
     edits = [(r"(?m)^save .*$", f"save {vecs}"), (r"(?m)^wrdata iin\.dat .*$", f"wrdata iin.dat {vecs}"),
-             (r"(?m)^tran 10n 300u 0 100n uic$", f"tran 10n {tstop * 1e6:.6g}u 200u 100n uic")]
+             (r"(?m)^tran 10n 300u 0 100n$", f"tran 10n {tstop * 1e6:.6g}u 200u 100n")]
     for pattern, repl in edits:
         text, n = re.subn(pattern, repl, text)
         if n != 1:

@@ -25,7 +25,7 @@ EXPECTED_UA = {"tt": 45.8, "slow": 44.0, "fast": 48.2}
 
 
 def main():
-    # --crossing: a corner crossing outside CI (signoff/crossings.toml), where no current is
+    # --crossing: a corner crossing outside CI (benches/crossings.toml), where no current is
     # expected: the current and the time are printed with no sign-of-life window.
     crossing = sys.argv[1:] == ["--crossing"]
     if sys.argv[1:] and not crossing:

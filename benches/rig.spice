@@ -16,7 +16,11 @@
 *    In shutdown every node of the IP has a DC path (the input chopper's rest devices, R15), but
 *    the supplies start at 0 V, so the .ic values put the slow nodes where a long shutdown at V_cm
 *    leaves them: the electrode, the network and the load at their DC levels, and the chopper's
-*    nodes (cm, the filtered inputs, the pair's gates, ga and gb) at V_cm.
+*    nodes (cm, the pair's gates, ga and gb) at V_cm. The filtered inputs (chop_in's ip, in) follow
+*    inp and inn through R_s in that operating point, so they get no value of their own. front is
+*    one drawn cell: its extracted netlist keeps the names of its ports and its own nets (g1, g2,
+*    labelled in the layout), but a net inside chop_in or pair becomes xchop_ip (for xchop.ip), and
+*    signoff renames a deck's probe only where its path starts at front's instance, not under xdut.
 * Both supplies ramp from 0 over t_ramp. The transient starts from an operating point at t = 0
 * (supplies at 0 V, the .ic values below held during it), not from uic's unsolved state: with uic
 * the first step, or a level shifter's latch during the ramp, stopped ngspice at some corners and
@@ -58,4 +62,4 @@ cload out 0 10p
 * Initial state (held during the operating point at t = 0): the electrode, the network, the load and the chopper at V_cm.
 .ic v(ex)={emf_a} v(inp)={emf_a} v(inn)={vcm} v(fb)={vcm} v(fbs)={vcm} v(out)={vcm}
 .ic v(xdut.xop.cm)={vcm} v(xdut.xop.xfront.g1)={vcm} v(xdut.xop.xfront.g2)={vcm}
-.ic v(xdut.ga)={vcm} v(xdut.gb)={vcm} v(xdut.xop.xfront.xchop.ip)={emf_a} v(xdut.xop.xfront.xchop.in)={vcm}
+.ic v(xdut.ga)={vcm} v(xdut.gb)={vcm}

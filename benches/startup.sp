@@ -22,8 +22,11 @@ cload out 0 10p
 .option method=gear reltol=1e-4
 * From shutdown with uic (the supplies are on, en low); the slow nodes start where a long shutdown
 * at V_cm leaves them (the rest devices hold ga, gb and cm at V_cm and the pair's gates at the inputs).
+* Only front's ports and its own nets g1, g2 are set, the names that its extracted netlist keeps
+* (benches/rig.spice); the filtered inputs ip, in start at 0 and reach inp, inn through R_s
+* (R_s*C_s = 20 ns) long before en rises at 5 us.
 .ic v(out)={vcm} v(inn)={vcm} v(xop.cm)={vcm} v(xop.xfront.g1)={vcm} v(xop.xfront.g2)={vcm}
-.ic v(ga)={vcm} v(gb)={vcm} v(xop.xfront.xchop.ip)={vcm} v(xop.xfront.xchop.in)={vcm}
+.ic v(ga)={vcm} v(gb)={vcm}
 .control
 set wr_singlescale
 set wr_vecnames

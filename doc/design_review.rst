@@ -245,6 +245,61 @@ R13). Figures are from signoff sim runs of this work on the schematic unless a r
        and the corners (this work), each ending with its own CI run.
      - The order of the work.
 
+The drawn input core
+--------------------
+
+The input chopper, its capacitors and rest devices, and the input pair are drawn as one cell,
+front (layout/front.tcl, Magic; the resistors from the kit's KLayout PCells by
+layout/res_cells.py), checked and extracted by signoff/front.toml, and every whole-IP bench now
+simulates its extracted netlist (capacitance only). The rows below are the findings that the
+drawing answers, and the one that it raised. Figures name their run: "core" is the core alone
+(core_iin, signoff sim on the extracted front), the whole-IP figures are from the CI run recorded
+in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 4 32 27
+
+   * - #
+     - Failing case
+     - Sev.
+     - Fix in the design
+     - Test or run that covers it
+   * - R2
+     - The input-current budget gave mismatch and layout 20 pA together, with nothing measured for
+       the layout.
+     - H
+     - Drawn with the matching written out: the chopper mirror-symmetric about the axis between
+       the inputs (ip left, in right; ga, gb and cm each symmetric about it; g1 and g2 cross once),
+       C1 and C2 on the axis, the pair a 2 x 10 checkerboard with dummies, R_s and C_s mirror
+       images. The layout's own share at 1.0 V, typical: core alone 1.16 -> 2.60 pA (schematic ->
+       extracted); whole IP at code 8 1.32 -> 2.93 pA (trim sweep, doc/trim_sweep.md).
+     - core_iin at tt, slow and fast (2.60 / 2.96 / 2.20 pA, extracted); the whole-IP iin rows
+       on the extracted core (CI).
+   * - R14
+     - Input current over mismatch set by the switches' channel charge.
+     - H
+     - Each switch is four separate 1 um units in the drawing as in the schematic (each its own
+       mismatch draw); the pair's twenty 20 um units alternate g1 / g2 along and between rows.
+     - iin_mismatch_inp and iin_mismatch_inn on the extracted core (CI); make iin-mc, 30 samples
+       on the extracted core (doc/iin_mc.md).
+   * - L1
+     - The first drawing read 46.3 pA on the core alone (design failures, entry 35): gb coupled
+       0.26 fF more into g2 than into g1, through a Metal5 run above the pair's gate tracks and
+       Metal4 runs 2 um from g1's and g2's. A clock's coupling must be equal into the two gates,
+       not only into the two inputs.
+     - H
+     - The gate tracks change order between the pair's rows; gb's runs keep 20 um and 6 um from
+       the gate wires; gb couples 0.651 / 0.669 fF into g1 / g2 (ga 0.176 / 0.172).
+     - core_iin; the planted layout fault gb_route_slip (one gb run 0.6 um from g2's: DRC-clean,
+       LVS-equal, 504 pA at tt) must fail it (signoff/front.toml's faults check).
+   * - R23
+     - CI time with the extracted core in every whole-IP run.
+     - M
+     - The core adds 24 pair units and the extracted wiring; CI prints each bench's time and the
+       total for both configurations.
+     - CI's last lines (README, run K).
+
 The run of R9's check
 ---------------------
 

@@ -1,7 +1,10 @@
 * opamp: Gwalen's analog part (hand-written level above the leaves). Inputs at vdda levels come from
 * the level shifters: the gated clock ck, chop_en, the enable en (bias_en) and the trim code t0..t3.
-* ga, gb are brought out as test nodes: the static-phase benches force ga through a 1 GOhm resistor.
-.include front.spice
+* ga, gb are brought out as test nodes: the static-phase benches force ga through a 10 MOhm resistor
+* (benches/rig_static.spice).
+* The leaves (front, fold, stage2, clkdrv, ampgen, bias) are not included: signoff supplies each listed
+* cell, front from its layout once drawn (signoff/gwalen.toml), and benches/deck.py puts the same netlist
+* ($SIGNOFF_NETLIST) under the command benches' decks.
 .subckt opamp vdda vssa inp inn out ck ck_b chop_en chop_en_b en en_b t0 t0_b t1 t1_b t2 t2_b t3 t3_b ga gb
 xbias vdda vssa en en_b vbp vbpc vbn vbnc bias
 xamp vdda vssa en en_b vbp t0 t0_b t1 t1_b t2 t2_b t3 t3_b vamp ampgen

@@ -1,5 +1,6 @@
 """Tests of benches/core.py's netlist edits (the moves of one device by its mismatch, the first
-cut's switches, mismatch kept in some devices only) and of tools/record.py's iin-mechanism record."""
+cut's switches, mismatch kept in some devices only, the variant core front_v), its levels by corner
+and its decks, and of tools/record.py's iin-mechanism record."""
 
 import re
 import sys
@@ -78,6 +79,72 @@ def test_mismatch_only_in_the_switches():
     for name in ("XM5", "XC1", "XR2"):
         assert line_of(text, name).endswith("mm_ok=0")
 
+
+FRONT = """.subckt front vdda vssa inp inn ca cb ga gb cm d1 d2 vbp vbpc chop_en chop_en_b
+xchop inp inn g1 g2 ca cb ga gb vssa cm chop_en chop_en_b chop_in
+xpair vdda g1 g2 d1 d2 vbp vbpc tail pair
+.ends front"""
+
+
+def test_levels_by_corner_and_an_unknown_corner():
+    for corner in ("tt", "slow", "fast"):
+        assert set(core.levels(corner)) == {"vamp", "vsg_bp", "vsg_bpc", "vfold"}
+    # ampgen at code 8 gives the largest amplitude at slow and the least at fast
+    assert core.levels("slow")["vamp"] > core.levels("tt")["vamp"] > core.levels("fast")["vamp"]
+    with pytest.raises(RuntimeError):
+        core.levels("ff")
+    with pytest.raises(RuntimeError):
+        core.levels("")
+
+
+def test_rename_takes_a_named_ends_along():
+    text = core.rename(FRONT, "front_v", "front")
+    assert text.startswith(".subckt front_v ") and text.endswith(".ends front_v")
+    assert core.rename(CHOP, "chop_v").startswith(".subckt chop_v ")
+
+
+def test_variant_puts_the_chopper_text_under_front_v():
+    text = core.variant(FRONT, CHOP)
+    assert line_of(text, "xchop").split()[-1] == "chop_v"
+    assert ".subckt front_v " in text and ".subckt chop_v " in text
+    assert ".subckt front " not in text and ".subckt chop_in " not in text
+
+
+def test_variant_moves_the_pairs_first_gate():
+    text = core.variant(FRONT, CHOP, 1.5e-3)
+    assert line_of(text, "vdvt_pair").split()[1:] == ["g1", "g1_vt", "0.0015"]
+    assert line_of(text, "xpair").split()[2] == "g1_vt"
+    with pytest.raises(RuntimeError):
+        core.variant(FRONT.replace("chop_in", "chop_x"), CHOP)
+
+
+@pytest.fixture
+def signoff_env(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CHOP + "\n.subckt pair vdda g1 g2 d1 d2 vbp vbpc tail\n.ends pair\n" + FRONT + "\n")
+    (tmp_path / "header.spice").write_text("* header\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    monkeypatch.delenv("SIGNOFF_VDDD", raising=False)
+    return tmp_path
+
+
+def test_core_deck_takes_front_from_signoff(signoff_env):
+    text = core.write(signoff_env / "core", None, core.levels("tt")).read_text()
+    assert "netlist/front.spice" not in text and ".subckt" not in text
+    assert line_of(text, "xfront").split()[-1] == "front"
+    assert "set num_threads=1" in text
+    assert ".param vamp=2.1343" in text and ".param vdd=3.3" in text and "vddd" not in text
+    # no inner net of the core but the labelled g1, g2
+    assert not re.search(r"xfront\.x", text, re.I)
+
+
+def test_variant_deck_simulates_front_v(signoff_env):
+    text = core.write(signoff_env / "nominal", CHOP, core.levels("tt")).read_text()
+    assert line_of(text, "xfront").split()[-1] == "front_v"
+    assert ".subckt front_v " in text and ".subckt chop_v " in text
+    assert text.index(".subckt front_v ") < text.rindex(".end")
 
 # --- the iin-mechanism record -------------------------------------------------------------------
 

@@ -58,11 +58,18 @@ def test_samples_read_from_log():
     assert [found[s]["iinn_pa"] for s in sorted(found)] == INN
 
 
+def test_record_source_follows_the_command():
+    assert "schematic netlists (signoff sim --schematic" in record.source_of("iin-mechanism", "command: signoff sim x --schematic")
+    assert "extracted from its layout" in record.source_of("trim-sweep", "trim_sweep tt: i_code_00_inp_pa=1")
+    assert "leaf blocks' schematic" in record.source_of("blocks", "lshift_blk tt: x=1")
+
+
 def test_record_written(tmp_path):
     out = tmp_path / "iin_mc.md"
     record.main("iin-mc", CASES / "iin_mc_log.txt", out)
     text = out.read_text()
-    assert "figures from the schematic netlists" in text
+    # the case's command has no --schematic: the drawn core was extracted
+    assert "with the input core (front) extracted from its layout" in text
     assert "Command: `signoff sim signoff/gwalen.toml iin_mc --corner tt --samples 4`" in text
     assert "| 2 | -7.500 | -26.000 |" in text
     assert "| I(inp) | 10.00 | 17.08 | -41.23 | 61.23 | -100 .. 100 |" in text

@@ -4,7 +4,7 @@
 * coupling cap against the gate's own load, as ampgen's bench takes it), so V_SG = dV with the source at
 * cm and no body effect: R_on depends on the corner alone, not on the common mode.
 * Corner: signoff supplies the models and the temperature (the switch has no supply). Only a stretch row
-* of signoff/crossings.toml reads it: make crossings runs it beside ampgen's bench, whose code 0 must reach
+* of benches/crossings.toml reads it: make crossings runs it beside ampgen's bench, whose code 0 must reach
 * vamp_min_v at the same crossing.
 .param vcm=1.0
 

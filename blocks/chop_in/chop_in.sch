@@ -141,18 +141,37 @@ the same impedance at every edge (C_s), whatever drives the pin (the electrode's
 capacitance at inp, the feedback network's resistance at inn). Without them each
 switch's channel charge splits differently at inp and inn, and about 1 nA flows
 from inn to inp through the pair's gates. R_s*C_s = 20 ns >> the 1-3 ns edges.
-R_s adds 8 nV/rtHz (both) to the noise floor.} 240 -60 0 0 0.2 0.2 {}
+R_s adds 8 nV/rtHz (both) to the noise floor. C_s is four 29 um cmim squares
+(C4a-d, C5a-d): a cmim plate is drawn at most 30 um wide.} 240 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 200 -30 0 1 {name=l33 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 200 30 0 1 {name=l34 sig_type=std_logic lab=ip}
 C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=R3 w=1e-6 l=15e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -30 0 1 {name=l35 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 400 30 0 1 {name=l36 sig_type=std_logic lab=in}
-C {sg13g2_pr/cap_cmim.sym} 200 150 0 0 {name=C4 model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 200 120 0 1 {name=l37 sig_type=std_logic lab=ip}
-C {lab_pin.sym} 200 180 0 1 {name=l38 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/cap_cmim.sym} 400 150 0 0 {name=C5 model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 400 120 0 1 {name=l39 sig_type=std_logic lab=in}
-C {lab_pin.sym} 400 180 0 1 {name=l40 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/cap_cmim.sym} 200 150 0 0 {name=C4a model=cap_cmim w=29e-6 l=29e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 200 120 0 1 {name=lC4at sig_type=std_logic lab=ip}
+C {lab_pin.sym} 200 180 0 1 {name=lC4ab sig_type=std_logic lab=vssa}
+C {sg13g2_pr/cap_cmim.sym} 240 150 0 0 {name=C4b model=cap_cmim w=29e-6 l=29e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 240 120 0 1 {name=lC4bt sig_type=std_logic lab=ip}
+C {lab_pin.sym} 240 180 0 1 {name=lC4bb sig_type=std_logic lab=vssa}
+C {sg13g2_pr/cap_cmim.sym} 280 150 0 0 {name=C4c model=cap_cmim w=29e-6 l=29e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 280 120 0 1 {name=lC4ct sig_type=std_logic lab=ip}
+C {lab_pin.sym} 280 180 0 1 {name=lC4cb sig_type=std_logic lab=vssa}
+C {sg13g2_pr/cap_cmim.sym} 320 150 0 0 {name=C4d model=cap_cmim w=29e-6 l=29e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 320 120 0 1 {name=lC4dt sig_type=std_logic lab=ip}
+C {lab_pin.sym} 320 180 0 1 {name=lC4db sig_type=std_logic lab=vssa}
+C {sg13g2_pr/cap_cmim.sym} 400 150 0 0 {name=C5a model=cap_cmim w=29e-6 l=29e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 400 120 0 1 {name=lC5at sig_type=std_logic lab=in}
+C {lab_pin.sym} 400 180 0 1 {name=lC5ab sig_type=std_logic lab=vssa}
+C {sg13g2_pr/cap_cmim.sym} 440 150 0 0 {name=C5b model=cap_cmim w=29e-6 l=29e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 440 120 0 1 {name=lC5bt sig_type=std_logic lab=in}
+C {lab_pin.sym} 440 180 0 1 {name=lC5bb sig_type=std_logic lab=vssa}
+C {sg13g2_pr/cap_cmim.sym} 480 150 0 0 {name=C5c model=cap_cmim w=29e-6 l=29e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 480 120 0 1 {name=lC5ct sig_type=std_logic lab=in}
+C {lab_pin.sym} 480 180 0 1 {name=lC5cb sig_type=std_logic lab=vssa}
+C {sg13g2_pr/cap_cmim.sym} 520 150 0 0 {name=C5d model=cap_cmim w=29e-6 l=29e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 520 120 0 1 {name=lC5dt sig_type=std_logic lab=in}
+C {lab_pin.sym} 520 180 0 1 {name=lC5db sig_type=std_logic lab=vssa}
 C {iopin.sym} -600 -600 0 0 {name=p1 lab=vssa}
 C {iopin.sym} -600 -580 0 0 {name=p2 lab=inp}
 C {iopin.sym} -600 -560 0 0 {name=p3 lab=inn}

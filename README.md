@@ -8,9 +8,11 @@ AC-coupled through cap_cmim so that it rides on the input, and a 4-bit trimmed c
 It is the front end of a duty-cycled sensor chip: a wake-up sequencer powers it up, starts
 chopping after a set count of clocks and raises `ready`.
 
-This is the first cut: every block on transistors (schematics, no layout yet), the sequencer in
-SystemVerilog (co-simulated in ngspice), and a bench for every transistor row of the
-specification. What is not met or not built yet stands in `signoff/pending`.
+Every block is on transistors: the input core (the input chopper, its capacitors and the input
+pair) is drawn in Magic, checked and extracted, and every whole-IP bench simulates its extracted
+netlist; the other blocks are schematics. The sequencer is SystemVerilog, co-simulated in ngspice.
+There is a bench for every transistor row of the specification. What is not met or not built yet
+stands in `signoff/pending`.
 
 ## Pins
 
@@ -42,8 +44,10 @@ specification. What is not met or not built yet stands in `signoff/pending`.
  clk, en, trim[3:0] ──► seq (SystemVerilog, vddd 1.08-1.32 V) ──► ready
 ```
 
-`netlist/front.spice` (chop_in + pair, the core to be drawn), `netlist/opamp.spice` and
-`netlist/gwalen.spice` are hand-written SPICE above the leaf schematics in `blocks/`.
+`netlist/front.spice` (chop_in + pair, the core drawn as one cell), `netlist/opamp.spice` and
+`netlist/gwalen.spice` are hand-written SPICE above the leaf schematics in `blocks/`. `front` is
+one leaf cell to `signoff` (`make netlists` joins chop_in, pair and front into
+`build/xschem/front.spice`): its extracted layout is simulated, or its schematic with `--schematic`.
 
 ## Results
 
@@ -130,6 +134,26 @@ The plots below are drawn by `tools/plots.py` from run E (input current, wake-up
 ![Input current against the trim code](doc/img/trim_sweep.png)
 ![Input current against common mode](doc/img/iin_vcm.png)
 ![Wake-up](doc/img/wakeup.png)
+
+## Layout
+
+![The drawn input core](doc/img/front_layout.png)
+
+The input core `front` (the input chopper, its coupling and filter capacitors, its rest devices
+and the input pair with its tail) is one cell, 148.7 µm × 201.0 µm (29,900 µm² in its bounding
+box; signoff's own area figure is in the CI log), drawn by `layout/front.tcl` in Magic with the
+kit's Magic generators for every MOS and MIM and the kit's KLayout PCells for the three resistors
+(`layout/res_cells.py`); `make layout` builds it into `build/layout/front.gds` and `make
+layout-png` draws the picture above from that GDS (KLayout, the kit's layer colours). From the top: R_s
+and C_s of each input (four 29 µm MIM squares each) as mirror images; the switch row in its n-well
+on cm, with ip on the left half and in on the right half, ga and gb under it and g1/g2 crossing
+once at the axis; the clamps, rest devices and C1 (ga), C2 (gb) on the axis; R_sense and C3 on inn's
+side; the input pair, a 2 × 10 checkerboard of 20 µm units with a dummy at each row end, in its
+n-well on the tail; the tail devices in their n-well on vdda; a substrate ring on vssa. The
+comments at the head of `layout/front.tcl` say what is matched and what the circuit leaves
+asymmetric. `signoff/front.toml` judges the cell: KLayout's DRC, Magic and netgen's LVS,
+capacitance-only extraction, and the row core_iin on the core alone. Ports are labelled on metal
+where their nets run inside the cell, not at its edge: the level above is not drawn yet.
 
 ## Use
 

@@ -218,3 +218,28 @@ Each entry: what failed, in which run, why, and what changed. Figures are from t
     to fail"). Cause: the start-up bench refused a figure when the current was off its expected
     value, and signoff counts a run with no figure as a crash, not a fail. Fix: the bench prints
     t_bias_us = 1e6 (the bias never reached its operating point), which the row fails with a figure.
+34. **The inn_trace bench could no longer run** (its decks written alone, without ngspice, at
+    commit 3a39e3b, while listing front as one cell). Cause: it edits the iin deck's transient line, and still looked
+    for `tran 10n 300u 0 100n uic` after entry 32 took uic out of that deck, so it stopped before
+    simulating ("the iin deck no longer has one line matching"). Fix: it matches the line without
+    uic (its runs then start from the same operating point as the iin bench's); it also refuses,
+    with that reason, a netlist with no chop_in (the extracted front), since it meters the
+    schematic's devices.
+35. **The first extracted core read 46.3 pA** (core_iin at tt on the extracted front, against 1.16 pA
+    on its schematic; inp +46.3, inn -46.2 pA). Cause: gb's Metal5 run from C2 passed 2 um above
+    the pair's upper gate track, which was g2 in both rows, and gb's Metal4 runs passed 2 um outside
+    g1's and g2's: gb coupled 0.26 fF more into g2 than into g1. A clock that couples unequally into
+    the two gates hands charge from one input to the other each period (the charge put on g2 at
+    gb's edges leaves through the other input's switch in the next phase). The dummies' cm riser
+    also ran 0.3 um beside g1's Metal4. Fix: the gate tracks change order between the pair's rows,
+    gb's Metal5 run sits 20 um above them and its Metal4 runs 6 um outside g1's and g2's, and the
+    dummies' cm riser moved to their outer stripe. gb now couples 0.651 / 0.669 fF into g1 / g2
+    (ga 0.176 / 0.172), and core_iin reads 2.60 / 2.96 / 2.20 pA (tt / slow / fast, extracted).
+36. **KLayout's deck refused the drawn R_sense** (pSD.b and EXTB.b, 0.31 um: two notches at its
+    terminals). Cause: the kit's rhigh PCell with its segments 0.4 um apart leaves 0.04 um between
+    a terminal's implant and the first bend's. Fix: segments 0.8 um apart, each 28.35 um long so
+    that the extracted length stays the schematic's 360 um (Magic reads 1.8 um more a bend).
+37. **Latch-up rules LU.a and LU.b on the first drawing**: the middle of the pair's well lay more
+    than 20 um from a well tie, and MR6, MR7 (the only n+ outside a well) more than 20 um from a
+    substrate tie. Fix: a well-tie strip between the pair's two rows, and a substrate-tie strip
+    under MR6 and MR7 on the vssa line.

@@ -55,3 +55,16 @@ edge of the range, and no code has both neighbours 0.1 pA above it.
   3 kOhm bound at fast; neither difference is resolved by the trim bench's rule.
 - The row stays pending with its reason until the drawn core (whose extracted asymmetries the
   trim may have to cancel) gives a curve with a minimum.
+
+## The sweep again on the drawn core (extracted)
+
+The last point above asked for this: `make trim-sweep` with the input core (front) simulated from
+its extracted layout (capacitance only) and the other leaves from their schematics
+(doc/trim_sweep.md, this work). The worse pin (now inp, positive; inn carries the same current
+with the other sign) rises from 2.52 pA at code 0 to 3.29 pA at code 15, 0.03 to 0.07 pA a code,
+with no interior minimum and no change of sign. The drawing's residual asymmetries (design
+failures, entry 35) add about 1.5 pA at code 8 (2.93 against 1.32 pA on the schematic) and
+scale with the clock amplitude like the rest: they are not an offset that a code can cancel.
+Code 0 would give 0.41 pA less than code 8 (0.4 % of the limit), at the least gate drive of
+the range, where the crossings record found 0.11 V of margin over the on-resistance bound (ff
+transistors with wcs passives, doc/crossings.md). Code 8 stays held; the row stays pending.
