@@ -10,7 +10,9 @@ noise: input-referred thermal noise floor at the chopping frequency, choppers st
 * lies in the right half-plane and its phase leads instead.
 * One resistor's contribution (Rg) is printed, to show that the kit's resistors make noise.
 * The .op has no .nodeset (every node has a DC path, R15). It is solved by gmin stepping from the
-* start (noopiter) to reltol 1e-6 and vntol 1 nV: with ngspice's first plain Newton pass, or with
+* start (noopiter) to reltol 1e-5 and vntol 1 nV (at 1e-6 gmin stepping gave up at slow on the
+* extracted core and only ngspice's transient fallback ended, on no solution: design failures,
+* entry 38): with ngspice's first plain Newton pass, or with
 * reltol 1e-4, it was accepted at points that are no solution (nA of error at the 10 MOhm-forced
 * ga, gb and at cm, out off by 30 mV to 1.9 V; a transient from such a point moves away at once).
 * So the .op is checked as a solution before any figure: the network's own equation at inn
@@ -28,7 +30,7 @@ vin inp 0 dc {vcm} ac 1
 vcm ref 0 {vcm}
 xnet out inn ref 0 gainnet
 cload out 0 10p
-.option reltol=1e-6 vntol=1e-9 noopiter
+.option reltol=1e-5 vntol=1e-9 noopiter
 .control
 op
 let vout_op = v(out)

@@ -14,8 +14,9 @@
 *    noise figure by 0.02 nV/rtHz.
 * No .nodeset: every node has a DC path (R15).
 * vdda: DC at vdd for the .op benches; with rest = 1 (the start-up bench's transient) it ramps up
-* from 0 over 2 us, en staying low through the ramp (the pins' power-up rule, R22).
-vdda vdda 0 dc {vdd} pwl(0 {rest ? 0 : vdd} 2u {vdd})
+* from 0 over 2 us, en staying low through the ramp (the pins' power-up rule, R22), and its dc value
+* is 0 V so that the transient's operating point at t = 0 is taken at zero supply.
+vdda vdda 0 dc {rest ? 0 : vdd} pwl(0 {rest ? 0 : vdd} 2u {vdd})
 vssa vssa 0 0
 ren enh en 1k
 renb enbh en_b 1k

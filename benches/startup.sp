@@ -6,7 +6,10 @@ startup: the constant-gm bias starting with all its loads, from bias_en
 * final value (the average of the last 5 us), taken by benches/post_startup.py as the last exit
 * from the +-5 % band. Sign of life (design review R3): the final current must lie within 10 % of
 * the value expected at the corner (in the post script), or no figure is printed.
-* Tolerances: gear, reltol 1e-4, at most 100 ns a step; the transient starts with uic.
+* Tolerances: gear, reltol 1e-4, at most 100 ns a step. The transient starts from an operating point at
+* t = 0 with vdda at 0 V (its dc value follows the ramp's start), the .ic values held during it, not
+* from uic's unsolved state: with uic the planted start-up fault stopped ngspice at slow on the extracted
+* core ("timestep too small" during the ramp; design failures, entry 39).
 .include ../netlist/opamp.spice
 .include gainnet.spice
 .include trim_code.spice
@@ -20,18 +23,18 @@ vcm ref 0 {vcm}
 xnet out inn ref 0 gainnet
 cload out 0 10p
 .option method=gear reltol=1e-4
-* From shutdown with uic (the supplies are on, en low); the slow nodes start where a long shutdown
-* at V_cm leaves them (the rest devices hold ga, gb and cm at V_cm and the pair's gates at the inputs).
-* Only front's ports and its own nets g1, g2 are set, the names that its extracted netlist keeps
-* (benches/rig.spice); the filtered inputs ip, in start at 0 and reach inp, inn through R_s
-* (R_s*C_s = 20 ns) long before en rises at 5 us.
+* From power-up in shutdown (vdda ramps over 2 us, en low until 5 us); the slow nodes start where a
+* long shutdown at V_cm leaves them (the rest devices hold ga, gb and cm at V_cm and the pair's gates
+* at the inputs). Only front's ports and its own nets g1, g2 are set, the names that its extracted
+* netlist keeps (benches/rig.spice); the filtered inputs ip, in follow inp, inn through R_s in the
+* operating point.
 .ic v(out)={vcm} v(inn)={vcm} v(xop.cm)={vcm} v(xop.xfront.g1)={vcm} v(xop.xfront.g2)={vcm}
 .ic v(ga)={vcm} v(gb)={vcm}
 .control
 set wr_singlescale
 set wr_vecnames
 save i(vdda)
-tran 10n 45u 0 100n uic
+tran 10n 45u 0 100n
 wrdata startup.dat i(vdda)
 rusage all
 .endc

@@ -8,8 +8,9 @@
   committed trim code (the iin bench's printed figures in RUN/spec/iin/CORNER/command.log);
 - wakeup.png: output averaged over each chopping period from en, each corner (RUN/spec/wakeup/CORNER/
   wakeup.dat).
-Every figure comes from the schematic (kind-models configuration). Generated files: rerun this
-script after a run that moves them. Exits 1 if a source it needs is missing.
+Every figure comes from a kind-models run with the input core (front) extracted from its layout
+and the other leaves from their schematics, unless that run used --schematic; each title says
+"extracted core". Generated files: rerun this script after a run that moves them. Exits 1 if a source it needs is missing.
 """
 
 import re
@@ -41,7 +42,7 @@ def trim_sweep():
     ax.axhline(0, color="0.6", lw=0.8)
     ax.set_xlabel("trim code")
     ax.set_ylabel("input current, pA")
-    ax.set_title("Input current vs trim code (tt, 1.0 V)", fontsize=9)
+    ax.set_title("Input current vs trim code (tt, 1.0 V; extracted core)", fontsize=9)
     ax.legend(fontsize=7)
     fig.tight_layout()
     fig.savefig(OUT / "trim_sweep.png", dpi=110)
@@ -59,7 +60,7 @@ def iin_vcm(run):
             ax.plot(*zip(*pts), STYLE[corner], marker=mark, ms=3, label=f"{pin} {corner}")
     ax.set_xlabel("common mode, V")
     ax.set_ylabel("input current, pA")
-    ax.set_title("Period-averaged input current (committed code)", fontsize=9)
+    ax.set_title("Period-averaged input current (code 8; extracted core)", fontsize=9)
     ax.legend(fontsize=6, ncol=2)
     fig.tight_layout()
     fig.savefig(OUT / "iin_vcm.png", dpi=110)
@@ -80,7 +81,7 @@ def wakeup(run):
         ax.plot([e * 1e6 for e in ends], avgs, STYLE[corner], label=corner)
     ax.set_xlabel("time from en, us")
     ax.set_ylabel("out, period average, V")
-    ax.set_title("Wake-up (gain 100, V_in 5 mV, V_cm 1.0 V)", fontsize=9)
+    ax.set_title("Wake-up (gain 100, V_in 5 mV, V_cm 1.0 V; extracted core)", fontsize=9)
     ax.legend(fontsize=7)
     fig.tight_layout()
     fig.savefig(OUT / "wakeup.png", dpi=110)

@@ -158,15 +158,18 @@ where their nets run inside the cell, not at its edge: the level above is not dr
 ## Use
 
 Tools this project needs, all on this machine's kind (`chip`): ngspice 45 with the kit's OSDI
-models, xschem, Icarus Verilog 13 (ngspice's d_cosim runs the sequencer through it), Python 3 with
+models, xschem, Icarus Verilog 13 (ngspice's d_cosim runs the sequencer through it), Magic and
+KLayout (the drawn core; KLayout also runs the kit's PCells for its resistors), Python 3 with
 numpy and pytest (matplotlib for `tools/plots.py` only), GNU make, the kit ihp-sg13g2 under `$PDK_ROOT` — and **`signoff`**, the
 project's sign-off command. Only a last line of **SIGNOFF PASS** from `signoff run` is signed off;
 SIGNOFF OPEN means that everything that failed is on the pending list.
 
-- `make sim`: all the set-up (xschem netlists, the sequencer's Icarus build), then the closed bench
-  at typical: gain error and supply current.
-- `make test`: the unit tests, then `signoff run signoff/gwalen.toml`, whole (about 30 minutes on
-  8 cores, 290 CPU-min of ngspice: run E). This is the test command; `.ci/run` calls it.
+- `make sim`: all the set-up (xschem netlists, the sequencer's Icarus build, the core's layout),
+  then the closed bench at typical: gain error and supply current.
+- `make test`: the unit tests, then `signoff run` on every configuration in `signoff/`:
+  `signoff/front.toml` (the drawn core: DRC, LVS, extraction, core_iin and the planted layout
+  fault) and `signoff/gwalen.toml` (the whole IP). This is the test command; `.ci/run` calls it.
+- `signoff sim signoff/front.toml core --corner tt`: the drawn core alone, extracted (about 20 s).
 - `signoff sim signoff/gwalen.toml BENCH --corner tt`: one bench at one corner, while working.
 - `make trim-sweep`, `make iin-tolerance`, `make inn-trace`, `make iin-mc`, `make iin-mechanism`,
   `make blocks`, `make r9-check`, `make crossings`, `make r1-check`, `make trim-ends`: longer
@@ -176,11 +179,12 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 
 | Folder | What |
 |---|---|
+| `layout/` | the drawn input core: `front.tcl` (Magic) and `res_cells.py` (the kit's resistor PCells, KLayout) |
 | `blocks/NAME/` | leaf schematics and symbols (xschem); lshift, clkdrv, bias and ampgen are drawn by `tools/schgen.py` from `NAME_devices.py` |
 | `netlist/` | hand-written SPICE above the leaves (front, opamp, gwalen) and the sequencer's d_cosim wrapper |
 | `benches/` | plain ngspice decks, their post scripts, the command benches (iin, trim, iin_mc, the input core alone, the trace) and the measurement code |
 | `benches/blocks/` | each block's own bench |
 | `rtl/` | the sequencer (SystemVerilog) |
-| `signoff/` | the configuration, the locked limits (copied unchanged) and the pending list |
-| `tests/` | unit tests; `tests/cases/` holds the inputs they read |
+| `signoff/` | the configurations (`front.toml`, the drawn core; `gwalen.toml`, the whole IP), the locked limits (copied unchanged) and the pending list; `benches/crossings.toml` is the corner-crossings record's, outside CI |
+| `tests/` | unit tests; `tests/cases/` holds the inputs they read, `tests/faults/` the planted faults (patches applied to a copy by signoff) |
 | `doc/` | design review table, design failures, recorded runs; `doc/attempts/` the recorded attempts at a row not met |

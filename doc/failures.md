@@ -243,3 +243,19 @@ Each entry: what failed, in which run, why, and what changed. Figures are from t
     than 20 um from a well tie, and MR6, MR7 (the only n+ outside a well) more than 20 um from a
     substrate tie. Fix: a well-tie strip between the pair's two rows, and a substrate-tie strip
     under MR6 and MR7 on the vssa line.
+38. **Noise at slow gave no figure on the extracted core** (clean-clone CI run of this work, commit
+    b87dd9a: "the .op is no solution", 38.5 mV across ga's forcing resistor, 91 uV of error in the
+    network's equation). Cause: at reltol 1e-6 gmin stepping and source stepping both gave up on
+    the extracted netlist at ss, -40 C, 3.0 V, and ngspice's transient fallback (10 us) ended short
+    of the operating point; the deck's solution check refused it, as it must. Fix: reltol 1e-5,
+    where dynamic gmin stepping completes at all three corners and the point passes the check
+    (21.91 / 25.45 / 28.14 nV/rtHz, slow / tt / fast, against 21.94 / 25.48 / 28.2 on the
+    schematic); at reltol 1e-4 the first version of this bench had accepted false points.
+39. **The planted start-up fault crashed instead of failing at slow** (same CI run: "timestep too
+    small" at 0.41 us, during the supply ramp, on the extracted core). Cause: the start-up bench
+    still began with uic from an unsolved state, as the whole-IP benches did before entry 32.
+    Fix: it starts from an operating point at t = 0 with vdda at 0 V (vdda's dc value in
+    rig_static follows the ramp's start when rest = 1), the .ic values held during it; the
+    faulty copy then fails the row with a figure at all three corners (t_bias_us = 1e6; final
+    current 33.0 / 55.7 / 104.3 uA against 44.0 / 45.8 / 48.2 expected, slow / tt / fast), and
+    the design gives 0.63 / 0.52 / 0.46 us.
