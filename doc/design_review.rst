@@ -275,14 +275,15 @@ in the README.
        images. The layout's own share at 1.0 V, typical: core alone 1.16 -> 2.60 pA (schematic ->
        extracted); whole IP at code 8 1.32 -> 2.93 pA (trim sweep, doc/trim_sweep.md).
      - core_iin at tt, slow and fast (2.60 / 2.96 / 2.20 pA, extracted); the whole-IP iin rows
-       on the extracted core (CI).
+       on the extracted core (CI run K: 2.96 / 3.32 / 2.58 pA).
    * - R14
      - Input current over mismatch set by the switches' channel charge.
      - H
      - Each switch is four separate 1 um units in the drawing as in the schematic (each its own
        mismatch draw); the pair's twenty 20 um units alternate g1 / g2 along and between rows.
-     - iin_mismatch_inp and iin_mismatch_inn on the extracted core (CI); make iin-mc, 30 samples
-       on the extracted core (doc/iin_mc.md).
+     - iin_mismatch_inp and iin_mismatch_inn on the extracted core (CI run K: -7.75 ... 16.04 and
+       -15.97 ... 7.85 pA); make iin-mc, 30 samples on the extracted core (doc/iin_mc.md: sigma
+       4.45 pA, against 4.58 on the schematic).
    * - L1
      - The first drawing read 46.3 pA on the core alone (design failures, entry 35): gb coupled
        0.26 fF more into g2 than into g1, through a Metal5 run above the pair's gate tracks and
@@ -297,7 +298,8 @@ in the README.
      - CI time with the extracted core in every whole-IP run.
      - M
      - The core adds 24 pair units and the extracted wiring; CI prints each bench's time and the
-       total for both configurations.
+       total for both configurations: 306 CPU-min in all (305.5 whole IP, 0.7 the core alone),
+       2125 s on 8 cores, against 266 CPU-min and 1781 s on the schematic.
      - CI's last lines (README, run K).
 
 The run of R9's check

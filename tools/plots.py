@@ -81,7 +81,7 @@ def wakeup(run):
         ax.plot([e * 1e6 for e in ends], avgs, STYLE[corner], label=corner)
     ax.set_xlabel("time from en, us")
     ax.set_ylabel("out, period average, V")
-    ax.set_title("Wake-up (gain 100, V_in 5 mV, V_cm 1.0 V; extracted core)", fontsize=9)
+    ax.set_title("Wake-up (gain 100, V_in 5 mV, V_cm 1 V; extracted core)", fontsize=8)
     ax.legend(fontsize=7)
     fig.tight_layout()
     fig.savefig(OUT / "wakeup.png", dpi=110)
