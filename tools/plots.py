@@ -30,6 +30,16 @@ CORNERS = ("tt", "slow", "fast")
 STYLE = {"tt": "k-", "slow": "b--", "fast": "r-."}
 
 
+def finish(fig, ax, xlabel, ylabel, title, name, legend, title_size=9):
+    """Labels, title and legend of one small plot, written to doc/img/NAME."""
+    ax.set_xlabel(xlabel)
+    ax.set_ylabel(ylabel)
+    ax.set_title(title, fontsize=title_size)
+    ax.legend(**legend)
+    fig.tight_layout()
+    fig.savefig(OUT / name, dpi=110)
+
+
 def trim_sweep():
     rows = re.findall(r"^\| (\d+) \| (-?[\d.]+) \| (-?[\d.]+) \| [\d.]+ \|$",
                       (ROOT / "doc" / "trim_sweep.md").read_text(), re.M)
@@ -40,12 +50,8 @@ def trim_sweep():
     ax.plot(codes, [float(r[1]) for r in rows], "ko-", ms=3, label="inp")
     ax.plot(codes, [float(r[2]) for r in rows], "bs--", ms=3, label="inn")
     ax.axhline(0, color="0.6", lw=0.8)
-    ax.set_xlabel("trim code")
-    ax.set_ylabel("input current, pA")
-    ax.set_title("Input current vs trim code (tt, 1.0 V; extracted core)", fontsize=9)
-    ax.legend(fontsize=7)
-    fig.tight_layout()
-    fig.savefig(OUT / "trim_sweep.png", dpi=110)
+    finish(fig, ax, "trim code", "input current, pA", "Input current vs trim code (tt, 1.0 V; extracted core)",
+           "trim_sweep.png", {"fontsize": 7})
 
 
 def iin_vcm(run):
@@ -58,12 +64,8 @@ def iin_vcm(run):
             if len(pts) != 3:
                 raise SystemExit(f"plots: {log} lacks the {pin} currents")
             ax.plot(*zip(*pts), STYLE[corner], marker=mark, ms=3, label=f"{pin} {corner}")
-    ax.set_xlabel("common mode, V")
-    ax.set_ylabel("input current, pA")
-    ax.set_title("Period-averaged input current (code 8; extracted core)", fontsize=9)
-    ax.legend(fontsize=6, ncol=2)
-    fig.tight_layout()
-    fig.savefig(OUT / "iin_vcm.png", dpi=110)
+    finish(fig, ax, "common mode, V", "input current, pA", "Period-averaged input current (code 8; extracted core)",
+           "iin_vcm.png", {"fontsize": 6, "ncol": 2})
 
 
 T_EN = 120.2e-6    # the wake-up bench's en (benches/wakeup.sp), just after the clk edge at 120 us
@@ -79,12 +81,8 @@ def wakeup(run):
         avgs = gm.period_averages(t, d["v(out)"], T_GRID, 10e-6, count)
         ends = [T_GRID + 10e-6 * (k + 1) - T_EN for k in range(count)]
         ax.plot([e * 1e6 for e in ends], avgs, STYLE[corner], label=corner)
-    ax.set_xlabel("time from en, us")
-    ax.set_ylabel("out, period average, V")
-    ax.set_title("Wake-up (gain 100, V_in 5 mV, V_cm 1 V; extracted core)", fontsize=8)
-    ax.legend(fontsize=7)
-    fig.tight_layout()
-    fig.savefig(OUT / "wakeup.png", dpi=110)
+    finish(fig, ax, "time from en, us", "out, period average, V", "Wake-up (gain 100, V_in 5 mV, V_cm 1 V; extracted core)",
+           "wakeup.png", {"fontsize": 7}, title_size=8)
 
 
 if __name__ == "__main__":
