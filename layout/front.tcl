@@ -183,9 +183,9 @@ via via2 1.0 $yga_t
 vw metal2 1.0 $yga_t $ygb_t
 hw metal2 $ygb_t -1.0 1.0
 via via2 -1.0 $ygb_t
-# Tracks under the row: ga, gb (symmetric, long enough for C2's branches at +-26), cm
+# Tracks under the row: ga, gb (both end 0.3 um short of g1's and g2's Metal4 at +-24), cm
 hw metal3 $yga -23.5 23.5
-hw metal3 $ygb -30.2 30.2
+hw metal3 $ygb -23.5 23.5
 hw metal3 $ycm -31.0 31.0
 
 # Clamp row at y = -7: MR3, M5 | M6, MR4 mirrored; MR5 (gr) to the right.
@@ -255,10 +255,11 @@ hw metal3 $yceb [expr {$xmr5-0.3}] 21.3
 # ---------------------------------------------------------------------------------------------
 # Coupling caps on the axis: C1 (top plate ga, bottom plate ca) and C2 (gb; cb). C13: Metal5 plate
 # +-7.1, TopMetal1 plate +-6.3. ga leaves C1 straight up the axis; gb leaves C2 downwards, along
-# Metal5 to +-30, and up on Metal4 either side to the gb track. The Metal5 run stays 20 um above the
-# pair's gate tracks and the Metal4 runs 6 um outside g1's and g2's: a clock's coupling to g1 and
-# to g2 must be equal, or each period hands charge from one input to the other (design failures,
-# entry 34).
+# Metal5 to +-10.8 and up on Metal4 either side (between switch units 2 and 3, 13 um inside g1's and
+# g2's runs at +-24) to the gb track, which stops short of those runs as ga's does. A clock gate that
+# couples more into g1 than into g2, or ga otherwise than gb, hands charge from one input to the
+# other each period (design failures, entries 35 and 40). Extracted: ga 0.176 / 0.172 fF into g1 / g2,
+# gb 0.115 / 0.115 fF.
 put $C13 0 -20.0
 put $C13 0 -38.0
 rect metal6 -0.85 -13.7 0.85 -11.0
@@ -268,8 +269,8 @@ vw metal4 0 -11.0 $yga
 via via3 0 $yga
 rect metal6 -0.85 -48.0 0.85 -44.3
 via via5 0 -48.0
-hw metal5 -48.0 -30.0 30.0 0.6
-foreach x {-30.0 30.0} {
+hw metal5 -48.0 -10.8 10.8 0.6
+foreach x {-10.8 10.8} {
     via via4 $x -48.0
     vw metal4 $x -48.0 $ygb
     via via3 $x $ygb
