@@ -14,6 +14,8 @@
 #   make r1-check       1 mV on one gate of the fold, tt; folding-node dips  -> doc/r1_check.md
 #   make trim-ends      input current at codes 0, 8, 15, 1.0 V, slow, fast   -> doc/trim_ends.md
 #   make crossings      each leaf block's bench and the short analog benches at the corner crossings -> doc/crossings.md
+#   make iin-window     the iin bench's points run to 300 us, three corners: its meters' window -> doc/iin_window.md
+#   make offset-window  the offset bench's circuit run to 190 us, six samples: its window       -> doc/offset_window.md
 SHELL      := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 PDK_ROOT   ?= /opt/pdk
@@ -201,3 +203,28 @@ trim-ends: all
 	  signoff sim $(CONFIG) trim_ends --corner $$c --out $$out | tee -a $(TE_LOG) || status=1; \
 	  sed "s|^|trim_ends/$$c: |" $$out/spec/trim_ends/$$c/command.log >> $(TE_LOG) || status=1; done; \
 	$(PYTHON) tools/record.py trim-ends $(TE_LOG) doc/trim_ends.md && exit $$status
+
+# make iin-window and make offset-window (design review R29, outside CI): the iin bench's points run
+# to 300 us at the three corners, and the offset bench's circuit run to 190 us on six mismatch
+# samples, each read over other windows -> doc/iin_window.md, doc/offset_window.md. Each run's own
+# lines are added to the log, prefixed by BENCH/RUN. The iin corners run one after the other (three
+# runs at once), the samples four at once, each with its rerun at halved tolerances.
+.PHONY: iin-window offset-window
+WIN_LOG := $(BUILD)/iin_window.log
+WIN_OUT := $(BUILD)/signoff/iin_window
+OFFW_LOG := $(BUILD)/offset_window.log
+OFFW_CMD := signoff sim $(CONFIG) offset_window --corner tt --samples 6 -j 4
+OFFW_OUT := $(BUILD)/signoff/offset_window
+
+iin-window: all
+	rm -rf $(WIN_OUT) && : > $(WIN_LOG); status=0; \
+	for c in tt slow fast; do out=$(WIN_OUT)/$$c; echo "command: signoff sim $(CONFIG) iin_window --corner $$c" >> $(WIN_LOG); \
+	  signoff sim $(CONFIG) iin_window --corner $$c --out $$out | tee -a $(WIN_LOG) || status=1; \
+	  sed "s|^|iin_window/$$c: |" $$out/spec/iin_window/$$c/command.log >> $(WIN_LOG) || status=1; done; \
+	$(PYTHON) tools/record.py iin-window $(WIN_LOG) doc/iin_window.md && exit $$status
+
+offset-window: all
+	rm -rf $(OFFW_OUT) && echo "command: $(OFFW_CMD)" > $(OFFW_LOG); \
+	$(OFFW_CMD) --out $(OFFW_OUT) | tee -a $(OFFW_LOG); status=$$?; \
+	for run in $(OFFW_OUT)/spec/offset_window/*/; do sed "s|^|offset_window/$$(basename $$run): |" $$run/command.log || exit 1; done >> $(OFFW_LOG) && \
+	$(PYTHON) tools/record.py offset-window $(OFFW_LOG) doc/offset_window.md && exit $$status

@@ -5,9 +5,11 @@
                                  at each point, iin_pa (worse pin and point, abs) and slope_pa_v
                                  (worse pin, largest abs slope between adjacent points), in pA, pA/V.
   python3 benches/iin.py trim    V_cm = 1.0 V at codes c-1, c, c+1 (c the committed code), three
-                                 parallel runs. code_delta = 0 is printed only when the worse pin's
-                                 abs current at c is below both neighbours' by more than the bench's
-                                 resolution; else no figure (design review R3, R5, R20).
+                                 parallel runs. code_delta = 0 only when the worse pin's abs current
+                                 at c is below both neighbours' by more than the bench's resolution
+                                 (design review R3, R5, R20); else, when another of the three codes
+                                 reads less, c minus that code, measured but unresolved (R25); when
+                                 c reads least but unresolved, no figure.
   python3 benches/iin.py iin --tol 0.5   the same with the tolerances halved (make iin-tolerance).
   python3 benches/iin.py sweep   all 16 codes at V_cm = 1.0 V, eight runs at a time, for make
                                  trim-sweep; prints i_code_NN_inp_pa, i_code_NN_inn_pa, writes sweep.csv.
@@ -16,6 +18,11 @@
                                  (design review R2): prints i_code_NN_inp_pa, i_code_NN_inn_pa, and
                                  held_excess_pa: the worse pin's abs current at c less the least of
                                  the three codes' (0 when c is the best of them).
+  python3 benches/iin.py window  the iin bench's three points run to 300 us, for make iin-window (design
+                                 review R29): prints each pin's current over the meters' window before
+                                 the cut (217.5 us, eight periods) and move_SSSSxN_pa, the largest move
+                                 of both pins and three points over other windows (SSSS the start in
+                                 tenths of a us, N periods).
   python3 benches/iin.py mc      V_cm = 1.0 V at the committed code, one run: one mismatch sample
                                  (the seed that signoff puts in $SIGNOFF_HEADER). Prints iinp_pa and
                                  iinn_pa, each pin's signed current in pA (positive into the IP); no
@@ -35,8 +42,12 @@ import deck
 import gwmeas as gm
 
 PERIOD = 10e-6
-T_AVG = 220e-6           # averaging window: the whole chopping periods from here to the run's end
-COUNT = 8
+# Averaging window: the four whole chopping periods from T_AVG to the run's end (260 us). make
+# iin-window (doc/iin_window.md) ran the deck to 300 us at the three corners: against the eight
+# periods from 217.5 us, the four read here move no pin by more than 0.01 pA (design review R29).
+T_AVG = 220e-6
+COUNT = 4
+T_STOP = T_AVG + COUNT * PERIOD
 COUPLING = 0.93           # gate swing over vamp: Cc against two four-unit switches and a clamp
 TEMPLATE = Path(__file__).with_name("iin_run.sp")
 POINTS = (0.5, 1.0, 1.6)
@@ -49,23 +60,34 @@ def committed_code():
 
 TOL = 1.0                # --tol scales the deck's tolerances (make iin-tolerance: 0.5)
 Q_METER = 10e-15         # the deck's charge meters (cqinp, cqinn)
-METER_START = T_AVG - PERIOD / 4   # meters read between chopping edges: 217.5 .. 297.5 us
+METER_START = T_AVG - PERIOD / 4   # meters read between chopping edges: 217.5 .. 257.5 us
 ELECTRODE = (1e6, 5e-12, 5e-12)    # R_m, C_m, C_p (the deck's src_r, src_c, src_cp)
 METER_AGREE = 0.5e-12    # inp meter against the electrode's current
 
 
-def simulate(cases, jobs=3):
+def tran_line(stop):
+    return f"tran 10n {stop * 1e6:.6g}u 0 100n"
+
+
+def simulate(cases, jobs=3, stop=None, windows=()):
     """cases: {label: params}. Returns {label: (I(inp), I(inn)) in A}, positive into the IP: each
     pin's charge meter over the whole periods from METER_START, checked at inp against the
-    electrode's own current (design review R18)."""
-    if ".param src_r=1meg src_c=5p src_cp=5p " not in TEMPLATE.read_text():
+    electrode's own current (design review R18). stop runs the deck past T_STOP; windows, a list of
+    (meter start, periods), adds {label: {window: (I(inp), I(inn))}} as a second result."""
+    text = TEMPLATE.read_text()
+    if ".param src_r=1meg src_c=5p src_cp=5p " not in text:
         raise RuntimeError(f"{TEMPLATE.name}: the electrode differs from ELECTRODE {ELECTRODE}")
+    if len(re.findall(rf"(?m)^{re.escape(tran_line(T_STOP))}$", text)) != 1:
+        raise RuntimeError(f"{TEMPLATE.name}: no single line '{tran_line(T_STOP)}' (T_AVG, COUNT)")
     top = Path(os.environ.get("SIGNOFF_DIR", "."))
     decks = {label: deck.write(TEMPLATE, top / label, params, TOL) for label, params in cases.items()}
+    if stop is not None:
+        for path in decks.values():
+            path.write_text(path.read_text().replace(tran_line(T_STOP), tran_line(stop)))
     labels = list(decks)
     for i in range(0, len(labels), jobs):
         deck.run_all([decks[label] for label in labels[i:i + jobs]])
-    found = {}
+    found, extra = {}, {}
     for label, params in cases.items():
         d = gm.read_wrdata(decks[label].parent / "iin.dat")
         t = d["time"]
@@ -78,9 +100,11 @@ def simulate(cases, jobs=3):
         try:
             found[label] = gm.pin_currents(t, d["v(qinp)"], d["v(qinn)"], d["v(emf)"], d["v(ex)"], Q_METER,
                                            ELECTRODE, METER_AGREE, METER_START, PERIOD, COUNT)
+            extra[label] = {w: gm.pin_currents(t, d["v(qinp)"], d["v(qinn)"], d["v(emf)"], d["v(ex)"], Q_METER,
+                                               ELECTRODE, METER_AGREE, w[0], PERIOD, w[1]) for w in windows}
         except gm.Dead as e:
             raise RuntimeError(f"{label}: {e}") from None
-    return found
+    return (found, extra) if windows else found
 
 
 def summarize(points, per_pin):
@@ -129,6 +153,18 @@ def trim_delta(figure, c, resolution=TRIM_RESOLUTION_PA):
     return None
 
 
+def least_code_delta(figure, c):
+    """figure: {code: worse-pin abs current in pA} for the codes run, c among them. Returns c minus
+    the code that reads least, or None when c reads least (alone or tied): then the three codes give
+    no measured figure beside the rule of trim_delta (design review R25)."""
+    if c not in figure:
+        return None
+    least = min(figure.values())
+    if figure[c] <= least:
+        return None
+    return c - min((k for k in figure if figure[k] == least), key=lambda k: abs(k - c))
+
+
 def bench_trim():
     c = committed_code()
     codes = [k for k in (c - 1, c, c + 1) if 0 <= k <= 15]
@@ -140,9 +176,14 @@ def bench_trim():
     figure = worse_pin(currents)
     delta = trim_delta(figure, c)
     if delta is None:
-        print("trim: no figure: the worse pin's current at codes " + ", ".join(str(k) for k in codes)
-              + f" shows no minimum at {c} with both neighbours above it by more than {TRIM_RESOLUTION_PA} pA")
-        return
+        why = (f"the worse pin's current at codes {', '.join(str(k) for k in codes)} shows no minimum at {c}"
+               f" with both neighbours above it by more than {TRIM_RESOLUTION_PA} pA")
+        delta = least_code_delta(figure, c)
+        if delta is None:
+            print(f"trim: no figure: {why}, and {c} reads least")
+            return
+        print(f"trim: unresolved: {why}; code {c - delta} reads least, "
+              f"{figure[c] - figure[c - delta]:.3f} pA below {c}")
     print(f"code_delta = {delta}")
 
 
@@ -167,6 +208,27 @@ def bench_sweep():
     (Path(os.environ.get("SIGNOFF_DIR", ".")) / "sweep.csv").write_text("\n".join(rows) + "\n")
 
 
+# make iin-window: the iin bench's three points run to 300 us, the meters read over other windows
+# (start in s, periods); the first is the window that this bench read before the cut (R29).
+WINDOW_STOP = 300e-6
+WINDOWS = ((217.5e-6, 8), (METER_START, COUNT), (207.5e-6, 4), (197.5e-6, 8), (197.5e-6, 4), (177.5e-6, 6))
+
+
+def bench_window():
+    code = committed_code()
+    cases = {f"vcm{int(v * 100):03d}": {"vcm": v, "code": code} for v in POINTS}
+    _, found = simulate(cases, stop=WINDOW_STOP, windows=WINDOWS)
+    ref = WINDOWS[0]
+    for label, by_window in found.items():
+        for pin, k in (("inp", 0), ("inn", 1)):
+            print(f"i_{label}_{pin}_pa = {by_window[ref][k] * 1e12:.3f}")
+    for start, count in WINDOWS[1:]:
+        name = f"{start * 1e7:.0f}x{count}"
+        moves = [abs(by_window[(start, count)][k] - by_window[ref][k]) * 1e12
+                 for by_window in found.values() for k in (0, 1)]
+        print(f"move_{name}_pa = {max(moves):.4f}")
+
+
 def bench_ends():
     c = committed_code()
     codes = sorted({0, c, 15})
@@ -188,6 +250,7 @@ if __name__ == "__main__":
         sys.exit("usage: iin.py iin|trim|sweep|mc [--tol SCALE]")
     benches = {"iin": bench_iin, "trim": bench_trim, "sweep": bench_sweep, "mc": bench_mc}
     benches["ends"] = bench_ends
+    benches["window"] = bench_window
     if mode not in benches:
         sys.exit(f"usage: iin.py {'|'.join(benches)}")
     try:

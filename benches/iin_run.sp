@@ -6,7 +6,7 @@ iin_run: whole IP at gain 100 behind the electrode, EMF = V_cm, sequencer acting
 * whole chopping periods is the charge that went through the pin. A trapezoid average of the sampled
 * ammeter current is not: with gear the capacitors' currents do not sum to their charge under the
 * trapezoid rule, which read -18 pA at inn for a true +1.8 pA (design review R18, doc/inn_trace.md).
-* The meters are read at 217.5 and 297.5 us, a quarter period away from the chopping edges: by then
+* The meters are read at 217.5 and 257.5 us, a quarter period away from the chopping edges: by then
 * the electrode (tau = 1 MOhm * 15 pF) and the chopper's common-mode node cm (R_sense * ~0.2 pF)
 * have settled from the first edge. The electrode's own current (R_m, C_m, C_p) checks the inp meter.
 * Tolerances: gear, reltol 1e-4, abstol 10 pA, vntol 10 uV, chgtol 1 fC, at most 100 ns a step, and
@@ -32,7 +32,7 @@ cqinn qinn 0 10f
 set wr_singlescale
 set wr_vecnames
 save v(qinp) v(qinn) v(emf) v(ex) v(out) v(ref) v(xdut.ga) v(xdut.gb) v(xdut.xop.vamp)
-tran 10n 300u 0 100n
+tran 10n 260u 0 100n
 wrdata iin.dat v(qinp) v(qinn) v(emf) v(ex) v(out) v(ref) v(xdut.ga) v(xdut.gb) v(xdut.xop.vamp)
 rusage all
 .endc

@@ -8,7 +8,7 @@ trim code, with the input chopper (chop_in), the input pair and the gain network
 copying the ammeter's current into 10 fF, so that ngspice integrates it with the same formula and
 time steps as every capacitor in the circuit. A terminal's DC current is its meter's change over
 whole chopping periods, read between chopping edges. Three runs in parallel, one thread each:
-  gear    the deck as it is, to 380 us (two windows of 8 periods: settling shows);
+  gear    the deck as it is, to 380 us (two windows of the iin bench's periods: settling shows);
   half    reltol, abstol, vntol and chgtol halved;
   trap    method=trap, where the trapezoid average of a sampled current is its charge.
 Each pin's current is printed by three estimators: the charge meter, the trapezoid average of the
@@ -107,7 +107,7 @@ def write_deck(folder, tol, method, tstop):
     names += [meter_name(m) for m in meters]
     vecs = " ".join(names)
     edits = [(r"(?m)^save .*$", f"save {vecs}"), (r"(?m)^wrdata iin\.dat .*$", f"wrdata iin.dat {vecs}"),
-             (r"(?m)^tran 10n 300u 0 100n$", f"tran 10n {tstop * 1e6:.6g}u 200u 100n")]
+             (rf"(?m)^{re.escape(iin.tran_line(iin.T_STOP))}$", f"tran 10n {tstop * 1e6:.6g}u 200u 100n")]
     for pattern, repl in edits:
         text, n = re.subn(pattern, repl, text)
         if n != 1:
@@ -242,13 +242,14 @@ def record(runs, fig):
          "", "## Each pin by each estimator, pA (positive into the IP)", "",
          "| run | charge meter inp | charge meter inn | trapezoid of ammeter inp | trapezoid of ammeter inn | electrode's current at inp |",
          "|---|---|---|---|---|---|"]
-    label = {"gear": "gear, deck tolerances, 217.5-297.5 us", "gear2": "gear, deck tolerances, 297.5-377.5 us",
+    us = lambda a, n=1: f"{(a + (n - 1) * COUNT * PERIOD) * 1e6:g}-{(a + n * COUNT * PERIOD) * 1e6:g} us"
+    label = {"gear": f"gear, deck tolerances, {us(START)}", "gear2": f"gear, deck tolerances, {us(START, 2)}",
              "half": "gear, tolerances halved", "trap": "trap, deck tolerances"}
     for k in ("gear", "gear2", "half", "trap"):
         L.append(f"| {label[k]} | {p(fig[f'{k}_meter_inp'])} | {p(fig[f'{k}_meter_inn'])} | "
                  f"{p(fig[f'{k}_trapz_inp'])} | {p(fig[f'{k}_trapz_inn'])} | {p(fig[f'{k}_electrode_inp'])} |")
-    L += ["", "The trapezoid averages are over 220-300 us (and 300-380 us); the meters and the electrode over "
-          "217.5-297.5 us (and 297.5-377.5 us), read between the chopping edges.", "",
+    L += ["", f"The trapezoid averages are over {us(iin.T_AVG)} (and {us(iin.T_AVG, 2)}); the meters and the "
+          f"electrode over {us(START)} (and {us(START, 2)}), read between the chopping edges.", "",
           "## Terminals that carry DC, pA (charge meters; positive from the node into the device)", "",
           "| node | device terminal | gear | trap |", "|---|---|---|---|"]
     for node in NODES:

@@ -156,7 +156,7 @@ R14, R18, R20 and R21). Each fix below was made in this project and is covered a
        0.1 pA below both neighbours. With the balanced core the curve rises 0.02 pA a code and
        has no such minimum: the untrimmed code 8 is held and the trim row stays pending.
      - ampgen block bench (bounds checked in the deck); make trim-sweep (doc/trim_sweep.md); the
-       trim row (pending with three attempts, doc/attempts/trim.md).
+       trim row (pending with three attempts, doc/attempts/trim-1.md to trim-3.md).
    * - R21
      - A max-only row on the worse pin's magnitude judges a folded normal and misses the negative
        tail.
@@ -301,6 +301,62 @@ in the README.
        total for both configurations: 306 CPU-min in all (305.5 whole IP, 0.7 the core alone),
        2125 s on 8 cores, against 266 CPU-min and 1781 s on the schematic.
      - CI's last lines (README, run K).
+
+The review of the drawn core
+----------------------------
+
+The architecture's review of the drawn core (R25, R29, R34, R36). Figures name their run: "core"
+is the core alone (signoff sim signoff/front.toml core on the extracted front, each corner), the
+records are the make targets named, and the whole-IP figures are from the CI run in the README
+(run P).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 4 32 27
+
+   * - #
+     - Failing case
+     - Sev.
+     - Fix in the design
+     - Test or run that covers it
+   * - R36
+     - gb coupled 0.65 / 0.67 fF into g1 / g2, ga 0.18 / 0.17 fF: most of the drawn core's
+       current (core 2.60 / 2.96 / 2.20 pA, tt / slow / fast).
+     - M
+     - gb's feed from C2 turns up at x = +-10.8, 13 um inside g1's and g2's runs, and its track
+       stops short of them as ga's does: gb 0.115 / 0.115 fF, ga 0.176 / 0.172 fF (design
+       failures, entry 40). The load stays unequal (gb about 9 fF more): equalising it would cost
+       ga's swing, and R36 found it worth under 0.01 pA.
+     - core_iin (core 0.28 / 0.22 / 0.44 pA); the layout fault gb_route_slip re-aimed (gb's right
+       run 0.6 um from g2's: 494 to 643 pA, caught); make iin-mc and make trim-sweep on this
+       drawing (doc/iin_mc.md, doc/trim_sweep.md).
+   * - R25
+     - The trim has no minimum to choose.
+     - M
+     - Code 8 held; the row is out of reach in the lock with its three records
+       (doc/attempts/trim-1.md, trim-2.md, trim-3.md). The trim bench prints code_delta = 0 only
+       at a resolved minimum, else the held code minus the least of the three codes it ran, or no
+       figure when the held code reads least. On this drawing the sweep is 0.50 to 0.61 pA with
+       every step under the 0.1 pA resolution.
+     - trim row (printed, pending); make trim-sweep (doc/trim_sweep.md); unit tests of the
+       bench's rule (tests/test_benches.py).
+   * - R29
+     - CI over its 30-minute aim (2196 s, 326 CPU-min).
+     - M
+     - The iin deck runs to 260 us and its meters read four periods from 217.5 us, against eight
+       before: make iin-window (doc/iin_window.md) ran the three points to 300 us at the three
+       corners and no pin moved by more than 0.0103 pA, under the bench's 0.03 pA. The offset
+       bench keeps its 150-190 us window: make offset-window (doc/offset_window.md) found its
+       110-150 us window 0.0147 uV off on one of six samples, over the 0.0136 uV that halving the
+       tolerances moves it (design failures, entry 41).
+     - CI's printed total (README, run P).
+   * - R34
+     - The budget for the model and the flow did not close, and CI printed ngspice's time only.
+     - M
+     - As R29; CI prints each bench's ngspice time with each command bench's wall time beside
+       it, the planted faults' reruns as their own rows, and one total over both configurations
+       (tools/bench_times.py).
+     - CI's last lines; tests/test_bench_times.py.
 
 The run of R9's check
 ---------------------

@@ -77,6 +77,26 @@ def test_trim_delta_refuses_an_edge_or_a_missing_neighbour():
     assert iin.trim_delta({14: 2.0, 15: 1.0}, 15) is None
 
 
+@pytest.mark.parametrize("figure, delta", [
+    ({7: 1.0, 8: 1.2, 9: 1.4}, 1),      # rising: code 7 reads least
+    ({7: 1.4, 8: 1.2, 9: 1.0}, -1),     # falling: code 9 reads least
+    ({7: 1.18, 8: 1.2, 9: 1.5}, 1),     # code 7 lower by less than the resolution: still measured
+    ({7: 1.0, 8: 1.2, 9: 1.0}, 1),      # a tie between the neighbours: either is one code away
+])
+def test_least_code_delta_is_the_held_code_minus_the_least(figure, delta):
+    assert iin.least_code_delta(figure, 8) == delta
+
+
+@pytest.mark.parametrize("figure", [
+    {7: 1.25, 8: 1.2, 9: 1.5},   # c least, unresolved: no figure
+    {7: 1.2, 8: 1.2, 9: 1.3},    # c tied for least: no figure
+    {7: 1.2, 8: 1.2, 9: 1.2},    # flat
+    {7: 1.0, 9: 1.2},            # c not run
+])
+def test_least_code_delta_gives_none_when_the_held_code_reads_least(figure):
+    assert iin.least_code_delta(figure, 8) is None
+
+
 # --- deck: the project's includes are read in, $ROOT replaced ---------------------------------
 
 

@@ -1,10 +1,14 @@
-"""Print the CPU time of each simulation that a signoff run made, by bench and corner.
+"""Print the time of each simulation that signoff runs made, by bench and corner, and the total.
 
-    python3 tools/bench_times.py build/signoff/gwalen
+    python3 tools/bench_times.py build/signoff/front build/signoff/gwalen
 
-Reads the "Total analysis time" line (rusage all, at the end of each deck) of every log
-under FOLDER/spec (the decks' run.log and the command benches' per-run logs). Exits 1 if the
-folder holds no such log: a run that printed no time is not reported as taking none.
+For each folder (one signoff run): every bench's runs under FOLDER/spec, and each planted fault's
+reruns under FOLDER/faults/NAME/run/spec, listed as fault:NAME/BENCH. CPU s is the sum of the
+"Total analysis time" lines (rusage all, at the end of each deck) of the logs there: a deck's
+run.log, or each ngspice run of a command bench. Wall s is a command bench's own time, from the
+start of its command (command.log.cmd) to its last output (command.log): it covers what ngspice's
+figure does not (the bench's Python, Icarus builds). Exits 1 if a folder holds no such log: a run
+that printed no time is not reported as taking none.
 """
 
 import re
@@ -12,29 +16,58 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
+TIME = re.compile(r"Total analysis time \(seconds\) = ([\d.Ee+-]+)")
 
-def main(folder):
-    spec = Path(folder) / "spec"
-    times = defaultdict(float)
-    counts = defaultdict(int)
-    for log in sorted(spec.rglob("*.log")):
-        found = re.findall(r"Total analysis time \(seconds\) = ([\d.Ee+-]+)", log.read_text(errors="replace"))
-        if not found:
+
+def spec_dirs(folder):
+    """[(label prefix, spec folder)]: the run's own benches, then each fault's reruns."""
+    folder = Path(folder)
+    dirs = [("", folder / "spec")]
+    faults = folder / "faults"
+    if faults.is_dir():
+        dirs += [(f"fault:{f.name}/", f / "run" / "spec") for f in sorted(faults.iterdir()) if (f / "run" / "spec").is_dir()]
+    return dirs
+
+
+def collect(folder):
+    """{(bench, point): [cpu s, runs, wall s or None]} over the folder's spec folders."""
+    rows = defaultdict(lambda: [0.0, 0, None])
+    for prefix, spec in spec_dirs(folder):
+        if not spec.is_dir():
             continue
-        parts = log.relative_to(spec).parts
-        key = (parts[0], parts[1] if len(parts) > 2 else "")
-        times[key] += sum(map(float, found))
-        counts[key] += len(found)
-    if not times:
-        sys.exit(f"bench_times: no ngspice log with a time under {spec}")
-    print(f"{'bench':<14} {'point':<28} {'runs':>4} {'CPU s':>9}")
-    for (bench, point), seconds in sorted(times.items()):
-        print(f"{bench:<14} {point:<28} {counts[bench, point]:>4} {seconds:>9.1f}")
-    total = sum(times.values())
-    print(f"{'all':<14} {'':<28} {sum(counts.values()):>4} {total:>9.1f}  ({total / 60:.1f} CPU-min)")
+        for log in sorted(spec.rglob("*.log")):
+            found = TIME.findall(log.read_text(errors="replace"))
+            if not found:
+                continue
+            parts = log.relative_to(spec).parts
+            key = (prefix + parts[0], parts[1] if len(parts) > 2 else "")
+            rows[key][0] += sum(map(float, found))
+            rows[key][1] += len(found)
+        for cmd in sorted(spec.glob("*/*/command.log.cmd")):
+            out = cmd.with_suffix("")
+            bench, point = cmd.parent.parent.name, cmd.parent.name
+            if out.exists():
+                rows[prefix + bench, point][2] = out.stat().st_mtime - cmd.stat().st_mtime
+    return rows
+
+
+def main(folders):
+    grand = 0.0
+    for folder in folders:
+        rows = collect(folder)
+        if not any(r[1] for r in rows.values()):
+            sys.exit(f"bench_times: no ngspice log with a time under {folder}")
+        print(f"-- {folder}")
+        print(f"{'bench':<30} {'point':<28} {'runs':>4} {'CPU s':>9} {'wall s':>8}")
+        for (bench, point), (cpu, runs, wall) in sorted(rows.items()):
+            print(f"{bench:<30} {point:<28} {runs:>4} {cpu:>9.1f} {'' if wall is None else f'{wall:.1f}':>8}")
+        total = sum(r[0] for r in rows.values())
+        grand += total
+        print(f"{'all':<30} {'':<28} {sum(r[1] for r in rows.values()):>4} {total:>9.1f}  ({total / 60:.1f} CPU-min)")
+    print(f"ngspice in all: {grand:.1f} CPU s ({grand / 60:.1f} CPU-min)")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        sys.exit("usage: bench_times.py FOLDER")
-    main(sys.argv[1])
+    if len(sys.argv) < 2:
+        sys.exit("usage: bench_times.py FOLDER [FOLDER ...]")
+    main(sys.argv[1:])

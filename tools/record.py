@@ -2,11 +2,11 @@
 
     python3 tools/record.py KIND LOG OUT.md
 
-KIND names the target (trim-sweep, iin-tolerance, blocks, iin-mc); LOG is what `signoff sim` printed.
+KIND names the target (one of TITLES' keys); LOG is what `signoff sim` printed.
 For iin-mc the make target writes the command first (`command: ...`) and adds each sample's own
 output after signoff's, a line each, prefixed by the run's folder (`tt_sample_3: iinp_pa = ...`),
 since signoff prints only the spread of a bench's samples.
-For r1-check and trim-ends the make target does the same as for crossings, with BENCH/CORNER as the
+For r1-check, trim-ends, iin-window and offset-window the make target does the same as for crossings, with BENCH/CORNER as the
 prefix (`r1_dip/slow: dip_d1_mv = 12.3`, `trim_ends/fast: i_code_00_inp_pa = -1.2`).
 For crossings the make target writes each signoff command first (`command: signoff sim ...`), then
 signoff's lines, then each run's own figure lines from its run.log, prefixed by BENCH/RUN
@@ -40,6 +40,8 @@ TITLES = {
     "crossings": "Each block's own bench at the corner crossings (outside CI)",
     "r1-check": "The fold's devices between the choppers: 1 mV on one gate, and the folding-node dip (design review R1, outside CI)",
     "trim-ends": "Input current at trim codes 0, the held code and 15, at slow and fast (design review R2, outside CI)",
+    "iin-window": "The input-current meters' window: the iin bench's points run to 300 us (design review R29, outside CI)",
+    "offset-window": "The offset bench's window: its circuit run to 190 us on mismatch samples (design review R29, outside CI)",
 }
 MOVES = {
     "dl_sw_inp": "channel length of one switch unit on inp (kit: 3 nm)",
@@ -572,6 +574,52 @@ def trim_ends_body(text):
     return body
 
 
+# What each bench resolves (design review R29): a shorter transient must move no figure by more.
+IIN_RESOLUTION_PA = 0.03     # make iin-tolerance: the pins move by at most 0.03 pA (doc/iin_tolerance.md)
+# the offset bench's: each sample's own rerun with its tolerances halved (offset_window prints it)
+
+
+def window_body(text, bench, unit, resolution, used, what, chosen):
+    """The largest move of each window from the reference window over the runs that the log's
+    prefixed lines give (move_NAME_UNIT), with each run's figures; a run with no figure is said."""
+    runs = sorted({r for r in re.findall(rf"(?m)^{bench}/(\w+): ", text)})
+    figures, other = prefixed_runs(text, (bench,))
+    if not runs:
+        sys.exit(f"record: the log holds no line prefixed {bench}/RUN")
+    body = [sources_line(used), "", "Commands (not run by CI):", ""]
+    body += [f"    {c}" for c in re.findall(r"(?m)^command: (signoff sim .*)$", text)]
+    body += ["", what, ""]
+    shown = {"pa": "pA", "uv": "uV"}[unit]
+    names = sorted({m for fig in figures.values() for m in re.findall(rf"(?<!tol_)move_(\w+)_{unit}", " ".join(fig))})
+    if resolution is None:
+        tol = [v for fig in figures.values() for k, v in fig.items() if k.startswith("tol_move_")]
+        if not tol:
+            sys.exit(f"record: the log holds no tol_move_ figure of {bench}")
+        resolution = max(tol)
+        body += [f"The bench's resolution: its largest move over the runs when the same sample runs with its "
+                 f"tolerances halved, {resolution:.4f} {shown} (tol_move_ in the log).", ""]
+    body += ["| run | " + " | ".join(f"move {n}, {shown}" for n in names) + " |", "|---" * (len(names) + 1) + "|"]
+    worst = {}
+    for run in runs:
+        fig = figures.get((bench, run), {})
+        if not fig:
+            body.append(f"| {run} | no figure: {'; '.join(other.get((bench, run), ['no lines']))} |")
+            continue
+        body.append(f"| {run} | " + " | ".join(f"{fig.get(f'move_{n}_{unit}', float('nan')):.4f}" for n in names) + " |")
+        for n in names:
+            worst[n] = max(worst.get(n, 0.0), fig.get(f"move_{n}_{unit}", math.inf))
+    body += ["", f"Largest move over the runs, against the bench's resolution of {resolution:g} {shown}:", ""]
+    for n in names:
+        ok = worst[n] <= resolution and all(figures.get((bench, r)) for r in runs)
+        body.append(f"- window {n}: {worst[n]:.4f} {shown}, " + ("within it." if ok else "NOT within it.")
+                    + (" The bench reads this window." if n == chosen else ""))
+    moved = [n for n in names if worst[n] > 0 and n != chosen and worst[n] <= resolution]
+    if not moved and worst.get(chosen, 1) == 0:
+        body += ["", "No other window is within the resolution on every run, so the bench keeps its window and its "
+                 "transient (design review R29: a cut only where a record shows the figure settled)."]
+    return body + [""]
+
+
 def source_of(kind, text):
     """Which netlists the figures come from: front (the drawn core) is simulated from its extracted
     layout unless the run said --schematic; the other leaves have no layout."""
@@ -620,11 +668,24 @@ def main(kind, log, out):
         body += r1_body(text)
     if kind == "trim-ends":
         body += trim_ends_body(text)
+    if kind == "iin-window":
+        body += window_body(text, "iin_window", "pa", IIN_RESOLUTION_PA,
+                            ["blocks", "netlist", "rtl", "layout", "benches/iin.py", "benches/iin_run.sp", "benches/rig.spice"],
+                            "Each corner: the iin bench's three common modes (0.5, 1.0, 1.6 V) at the held code, its deck run to "
+                            "300 us. A window is named by its meters' start (in tenths of a us) and its count of chopping "
+                            "periods; each move is the largest over both pins and the three points, against the window "
+                            "2175x8 (217.5-297.5 us), which the iin bench read before the cut. Not run: mismatch samples.", "2175x4")
+    if kind == "offset-window":
+        body += window_body(text, "offset_window", "uv", None,
+                            ["blocks", "netlist", "rtl", "layout", "benches/offset.sp", "benches/offset_window.py", "benches/rig.spice"],
+                            "Each run one mismatch sample at typical (signoff's seeds), the offset bench's circuit run to 190 us. "
+                            "A window is named by its start in us and holds four chopping periods; each move is the offset's "
+                            "distance from the window 150-190 us, which the offset bench reads.", "150")
     body += ["```"] + lines + ["```", ""]
     Path(out).write_text("\n".join(body))
 
 
 if __name__ == "__main__":
     if len(sys.argv) != 4 or sys.argv[1] not in TITLES:
-        sys.exit("usage: record.py trim-sweep|iin-tolerance|blocks|iin-mc|iin-mechanism LOG OUT.md")
+        sys.exit(f"usage: record.py {'|'.join(TITLES)} LOG OUT.md")
     main(*sys.argv[1:])

@@ -127,7 +127,7 @@ Each entry: what failed, in which run, why, and what changed. Figures are from t
     at code 11 only through the estimator's error (entry 18). With the charge meters the whole IP's
     worse-pin current rises 0.02 pA a code (0.84 to 1.12 pA), flatter than the trim bench's
     0.1 pA resolution. Fix: no code is chosen from it; the untrimmed code 8 is held and the trim row
-    stands pending with three attempts (doc/attempts/trim.md). The trim bench now gives a figure
+    stands pending with three attempts (doc/attempts/trim-1.md to trim-3.md). The trim bench now gives a figure
     only at a resolved minimum of the worse pin's current.
 21. **Noise bench found no .op at fast with the new switches** (signoff sim noise --corner fast:
     gmin and source stepping and the transient .op all failed, NaN at every node). Cause, as far as
@@ -259,3 +259,39 @@ Each entry: what failed, in which run, why, and what changed. Figures are from t
     faulty copy then fails the row with a figure at all three corners (t_bias_us = 1e6; final
     current 33.0 / 55.7 / 104.3 uA against 44.0 / 45.8 / 48.2 expected, slow / tt / fast), and
     the design gives 0.63 / 0.52 / 0.46 us.
+
+## Issue: the drawn core's gate nodes matched, the trim row settled, CI within its budget
+
+40. **The drawn core's clock gates coupled unequally into the pair's gates** (design review R36;
+    extraction of the first drawing: gb 0.651 / 0.669 fF into g1 / g2, ga 0.176 / 0.172 fF; core
+    alone 2.60 / 2.96 / 2.20 pA, whole IP 2.96 / 3.32 / 2.58 pA, tt / slow / fast). Cause: gb's
+    feed from C2 ran along Metal5 to x = +-30 and up on Metal4 6 um outside g1's and g2's Metal4
+    runs for 45 um, crossed them on Metal5, and gb's track crossed them under the switch row;
+    ga's feed runs 9 um up the axis and crosses neither. Deleting pieces of the drawing one at a
+    time and extracting each showed the shares: the two Metal4 runs about 0.4 fF each gate, the
+    Metal5 crossing 0.09 fF, the track's crossing 0.05 fF. Fix (layout/front.tcl): gb's feed
+    turns up at x = +-10.8, between switch units 2 and 3, 13 um inside g1's and g2's runs, and its
+    track stops short of them as ga's does: gb 0.115 / 0.115 fF, ga unchanged; the core alone
+    reads 0.28 / 0.22 / 0.44 pA (signoff sim signoff/front.toml core, each corner). gb keeps about
+    9 fF more load than ga (its feed passes C1; equalising it would add 9 fF to ga and cut its
+    swing for nothing; R36 found the load worth under 0.01 pA). The remaining difference between
+    ga and gb (0.06 fF into each gate, from ga's track lying next to the switch row) was tried
+    away in the extracted netlist (0.061 and 0.058 fF added from gb to g1 and g2): the core at tt
+    then read -0.69 / +0.85 pA against -0.17 / +0.28 pA, so the drawing's other asymmetries
+    between the two inputs (g1 to ip 3.36 fF against g2 to in 3.74 fF, and the like) now set the
+    residue; they were not traced further. The planted layout fault was re-aimed: gb's right
+    Metal4 run drawn at x = 23.0 with its feed, 0.6 um from g2's run; it reads 494 to 643 pA.
+41. **The chopping clock had edges about 10 ns late in the whole-IP benches** (make
+    offset-window, this work: a sample's period-averaged offset rose by up to 1.2 uV for one
+    period after ck edges at 135 and 155 us, with both windows of 40 us around them moving by
+    0.1 to 0.4 uV; halving the tolerances moved the same periods by 0.014 uV, so it is no
+    tolerance effect). Cause: ck's edges at 135.0106 and 155.0106 us against 135.0013 us for the
+    others (rising and falling edges of the level-shifted ck_h, sample 1): the co-simulated
+    sequencer sees clk's rising edge when ngspice's analog step passes it, and at those two edges
+    the step was about 9 ns long, so ck toggled late; each late edge gives one period a duty
+    error of about 0.1 %, which passes the pair's offset through (design review R12). In silicon
+    the flop's delay is fixed. Not fixed: the offset figures of every bench carry this error,
+    up to about 0.4 uV a sample over a 40 us window; listed in signoff/pending (cosim_ck_edges).
+    It also kept the offset bench's transient as it was: its window of 110-150 us read within
+    0.015 uV of 150-190 us on six samples, but not within the 0.014 uV that halving the
+    tolerances moves it, so that cut of design review R29 was not taken.

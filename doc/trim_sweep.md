@@ -5,59 +5,59 @@ figures from signoff sim (kind models) with the input core (front) extracted fro
 
 | code | I(inp), pA | I(inn), pA | worse pin, abs, pA |
 |---|---|---|---|
-| 0 | 2.52 | -2.44 | 2.52 |
-| 1 | 2.58 | -2.49 | 2.58 |
-| 2 | 2.65 | -2.56 | 2.65 |
-| 3 | 2.70 | -2.61 | 2.70 |
-| 4 | 2.76 | -2.67 | 2.76 |
-| 5 | 2.79 | -2.71 | 2.79 |
-| 6 | 2.85 | -2.77 | 2.85 |
-| 7 | 2.88 | -2.80 | 2.88 |
-| 8 | 2.93 | -2.85 | 2.93 |
-| 9 | 2.99 | -2.91 | 2.99 |
-| 10 | 3.04 | -2.95 | 3.04 |
-| 11 | 3.09 | -2.99 | 3.09 |
-| 12 | 3.13 | -3.05 | 3.13 |
-| 13 | 3.15 | -3.06 | 3.15 |
-| 14 | 3.22 | -3.13 | 3.22 |
-| 15 | 3.29 | -3.20 | 3.29 |
+| 0 | -0.42 | 0.51 | 0.51 |
+| 1 | -0.41 | 0.50 | 0.50 |
+| 2 | -0.41 | 0.50 | 0.50 |
+| 3 | -0.42 | 0.52 | 0.52 |
+| 4 | -0.42 | 0.52 | 0.52 |
+| 5 | -0.44 | 0.53 | 0.53 |
+| 6 | -0.47 | 0.56 | 0.56 |
+| 7 | -0.45 | 0.54 | 0.54 |
+| 8 | -0.48 | 0.57 | 0.57 |
+| 9 | -0.49 | 0.58 | 0.58 |
+| 10 | -0.48 | 0.58 | 0.58 |
+| 11 | -0.51 | 0.61 | 0.61 |
+| 12 | -0.48 | 0.58 | 0.58 |
+| 13 | -0.50 | 0.61 | 0.61 |
+| 14 | -0.49 | 0.58 | 0.58 |
+| 15 | -0.51 | 0.61 | 0.61 |
 
-Least worse-pin current: code 0 (2.52 pA). It is not a minimum inside the range with both neighbours above it by more than 0.1 pA (the trim bench's resolution), so the sweep chooses no code.
-Spread of the worse-pin current over the 16 codes: 2.52 to 3.29 pA.
+Least worse-pin current: code 1 (0.50 pA). It is not a minimum inside the range with both neighbours above it by more than 0.1 pA (the trim bench's resolution), so the sweep chooses no code.
+Spread of the worse-pin current over the 16 codes: 0.50 to 0.61 pA.
 
 ```
-trim_sweep tt: i_code_00_inp_pa=2.518, i_code_00_inn_pa=-2.438, i_code_01_inp_pa=2.577, i_code_01_inn_pa=-2.491, i_code_02_inp_pa=2.647, i_code_02_inn_pa=-2.563, i_code_03_inp_pa=2.702, i_code_03_inn_pa=-2.614, i_code_04_inp_pa=2.757, i_code_04_inn_pa=-2.665, i_code_05_inp_pa=2.793, i_code_05_inn_pa=-2.715, i_code_06_inp_pa=2.848, i_code_06_inn_pa=-2.769, i_code_07_inp_pa=2.884, i_code_07_inn_pa=-2.797, i_code_08_inp_pa=2.926, i_code_08_inn_pa=-2.848, i_code_09_inp_pa=2.987, i_code_09_inn_pa=-2.908, i_code_10_inp_pa=3.044, i_code_10_inn_pa=-2.953, i_code_11_inp_pa=3.088, i_code_11_inn_pa=-2.994, i_code_12_inp_pa=3.13, i_code_12_inn_pa=-3.048, i_code_13_inp_pa=3.152, i_code_13_inn_pa=-3.064, i_code_14_inp_pa=3.222, i_code_14_inn_pa=-3.132 and 2 more
+trim_sweep tt: i_code_00_inp_pa=-0.42, i_code_00_inn_pa=0.512, i_code_01_inp_pa=-0.414, i_code_01_inn_pa=0.503, i_code_02_inp_pa=-0.407, i_code_02_inn_pa=0.504, i_code_03_inp_pa=-0.423, i_code_03_inn_pa=0.521, i_code_04_inp_pa=-0.421, i_code_04_inn_pa=0.519, i_code_05_inp_pa=-0.44, i_code_05_inn_pa=0.53, i_code_06_inp_pa=-0.471, i_code_06_inn_pa=0.564, i_code_07_inp_pa=-0.448, i_code_07_inn_pa=0.542, i_code_08_inp_pa=-0.48, i_code_08_inn_pa=0.569, i_code_09_inp_pa=-0.487, i_code_09_inn_pa=0.577, i_code_10_inp_pa=-0.485, i_code_10_inn_pa=0.584, i_code_11_inp_pa=-0.507, i_code_11_inn_pa=0.611, i_code_12_inp_pa=-0.485, i_code_12_inn_pa=0.583, i_code_13_inp_pa=-0.501, i_code_13_inn_pa=0.606, i_code_14_inp_pa=-0.492, i_code_14_inn_pa=0.585 and 2 more
 Not a sign-off. Schematic of fold, stage2, clkdrv, ampgen, bias and 1 more; runs in build/signoff/gwalen.sim.trim_sweep/spec
-i_code_00_inp_pa = 2.518
-i_code_00_inn_pa = -2.438
-i_code_01_inp_pa = 2.577
-i_code_01_inn_pa = -2.491
-i_code_02_inp_pa = 2.647
-i_code_02_inn_pa = -2.563
-i_code_03_inp_pa = 2.702
-i_code_03_inn_pa = -2.614
-i_code_04_inp_pa = 2.757
-i_code_04_inn_pa = -2.665
-i_code_05_inp_pa = 2.793
-i_code_05_inn_pa = -2.715
-i_code_06_inp_pa = 2.848
-i_code_06_inn_pa = -2.769
-i_code_07_inp_pa = 2.884
-i_code_07_inn_pa = -2.797
-i_code_08_inp_pa = 2.926
-i_code_08_inn_pa = -2.848
-i_code_09_inp_pa = 2.987
-i_code_09_inn_pa = -2.908
-i_code_10_inp_pa = 3.044
-i_code_10_inn_pa = -2.953
-i_code_11_inp_pa = 3.088
-i_code_11_inn_pa = -2.994
-i_code_12_inp_pa = 3.130
-i_code_12_inn_pa = -3.048
-i_code_13_inp_pa = 3.152
-i_code_13_inn_pa = -3.064
-i_code_14_inp_pa = 3.222
-i_code_14_inn_pa = -3.132
-i_code_15_inp_pa = 3.285
-i_code_15_inn_pa = -3.197
+i_code_00_inp_pa = -0.420
+i_code_00_inn_pa = 0.512
+i_code_01_inp_pa = -0.414
+i_code_01_inn_pa = 0.503
+i_code_02_inp_pa = -0.407
+i_code_02_inn_pa = 0.504
+i_code_03_inp_pa = -0.423
+i_code_03_inn_pa = 0.521
+i_code_04_inp_pa = -0.421
+i_code_04_inn_pa = 0.519
+i_code_05_inp_pa = -0.440
+i_code_05_inn_pa = 0.530
+i_code_06_inp_pa = -0.471
+i_code_06_inn_pa = 0.564
+i_code_07_inp_pa = -0.448
+i_code_07_inn_pa = 0.542
+i_code_08_inp_pa = -0.480
+i_code_08_inn_pa = 0.569
+i_code_09_inp_pa = -0.487
+i_code_09_inn_pa = 0.577
+i_code_10_inp_pa = -0.485
+i_code_10_inn_pa = 0.584
+i_code_11_inp_pa = -0.507
+i_code_11_inn_pa = 0.611
+i_code_12_inp_pa = -0.485
+i_code_12_inn_pa = 0.583
+i_code_13_inp_pa = -0.501
+i_code_13_inn_pa = 0.606
+i_code_14_inp_pa = -0.492
+i_code_14_inn_pa = 0.585
+i_code_15_inp_pa = -0.509
+i_code_15_inn_pa = 0.613
 ```
