@@ -7,113 +7,113 @@ Command: `signoff sim signoff/gwalen.toml iin_mc --corner tt --samples 30`; one 
 
 | seed | I(inp), pA | I(inn), pA |
 |---|---|---|
-| 1 | 1.230 | -1.144 |
-| 2 | 3.654 | -3.581 |
-| 3 | 6.605 | -6.541 |
-| 4 | 12.803 | -12.726 |
-| 5 | 1.845 | -1.741 |
-| 6 | 6.050 | -5.957 |
-| 7 | 3.138 | -3.047 |
-| 8 | 2.294 | -2.200 |
-| 9 | 5.700 | -5.610 |
-| 10 | -1.859 | 1.946 |
-| 11 | 4.618 | -4.522 |
-| 12 | 6.691 | -6.582 |
-| 13 | 6.335 | -6.239 |
-| 14 | 5.398 | -5.290 |
-| 15 | 4.336 | -4.245 |
-| 16 | -0.871 | 0.966 |
-| 17 | 0.871 | -0.782 |
-| 18 | 6.148 | -6.060 |
-| 19 | 7.176 | -7.093 |
-| 20 | 1.601 | -1.500 |
-| 21 | -1.316 | 1.403 |
-| 22 | 1.378 | -1.277 |
-| 23 | 2.081 | -2.002 |
-| 24 | -7.087 | 7.190 |
-| 25 | 7.194 | -7.105 |
-| 26 | -3.963 | 4.057 |
-| 27 | 1.358 | -1.261 |
-| 28 | -5.105 | 5.195 |
-| 29 | -0.375 | 0.461 |
-| 30 | 11.195 | -11.104 |
+| 1 | -1.915 | 2.003 |
+| 2 | -0.190 | 0.271 |
+| 3 | 2.893 | -2.813 |
+| 4 | 9.613 | -9.531 |
+| 5 | -1.605 | 1.716 |
+| 6 | 2.885 | -2.781 |
+| 7 | -0.129 | 0.227 |
+| 8 | -0.853 | 0.955 |
+| 9 | 1.852 | -1.748 |
+| 10 | -4.971 | 5.072 |
+| 11 | 1.441 | -1.341 |
+| 12 | 3.120 | -2.998 |
+| 13 | 2.605 | -2.498 |
+| 14 | 1.866 | -1.746 |
+| 15 | 1.165 | -1.068 |
+| 16 | -4.369 | 4.479 |
+| 17 | -2.633 | 2.729 |
+| 18 | 2.700 | -2.601 |
+| 19 | 3.954 | -3.861 |
+| 20 | -1.488 | 1.597 |
+| 21 | -4.200 | 4.303 |
+| 22 | -1.807 | 1.911 |
+| 23 | -1.620 | 1.708 |
+| 24 | -10.525 | 10.642 |
+| 25 | 3.850 | -3.761 |
+| 26 | -7.195 | 7.300 |
+| 27 | -1.651 | 1.758 |
+| 28 | -8.803 | 8.914 |
+| 29 | -3.809 | 3.912 |
+| 30 | 7.481 | -7.378 |
 
 Over the 30 samples (sigma: sample standard deviation, n - 1):
 
 | pin | mean, pA | sigma, pA | mean - 3 sigma, pA | mean + 3 sigma, pA | rows' limits, pA |
 |---|---|---|---|---|---|
-| I(inp) | 2.97 | 4.45 | -10.39 | 16.33 | -100 .. 100 |
-| I(inn) | -2.88 | 4.46 | -16.25 | 10.49 | -100 .. 100 |
+| I(inp) | -0.41 | 4.42 | -13.66 | 12.83 | -100 .. 100 |
+| I(inn) | 0.51 | 4.42 | -12.75 | 13.77 | -100 .. 100 |
 
 signoff's own lines on the rows (statistic 3sigma, here over 30 samples):
 
-    row iin_mismatch_inp, met on the schematic: 16.33231 pA (at least -100, at most 100) at tt, 3sigma of 30 samples; 2 values from -10.391 to 16.332
-    row iin_mismatch_inn, met on the schematic: -16.24803 pA (at least -100, at most 100) at tt, 3sigma of 30 samples; 2 values from -16.248 to 10.489
+    row iin_mismatch_inp, met on the schematic: -13.65746 pA (at least -100, at most 100) at tt, 3sigma of 30 samples; 2 values from -13.657 to 12.835
+    row iin_mismatch_inn, met on the schematic: 13.77049 pA (at least -100, at most 100) at tt, 3sigma of 30 samples; 2 values from -12.746 to 13.77
 
 ```
 command: signoff sim signoff/gwalen.toml iin_mc --corner tt --samples 30
-iin_mc tt mismatch: iinp_pa=-7.087..12.803(sigma 4.45), iinn_pa=-12.726..7.19(sigma 4.46)
-row iin_mismatch_inp, met on the schematic: 16.33231 pA (at least -100, at most 100) at tt, 3sigma of 30 samples; 2 values from -10.391 to 16.332
-row iin_mismatch_inn, met on the schematic: -16.24803 pA (at least -100, at most 100) at tt, 3sigma of 30 samples; 2 values from -16.248 to 10.489
+iin_mc tt mismatch: iinp_pa=-10.525..9.613(sigma 4.42), iinn_pa=-9.531..10.642(sigma 4.42)
+row iin_mismatch_inp, met on the schematic: -13.65746 pA (at least -100, at most 100) at tt, 3sigma of 30 samples; 2 values from -13.657 to 12.835
+row iin_mismatch_inn, met on the schematic: 13.77049 pA (at least -100, at most 100) at tt, 3sigma of 30 samples; 2 values from -12.746 to 13.77
 Not a sign-off. Schematic of fold, stage2, clkdrv, ampgen, bias and 1 more; runs in build/signoff/gwalen.sim.iin_mc/spec
-tt_sample_1: iinp_pa = 1.230
-tt_sample_1: iinn_pa = -1.144
-tt_sample_10: iinp_pa = -1.859
-tt_sample_10: iinn_pa = 1.946
-tt_sample_11: iinp_pa = 4.618
-tt_sample_11: iinn_pa = -4.522
-tt_sample_12: iinp_pa = 6.691
-tt_sample_12: iinn_pa = -6.582
-tt_sample_13: iinp_pa = 6.335
-tt_sample_13: iinn_pa = -6.239
-tt_sample_14: iinp_pa = 5.398
-tt_sample_14: iinn_pa = -5.290
-tt_sample_15: iinp_pa = 4.336
-tt_sample_15: iinn_pa = -4.245
-tt_sample_16: iinp_pa = -0.871
-tt_sample_16: iinn_pa = 0.966
-tt_sample_17: iinp_pa = 0.871
-tt_sample_17: iinn_pa = -0.782
-tt_sample_18: iinp_pa = 6.148
-tt_sample_18: iinn_pa = -6.060
-tt_sample_19: iinp_pa = 7.176
-tt_sample_19: iinn_pa = -7.093
-tt_sample_2: iinp_pa = 3.654
-tt_sample_2: iinn_pa = -3.581
-tt_sample_20: iinp_pa = 1.601
-tt_sample_20: iinn_pa = -1.500
-tt_sample_21: iinp_pa = -1.316
-tt_sample_21: iinn_pa = 1.403
-tt_sample_22: iinp_pa = 1.378
-tt_sample_22: iinn_pa = -1.277
-tt_sample_23: iinp_pa = 2.081
-tt_sample_23: iinn_pa = -2.002
-tt_sample_24: iinp_pa = -7.087
-tt_sample_24: iinn_pa = 7.190
-tt_sample_25: iinp_pa = 7.194
-tt_sample_25: iinn_pa = -7.105
-tt_sample_26: iinp_pa = -3.963
-tt_sample_26: iinn_pa = 4.057
-tt_sample_27: iinp_pa = 1.358
-tt_sample_27: iinn_pa = -1.261
-tt_sample_28: iinp_pa = -5.105
-tt_sample_28: iinn_pa = 5.195
-tt_sample_29: iinp_pa = -0.375
-tt_sample_29: iinn_pa = 0.461
-tt_sample_3: iinp_pa = 6.605
-tt_sample_3: iinn_pa = -6.541
-tt_sample_30: iinp_pa = 11.195
-tt_sample_30: iinn_pa = -11.104
-tt_sample_4: iinp_pa = 12.803
-tt_sample_4: iinn_pa = -12.726
-tt_sample_5: iinp_pa = 1.845
-tt_sample_5: iinn_pa = -1.741
-tt_sample_6: iinp_pa = 6.050
-tt_sample_6: iinn_pa = -5.957
-tt_sample_7: iinp_pa = 3.138
-tt_sample_7: iinn_pa = -3.047
-tt_sample_8: iinp_pa = 2.294
-tt_sample_8: iinn_pa = -2.200
-tt_sample_9: iinp_pa = 5.700
-tt_sample_9: iinn_pa = -5.610
+tt_sample_1: iinp_pa = -1.915
+tt_sample_1: iinn_pa = 2.003
+tt_sample_10: iinp_pa = -4.971
+tt_sample_10: iinn_pa = 5.072
+tt_sample_11: iinp_pa = 1.441
+tt_sample_11: iinn_pa = -1.341
+tt_sample_12: iinp_pa = 3.120
+tt_sample_12: iinn_pa = -2.998
+tt_sample_13: iinp_pa = 2.605
+tt_sample_13: iinn_pa = -2.498
+tt_sample_14: iinp_pa = 1.866
+tt_sample_14: iinn_pa = -1.746
+tt_sample_15: iinp_pa = 1.165
+tt_sample_15: iinn_pa = -1.068
+tt_sample_16: iinp_pa = -4.369
+tt_sample_16: iinn_pa = 4.479
+tt_sample_17: iinp_pa = -2.633
+tt_sample_17: iinn_pa = 2.729
+tt_sample_18: iinp_pa = 2.700
+tt_sample_18: iinn_pa = -2.601
+tt_sample_19: iinp_pa = 3.954
+tt_sample_19: iinn_pa = -3.861
+tt_sample_2: iinp_pa = -0.190
+tt_sample_2: iinn_pa = 0.271
+tt_sample_20: iinp_pa = -1.488
+tt_sample_20: iinn_pa = 1.597
+tt_sample_21: iinp_pa = -4.200
+tt_sample_21: iinn_pa = 4.303
+tt_sample_22: iinp_pa = -1.807
+tt_sample_22: iinn_pa = 1.911
+tt_sample_23: iinp_pa = -1.620
+tt_sample_23: iinn_pa = 1.708
+tt_sample_24: iinp_pa = -10.525
+tt_sample_24: iinn_pa = 10.642
+tt_sample_25: iinp_pa = 3.850
+tt_sample_25: iinn_pa = -3.761
+tt_sample_26: iinp_pa = -7.195
+tt_sample_26: iinn_pa = 7.300
+tt_sample_27: iinp_pa = -1.651
+tt_sample_27: iinn_pa = 1.758
+tt_sample_28: iinp_pa = -8.803
+tt_sample_28: iinn_pa = 8.914
+tt_sample_29: iinp_pa = -3.809
+tt_sample_29: iinn_pa = 3.912
+tt_sample_3: iinp_pa = 2.893
+tt_sample_3: iinn_pa = -2.813
+tt_sample_30: iinp_pa = 7.481
+tt_sample_30: iinn_pa = -7.378
+tt_sample_4: iinp_pa = 9.613
+tt_sample_4: iinn_pa = -9.531
+tt_sample_5: iinp_pa = -1.605
+tt_sample_5: iinn_pa = 1.716
+tt_sample_6: iinp_pa = 2.885
+tt_sample_6: iinn_pa = -2.781
+tt_sample_7: iinp_pa = -0.129
+tt_sample_7: iinn_pa = 0.227
+tt_sample_8: iinp_pa = -0.853
+tt_sample_8: iinn_pa = 0.955
+tt_sample_9: iinp_pa = 1.852
+tt_sample_9: iinn_pa = -1.748
 ```
