@@ -327,7 +327,8 @@ records are the make targets named, and the whole-IP figures are from the CI run
        stops short of them as ga's does: gb 0.115 / 0.115 fF, ga 0.176 / 0.172 fF (design
        failures, entry 40). The load stays unequal (gb about 9 fF more): equalising it would cost
        ga's swing, and R36 found it worth under 0.01 pA.
-     - core_iin (core 0.28 / 0.22 / 0.44 pA); the layout fault gb_route_slip re-aimed (gb's right
+     - core_iin (core 0.28 / 0.22 / 0.44 pA; whole IP 0.60 / 0.74 / 0.67 pA, run P); the layout
+       fault gb_route_slip re-aimed (gb's right
        run 0.6 um from g2's: 494 to 643 pA, caught); make iin-mc and make trim-sweep on this
        drawing (doc/iin_mc.md, doc/trim_sweep.md).
    * - R25
@@ -349,7 +350,8 @@ records are the make targets named, and the whole-IP figures are from the CI run
        bench keeps its 150-190 us window: make offset-window (doc/offset_window.md) found its
        110-150 us window 0.0147 uV off on one of six samples, over the 0.0136 uV that halving the
        tolerances moves it (design failures, entry 41).
-     - CI's printed total (README, run P).
+     - CI's printed total (README, run P: 285.7 CPU-min of ngspice, 1932 s on 8 cores, against
+       306 CPU-min and 2125 s in run K).
    * - R34
      - The budget for the model and the flow did not close, and CI printed ngspice's time only.
      - M

@@ -54,91 +54,107 @@ one leaf cell to `signoff` (`make netlists` joins chop_in, pair and front into
 Every whole-IP figure below comes from ngspice through `signoff` (configuration of kind models)
 with the **input core (front) extracted from its layout** (capacitance only) and every other leaf
 from its **schematic** (xschem netlists; no other block is drawn yet); the core_iin row is the
-extracted core alone. None comes from the model (not built yet). Runs, all on 2026-12-22:
+extracted core alone. None comes from the model (not built yet). The core is the second drawing:
+gb's feed from C2 moved away from the pair's gate runs (design review R36; `doc/failures.md`,
+entry 40). Runs, all on 2026-12-22:
 
-- **K**: `bash .ci/run` on a fresh clone (commit 8f07112) with an empty HOME, which ran `make test`
+- **P**: `bash .ci/run` on a fresh clone (commit 955efe6) with an empty HOME, which ran `make test`
   and so `signoff run` on `signoff/front.toml` (SIGNOFF PASS: DRC, LVS, extraction, core_iin, the
-  planted layout fault) and on `signoff/gwalen.toml` (SIGNOFF OPEN): 2125 s on 8 cores,
-  306 (305.5 for gwalen.toml, 0.7 for front.toml) CPU-min of ngspice (each bench's time and the total are in the run's last lines);
-- **L**: `make iin-mc` (`doc/iin_mc.md`) and **M**: `make trim-sweep` (`doc/trim_sweep.md`), on
-  the extracted core (commit b87dd9a's design: run K's differs from it only in two benches'
-  solver start, noise and startup, which these runs do not use);
+  planted layout fault) and on `signoff/gwalen.toml` (SIGNOFF OPEN): 1932 s on 8 cores, 285.7
+  CPU-min of ngspice (284.0 for gwalen.toml, 1.7 for front.toml, the planted faults' reruns
+  included; each bench's time and the total are in the run's last lines);
+- **Q**: `make trim-sweep` (`doc/trim_sweep.md`) and **R**: `make iin-mc` (`doc/iin_mc.md`), on
+  this drawing (commits 6ccc9f4 to bd8b8b7: the same circuit and iin deck as run P);
+- **S**: `make iin-window` (`doc/iin_window.md`) and `make offset-window` (`doc/offset_window.md`),
+  on this drawing: the records behind the iin bench's shorter transient (R29);
+- **K**: the previous work's CI run (commit 8f07112), on the first drawing: its figures beside
+  this drawing's below;
 - **N**: `make iin-mechanism` (`doc/iin_mechanism.md`), on the schematic (`--schematic`: it moves
   chop_in's devices one at a time, which only the schematic names);
-- **E**: the previous work's CI run (commit 6b7788f), everything on the schematic with estimated
-  wire loads: the schematic figures beside the extracted ones below;
 - **J**: `make crossings`, `make r1-check`, `make trim-ends` and **I**: `make iin-tolerance`,
-  `make inn-trace`: from earlier work on the schematic, not rerun on the extracted core.
+  `make inn-trace`: from earlier work on the schematic, not rerun on the drawn core.
 
 | Row (specification) | Limit | tt | slow | fast | Netlist | Run |
 |---|---|---|---|---|---|---|
-| Input current, worse pin, 0.5-1.6 V, after trim | ≤ 100 pA | 2.96 | 3.32 | 2.58 | extracted core | K |
-| Input current of the drawn core alone, worse pin, 1.0 V (core_iin, own configuration) | ≤ 100 pA | 2.60 | 2.96 | 2.20 | extracted core | K |
-| Slope of input current over 0.5-1.6 V | ≤ 20 pA/V | 0.084 | 0.138 | 0.138 | extracted core | K |
-| Input current over mismatch, inp, mean ± 3σ, 10 samples | ±100 pA | −7.75 … 16.04 | — | — | extracted core | K |
-| Input current over mismatch, inn, mean ± 3σ, 10 samples | ±100 pA | −15.97 … 7.85 | — | — | extracted core | K |
-| — the same over 30 samples, inp / inn, σ 4.45 / 4.46 pA | | −10.4 … 16.3 / −16.2 … 10.5 | — | — | extracted core | L |
-| Stretch: input current at typical | ≤ 20 pA | 2.96 | — | — | extracted core | K |
-| Residual offset, mean ± 3σ, 30 samples, 10 kΩ, code 8 | ±20 µV | 2.1 … 12.9 | — | — | extracted core | K |
-| Offset with clk at 45 % duty, two samples (project row, R12) | ±20 µV | 9.22, 7.68 | — | — | extracted core | K |
-| ck's high less low time, clk at 40 / 60 % (project rows, R12) | ≤ 1 ns | 0.086 / 0.086 | — | — | sequencer (co-simulation) | K |
-| Noise floor at 100 kHz (.noise estimate, static) | ≤ 30 nV/√Hz | 25.4 | 21.9 | 28.1 | extracted core | K |
-| Wake-up, en to output within 0.1 %, ready after it (R13) | ≤ 150 µs | 74.8 | 84.8 | 64.8 | extracted core | K |
-| Wake-up, en just before a clk edge (project row, R13) | ≤ 150 µs | — | 85.2 | — | extracted core | K |
-| Supply current while chopping | ≤ 160 µA | 89.1 | — | — | extracted core | K |
-| Shutdown current, 1.6 V, network attached | ≤ 100 nA | — | — | 3.24 | extracted core | K |
-| Gain error, gain 100, chopping, sequencer acting | ±0.5 % | −0.022 | −0.019 | −0.035 | extracted core | K |
-| Phase margin, gain-100 loop into 10 pF (static) | ≥ 60° | 87.7 | 87.5 | 87.7 | extracted core | K |
-| Bias start-up, en to within 5 % | ≤ 20 µs | 0.52 | 0.63 | 0.46 | extracted core | K |
-| Trim: committed code minus best code | 0 | no figure (pending) | — | — | extracted core | K, M |
+| Input current, worse pin, 0.5-1.6 V, after trim | ≤ 100 pA | 0.599 | 0.739 | 0.673 | extracted core | P |
+| Input current of the drawn core alone, worse pin, 1.0 V (core_iin, own configuration) | ≤ 100 pA | 0.275 | 0.223 | 0.443 | extracted core | P |
+| Slope of input current over 0.5-1.6 V | ≤ 20 pA/V | 0.088 | 0.132 | 0.096 | extracted core | P |
+| Input current over mismatch, inp, mean ± 3σ, 10 samples | ±100 pA | −11.01 … 12.53 | — | — | extracted core | P |
+| Input current over mismatch, inn, mean ± 3σ, 10 samples | ±100 pA | −12.45 … 11.12 | — | — | extracted core | P |
+| — the same over 30 samples, inp / inn, σ 4.42 / 4.42 pA | | −13.66 … 12.84 / −12.75 … 13.77 | — | — | extracted core | R |
+| Stretch: input current at typical | ≤ 20 pA | 0.599 | — | — | extracted core | P |
+| Residual offset, mean ± 3σ, 30 samples, 10 kΩ, code 8 | ±20 µV | 2.23 … 12.90 | — | — | extracted core | P |
+| Offset with clk at 45 % duty, two samples (project row, R12) | ±20 µV | 9.24, 7.77 | — | — | extracted core | P |
+| ck's high less low time, clk at 40 / 60 % (project rows, R12) | ≤ 1 ns | 0.086 / 0.086 | — | — | sequencer (co-simulation) | P |
+| Noise floor at 100 kHz (.noise estimate, static) | ≤ 30 nV/√Hz | 25.4 | 21.9 | 28.1 | extracted core | P |
+| Wake-up, en to output within 0.1 %, ready after it (R13) | ≤ 150 µs | 74.8 | 74.8 | 74.8 | extracted core | P |
+| Wake-up, en just before a clk edge (project row, R13) | ≤ 150 µs | — | 75.2 | — | extracted core | P |
+| Supply current while chopping | ≤ 160 µA | 89.1 | — | — | extracted core | P |
+| Shutdown current, 1.6 V, network attached | ≤ 100 nA | — | — | 3.24 | extracted core | P |
+| Gain error, gain 100, chopping, sequencer acting | ±0.5 % | −0.022 | −0.019 | −0.034 | extracted core | P |
+| Phase margin, gain-100 loop into 10 pF (static) | ≥ 60° | 87.7 | 87.5 | 87.7 | extracted core | P |
+| Bias start-up, en to within 5 % | ≤ 20 µs | 0.52 | 0.63 | 0.46 | extracted core | P |
+| Trim: committed code minus the code of least current (out of reach, R25) | 0 | 1 (unmet: code 7 reads 0.027 pA less than code 8, under the 0.1 pA resolution) | — | — | extracted core | P, Q |
 | Model against transistors | ≤ 20 pA | not built | | | | — |
 | Sequencer bench, reset test, flow (route, slack) | 0 / ≥ 0 | not built | | | | — |
 
-What moved against the schematic (run E, the previous work's schematic with estimated wire loads,
-against run K, the extracted core; tt / slow / fast where the row has three corners):
+What moved with the redrawing (run K, the first drawing, against run P, this one; tt / slow /
+fast where the row has three corners):
 
-| Row | Schematic (E) | Extracted core (K) | Why |
+| Row | First drawing (K) | This drawing (P) | Why |
 |---|---|---|---|
-| Input current, worse pin | 1.32 / 1.50 / 1.38 pA | 2.96 / 3.32 / 2.58 pA | the core alone rises the same way (core_iin 1.16 → 2.60 pA at tt), so it comes from the drawn core's parasitics; the layout's remaining asymmetries (gb couples 0.651 / 0.669 fF into g1 / g2; the rest devices and R_sense sit on inn's side, as the circuit puts them) are the likely share, not traced device by device; the sign turned: at 1.0 V, typical, I(inp) −0.98 → +2.93 pA, I(inn) +1.00 → −2.85 pA |
-| Slope | 0.145 / 0.159 / 0.152 pA/V | 0.084 / 0.138 / 0.138 pA/V | |
-| Over mismatch, inp / inn, 10 samples | −15.8 … 11.0 / −10.9 … 15.8 pA | −7.75 … 16.04 / −15.97 … 7.85 pA | the same spread (σ 4.58 → 4.45 pA over 30 samples, runs F → L), centred about 3 pA off zero like the nominal current |
-| Residual offset, 30 samples | 1.2 … 8.5 µV | 2.1 … 12.9 µV | the mean moved by about +3 µV (7.5 µV against 4.9 µV); not traced: no bench splits the residual offset by its source |
-| Offset at 45 % duty | 5.43, 4.16 µV | 9.22, 7.68 µV | as above |
-| Wake-up | 94.8 / 94.8 / 84.8 µs | 74.8 / 84.8 / 64.8 µs | the output leaves the ±0.1 % band one or two chopping periods sooner (the band is judged on 10 µs period averages); not traced further; ready still rises at 119.8 µs (115.2 µs early), now 30-55 µs after settling |
-| Wake-up, en before a clk edge | 95.2 µs | 85.2 µs | as above |
-| Core alone (core_iin), not a row before | 1.16 / 1.25 / 1.25 pA (schematic, this work) | 2.60 / 2.96 / 2.20 pA | as for the input current |
+| Input current, worse pin | 2.96 / 3.32 / 2.58 pA | 0.599 / 0.739 / 0.673 pA | gb no longer couples four times as much as ga into the pair's gates, nor more into g2 than into g1 (0.651 / 0.669 fF → 0.115 / 0.115 fF; ga 0.176 / 0.172 fF); the sign turned again: at 1.0 V, typical, I(inp) +2.93 → −0.48 pA, I(inn) −2.85 → +0.57 pA |
+| Core alone (core_iin) | 2.60 / 2.96 / 2.20 pA | 0.275 / 0.223 / 0.443 pA | as above |
+| Slope | 0.084 / 0.138 / 0.138 pA/V | 0.088 / 0.132 / 0.096 pA/V | |
+| Over mismatch, inp / inn, 10 samples | −7.75 … 16.04 / −15.97 … 7.85 pA | −11.01 … 12.53 / −12.45 … 11.12 pA | the same spread (σ 4.45 → 4.42 pA over 30 samples, run R), now centred within 0.8 pA of zero |
+| Residual offset, 30 samples | 2.1 … 12.9 µV | 2.23 … 12.90 µV | |
+| Wake-up | 74.8 / 84.8 / 64.8 µs | 74.8 / 74.8 / 74.8 µs | the output's last exit from the ±0.1 % band moved by one chopping period at slow and fast (the band is judged on 10 µs period averages); not traced further |
+| Wake-up, en before a clk edge | 85.2 µs | 75.2 µs | as above |
+| Trim | no figure | 1 (unmet, out of reach) | the bench now prints its measured figure (R25) |
 
-The planted faults are caught (run K, faults checks): the start-up fault (a start-up that never
-switches off) by the startup row at all three corners, and the layout fault (one of gb's Metal4
-runs drawn 0.6 µm from g2's; DRC-clean and LVS-equal) by core_iin at 436 to 569 pA. The drawn
-core's area is 29,903 µm² (signoff's figure, run K) and its extracted wiring 473 fF in all. The
-mismatch rows give the signed current at each pin, mean ± 3σ. The input current is differential:
-at typical, 1.0 V, I(inp) is +2.93 pA and I(inn) −2.85 pA (run K). The spread over mismatch is
-set by the input switches (run N, schematic: one 1 µm switch unit's 3 nm of channel-length
-mismatch moves 1.15 pA; with the first cut's single 8 µm switches the core alone spreads with σ
-17.6 pA, as designed 4.57 pA). The trim row gives no figure: across the 16 codes the worse pin
-rises from 2.52 to 3.29 pA (run M), with no interior minimum, and the untrimmed code 8 is held
-(`doc/attempts/trim.md`). Each bench's CPU time is printed by `.ci/run`.
+The planted faults are caught (run P, faults checks): the start-up fault (a start-up that never
+switches off) by the startup row at all three corners, and the layout fault (gb's right Metal4 run
+and its feed drawn 0.6 µm from g2's run; DRC-clean and LVS-equal) by core_iin at 494 to 643 pA. The
+drawn core's area is 29,903 µm² (signoff's figure, run P) and its extracted wiring 471 fF in all.
+The mismatch rows give the signed current at each pin, mean ± 3σ. The input current is
+differential: at typical, 1.0 V, I(inp) is −0.48 pA and I(inn) +0.57 pA (run P). The spread over
+mismatch is set by the input switches (run N, schematic: one 1 µm switch unit's 3 nm of
+channel-length mismatch moves 1.15 pA; with the first cut's single 8 µm switches the core alone
+spreads with σ 17.6 pA, as designed 4.57 pA). The trim row is unmet and out of reach, with its
+three attempts in `doc/attempts/trim-1.md` to `trim-3.md`: across the 16 codes the worse pin moves
+from 0.51 to 0.61 pA (run Q), every step under the trim bench's resolution, and the untrimmed
+code 8 is held. CI's printed ngspice total came down from 306 to 285.7 CPU-min: the iin, trim
+and iin_mc benches' deck runs to 260 µs instead of 300 µs and reads its meters over four chopping
+periods from 217.5 µs (run S: no pin moves by more than 0.0103 pA at any corner or common mode,
+under the bench's 0.03 pA). The offset bench keeps its window (run S: the earlier window was
+0.0147 µV off on one of six samples, over the 0.0136 µV that halving its tolerances moves it).
 
 Known behaviour, seen in the runs above:
 
-- The input current is a differential current of about 3 pA between the pins on the extracted
+- The input current is a differential current of about 0.5 pA between the pins on the extracted
   core (about 1 pA on the schematic, where `make inn-trace` showed the switches handing the pair's
   gate capacitance between the inputs; that trace meters the schematic's devices and was not rerun
-  on the extracted core). Halving the iin bench's tolerances moved both pins by at most 0.02 pA on
-  the schematic (`make iin-tolerance`, run I; not rerun on the extracted core).
-- Over mismatch the pins spread with a sigma of about 4.5 pA (`make iin-mc`, `doc/iin_mc.md`), set
+  on the drawn core). What is left on the drawn core comes from its other asymmetries between the
+  inputs (g1 to ip 3.36 fF against g2 to in 3.74 fF, and the like; `doc/failures.md`, entry 40),
+  not traced further. Halving the iin bench's tolerances moved both pins by at most 0.02 pA on
+  the schematic (`make iin-tolerance`, run I; not rerun on the drawn core).
+- Over mismatch the pins spread with a sigma of about 4.4 pA (`make iin-mc`, `doc/iin_mc.md`), set
   by the input switches' channel-length mismatch (`make iin-mechanism`, `doc/iin_mechanism.md`);
   each switch is four 1 µm units for that reason.
-- The trim has nothing to cancel: the worse pin's current rises by 0.03-0.07 pA a code from code 0
-  (`make trim-sweep`, extracted core; codes 0, 8 and 15 at slow and fast in `doc/trim_ends.md`,
-  schematic), so the untrimmed code 8 is held and the trim row stands pending
-  (`doc/attempts/trim.md`).
+- The trim has nothing to cancel: the worse pin's current grows by about 0.007 pA a code on
+  average from code 1 (`make trim-sweep`, extracted core; codes 0, 8 and 15 at slow and fast in
+  `doc/trim_ends.md`, schematic, not rerun on the drawn core), so the untrimmed code 8 is held and
+  the trim row stands unmet, out of reach (`doc/attempts/trim-3.md`).
+- The co-simulated sequencer toggles ck about 9 ns late at some clk edges (its flop sees clk's
+  edge at the end of ngspice's analog step): a duty error of about 0.1 % for that period, which
+  moves a mismatch sample's offset by up to about 0.4 µV over a 40 µs window
+  (`doc/offset_window.md`; `doc/failures.md`, entry 41). It is a bench effect, listed in
+  `signoff/pending`; no figure is corrected for it.
 - Wake-up (the sequencer's timeline at 200 kHz, en just after a clk edge at t0): bias and clock
   amplitude start at en, with the pair's gates resting on inn (the network takes their charge)
   and stage 2 off, so out rests at V_cm; at t0 + 20 µs chop_en closes the loop in a static phase A
-  on the electrode; at t0 + 65 µs the chopping clock runs; at t0 + 120 µs ready rises, 30-55 µs
-  after settling (85.2 µs with en just before a clk edge, slow). The bench wakes the part from a
+  on the electrode; at t0 + 65 µs the chopping clock runs; at t0 + 120 µs ready rises, about 45 µs
+  after settling (75.2 µs with en just before a clk edge, slow; run P). The bench wakes the part from a
   settled shutdown. **The first enable after a power-up** waits longer: the supplies' ramp moves
   the electrode's node by about -12 mV, which settles with the electrode's own time constant
   (1 MΩ and ~15 pF, 16 µs); allow about 120 µs between the supplies reaching their range and en,
@@ -153,7 +169,7 @@ Known behaviour, seen in the runs above:
   transistors and wcs passives; each is listed in `signoff/pending`. Design review R1's checks
   pass (`make r1-check`, `doc/r1_check.md`, schematic).
 
-The plots below are drawn by `tools/plots.py` from run K (input current, wake-up) and run M
+The plots below are drawn by `tools/plots.py` from run P (input current, wake-up) and run Q
 (trim), all with the extracted core.
 
 ![Input current against the trim code](doc/img/trim_sweep.png)
@@ -165,13 +181,15 @@ The plots below are drawn by `tools/plots.py` from run K (input current, wake-up
 ![The drawn input core](doc/img/front_layout.png)
 
 The input core `front` (the input chopper, its coupling and filter capacitors, its rest devices
-and the input pair with its tail) is one cell, 148.7 µm × 201.0 µm (29,903 µm², signoff's figure in run K), drawn by `layout/front.tcl` in Magic with the
+and the input pair with its tail) is one cell, 148.7 µm × 201.0 µm (29,903 µm², signoff's figure in run P), drawn by `layout/front.tcl` in Magic with the
 kit's Magic generators for every MOS and MIM and the kit's KLayout PCells for the three resistors
 (`layout/res_cells.py`); `make layout` builds it into `build/layout/front.gds` and `make
 layout-png` draws the picture above from that GDS (KLayout, the kit's layer colours). From the top: R_s
 and C_s of each input (four 29 µm MIM squares each) as mirror images; the switch row in its n-well
 on cm, with ip on the left half and in on the right half, ga and gb under it and g1/g2 crossing
-once at the axis; the clamps, rest devices and C1 (ga), C2 (gb) on the axis; R_sense and C3 on inn's
+once at the axis; the clamps, rest devices and C1 (ga), C2 (gb) on the axis, ga's feed straight up
+the axis and gb's up either side of C1 at x = ±10.8 µm, 13 µm inside g1's and g2's runs, so that
+each couples equally into g1 and g2 (gb 0.115 / 0.115 fF, ga 0.176 / 0.172 fF, extracted); R_sense and C3 on inn's
 side; the input pair, a 2 × 10 checkerboard of 20 µm units with a dummy at each row end, in its
 n-well on the tail; the tail devices in their n-well on vdda; a substrate ring on vssa. The
 comments at the head of `layout/front.tcl` say what is matched and what the circuit leaves
@@ -196,7 +214,7 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 - `signoff sim signoff/front.toml core --corner tt`: the drawn core alone, extracted (about 20 s).
 - `signoff sim signoff/gwalen.toml BENCH --corner tt`: one bench at one corner, while working.
 - `make trim-sweep`, `make iin-tolerance`, `make inn-trace`, `make iin-mc`, `make iin-mechanism`,
-  `make blocks`, `make r9-check`, `make crossings`, `make r1-check`, `make trim-ends`: longer
+  `make blocks`, `make r9-check`, `make crossings`, `make r1-check`, `make trim-ends`, `make iin-window`, `make offset-window`: longer
   records, written to `doc/` (the Makefile's head lists what each holds). Rerun `make iin-mc` and `make iin-mechanism` whenever the input core changes.
 
 ## Layout of the repository
