@@ -16,6 +16,7 @@
 #   make crossings      each leaf block's bench and the short analog benches at the corner crossings -> doc/crossings.md
 #   make iin-window     the iin bench's points run to 300 us, three corners: its meters' window -> doc/iin_window.md
 #   make offset-window  the offset bench's circuit run to 190 us, six samples: its window       -> doc/offset_window.md
+#   make model-records  the model at the corners and crossings, against the transistors       -> doc/model/
 SHELL      := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 PDK_ROOT   ?= /opt/pdk
@@ -228,3 +229,27 @@ offset-window: all
 	$(OFFW_CMD) --out $(OFFW_OUT) | tee -a $(OFFW_LOG); status=$$?; \
 	for run in $(OFFW_OUT)/spec/offset_window/*/; do sed "s|^|offset_window/$$(basename $$run): |" $$run/command.log || exit 1; done >> $(OFFW_LOG) && \
 	$(PYTHON) tools/record.py offset-window $(OFFW_LOG) doc/offset_window.md && exit $$status
+
+# make model-records (outside CI): the model's block runs and fit at tt, slow and fast and at the four
+# crossings of benches/crossings.toml; the whole IP's iin bench at the three corners, the
+# voltage-drop pair (vdrop, tt) and the wakeup bench with more capacitance from the pad, for the
+# agreement records -> doc/model/*.md, doc/img/model_*.png (tools/model_records.py). The fits run
+# first (three at a time), then the whole-IP runs (about eight ngspice runs at once). A crossing
+# where the fit fails is written down in the record and does not fail the target; any other failed
+# run does, after the records are written.
+.PHONY: model-records
+MR_OUT  := $(BUILD)/signoff/model_records
+MR_WAKE := tt:20 slow:5 slow:20 slow:50
+
+model-records: all
+	rm -rf $(MR_OUT) && mkdir -p $(MR_OUT); status=0; \
+	for c in tt slow fast; do signoff sim $(CONFIG) model_fit --corner $$c --out $(MR_OUT)/fit_$$c > $(MR_OUT)/fit_$$c.log 2>&1 & done; \
+	wait; grep -h "model_fit" $(MR_OUT)/fit_*.log; for c in tt slow fast; do test -s $(MR_OUT)/fit_$$c/spec/model_fit/$$c/model_fit.json || status=1; done; \
+	for x in ss_cold_3v6 ff_hot_3v0 ff_rescap_wcs ss_rescap_bcs; do signoff sim benches/crossings.toml model_fit --corner $$x --out $(MR_OUT)/cross_$$x > $(MR_OUT)/cross_$$x.log 2>&1 & done; \
+	wait; grep -h "model_fit" $(MR_OUT)/cross_*.log; \
+	signoff sim $(CONFIG) iin --corner tt,slow,fast -j 3 --out $(MR_OUT)/iin > $(MR_OUT)/iin.log 2>&1 & \
+	signoff sim $(CONFIG) vdrop --corner tt --out $(MR_OUT)/vdrop > $(MR_OUT)/vdrop.log 2>&1 & \
+	for w in $(MR_WAKE); do c=$${w%:*}; cp=$${w#*:}; \
+	  signoff sim $(CONFIG) wakeup --corner $$c --at src_cp=$${cp}e-12 --out $(MR_OUT)/wake_$${c}_cp$$cp > $(MR_OUT)/wake_$${c}_cp$$cp.log 2>&1 & done; \
+	wait; cat $(MR_OUT)/iin.log $(MR_OUT)/vdrop.log; grep -q "vdrop_pa" $(MR_OUT)/vdrop/spec/vdrop/tt/command.log || status=1; \
+	$(PYTHON) tools/model_records.py $(MR_OUT) && exit $$status

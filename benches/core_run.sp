@@ -61,8 +61,8 @@ set wr_singlescale
 set wr_vecnames
 * breakpoints of the bench pulses take steps of a few fs: 15 digits keep their times apart
 set numdgt=15
-save v(qinp) v(qinn) v(ex) v(ref) v(ga) v(gb)
+save v(qinp) v(qinn) v(ex) v(ref) v(ga) v(gb) i(vd1) i(vd2)
 tran 10n 300u 0 100n
-wrdata core.dat v(qinp) v(qinn) v(ex) v(ref) v(ga) v(gb)
+wrdata core.dat v(qinp) v(qinn) v(ex) v(ref) v(ga) v(gb) i(vd1) i(vd2)
 rusage all
 .endc

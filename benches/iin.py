@@ -69,11 +69,14 @@ def tran_line(stop):
     return f"tran 10n {stop * 1e6:.6g}u 0 100n"
 
 
-def simulate(cases, jobs=3, stop=None, windows=()):
+def simulate(cases, jobs=3, stop=None, windows=(), outs=None):
     """cases: {label: params}. Returns {label: (I(inp), I(inn)) in A}, positive into the IP: each
     pin's charge meter over the whole periods from METER_START, checked at inp against the
     electrode's own current (design review R18). stop runs the deck past T_STOP; windows, a list of
-    (meter start, periods), adds {label: {window: (I(inp), I(inn))}} as a second result."""
+    (meter start, periods), adds {label: {window: (I(inp), I(inn))}} as a second result. outs, a
+    dict, gets each label's period-averaged out - V_cm (V). A case with its own src_r (the model's
+    1 Ohm source) reads its meters without the electrode's check: the drop across 1 Ohm is below
+    the data's digits."""
     text = TEMPLATE.read_text()
     if ".param src_r=1meg src_c=5p src_cp=5p " not in text:
         raise RuntimeError(f"{TEMPLATE.name}: the electrode differs from ELECTRODE {ELECTRODE}")
@@ -97,6 +100,12 @@ def simulate(cases, jobs=3, stop=None, windows=()):
         out = float(gm.period_averages(t, d["v(out)"], T_AVG, PERIOD, COUNT).mean())
         ref = float(gm.period_averages(t, d["v(ref)"], T_AVG, PERIOD, COUNT).mean())
         gm.require_near(out, ref, 0.1, f"{label}: out against V_cm")
+        if outs is not None:
+            outs[label] = out - ref
+        if "src_r" in params:
+            found[label] = tuple(float(gm.meter_averages(t, Q_METER * d[f"v(q{pin})"], METER_START, PERIOD,
+                                                         COUNT).mean()) for pin in ("inp", "inn"))
+            continue
         try:
             found[label] = gm.pin_currents(t, d["v(qinp)"], d["v(qinn)"], d["v(emf)"], d["v(ex)"], Q_METER,
                                            ELECTRODE, METER_AGREE, METER_START, PERIOD, COUNT)

@@ -360,6 +360,57 @@ records are the make targets named, and the whole-IP figures are from the CI run
        (tools/bench_times.py).
      - CI's last lines; tests/test_bench_times.py.
 
+The review of the model
+-----------------------
+
+The architecture's review of the model (R26, R32, R33). The model is ``model/gwalen.py``; the
+``model`` bench (``benches/model.py``) fits it at each corner from block runs that it makes and
+compares it with one whole-IP run. Figures name their run: "CI" is the clean-clone run in the
+README (run U), "records" is ``make model-records`` (run T, ``doc/model/``), both with the
+extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 4 32 27
+
+   * - #
+     - Failing case
+     - Sev.
+     - Fix in the design
+     - Test or run that covers it
+   * - R26
+     - A model that predicts zero passes the 20 pA row on a current of about 0.6 pA.
+     - H
+     - The model states its agreement on its own figures, each in its own record: the current
+       at codes 0, 8 and 15 at three corners (largest difference 0.47 pA), the common-mode
+       curve, the spread over mismatch, noise by device group, wake-up with 5 to 50 pF from the
+       pad, and the voltage-drop reading. Its equations are tested on known answers (1 fC a
+       period at 100 kHz is 100 pA, 0.1 % takes 6.9 tau, noise adds in power, shot noise 2qI in
+       weak inversion, the steady ripple's charge tends to I R) and its readers refuse a
+       missing, garbled or incomplete block run.
+     - tests/test_model.py; the model bench's printed figures (CI); doc/model/agree_*.md
+       (records).
+   * - R32
+     - The spread over mismatch was written as S / sqrt(units), and S came from a schematic run
+       outside CI.
+     - H
+     - sigma = sqrt(8 (S_own^2 + S_other^2)), which is S sqrt(16) when the two sides match, with
+       S from a run of the drawn core inside the model bench: one ip-side switch unit, found in
+       the extracted netlist by its terminals (gate ga, ends g1 and ip), moved by 5 sigma of
+       channel length. S_own / S_other = 0.76 / -0.76 pA at tt: sigma 3.0 pA against make
+       iin-mc's 4.4 pA. The length alone gives 0.69 of the spread; the rest is in pending
+       (model_offset_spread), with the offset's spread, which the length does not explain.
+     - The model bench (CI, model_sigma_pa); doc/model/agree_mismatch.md (records).
+   * - R33
+     - A Miller capacitor at a quarter leaves PM near 75-80 degrees: no short row would catch
+       it.
+     - H
+     - Planted circuit fault two: stage 2's C1 drawn 6.3 um a side for 63 um. The loop's
+       crossover moves from about 42 kHz to about 0.8 MHz and PM to -2.5 / -7.7 / 0.4 degrees
+       (tt / slow / fast), and the model's loop time constant from 3.8 us to about 0.2 us. The
+       design is unchanged.
+     - Fault cc_slip (tests/faults/cc_slip.patch): the stability row fails at every corner (CI).
+
 The run of R9's check
 ---------------------
 

@@ -1,0 +1,711 @@
+"""Command bench model: fits model/gwalen.py at the corner from block runs that it makes, predicts
+the whole IP's pin currents at 1.0 V, then runs the whole IP once and prints iin_err_pa.
+
+  python3 benches/model.py model   the CI bench (every corner)
+  python3 benches/model.py fit     the block runs and the fit alone, no whole-IP run (records)
+  python3 benches/model.py vdrop   the voltage-drop procedure on the whole IP: 1 MOhm electrode and
+                                   1 Ohm source at 1.0 V, held code (one pair of runs, records)
+
+Block runs, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST: the static opamp (the noise bench's
+fixture: .op and .noise, with device probes; the stability bench's .ac; the start-up bench's
+transient with the electrode on inp, through chop_en's edge: the wake-up's kick), ampgen with the
+bias at the 16 codes (.op), and the drawn core alone (benches/core_run.sp) at the .op's levels: two
+gate swings x three common modes, idle (the leakage) at each common mode, one switch unit's channel
+length moved, a 1 Ohm source, and the offset bench's 10 kOhm sources with and without the move. A
+failed or garbled run stops the bench with no figure.
+"""
+
+import json
+import math
+import os
+import re
+import sys
+import threading
+from pathlib import Path
+
+import numpy as np
+
+import core
+import deck
+import gwmeas as gm
+import iin
+
+sys.path.insert(0, str(deck.ROOT / "model"))
+import gwalen as mdl  # noqa: E402
+
+F_CH = 100e3
+PERIOD = 1 / F_CH
+T_CLK = 5e-6
+GAIN = 100.0
+VCMS = (0.5, 1.0, 1.6)
+SWING_STEP = 0.3          # the second swing: the held code's + 0.3 V (about 4 codes up)
+K_MOVE = 5                # one unit's length moved by 5 sigma
+SIGMA_L = core.SIGMA_DL
+# the electrode of the benches (architecture: bench conditions) and the chopper's own filter cap
+R_M, C_M, C_P = 1e6, 5e-12, 5e-12
+C_S = 4 * 29e-6 * 29e-6 * 1.5e-3   # four 29 um cmim at about 1.5 fF/um2 per input: ~5 pF
+R_SRC = 10e3              # the offset bench's sources
+A_VT = 4.5e-9             # sg13_hv: 4.5 mV um (V m)
+DUTY_ERR = 1e-9           # ck's high minus low time: the sequencer rows' limit (1 ns)
+BAND = 1e-3               # wake-up band: 0.1 % of the final output
+V_FINAL = 1.5             # the wake-up bench's final output (1.0 V + 100 * 5 mV)
+R_INN = 2.475e3           # the core bench's source at inn (Rg || Rf)
+# core runs with other sources than the core bench's (inp, inn), read from their meters alone
+SOURCES = {"source1": (1.0, R_INN), "offset10k": (10e3, 10e3), "moved_offset10k": (10e3, 10e3)}
+SEQ = deck.ROOT / "rtl" / "seq.sv"
+
+
+def fail(msg):
+    raise mdl.FitError(msg)
+
+
+# --- the cells' netlist ----------------------------------------------------------------------
+
+def subckts(text):
+    """{name: (ports, [instance lines])} of every .subckt in a netlist."""
+    out = {}
+    for m in re.finditer(r"(?ims)^\.subckt\s+(\S+)([^\n]*)\n(.*?)^\.ends\b", text):
+        lines = [ln for ln in m[3].split("\n") if ln[:1].upper() == "X"]
+        out[m[1].lower()] = (m[2].split(), lines)
+    return out
+
+
+def front_devices(netlist_text):
+    """front's devices, flattened: [(path below xop.xfront, model, terminals, line)], whether front
+    is the extracted flat cell or its schematic (xchop over chop_in, xpair over pair)."""
+    cells = subckts(netlist_text)
+    if "front" not in cells:
+        fail("no front subcircuit in the cells' netlist")
+
+    def walk(name, prefix, nets):
+        ports, lines = cells[name]
+        found = []
+        for line in lines:
+            words = [w for w in line.split() if "=" not in w]
+            inst, model, terms = words[0].lower(), words[-1].lower(), words[1:-1]
+            mapped = [nets.get(t.lower(), f"{prefix}{t.lower()}") for t in terms]
+            if model in cells:
+                sub_ports = cells[model][0]
+                found += walk(model, f"{prefix}{inst}.", dict(zip([p.lower() for p in sub_ports], mapped)))
+            else:
+                found.append((f"{prefix}{inst}", model, mapped, line))
+        return found
+
+    ports = [p.lower() for p in cells["front"][0]]
+    return walk("front", "", {p: p for p in ports})
+
+
+def find(devices, model, gate=None, ends=None):
+    """Devices of a model whose gate is gate and whose other two channel ends are the set ends."""
+    hits = []
+    for path, m, terms, line in devices:
+        if m != model:
+            continue
+        if gate is not None and (len(terms) < 3 or terms[1] != gate):
+            continue
+        if ends is not None:
+            got = {terms[0], terms[2]} if gate is not None else set(terms[:2])
+            if got != set(ends):
+                continue
+        hits.append((path, line))
+    return hits
+
+
+def inner(devices, name):
+    """The name that a net inside chop_in has in front (xchop_ip when extracted, xchop.ip when not)."""
+    nets = {t for _, _, terms, _ in devices for t in terms}
+    for cand in (f"xchop_{name}", f"xchop.{name}"):
+        if cand in nets:
+            return cand
+    fail(f"front: no net for chop_in's {name}")
+
+
+def roles(devices):
+    """The devices that the model reads, by what they do: the pair's two sides, the switch units
+    on in phase A (ga low: ip to g1, in to g2), the series resistors, one unit of ip's switch."""
+    ip, inn_ = inner(devices, "ip"), inner(devices, "in")
+    r = {
+        "pair1": find(devices, "sg13_hv_pmos", "g1", None),
+        "pair2": find(devices, "sg13_hv_pmos", "g2", None),
+        "sw_ip": find(devices, "sg13_hv_pmos", "ga", {"g1", ip}),
+        "sw_in": find(devices, "sg13_hv_pmos", "ga", {"g2", inn_}),
+        "rs_p": find(devices, "rppd", None, {"inp", ip}),
+        "rs_n": find(devices, "rppd", None, {"inn", inn_}),
+    }
+    r["pair1"] = [d for d in r["pair1"] if "tail" in d[1].split()]
+    r["pair2"] = [d for d in r["pair2"] if "tail" in d[1].split()]
+    for name, want in (("pair1", None), ("pair2", None), ("sw_ip", 4), ("sw_in", 4), ("rs_p", 1), ("rs_n", 1)):
+        if not r[name] or (want and len(r[name]) != want):
+            fail(f"front: {len(r[name])} devices found for {name} (want {want or 'some'})")
+    if len(r["pair1"]) != len(r["pair2"]):
+        fail("front: the pair's sides differ in fingers")
+    return r
+
+
+def moved_netlist(text, line):
+    """The cells' netlist with one device's l moved by K_MOVE sigma (the device's line, once)."""
+    if text.count(line) != 1:
+        fail(f"the unit to move is not one line of the netlist: {line}")
+    m = re.search(r"\bl=([\d.eE+-]+)(u?)\b", line)
+    if not m:
+        fail(f"no l= in {line}")
+    l_m = float(m[1]) * (1e-6 if m[2] else 1)
+    new = line[:m.start()] + f"l={l_m + K_MOVE * SIGMA_L:.6g}" + line[m.end():]
+    return text.replace(line, new)
+
+
+# --- decks -------------------------------------------------------------------------------------
+
+def probe_lines(r):
+    """ngspice control lines that echo each device's operating point for the model."""
+    out = []
+
+    def echo(key, expr):
+        out.append(f"let p_ = {expr}")
+        out.append(f'echo "probe {key} = $&p_"')
+
+    for side in ("pair1", "pair2"):
+        for k, (path, _) in enumerate(r[side]):
+            dev = f"n.xop.xfront.{path}.nsg13_hv_pmos"
+            for q in ("gm", "ids", "gmb", "fknee"):
+                echo(f"{side}.{k}.{q}", f"abs(@{dev}[{q}])")
+    for side in ("sw_ip", "sw_in"):
+        for k, (path, _) in enumerate(r[side]):
+            echo(f"{side}.{k}.gds", f"@n.xop.xfront.{path}.nsg13_hv_pmos[gds]")
+    for side in ("rs_p", "rs_n"):
+        echo(f"{side}.r", f"@n.xop.xfront.{r[side][0][0]}.nr1[r_ac]")
+    for name, model in (("xm1", "nmos"), ("xm2", "nmos"), ("xm9", "pmos"), ("xm10", "pmos")):
+        for q in ("gm", "ids", "gmb", "fknee"):
+            echo(f"fold.{name}.{q}", f"abs(@n.xop.xfold.{name}.nsg13_hv_{model}[{q}])")
+    echo("s2.gm", "abs(@n.xop.xout.xm1.nsg13_hv_pmos[gm])")
+    echo("s2.gds1", "abs(@n.xop.xout.xm1.nsg13_hv_pmos[gds])")
+    echo("s2.gds2", "abs(@n.xop.xout.xm2.nsg13_hv_nmos[gds])")
+    echo("rg.r", "@n.xnet.xrg.xr.nr1[r_ac]")
+    echo("rf.r", "@n.xnet.xf1.x1.xr.nr1[r_ac]*99")
+    for name, expr in (("d1", "v(xop.d1)"), ("vsg_bp", "v(vdda) - v(xop.vbp)"),
+                       ("vsg_bpc", "v(vdda) - v(xop.vbpc)"), ("vamp", "v(xop.vamp)"),
+                       ("out_static", "v(out) - v(ref)")):
+        echo(f"level.{name}", expr)
+    return out
+
+
+def static_deck(folder, r, code):
+    """The noise bench's deck with the model's probes after its .op and each device's share of
+    the noise written out (noise2.txt)."""
+    path = deck.write(deck.ROOT / "benches" / "noise.sp", folder, {"code": code})
+    text = path.read_text()
+    probes = "\n".join(["set num_threads=1", "op"] + probe_lines(r))
+    text, n1 = re.subn(r"(?m)^\.control\nop$", ".control\n" + probes.replace("\\", "\\\\"), text)
+    text, n2 = re.subn(r"(?m)^noise v\(out\) vin lin 2 100k 101k$",
+                       "noise v(out) vin lin 2 100k 101k 1\nsetplot noise2\nprint all > noise2.txt\nsetplot noise1", text)
+    if n1 != 1 or n2 != 1:
+        fail("benches/noise.sp: no single '.control' + 'op' or noise line to extend")
+    path.write_text(text)
+    return path
+
+
+def stability_deck(folder, code):
+    return deck.write(deck.ROOT / "benches" / "stability.sp", folder, {"code": code})
+
+
+AMPGEN = """ampgen with the bias at the 16 trim codes (.op): the clock amplitude vamp
+.option method=gear reltol=1e-5
+vdda vdda 0 {vdd}
+vssa vssa 0 0
+ven en 0 {vdd}
+venb en_b 0 0
+xbias vdda vssa en en_b vbp vbpc vbn vbnc bias
+cwp vbp 0 40f
+.param code=8
+.param b0='code - 2*floor(code/2)' b1='floor(code/2) - 2*floor(code/4)'
+.param b2='floor(code/4) - 2*floor(code/8)' b3='floor(code/8) - 2*floor(code/16)'
+vt0 t0 0 {vdd*b0}
+vt0b t0_b 0 {vdd*(1-b0)}
+vt1 t1 0 {vdd*b1}
+vt1b t1_b 0 {vdd*(1-b1)}
+vt2 t2 0 {vdd*b2}
+vt2b t2_b 0 {vdd*(1-b2)}
+vt3 t3 0 {vdd*b3}
+vt3b t3_b 0 {vdd*(1-b3)}
+xamp vdda vssa en en_b vbp t0 t0_b t1 t1_b t2 t2_b t3 t3_b vamp ampgen
+.control
+set num_threads=1
+let k = 0
+while k lt 16
+  alterparam code = $&k
+  reset
+  op
+  let p_ = v(vamp)
+  echo "probe vamp.$&k = $&p_"
+  let k = k + 1
+end
+rusage all
+.endc
+"""
+
+
+def ampgen_deck(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    tmp = folder / "ampgen_body.sp"
+    tmp.write_text(AMPGEN)
+    return deck.write(tmp, folder, {})
+
+
+T_IDLE = 60e-6            # the idle run's end; its meters read the four periods before it
+
+
+def edited(path, text, edits):
+    """Write path with each (old, new) of edits made in text; each old must occur exactly once."""
+    for old, new in edits:
+        if text.count(old) != 1:
+            fail(f"{path}: no single line '{old.strip()}' to change")
+        text = text.replace(old, new)
+    path.write_text(text)
+    return path
+
+
+T_CE = 120e-6             # chop_en's edge in the opamp's kick run: the electrode settled from the ramp
+
+
+def kick_deck(folder, code):
+    """The start-up bench's deck (the opamp from power-up in its rest state) with the electrode on
+    inp and a charge meter at the pin, and chop_en stepping up at T_CE: the charge that chop_en's
+    edge draws from the electrode (the switches turning on, stage 2 coming up through the network)."""
+    path = deck.write(deck.ROOT / "benches" / "startup.sp", folder, {"code": code})
+    text = path.read_text()
+    edits = [("\nvin inp 0 {vcm}\n", "\nrm ref ex 1meg\ncm ref ex 5p\ncpad ex 0 5p\nvinp ex inp 0\n"
+              "fqinp 0 qinp vinp 1\ncqinp qinp 0 10f\n.ic v(ex)={vcm} v(inp)={vcm} v(qinp)=0\n"),
+             ("\nvce ce 0 {rest ? 0 : vdd}\n", f"\nvce ce 0 pwl(0 0 {T_CE} 0 {T_CE + 2e-9} {{vdd}})\n"),
+             ("\nvceb ceb 0 {rest ? vdd : 0}\n", f"\nvceb ceb 0 pwl(0 {{vdd}} {T_CE} {{vdd}} {T_CE + 2e-9} 0)\n"),
+             ("\n.option method=gear reltol=1e-4\n", "\n.option method=gear reltol=1e-5 abstol=1e-12 chgtol=1e-16\n"),
+             ("\nsave i(vdda)\ntran 10n 45u 0 100n\nwrdata startup.dat i(vdda)\n",
+              f"\nset num_threads=1\nset numdgt=15\nsave v(qinp)\ntran 10n {(T_CE + 10e-6) * 1e6:.6g}u 0 100n\nwrdata kick.dat v(qinp)\n")]
+    return edited(path, text, edits)
+
+
+def core_deck(folder, params, netlist=None, source_r=None, idle=False, offset=False):
+    """The core bench's deck (benches/core_run.sp) at params; netlist replaces the cells' netlist,
+    source_r the electrode's resistor; idle stops the chopper (both clock plates held high, every
+    switch off) for the pins' leakage; offset puts the offset bench's sources on both inputs (10 kOhm,
+    no electrode capacitors)."""
+    path = core.write(folder, None, params)
+    text = path.read_text()
+    edits = []
+    if netlist is not None:
+        edits.append((f".include {os.environ['SIGNOFF_NETLIST']}\n", f".include {netlist}\n"))
+    if source_r is not None:
+        edits.append(("\nrm ref ex 1meg\n", f"\nrm ref ex {source_r}\n"))
+    if offset:
+        edits += [("\nrm ref ex 1meg\n", f"\nrm ref ex {R_SRC:g}\n"), ("\ncm ref ex 5p\n", "\ncm ref ex 1f\n"),
+                  ("\ncpad ex 0 5p\n", "\ncpad ex 0 1f\n"), ("\nrinn ref fbs 2.475k\n", f"\nrinn ref fbs {R_SRC:g}\n")]
+    if idle:
+        edits += [("\nvca ca 0 pulse({vamp} 0 {5u+gap} {edge} {edge} {5u-gap-edge} 10u)\n", "\nvca ca 0 {vamp}\n"),
+                  ("\nvcb cb 0 pulse({vamp} 0 {10u+gap} {edge} {edge} {5u-gap-edge} 10u)\n", "\nvcb cb 0 {vamp}\n"),
+                  ("\ntran 10n 300u 0 100n\n", f"\ntran 10n {T_IDLE * 1e6:.6g}u 0 100n\n")]
+    return edited(path, text, edits)
+
+
+# --- reading the runs ------------------------------------------------------------------------
+
+def probes(log):
+    """{key: value} of the 'probe KEY = VALUE' lines of a run's log; a missing or unparsed value
+    stops the fit."""
+    text = Path(log).read_text(errors="replace")
+    out = {}
+    for m in re.finditer(r"(?m)^probe (\S+) = (\S+)\s*$", text):
+        try:
+            out[m[1]] = float(m[2])
+        except ValueError:
+            fail(f"{log}: probe {m[1]} reads '{m[2]}'")
+    if not out:
+        fail(f"{log}: no probe lines")
+    return out
+
+
+def figures(log, names):
+    """{name: value} of 'name = value' lines in a deck's log; each must be there."""
+    text = Path(log).read_text(errors="replace")
+    out = {}
+    for name in names:
+        m = re.findall(rf"(?m)^{name} = (\S+)\s*$", text)
+        if not m:
+            fail(f"{log}: no line '{name} = ...'")
+        out[name] = float(m[-1])
+    return out
+
+
+def noise_groups(path, total_out, groups):
+    """Each group's share of the .noise output (V rms over the 1 kHz band), from noise2.txt:
+    {group: V rms}; devices matched by their ngspice names' start."""
+    text = Path(path).read_text(errors="replace")
+    subs = ("flicker", "ibd", "ibs", "idid", "ididedge", "igd", "igig", "igs", "rbulk", "rdrain",
+            "rgate", "rjund", "rjuns", "rsource", "rwell")
+    power, seen = {g: 0.0 for g in groups}, 0.0
+    for m in re.finditer(r"(?m)^onoise_total_(n\.[^ =]+) = (\S+)\s*$", text):
+        name = m[1]
+        if any(name.endswith("_" + s) for s in subs):
+            continue
+        v2 = float(m[2]) ** 2
+        seen += v2
+        for g, starts in groups.items():
+            if any(name.startswith(s) for s in starts):
+                power[g] += v2
+                break
+    if seen <= 0 or abs(math.sqrt(seen) / total_out - 1) > 0.02:
+        fail(f"{path}: the devices' noise ({math.sqrt(seen):.4g}) does not add up to the total ({total_out:.4g})")
+    return {g: math.sqrt(p) for g, p in power.items()}
+
+
+def core_data(folder):
+    return gm.read_wrdata(Path(folder) / "core.dat")
+
+
+def core_leak(folder):
+    """Leakage at the pins with the chopper stopped (an idle run): (I(inp), I(inn)) in A, positive
+    into the IP, from the meters over the four periods before the run's end."""
+    d = core_data(folder)
+    if d["time"][-1] < T_IDLE * (1 - 1e-6):
+        fail(f"{folder}: the idle run stops early")
+    return tuple(float(gm.meter_averages(d["time"], d[f"v(q{pin})"] * core.Q_METER, T_IDLE - 4 * PERIOD, PERIOD,
+                                         4).mean()) for pin in ("inp", "inn"))
+
+
+def half_charges(d, pin):
+    """(q_A, q_B): the mean charge into a pin over the half periods that hold phase A's edge (5 us
+    + k 10 us) and phase B's, read from its meter a quarter period away from the edges."""
+    t, q = d["time"], d[f"v(q{pin})"] * core.Q_METER
+    starts = core.T_AVG + PERIOD * np.arange(core.COUNT)
+    qb = np.interp(starts + PERIOD / 2, t, q) - np.interp(starts, t, q)
+    qa = np.interp(starts + PERIOD, t, q) - np.interp(starts + PERIOD / 2, t, q)
+    return float(qa.mean()), float(qb.mean())
+
+
+def demodulated_drain_a(d):
+    """<s * (i_d1 - i_d2)> over nine whole periods from 205 us: s = +1 in phase A (ca low from
+    5 us + k 10 us), -1 in phase B, switching halfway through the clocks' 70 ns gap."""
+    t = d["time"]
+    di = d["i(vd1)"] - d["i(vd2)"]
+    cum = np.concatenate(([0.0], np.cumsum(0.5 * (di[1:] + di[:-1]) * np.diff(t))))
+    start = core.T_AVG + 3 * PERIOD / 4 + 35e-9
+    count = core.COUNT - 1
+    edges = start + PERIOD / 2 * np.arange(2 * count + 1)
+    if edges[-1] > t[-1]:
+        fail("core run: too short for the demodulation window")
+    parts = np.diff(np.interp(edges, t, cum))
+    sign = np.where(np.arange(2 * count) % 2 == 0, 1.0, -1.0)
+    return float((sign * parts).sum() / (count * PERIOD))
+
+
+def kick_charge(folder):
+    """The charge into inp over the 5 us after chop_en's edge, less what the pin drew at the rate
+    of the 5 us before it (the electrode's last drift from the power-up)."""
+    d = gm.read_wrdata(Path(folder) / "kick.dat")
+    t, q = d["time"], d["v(qinp)"] * core.Q_METER
+    if t[-1] < T_CE + 5e-6:
+        fail(f"{folder}: the kick run stops early")
+    at = lambda x: float(np.interp(x, t, q))
+    return at(T_CE + 5e-6) - at(T_CE) - (at(T_CE) - at(T_CE - 5e-6))
+
+
+# --- the fit -------------------------------------------------------------------------------------
+
+def seq_counts():
+    text = SEQ.read_text()
+    out = {}
+    for name in ("N_BIAS", "N_STATIC", "N_READY"):
+        m = re.search(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", text)
+        if not m:
+            fail(f"{SEQ.name}: no parameter {name}")
+        out[name] = int(m[1])
+    return out
+
+
+def device_noise(p, prefix, temp_k, f=F_CH):
+    """S_I of a device (or the sum over a side's fingers) from its probed gm, I_D, gmb and knee."""
+    gmv, idv, gmb, fk = (p[f"{prefix}.{q}"] for q in ("gm", "ids", "gmb", "fknee"))
+    return mdl.drain_noise_a2hz(gmv, idv, 1 + gmb / gmv, temp_k, fk, f)
+
+
+def side_sum(p, side, q):
+    keys = sorted(k for k in p if k.startswith(side + ".") and k.endswith("." + q))
+    if not keys:
+        fail(f"no probes for {side} {q}")
+    return keys, sum(p[k] for k in keys)
+
+
+def noise_model(p, temp_k):
+    """The model's noise terms at the input (V^2/Hz), from the probed operating point."""
+    _, gm1 = side_sum(p, "pair1", "gm")
+    pair = 0.0
+    for side in ("pair1", "pair2"):
+        keys, _ = side_sum(p, side, "gm")
+        for k in keys:
+            pair += device_noise(p, k[:-3], temp_k)
+    terms = {"pair": mdl.input_referred_v2hz(pair, gm1)}
+    terms["sinks"] = mdl.input_referred_v2hz(device_noise(p, "fold.xm1", temp_k) + device_noise(p, "fold.xm2", temp_k), gm1)
+    terms["mirror"] = mdl.input_referred_v2hz(device_noise(p, "fold.xm9", temp_k) + device_noise(p, "fold.xm10", temp_k), gm1)
+    ron = sum(1 / side_sum(p, s, "gds")[1] for s in ("sw_ip", "sw_in"))
+    terms["switches"] = mdl.resistor_noise_v2hz(ron, temp_k)
+    terms["series_r"] = mdl.resistor_noise_v2hz(p["rs_p.r"] + p["rs_n.r"], temp_k)
+    rg, rf = p["rg.r"], p["rf.r"]
+    terms["network"] = mdl.resistor_noise_v2hz(rg * rf / (rg + rf), temp_k)
+    return terms, ron
+
+
+def fit(work, corner, code):
+    """Every block run at the corner, then the model's parameters and figures (a dict)."""
+    netlist_path = os.environ["SIGNOFF_NETLIST"]
+    text = Path(netlist_path).read_text()
+    devs = front_devices(text)
+    r = roles(devs)
+    temp_k = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+
+    # static block runs: the opamp's .op and .noise, its loop's .ac, ampgen at 16 codes
+    decks = {"static": static_deck(work / "static", r, code), "stability": stability_deck(work / "stability", code),
+             "ampgen": ampgen_deck(work / "ampgen"), "kick": kick_deck(work / "kick", code)}
+    deck.run_all(list(decks.values()))
+    p = probes(decks["static"].with_suffix(".log"))
+    noise = figures(decks["static"].with_suffix(".log"), ["vn_nv", "vn_out_nv"])
+    stab = figures(decks["stability"].with_suffix(".log"), ["l0_db", "crossover_khz", "pm_deg"])
+    vamps = probes(decks["ampgen"].with_suffix(".log"))
+    swing = {k: vamps[f"vamp.{k}"] for k in range(16) if f"vamp.{k}" in vamps}
+    if len(swing) != 16:
+        fail(f"ampgen: {len(swing)} codes of 16 read")
+    levels = {"vamp": swing[code], "vsg_bp": p["level.vsg_bp"], "vsg_bpc": p["level.vsg_bpc"], "vfold": p["level.d1"]}
+
+    # the core alone: 2 swings x 3 common modes; idle; the unit moved; a 1 Ohm source; 10 kOhm sources
+    cases = {}
+    for dv in (levels["vamp"], levels["vamp"] + SWING_STEP):
+        for v in VCMS:
+            cases[f"core_{dv:.3f}_{v:.2f}"] = (dict(levels, vamp=dv, vcm=v), {})
+    moved = work / "moved_cells.spice"
+    moved.parent.mkdir(parents=True, exist_ok=True)
+    moved.write_text(moved_netlist(text, r["sw_ip"][0][1]))
+    cases["moved"] = (dict(levels, vcm=1.0), {"netlist": moved})
+    cases["source1"] = (dict(levels, vcm=1.0), {"source_r": 1})
+    cases["offset10k"] = (dict(levels, vcm=1.0), {"offset": True})
+    cases["moved_offset10k"] = (dict(levels, vcm=1.0), {"offset": True, "netlist": moved})
+    for v in VCMS:
+        cases[f"idle_{v:.2f}"] = (dict(levels, vcm=v), {"idle": True})
+    paths = {k: core_deck(work / k, params, **opts) for k, (params, opts) in cases.items()}
+    labels = list(paths)
+    jobs = int(os.environ.get("CORE_JOBS", "3"))
+    for i in range(0, len(labels), jobs):
+        deck.run_all([paths[k] for k in labels[i:i + jobs]])
+
+    leak_at = {v: core_leak(paths[f"idle_{v:.2f}"].parent) for v in VCMS}
+    leak = {k: leak_at[params["vcm"]] for k, (params, _) in cases.items()}
+    meas, alt, demod = {}, {}, {}
+    for k in labels:
+        if k.startswith("idle_"):
+            continue
+        folder = paths[k].parent
+        if k in SOURCES:
+            d = core_data(folder)
+            ip, im = (float(gm.meter_averages(d["time"], d[f"v(q{pin})"] * core.Q_METER, core.T_AVG, PERIOD,
+                                              core.COUNT).mean()) for pin in ("inp", "inn"))
+            for gate in ("v(ga)", "v(gb)"):
+                gm.require_chopping(d["time"], d[gate], 0.8 * levels["vamp"], 2 * core.COUNT, core.T_AVG)
+        else:
+            ip, im = (x * 1e-12 for x in core.currents(folder, cases[k][0]["vamp"]))
+            d = core_data(folder)
+        meas[k] = (ip, im)
+        alt[k] = tuple(half_charges(d, pin) for pin in ("inp", "inn"))
+        demod[k] = demodulated_drain_a(d)
+
+    held = f"core_{levels['vamp']:.3f}_1.00"
+    fits = []
+    for pin in (0, 1):
+        pts = {}
+        for k, (params, _) in cases.items():
+            if k.startswith("core_"):
+                pts[(params["vamp"], params["vcm"])] = mdl.charge_per_period_c(meas[k][pin], leak[k][pin], F_CH)
+        fits.append(mdl.charge_fit(pts))
+    _, gm1 = side_sum(p, "pair1", "gm")
+    s_own = mdl.sensitivity_a(meas["moved"][0], meas[held][0], K_MOVE)
+    s_other = mdl.sensitivity_a(meas["moved"][1], meas[held][1], K_MOVE)
+    res = {k: mdl.demodulated_offset_v(demod[k], gm1) for k in demod}
+    # the core's residual offset less the currents' own drops across its sources (a current into a
+    # pin lowers it: 1 MOhm at inp, or 1 Ohm in source1; 2.475 kOhm at inn)
+    intrinsic = {k: res[k] + mdl.electrode_error_v(meas[k][0], SOURCES.get(k, (R_M, R_INN))[0])
+                 - mdl.electrode_error_v(meas[k][1], SOURCES.get(k, (R_M, R_INN))[1]) for k in res}
+    noise_terms, ron = noise_model(p, temp_k)
+    s2_gain = mdl.stage_gain(p["s2.gm"], p["s2.gds1"] + p["s2.gds2"] + 1 / (p["rg.r"] + p["rf.r"]))
+    a_ol = 10 ** (stab["l0_db"] / 20) * GAIN
+    a1 = mdl.first_stage_gain(a_ol, s2_gain)
+    n = seq_counts()
+    q_kick = kick_charge(decks["kick"].parent)
+    out = {
+        "corner": corner, "code": code, "temp_k": temp_k, "levels": levels, "swing": swing,
+        "fits": fits, "leak": list(leak[held]),
+        "leak_vcm": [[v, *leak_at[v]] for v in VCMS], "s_own": s_own, "s_other": s_other,
+        "held_core": list(meas[held]), "alt_held": [list(a) for a in alt[held]],
+        "res_held": res[held], "res_source1": res["source1"], "res_moved": res["moved"],
+        "intrinsic_held": intrinsic[held], "intrinsic_source1": intrinsic["source1"],
+        "intrinsic_offset10k": intrinsic["offset10k"], "res_offset10k": res["offset10k"],
+        "res_moved_offset10k": res["moved_offset10k"],
+        "gm1": gm1, "ron": ron, "noise_terms": noise_terms, "vn_nv": noise["vn_nv"],
+        "out_static": p["level.out_static"], "stab": stab, "a_ol": a_ol, "a2": s2_gain, "a1": a1,
+        "q_kick": q_kick, "seq": n,
+        "pair_wl": pair_size(r),
+        "s2_wl": (64e-6, 4e-6),
+    }
+    groups = {"pair": [f"n.xop.xfront.{path}." for side in ("pair1", "pair2") for path, _ in r[side]],
+              "sinks": ["n.xop.xfold.xm1.", "n.xop.xfold.xm2."], "mirror": ["n.xop.xfold.xm9.", "n.xop.xfold.xm10."],
+              "switches": [f"n.xop.xfront.{path}." for side in ("sw_ip", "sw_in") for path, _ in r[side]],
+              "series_r": [f"n.xop.xfront.{r[s][0][0]}." for s in ("rs_p", "rs_n")],
+              "network": ["n.xnet."]}
+    total_out = figures(decks["static"].with_suffix(".log"), ["vn_out_nv"])["vn_out_nv"] * 1e-9 * math.sqrt(1e3)
+    shares = noise_groups(decks["static"].parent / "noise2.txt", total_out, groups)
+    out["noise_spice"] = {g: (v / total_out * noise["vn_nv"] * 1e-9) ** 2 for g, v in shares.items()}
+    return out
+
+
+def pair_size(r):
+    """The pair's one side: total W and L from the found fingers."""
+    w = sum(core.param(line, "w") for _, line in r["pair1"])
+    return w, core.param(r["pair1"][0][1], "l")
+
+
+# --- what the model says -------------------------------------------------------------------------
+
+def predict(m, dv=None, vcm=1.0):
+    """(I(inp), I(inn)) in A at a gate swing (the held code's by default) and a common mode."""
+    dv = m["levels"]["vamp"] if dv is None else dv
+    vs = [row[0] for row in m["leak_vcm"]]
+    return tuple(mdl.pin_current_a(F_CH, mdl.charge_c(m["fits"][k], dv, vcm),
+                                   mdl.leakage_a(vs, [row[1 + k] for row in m["leak_vcm"]], vcm)) for k in (0, 1))
+
+
+def figures_of(m):
+    """The model's own figures at the corner: {name: value} in the bench's printed units."""
+    ip, im = predict(m)
+    f = {"model_iinp_pa": ip * 1e12, "model_iinn_pa": im * 1e12}
+    per = {v: predict(m, vcm=v) for v in VCMS}
+    slopes = [abs(per[b][k] - per[a][k]) / (b - a) for a, b in zip(VCMS, VCMS[1:]) for k in (0, 1)]
+    f["model_slope_pa_v"] = max(slopes) * 1e12
+    sigma = mdl.mismatch_sigma_a(m["s_own"], m["s_other"])
+    f["model_sigma_pa"] = sigma * 1e12
+    f["model_leak_inp_pa"], f["model_leak_inn_pa"] = (x * 1e12 for x in m["leak"])
+    f["model_s_own_pa"], f["model_s_other_pa"] = m["s_own"] * 1e12, m["s_other"] * 1e12
+    # noise
+    terms = m["noise_terms"]
+    f["model_vn_nv"] = mdl.noise_total_v_rthz(*terms.values()) * 1e9
+    for g, v in terms.items():
+        f[f"model_vn_{g}_nv"] = math.sqrt(v) * 1e9
+        f[f"spice_vn_{g}_nv"] = math.sqrt(m["noise_spice"][g]) * 1e9
+    f["spice_vn_nv"] = m["vn_nv"]
+    f["model_ron_kohm"] = m["ron"] / 1e3
+    # offset terms (mean and sigma), the offset bench's 10 kOhm sources
+    ob = offset_budget(m)
+    for name, (mean, sig) in ob.items():
+        f[f"model_vos_{name}_uv"] = mean * 1e6
+        f[f"model_vos_{name}_sigma_uv"] = sig * 1e6
+    # the electrode's error and the voltage-drop reading
+    f["model_electrode_uv"] = mdl.electrode_error_v(ip, R_M) * 1e6
+    dvos = m["intrinsic_held"] - m["intrinsic_source1"]
+    f["model_vdrop_pa"] = mdl.voltage_drop_reading_a(ip, dvos, R_M) * 1e12
+    # wake-up
+    f["model_wakeup_us"] = wakeup_us(m)
+    f["model_q_kick_fc"] = m["q_kick"] * 1e15
+    f["model_loop_tau_us"] = mdl.loop_tau_s(m["stab"]["crossover_khz"] * 1e3) * 1e6
+    f["model_a1_db"] = 20 * math.log10(m["a1"])
+    return f
+
+
+def offset_budget(m):
+    """The offset's terms at the offset bench (10 kOhm at each input): {term: (mean, sigma)} in V."""
+    ip, im = predict(m)
+    sig_i = mdl.mismatch_sigma_a(m["s_own"], m["s_other"])
+    pair_sig = mdl.pair_sigma_v(A_VT, *m["pair_wl"])
+    s2_sig = mdl.pelgrom_sigma_v(A_VT, *m["s2_wl"])
+    # the residual's spread at the offset bench's sources: one unit's move, 16 units (as for the current)
+    s_res = (m["res_moved_offset10k"] - m["res_offset10k"]) / K_MOVE
+    return {
+        "current": (mdl.current_offset_v(ip, im, R_SRC), R_SRC * math.sqrt(2) * sig_i),
+        "duty": (0.0, mdl.duty_offset_v(pair_sig, DUTY_ERR, F_CH)),
+        "stage2": (0.0, mdl.stage2_offset_v(s2_sig, m["a1"])),
+        "spike": (m["intrinsic_offset10k"], math.sqrt(16) * abs(s_res)),
+        "total": (mdl.current_offset_v(ip, im, R_SRC) + m["intrinsic_offset10k"],
+                  mdl.rss(R_SRC * math.sqrt(2) * sig_i, mdl.duty_offset_v(pair_sig, DUTY_ERR, F_CH),
+                          mdl.stage2_offset_v(s2_sig, m["a1"]), math.sqrt(16) * s_res)),
+    }
+
+
+def wakeup_us(m, c_m=C_M, c_p=C_P, r_m=R_M, n_ready=None, t_after_edge=0.2e-6):
+    """Enable to settled for en t_after_edge after a clk rising edge, in us."""
+    n = m["seq"]
+    seq = mdl.sequence_times_s(T_CLK, n["N_BIAS"], n["N_STATIC"], n_ready or n["N_READY"])
+    tau_e = mdl.electrode_tau_s(r_m, c_m, c_p, C_S)
+    q_a, q_b = m["alt_held"][0]
+    q_miss = mdl.missing_ripple_charge_c(q_a, q_b, PERIOD, tau_e)
+    step_e = mdl.electrode_error_at_first_edge_v(m["q_kick"], q_miss, seq["chop_en"], seq["first_edge"], tau_e,
+                                                 c_m + c_p + C_S, GAIN)
+    tau_l = mdl.loop_tau_s(m["stab"]["crossover_khz"] * 1e3)
+    t = mdl.wakeup_s(seq, PERIOD, tau_l, m["out_static"], tau_e, step_e, BAND * V_FINAL)
+    return (t - t_after_edge) * 1e6
+
+
+def save(m, path):
+    Path(path).write_text(json.dumps(m, indent=1, default=float) + "\n")
+
+
+# --- benches -----------------------------------------------------------------------------------
+
+def whole_ip(result):
+    try:
+        result["found"] = iin.simulate({"vcm100": {"vcm": 1.0, "code": iin.committed_code()}}, jobs=1)["vcm100"]
+    except Exception as e:  # reported by the caller, never a figure
+        result["error"] = e
+
+
+def bench_model(with_ip=True):
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    work = Path(os.environ.get("SIGNOFF_DIR", "."))
+    code = iin.committed_code()
+    result, thread = {}, None
+    if with_ip:
+        thread = threading.Thread(target=whole_ip, args=(result,))
+        thread.start()
+    m = fit(work / "blocks", corner, code)
+    save(m, work / "model_fit.json")
+    f = figures_of(m)
+    for name, value in f.items():
+        print(f"{name} = {value:.4f}")
+    if not with_ip:
+        return
+    thread.join()
+    if "error" in result:
+        raise RuntimeError(f"whole IP: {result['error']}")
+    ip, im = (x * 1e12 for x in result["found"])
+    print(f"iinp_pa = {ip:.3f}")
+    print(f"iinn_pa = {im:.3f}")
+    err = max(abs(f["model_iinp_pa"] - ip), abs(f["model_iinn_pa"] - im))
+    print(f"iin_err_pa = {err:.3f}")
+
+
+def bench_vdrop():
+    code = iin.committed_code()
+    outs = {}
+    found = iin.simulate({"electrode": {"vcm": 1.0, "code": code},
+                          "source1": {"vcm": 1.0, "code": code, "src_r": 1}}, jobs=2, outs=outs)
+    for label, (ip, im) in found.items():
+        print(f"iinp_{label}_pa = {ip * 1e12:.3f}")
+        print(f"iinn_{label}_pa = {im * 1e12:.3f}")
+        print(f"out_{label}_uv = {outs[label] * 1e6:.3f}")
+    dout = outs["electrode"] - outs["source1"]
+    print(f"vdrop_pa = {mdl.voltage_drop_current_a(dout, GAIN, R_M) * 1e12:.3f}")
+
+
+if __name__ == "__main__":
+    modes = {"model": bench_model, "fit": lambda: bench_model(False), "vdrop": bench_vdrop}
+    if len(sys.argv) != 2 or sys.argv[1] not in modes:
+        sys.exit(f"usage: model.py {'|'.join(modes)}")
+    try:
+        modes[sys.argv[1]]()
+    except (gm.Dead, gm.NotSettled) as e:
+        print(f"model {sys.argv[1]}: no figure: {e}")
+        sys.exit(1)
+    except (mdl.FitError, ValueError, KeyError, RuntimeError, OSError) as e:
+        print(f"model {sys.argv[1]}: failed: {e}")
+        sys.exit(1)

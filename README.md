@@ -54,7 +54,9 @@ one leaf cell to `signoff` (`make netlists` joins chop_in, pair and front into
 Every whole-IP figure below comes from ngspice through `signoff` (configuration of kind models)
 with the **input core (front) extracted from its layout** (capacitance only) and every other leaf
 from its **schematic** (xschem netlists; no other block is drawn yet); the core_iin row is the
-extracted core alone. None comes from the model (not built yet). The core is the second drawing:
+extracted core alone. The model row compares the model (fitted at each corner from block runs
+that its bench makes) with one whole-IP run; the model's own records are listed under "The
+model" below. The core is the second drawing:
 gb's feed from C2 moved away from the pair's gate runs (design review R36; `doc/failures.md`,
 entry 40). Runs, all on 2026-12-22:
 
@@ -71,8 +73,12 @@ entry 40). Runs, all on 2026-12-22:
   this drawing's below;
 - **N**: `make iin-mechanism` (`doc/iin_mechanism.md`), on the schematic (`--schematic`: it moves
   chop_in's devices one at a time, which only the schematic names);
-- **J**: `make crossings`, `make r1-check`, `make trim-ends` and **I**: `make iin-tolerance`,
-  `make inn-trace`: from earlier work on the schematic, not rerun on the drawn core.
+- **T**: `make model-records` (`doc/model/`): the model's fit at the three corners and four
+  crossings, with the iin bench at three corners, the voltage-drop pair and four wake-up runs on
+  the whole IP for its agreement records; and `make trim-ends` (`doc/trim_ends.md`), on this
+  drawing;
+- **J**: `make crossings`, `make r1-check` and **I**: `make iin-tolerance`, `make inn-trace`: from
+  earlier work on the schematic, not rerun on the drawn core.
 
 | Row (specification) | Limit | tt | slow | fast | Netlist | Run |
 |---|---|---|---|---|---|---|
@@ -95,7 +101,7 @@ entry 40). Runs, all on 2026-12-22:
 | Phase margin, gain-100 loop into 10 pF (static) | ≥ 60° | 87.7 | 87.5 | 87.7 | extracted core | P |
 | Bias start-up, en to within 5 % | ≤ 20 µs | 0.52 | 0.63 | 0.46 | extracted core | P |
 | Trim: committed code minus the code of least current (out of reach, R25) | 0 | 1 (unmet: code 7 reads 0.027 pA less than code 8, under the 0.1 pA resolution) | — | — | extracted core | P, Q |
-| Model against transistors | ≤ 20 pA | not built | | | | — |
+| Model against transistors, input current at 1.0 V, worse pin | ≤ 20 pA | 0.31 | 0.47 | 0.24 | model; extracted core | T |
 | Sequencer bench, reset test, flow (route, slack) | 0 / ≥ 0 | not built | | | | — |
 
 What moved with the redrawing (run K, the first drawing, against run P, this one; tt / slow /
@@ -113,7 +119,10 @@ fast where the row has three corners):
 | Trim | no figure | 1 (unmet, out of reach) | the bench now prints its measured figure (R25) |
 
 The planted faults are caught (run P, faults checks): the start-up fault (a start-up that never
-switches off) by the startup row at all three corners, and the layout fault (gb's right Metal4 run
+switches off) by the startup row at all three corners, the model's fault (stage 2's Miller
+capacitor drawn 6.3 µm a side for 63 µm: PM −2.5 / −7.7 / 0.4°, the model's loop time constant
+3.8 → 0.2 µs; `signoff sim` on the patched copy, this work) by the stability row at all three
+corners, and the layout fault (gb's right Metal4 run
 and its feed drawn 0.6 µm from g2's run; DRC-clean and LVS-equal) by core_iin at 494 to 643 pA. The
 drawn core's area is 29,903 µm² (signoff's figure, run P) and its extracted wiring 471 fF in all.
 The mismatch rows give the signed current at each pin, mean ± 3σ. The input current is
@@ -143,7 +152,7 @@ Known behaviour, seen in the runs above:
   each switch is four 1 µm units for that reason.
 - The trim has nothing to cancel: the worse pin's current grows by about 0.007 pA a code on
   average from code 1 (`make trim-sweep`, extracted core; codes 0, 8 and 15 at slow and fast in
-  `doc/trim_ends.md`, schematic, not rerun on the drawn core), so the untrimmed code 8 is held and
+  `doc/trim_ends.md`, run T), so the untrimmed code 8 is held and
   the trim row stands unmet, out of reach (`doc/attempts/trim-3.md`).
 - The co-simulated sequencer toggles ck about 9 ns late at some clk edges (its flop sees clk's
   edge at the end of ngspice's analog step): a duty error of about 0.1 % for that period, which
@@ -175,6 +184,43 @@ The plots below are drawn by `tools/plots.py` from run P (input current, wake-up
 ![Input current against the trim code](doc/img/trim_sweep.png)
 ![Input current against common mode](doc/img/iin_vcm.png)
 ![Wake-up](doc/img/wakeup.png)
+
+## The model
+
+`model/gwalen.py` is the model: plain numpy, one function an equation, each named with its unit.
+Input current at each pin I = f_ch · q(ΔV, V_cm) + I_leak, q being the net charge per chopping
+period that the drawn core alone passes (two clock amplitudes × three common modes, linear in the
+amplitude and quadratic in the common mode) and I_leak the idle core's; its spread over mismatch
+σ = √(8 (S_own² + S_other²)), S from one switch unit's channel length moved in the extracted
+core; the electrode's error I·R_m and what the reference's voltage-drop procedure reads (I plus
+the change of the core's residual offset between a 1 Ω and a 1 MΩ source, over 1 MΩ); the
+offset's terms; noise from each device's gm, I_D and knee at the .op (4kT·n·γ(IC)·gm) and the
+resistors' 4kTR; wake-up from the sequencer's counts, chop_en's kick on the electrode, the
+chopping edges' steady charges and the loop's 1/(2π f_c). The `model` bench fits it at each
+corner from its own block runs (the core alone eleven times, ampgen at 16 codes, the static
+opamp's .op, .ac and .noise, and the opamp's start-up transient through chop_en) and runs the
+whole IP once at 1.0 V: that is the model row (`benches/model.py`, about 6 CPU-min a corner
+alone). Its unit tests (`tests/test_model.py`) hold its equations to known answers and its
+readers to refusing a missing or garbled run.
+
+What it agrees with (run T, each in its own record in `doc/model/`): the current at codes 0, 8
+and 15 at three corners within 0.47 pA of the whole IP (`agree_current.md`; the model holds the
+core alone, −0.17 / 0.29 pA at inp / inn, typical, against the whole IP's −0.48 / 0.57 pA); the
+voltage-drop procedure's reading −3.08 pA against the whole IP's −2.75 pA, where the pin meter
+reads −0.48 pA (`agree_vdrop.md`: with a 1 MΩ electrode the reference's procedure reads the
+residual offset's move with the source, not the pin current); noise 26.1 / 22.6 / 28.8 nV/√Hz
+against .noise's 25.4 / 21.9 / 28.1, group by group within 1.5 nV/√Hz (`agree_noise.md`);
+wake-up the same as the whole IP at slow with 5, 20 and 50 pF from the pad and one period later at
+tt with 20 pF (`agree_wakeup.md`); the spread over mismatch 3.0 pA against 4.4 pA
+(`agree_mismatch.md`: the switches' length alone). Its offset spread misses most of the
+offset bench's (0.15 against 1.78 µV), which stands in `signoff/pending`. From the model
+(`wakeup_rc.md`): the default ready count serves every source time constant up to 30 µs of the
+grid at every corner (1 MΩ with up to 20 pF from the pad), and the records give the N_READY that
+a larger one needs; the error budget at the corners and crossings is `budget.md`, the current over
+0.5–1.6 V in 0.05 V steps `iin_vcm.md`, and against the trim code `iin_trim.md`.
+
+![Input current over common mode, the model](doc/img/model_iin_vcm.png)
+![Input current against the trim code, the model](doc/img/model_iin_trim.png)
 
 ## Layout
 
@@ -214,7 +260,7 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 - `signoff sim signoff/front.toml core --corner tt`: the drawn core alone, extracted (about 20 s).
 - `signoff sim signoff/gwalen.toml BENCH --corner tt`: one bench at one corner, while working.
 - `make trim-sweep`, `make iin-tolerance`, `make inn-trace`, `make iin-mc`, `make iin-mechanism`,
-  `make blocks`, `make r9-check`, `make crossings`, `make r1-check`, `make trim-ends`, `make iin-window`, `make offset-window`: longer
+  `make blocks`, `make r9-check`, `make crossings`, `make r1-check`, `make trim-ends`, `make iin-window`, `make offset-window`, `make model-records`: longer
   records, written to `doc/` (the Makefile's head lists what each holds). Rerun `make iin-mc` and `make iin-mechanism` whenever the input core changes.
 
 ## Layout of the repository
@@ -227,6 +273,7 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 | `benches/` | plain ngspice decks, their post scripts, the command benches (iin, trim, iin_mc, the input core alone, the trace) and the measurement code |
 | `benches/blocks/` | each block's own bench |
 | `rtl/` | the sequencer (SystemVerilog) |
+| `model/` | the model (`gwalen.py`), fitted by the model bench (`benches/model.py`) |
 | `signoff/` | the configurations (`front.toml`, the drawn core; `gwalen.toml`, the whole IP), the locked limits (copied unchanged) and the pending list; `benches/crossings.toml` is the corner-crossings record's, outside CI |
 | `tests/` | unit tests; `tests/cases/` holds the inputs they read, `tests/faults/` the planted faults (patches applied to a copy by signoff) |
 | `doc/` | design review table, design failures, recorded runs; `doc/attempts/` the recorded attempts at a row not met |

@@ -295,3 +295,24 @@ Each entry: what failed, in which run, why, and what changed. Figures are from t
     It also kept the offset bench's transient as it was: its window of 110-150 us read within
     0.015 uV of 150-190 us on six samples, but not within the 0.014 uV that halving the
     tolerances moves it, so that cut of design review R29 was not taken.
+42. **The model bench's first leakage reading broke the core's transient** (benches/model.py,
+    this work: the core alone read 6.8 pA at inp and 50 pA at inn at 0.5 V, 24 and 214 pA at
+    1.6 V, against -0.17 and 0.28 pA at 1.0 V). Cause: the pins' leakage was read from an `op`
+    put before the core deck's transient; the deck's charge meters are capacitors alone, so that
+    .op was singular (gmin and source stepping failed) and its 47 nA "leakage" was no solution;
+    the transient after it read the currents above. Fix: no .op in the core deck; the leakage
+    comes from an idle run of the same deck (both clock plates held high, every switch off, run
+    to 60 us, meters over the last four periods): 0.02 and 0.05 pA at 1.0 V, typical.
+43. **The first wake-up model was a period late** (model_fit at tt, this work: 84.8 us against
+    the wakeup bench's 74.8 us, run P). It took chop_en's kick (6.2 fC from the electrode, the
+    switch units turning on) decaying with R_m (C_m + C_p + C_s) to the first chopping edge,
+    where 100 x 6.2 fC / 15 pF x exp(-3) left the first chopping period's average at the band's
+    edge. The whole IP's wakeup data show the output back inside the band in that period: the
+    first chopping edge gives back part of the kick (the charge into inp at the first two edges
+    reads -0.58 and +0.66 fC, the core alone's steady edges -0.62 and +0.62 fC). Fix
+    (model/gwalen.py): the electrode's error at the first edge is the kick decayed less the
+    charge that the steady edges before it would have left (q_a x + q_b x^2) / (1 - x^2),
+    x = exp(-T / 2 tau); the model then reads 74.8 us. A first version of the core's
+    demodulation also took phase B's half period for phase A (the window started at a B edge),
+    which flipped the residual offset's sign; a unit test on a made-up waveform now holds the
+    sign (tests/test_model.py).
