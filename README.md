@@ -65,6 +65,11 @@ entry 40). Runs, all on 2026-12-22:
   planted layout fault) and on `signoff/gwalen.toml` (SIGNOFF OPEN): 1932 s on 8 cores, 285.7
   CPU-min of ngspice (284.0 for gwalen.toml, 1.7 for front.toml, the planted faults' reruns
   included; each bench's time and the total are in the run's last lines);
+- **U**: `bash .ci/run` on a fresh clone (commit 6cacb65, the model's) with an empty HOME:
+  SIGNOFF PASS on `signoff/front.toml`, SIGNOFF OPEN on `signoff/gwalen.toml`, 2144 s on 8 cores,
+  325.9 CPU-min of ngspice, of which 34.4 for the model bench at its three corners. Every row that
+  run P measured read the same figure in run U; the model row and the model's planted fault are
+  run U's;
 - **Q**: `make trim-sweep` (`doc/trim_sweep.md`) and **R**: `make iin-mc` (`doc/iin_mc.md`), on
   this drawing (commits 6ccc9f4 to bd8b8b7: the same circuit and iin deck as run P);
 - **S**: `make iin-window` (`doc/iin_window.md`) and `make offset-window` (`doc/offset_window.md`),
@@ -101,7 +106,7 @@ entry 40). Runs, all on 2026-12-22:
 | Phase margin, gain-100 loop into 10 pF (static) | ≥ 60° | 87.7 | 87.5 | 87.7 | extracted core | P |
 | Bias start-up, en to within 5 % | ≤ 20 µs | 0.52 | 0.63 | 0.46 | extracted core | P |
 | Trim: committed code minus the code of least current (out of reach, R25) | 0 | 1 (unmet: code 7 reads 0.027 pA less than code 8, under the 0.1 pA resolution) | — | — | extracted core | P, Q |
-| Model against transistors, input current at 1.0 V, worse pin | ≤ 20 pA | 0.31 | 0.47 | 0.24 | model; extracted core | T |
+| Model against transistors, input current at 1.0 V, worse pin | ≤ 20 pA | 0.310 | 0.466 | 0.240 | model; extracted core | U |
 | Sequencer bench, reset test, flow (route, slack) | 0 / ≥ 0 | not built | | | | — |
 
 What moved with the redrawing (run K, the first drawing, against run P, this one; tt / slow /
@@ -118,11 +123,11 @@ fast where the row has three corners):
 | Wake-up, en before a clk edge | 85.2 µs | 75.2 µs | as above |
 | Trim | no figure | 1 (unmet, out of reach) | the bench now prints its measured figure (R25) |
 
-The planted faults are caught (run P, faults checks): the start-up fault (a start-up that never
-switches off) by the startup row at all three corners, the model's fault (stage 2's Miller
-capacitor drawn 6.3 µm a side for 63 µm: PM −2.5 / −7.7 / 0.4°, the model's loop time constant
-3.8 → 0.2 µs; `signoff sim` on the patched copy, this work) by the stability row at all three
-corners, and the layout fault (gb's right Metal4 run
+The planted faults are caught (runs P and U, faults checks): the start-up fault (a start-up that
+never switches off) by the startup row at all three corners, the model's fault (run U: stage 2's
+Miller capacitor drawn 6.3 µm a side for 63 µm; PM −2.5 / −7.7 / 0.4° and the model's loop time
+constant 3.8 → 0.2 µs in `signoff sim` on the patched copy, this work) by the stability row at all
+three corners, and the layout fault (gb's right Metal4 run
 and its feed drawn 0.6 µm from g2's run; DRC-clean and LVS-equal) by core_iin at 494 to 643 pA. The
 drawn core's area is 29,903 µm² (signoff's figure, run P) and its extracted wiring 471 fF in all.
 The mismatch rows give the signed current at each pin, mean ± 3σ. The input current is
@@ -132,7 +137,8 @@ channel-length mismatch moves 1.15 pA; with the first cut's single 8 µm switche
 spreads with σ 17.6 pA, as designed 4.57 pA). The trim row is unmet and out of reach, with its
 three attempts in `doc/attempts/trim-1.md` to `trim-3.md`: across the 16 codes the worse pin moves
 from 0.51 to 0.61 pA (run Q), every step under the trim bench's resolution, and the untrimmed
-code 8 is held. CI's printed ngspice total came down from 306 to 285.7 CPU-min: the iin, trim
+code 8 is held. CI's printed ngspice total came down from 306 to 285.7 CPU-min (and went up to
+325.9 with the model bench, run U, under the 330 of the budget): the iin, trim
 and iin_mc benches' deck runs to 260 µs instead of 300 µs and reads its meters over four chopping
 periods from 217.5 µs (run S: no pin moves by more than 0.0103 pA at any corner or common mode,
 under the bench's 0.03 pA). The offset bench keeps its window (run S: the earlier window was
@@ -199,8 +205,8 @@ resistors' 4kTR; wake-up from the sequencer's counts, chop_en's kick on the elec
 chopping edges' steady charges and the loop's 1/(2π f_c). The `model` bench fits it at each
 corner from its own block runs (the core alone eleven times, ampgen at 16 codes, the static
 opamp's .op, .ac and .noise, and the opamp's start-up transient through chop_en) and runs the
-whole IP once at 1.0 V: that is the model row (`benches/model.py`, about 6 CPU-min a corner
-alone). Its unit tests (`tests/test_model.py`) hold its equations to known answers and its
+whole IP once at 1.0 V: that is the model row (`benches/model.py`; 10 to 12 CPU-min a corner
+in CI, run U). Its unit tests (`tests/test_model.py`) hold its equations to known answers and its
 readers to refusing a missing or garbled run.
 
 What it agrees with (run T, each in its own record in `doc/model/`): the current at codes 0, 8
