@@ -17,6 +17,8 @@
 #   make iin-window     the iin bench's points run to 300 us, three corners: its meters' window -> doc/iin_window.md
 #   make offset-window  the offset bench's circuit run to 190 us, six samples: its window       -> doc/offset_window.md
 #   make model-records  the model at the corners and crossings, against the transistors       -> doc/model/
+#   make seq-flow       the sequencer through the stock OpenROAD flow, slow and fast            -> doc/seq_flow.md
+#   make least-gain     the stability loop at gains 1 to 100, three corners: the least stable gain -> doc/least_gain.md
 SHELL      := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 PDK_ROOT   ?= /opt/pdk
@@ -28,7 +30,7 @@ NETLISTS   := $(BLOCKS:%=$(BUILD)/xschem/%.spice)
 PYTHON     ?= python3
 CONFIG     := signoff/gwalen.toml
 
-.PHONY: all netlists rtl layout layout-png schematics sim test unit signoff trim-sweep iin-tolerance inn-trace iin-mc iin-mechanism blocks r9-check clean
+.PHONY: all netlists rtl layout layout-png schematics sim test unit signoff trim-sweep iin-tolerance inn-trace iin-mc iin-mechanism blocks r9-check least-gain clean
 .SECONDEXPANSION:
 
 all: netlists rtl layout
@@ -73,6 +75,12 @@ rtl: $(BUILD)/rtl/seq.vvp
 $(BUILD)/rtl/seq.vvp: rtl/seq.sv
 	@mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -Wall -o $@ $<
+
+# The sequencer through the kit's stock OpenROAD flow, outside signoff: the same bench as the rows
+# seq_route, seq_setup and seq_hold, writing its record and the routed layout's picture (no GDS kept).
+.PHONY: seq-flow
+seq-flow:
+	$(PYTHON) benches/seq_flow.py --out $(BUILD)/seq_flow --record doc/seq_flow.md --png doc/img/seq_layout.png
 
 # The drawn-from-a-list schematics (lshift, clkdrv, bias, ampgen): redraw after editing a list.
 schematics:
@@ -253,3 +261,19 @@ model-records: all
 	  signoff sim $(CONFIG) wakeup --corner $$c --at src_cp=$${cp}e-12 --out $(MR_OUT)/wake_$${c}_cp$$cp > $(MR_OUT)/wake_$${c}_cp$$cp.log 2>&1 & done; \
 	wait; cat $(MR_OUT)/iin.log $(MR_OUT)/vdrop.log; grep -q "vdrop_pa" $(MR_OUT)/vdrop/spec/vdrop/tt/command.log || status=1; \
 	$(PYTHON) tools/model_records.py $(MR_OUT) && exit $$status
+
+# make least-gain (design review R17, R27, outside CI): the stability bench's loop at gains 1, 2, 5, 10,
+# 20 and 100 (benches/stability_gain.py), the three corners at once, each running its gains one after
+# the other (3 cores) -> doc/least_gain.md and doc/img/loop_least_gain.png. Each run's own lines are
+# added to the log, prefixed by BENCH/CORNER, as for trim-ends. The record is written even when a point
+# has no .op (the record says so), and the target then fails with signoff's status.
+LG_CMD := signoff sim $(CONFIG) stability_gain --corner tt,slow,fast -j 3
+LG_LOG := $(BUILD)/least_gain.log
+LG_OUT := $(BUILD)/signoff/least_gain
+
+least-gain: all
+	rm -rf $(LG_OUT) && echo "command: $(LG_CMD)" > $(LG_LOG); \
+	$(LG_CMD) --out $(LG_OUT) | tee -a $(LG_LOG); status=$$?; \
+	for c in tt slow fast; do sed "s|^|stability_gain/$$c: |" $(LG_OUT)/spec/stability_gain/$$c/command.log || exit 1; done >> $(LG_LOG) && \
+	$(PYTHON) tools/record.py least-gain $(LG_LOG) doc/least_gain.md && \
+	$(PYTHON) tools/plot_least_gain.py $(LG_OUT) $(LG_LOG) doc/img/loop_least_gain.png && exit $$status

@@ -411,6 +411,76 @@ extracted core.
        design is unchanged.
      - Fault cc_slip (tests/faults/cc_slip.patch): the stability row fails at every corner (CI).
 
+The review of the sequencer and the closed-loop gain
+---------------------------------------------------
+
+The architecture's review of the sequencer's own verification and build (R28, R31) and of gains
+other than 100 (R17, R27). Figures name their run: "CI" is the clean-clone run in the README
+(run V), "seq-flow" is ``make seq-flow`` (run W, ``doc/seq_flow.md``), "least-gain" is
+``make least-gain`` (run X, ``doc/least_gain.md``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 4 32 27
+
+   * - #
+     - Failing case
+     - Sev.
+     - Fix in the design
+     - Test or run that covers it
+   * - R31
+     - The sequence was stated three ways (clk periods with a static phase, ck periods with none,
+       and ready N_READY chopping periods after run), and a cycle-exact compare with en and clk
+       rising in one step tests a simulator race.
+     - H
+     - One statement in clk periods (architecture, block 9). tb/seq_tb.sv's model reads the
+       design's own parameters at run time and counts n, the clk rising edges with en high since
+       en rose: chop_en from n = 2 + N_BIAS, ck high for odd n - (2 + N_BIAS + N_STATIC) > 0,
+       ready from n = 2 + N_BIAS + N_STATIC + N_READY. The design must follow n + c for one c
+       through a sequence: c = 0 always, c = -1 or +1 only where en rose within 1 ns before or
+       after the edge (the kit's slow Liberty: the reset flop's recovery up to 0.80 ns, removal
+       0.03 ns). No rise is in an edge's own time step. A directed sequence at each duty checks
+       the stated times: chop_en at t0 + 20 us, first ck rise at t0 + 65 us, ready at t0 + 120 us.
+     - seq_bench (failures = 0 over 2872 checks: 77 rises of en, 17 within 1 ns before an edge
+       and 26 within 1 ns after; en dropped 18 / 18 / 18 / 23 times in bias, static, chopping and
+       ready; clk at 50, 40 and 60 %; trim changed while running and in shutdown). Any output
+       change away from a clk rising edge, en or trim fails, and so does a ck half-period other
+       than one clk period (431 timed). The planted logic fault ready_early (ready's compare one
+       count early) is caught with failures = 313 (CI's faults check). seq_reset: en low from
+       time 0 with no initial values, a full sequence, every output checked for x and z after
+       en's first fall and at every clk edge (72 checks, unknown_outputs = 0).
+   * - R17, R27
+     - At gain 1 the loop oscillates, and at some gains and corners the static benches' .op is not
+       found; the least stable gain was not stated.
+     - M
+     - Not a change in the design: the least gain with PM >= 60 deg at every corner is stated in
+       the pin table (out) and, later, the datasheet. benches/stability_gain.sp runs the
+       stability bench's circuit at gains 1, 2, 5, 10, 20 and 100, with networks of the same
+       rhigh units (at gain 1 out wired to inn), by the bench's break and by double injection.
+       Every .op is a checked solution: the bench's solver where it holds, else Newton from a
+       .nodeset of the nearest gain solved at the same corner (gain 1 at every corner, gain 2 at
+       slow and fast, gain 20 at slow), checked by the network's equation, the forcing and the
+       break's own DC equation. Least stable gain: 10 (PM 67.9 / 66.5 / 68.1 deg by the break,
+       73.3 / 70.2 / 76.0 by double injection); gain 5 misses at slow (46.6 / 57.6 deg); gain 1
+       has PM -23.4 / -25.9 / -22.1 deg and a gain margin of -3.7 to -4.1 dB near 2 MHz. A
+       unity-gain compensation mode comes after the specification is built.
+     - least-gain (doc/least_gain.md, doc/img/loop_least_gain.png); the stability row at gain 100
+       (CI) now also checks the break's DC equation.
+   * - R28
+     - en is asynchronous and clears every flop. The stock flow would time its release as
+       recovery and removal against clk, though only the synchroniser's first flop samples a
+       changing value.
+     - M
+     - flow/seq.sdc says what en is. en takes clk with a zero input delay only so that the port
+       is constrained. A 20 ns bound with no clock latency replaces that relation: to every
+       flop's clear, and through gates to bias_en and trim_q. There is no hold or removal check
+       on en. Every other flop's D equals its cleared Q at release, and sync2 resolves sync1. trim
+       (static) takes the same bound. Outputs have a 5 ns budget for the level shifter after
+       them. The bench drives en at every offset from a clk edge (R31).
+     - seq_route, seq_setup, seq_hold (CI; seq-flow: 0 violations, setup 14.09 ns over all paths
+       (the en and trim bounds), 4998.55 ns between registers, hold 0.117 ns at fast, 5 % derate
+       at slow and fast); seq_bench.
+
 The run of R9's check
 ---------------------
 

@@ -47,3 +47,15 @@ def test_a_folder_with_no_time_fails(tmp_path):
     (tmp_path / "spec/x/tt/run.log").write_text("no time here\n")
     with pytest.raises(SystemExit):
         bench_times.main([tmp_path])
+
+
+def test_main_lists_benches_without_ngspice(tmp_path, capsys):
+    log(tmp_path / "spec/x/tt/run.log", 60.0)
+    cmd = tmp_path / "spec/seq_flow/tt/command.log.cmd"
+    cmd.parent.mkdir(parents=True)
+    cmd.write_text("python3 benches/seq_flow.py\n")
+    (tmp_path / "spec/seq_flow/tt/command.log").write_text("route_violations = 0\n")
+    os.utime(cmd, (1000.0, 1000.0))
+    os.utime(tmp_path / "spec/seq_flow/tt/command.log", (1212.5, 1212.5))
+    bench_times.main([tmp_path])
+    assert "benches that run no ngspice (wall s): seq_flow 212.5" in capsys.readouterr().out

@@ -7,8 +7,9 @@ reruns under FOLDER/faults/NAME/run/spec, listed as fault:NAME/BENCH. CPU s is t
 "Total analysis time" lines (rusage all, at the end of each deck) of the logs there: a deck's
 run.log, or each ngspice run of a command bench. Wall s is a command bench's own time, from the
 start of its command (command.log.cmd) to its last output (command.log): it covers what ngspice's
-figure does not (the bench's Python, Icarus builds). Exits 1 if a folder holds no such log: a run
-that printed no time is not reported as taking none.
+figure does not (the bench's Python, Icarus builds). The benches that run no ngspice (Icarus's
+seq_tb, the flow's seq_flow) are listed again after the total, with their wall time. Exits 1 if a
+folder holds no such log: a run that printed no time is not reported as taking none.
 """
 
 import re
@@ -53,8 +54,10 @@ def collect(folder):
 
 def main(folders):
     grand = 0.0
+    other = []
     for folder in folders:
         rows = collect(folder)
+        other += [(bench, wall) for (bench, _), (_, runs, wall) in sorted(rows.items()) if runs == 0 and wall is not None]
         if not any(r[1] for r in rows.values()):
             sys.exit(f"bench_times: no ngspice log with a time under {folder}")
         print(f"-- {folder}")
@@ -65,6 +68,8 @@ def main(folders):
         grand += total
         print(f"{'all':<30} {'':<28} {sum(r[1] for r in rows.values()):>4} {total:>9.1f}  ({total / 60:.1f} CPU-min)")
     print(f"ngspice in all: {grand:.1f} CPU s ({grand / 60:.1f} CPU-min)")
+    if other:
+        print("benches that run no ngspice (wall s): " + ", ".join(f"{b} {w:.1f}" for b, w in other))
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ KIND names the target (one of TITLES' keys); LOG is what `signoff sim` printed.
 For iin-mc the make target writes the command first (`command: ...`) and adds each sample's own
 output after signoff's, a line each, prefixed by the run's folder (`tt_sample_3: iinp_pa = ...`),
 since signoff prints only the spread of a bench's samples.
-For r1-check, trim-ends, iin-window and offset-window the make target does the same as for crossings, with BENCH/CORNER as the
+For r1-check, trim-ends, iin-window, offset-window and least-gain the make target does the same as for crossings, with BENCH/CORNER as the
 prefix (`r1_dip/slow: dip_d1_mv = 12.3`, `trim_ends/fast: i_code_00_inp_pa = -1.2`).
 For crossings the make target writes each signoff command first (`command: signoff sim ...`), then
 signoff's lines, then each run's own figure lines from its run.log, prefixed by BENCH/RUN
@@ -42,6 +42,7 @@ TITLES = {
     "trim-ends": "Input current at trim codes 0, the held code and 15, at slow and fast (design review R2, outside CI)",
     "iin-window": "The input-current meters' window: the iin bench's points run to 300 us (design review R29, outside CI)",
     "offset-window": "The offset bench's window: its circuit run to 190 us on mismatch samples (design review R29, outside CI)",
+    "least-gain": "The least stable closed-loop gain: the stability loop at gains 1 to 100 (design review R17, R27, outside CI)",
 }
 MOVES = {
     "dl_sw_inp": "channel length of one switch unit on inp (kit: 3 nm)",
@@ -620,6 +621,95 @@ def window_body(text, bench, unit, resolution, used, what, chosen):
     return body + [""]
 
 
+LG_GAINS = (1, 2, 5, 10, 20, 100)
+LG_PM = 60.0                  # the specification's stability row, deg
+LG_OP = {0: "the stability bench's solver", 1: "source stepping alone", 2: ".nodeset from gain"}
+
+
+def least_gain(figures, runs, tag):
+    """The least gain from which up every gain has a figure and PM >= LG_PM at every corner run, or None."""
+    def ok(g):
+        return all(figures.get(run, {}).get(f"g{g}_{tag}pm_deg", -math.inf) >= LG_PM for run in runs)
+    return next((g for g in LG_GAINS if all(ok(h) for h in LG_GAINS if h >= g)), None)
+
+
+def least_gain_body(text):
+    bench = "stability_gain"
+    runs = asked_runs(text, (bench,))
+    figures, other = prefixed_runs(text, (bench,))
+    ops = {(c, int(g)): why for c, g, why in re.findall(rf"(?m)^{bench}/(\w+): g(\d+)_op: (.*)$", text)}
+    used = ["blocks", "netlist", "layout", "benches/stability_gain.sp", "benches/stability_gain.py",
+            "benches/gainnet.spice", "benches/gainnet_g.spice", "benches/rig_static.spice",
+            "benches/trim_code.spice", "benches/deck.py"]
+    body = [sources_line(used), "", "Command (the three corners at once, each running its gains one after the other; "
+            "not run by CI):", ""]
+    body += [f"    {c}" for c in re.findall(r"(?m)^command: (signoff sim .*)$", text)]
+    body += ["", "Circuit: the stability bench's (static phase A forced on ga, 10 pF on out, trim code 8, V_cm 1.0 V) "
+             "with the gain network of identical rhigh units: Rf/Rg = 1/1, 4/1, 9/1, 19/1 and 99/1 units at gains 2, 5, "
+             "10, 20 and 100 (gain 100 is the stability bench's own network), and at gain 1 out wired to inn with no "
+             "Rg, as a follower is used (a unit in Rf would add its pole with inn's capacitance, which a follower in use "
+             "does not have).", "",
+             "Two loop gains at the same break, from the same .op:", "",
+             "- broken at out as the stability bench breaks it: a 1 MH inductor carries out's DC to the network's top "
+             "and a 1 F capacitor injects there, so out carries its 10 pF and no network: L = -v(out)/v(net). "
+             "PM is 180 + phase(L) where |L| = 1; the gain margin is -|L| in dB where the phase first reaches -180 deg "
+             "(negative: |L| > 1 there), read between the sweep's points (20 a decade, 10 Hz to 1 GHz).",
+             "- by double injection (Middlebrook): a voltage and a current injected in turn at the same point, "
+             "T = (Tv Ti - 1)/(Tv + Ti + 2), so the network (and at gain 1, inn's input) loads out as in use. The two "
+             "agree where the network is light (gain 100); at low gains the break above leaves out unloaded and "
+             "reads a higher loop gain and a lower PM.", "",
+             "The .op: first as the stability bench solves it (gmin stepping from the start, reltol 1e-6, vntol 1 nV, "
+             "no .nodeset), checked by its equations (the network's equation at inn within 20 uV, at gain 1 the wire's "
+             "current as 20 uV on the gain-100 network's inn node; the forcing resistors' ends within 1 mV; out within "
+             "0.1 V of V_cm) and by the break's own DC equation (out = net within 20 uV). Where it fails: source "
+             "stepping alone, then Newton from a .nodeset of every node of the nearest gain solved at the same "
+             "corner, each checked by the same equations. A point that none solves has no figure.", ""]
+    body += [f"PM, deg, at each gain and corner (broken at out / double injection; a point with no figure is said):", "",
+             "| gain | " + " | ".join(c for _, c in runs) + " |", "|---" * (len(runs) + 1) + "|"]
+    for g in LG_GAINS:
+        cells = []
+        for run in runs:
+            fig = figures.get(run, {})
+            pm, di = fig.get(f"g{g}_pm_deg"), fig.get(f"g{g}_di_pm_deg")
+            cells.append("no figure" if pm is None or di is None else f"{pm:.1f} / {di:.1f}")
+        body.append(f"| {g} | " + " | ".join(cells) + " |")
+    body += ["", "Each point: crossover, PM and gain margin (at the frequency where the phase reaches -180 deg), broken "
+             "at out and by double injection, and how the .op was found:", "",
+             "| gain | corner | crossover, kHz | PM, deg | gain margin, dB (at kHz) | crossover DI, kHz | PM DI, deg | "
+             "gain margin DI, dB (at kHz) | .op |", "|---|---|---|---|---|---|---|---|---|"]
+
+    def margin(fig, g, tag):
+        gm, f = fig.get(f"g{g}_{tag}gm_db"), fig.get(f"g{g}_{tag}f180_khz")
+        return "none up to 1 GHz" if gm is None else f"{gm:.1f} ({f:.0f})"
+    for g in LG_GAINS:
+        for run in runs:
+            fig, corner = figures.get(run, {}), run[1]
+            help_ = fig.get(f"g{g}_op_help")
+            if help_ is None or f"g{g}_pm_deg" not in fig:
+                body.append(f"| {g} | {corner} | no figure | | | | | | {ops.get((corner, g), 'no line on the .op')} |")
+                continue
+            near = re.search(r"from gain (\d+), then \w+: solved", ops.get((corner, g), ""))
+            near = f" {near[1]}" if near and int(help_) == 2 else ""
+            body.append(f"| {g} | {corner} | {fig[f'g{g}_crossover_khz']:.1f} | {fig[f'g{g}_pm_deg']:.1f} | "
+                        f"{margin(fig, g, '')} | {fig[f'g{g}_di_crossover_khz']:.1f} | {fig[f'g{g}_di_pm_deg']:.1f} | "
+                        f"{margin(fig, g, 'di_')} | {LG_OP[int(help_)]}{near} |")
+    broken, di = least_gain(figures, runs, ""), least_gain(figures, runs, "di_")
+    shown = lambda g: f"gain {g}" if g else "none of the gains run"
+    body += ["", f"**Least gain with PM >= {LG_PM:g} deg at every corner, of the gains {', '.join(map(str, LG_GAINS))}: "
+             f"{shown(broken)} (the stability bench's break; {shown(di)} by double injection).**", ""]
+    body += ["How each .op was found (the stability bench's solver first; what it returned where the checks refused it):", ""]
+    for g in LG_GAINS:
+        for run in runs:
+            body.append(f"- gain {g}, {run[1]}: {ops.get((run[1], g), 'no line on the .op')}")
+    missing = [f"gain {g} at {run[1]}" for g in LG_GAINS for run in runs if f"g{g}_pm_deg" not in figures.get(run, {})]
+    body += ["", ("No .op solved, so no figure, at: " + ", ".join(missing) + ".") if missing else
+             "Every point's .op passed the checks."]
+    for run in runs:
+        for line in other.get(run, []):
+            body.append(f"- {run[1]}: {line}")
+    return body + [""]
+
+
 def source_of(kind, text):
     """Which netlists the figures come from: front (the drawn core) is simulated from its extracted
     layout unless the run said --schematic; the other leaves have no layout."""
@@ -681,6 +771,8 @@ def main(kind, log, out):
                             "Each run one mismatch sample at typical (signoff's seeds), the offset bench's circuit run to 190 us. "
                             "A window is named by its start in us and holds four chopping periods; each move is the offset's "
                             "distance from the window 150-190 us, which the offset bench reads.", "150")
+    if kind == "least-gain":
+        body += least_gain_body(text)
     body += ["```"] + lines + ["```", ""]
     Path(out).write_text("\n".join(body))
 

@@ -1,0 +1,29 @@
+* gainnet_g: the stability_gain bench's networks at closed-loop gains 2, 5, 10 and 20, of the same
+* rhigh unit as the gain-100 network (runit and r9 of gainnet.spice, which the deck includes first):
+* the ratio is a count of identical units, so Rf/Rg = G - 1 at every corner (design review R8).
+* Gain 100 is gainnet itself; gain 1 (the follower) is a wire in the deck. Ports as gainnet's.
+.subckt gainnet_g2 out inn ref sub
+* Rf 1 unit, Rg 1 unit
+xrg inn ref sub runit
+xrf out inn sub runit
+.ends gainnet_g2
+.subckt gainnet_g5 out inn ref sub
+* Rf 4 units, Rg 1 unit
+xrg inn ref sub runit
+xf1 out m1 sub runit
+xf2 m1 m2 sub runit
+xf3 m2 m3 sub runit
+xf4 m3 inn sub runit
+.ends gainnet_g5
+.subckt gainnet_g10 out inn ref sub
+* Rf 9 units (one string of 9), Rg 1 unit
+xrg inn ref sub runit
+xf1 out inn sub r9
+.ends gainnet_g10
+.subckt gainnet_g20 out inn ref sub
+* Rf 19 units (two strings of 9 and one unit), Rg 1 unit
+xrg inn ref sub runit
+xf1 out m1 sub r9
+xf2 m1 m2 sub r9
+xf3 m2 inn sub runit
+.ends gainnet_g20

@@ -21,7 +21,7 @@ stands in `signoff/pending`.
 | vdda, vssa | 3.0–3.6 V | analog supply and ground (sg13_hv devices only) |
 | vddd, vssd | 1.08–1.32 V | the sequencer's kit standard cells (always on), with their own ground |
 | inp, inn | 0.5–1.6 V | inputs: the electrode drives inp, the feedback network inn |
-| out | 0.3 V to vdda − 0.3 V | output; high impedance in shutdown |
+| out | 0.3 V to vdda − 0.3 V | output; high impedance in shutdown. **Closed-loop gain ≥ 10** into 10 pF: of the gains 1, 2, 5, 10, 20 and 100, 10 is the least with PM ≥ 60° at every corner (66.5° at slow by the stability bench's break, 70.2° by double injection); gain 5 misses (46.6° / 57.6° at slow) and a follower oscillates (PM −26° / −17° at slow). Gains between 5 and 10 were not run (`make least-gain`, run X, `doc/least_gain.md`; R17, R27) |
 | en | vddd logic | enable; low is shutdown. **Power-up rule:** en must be low while vdda or vddd ramps, and may rise only once both are in range. The sequencer's flops are cleared by en low and have no other reset, so a power-up with en already high leaves them in any state (design review R22). Every bench keeps en low through the supplies' ramp |
 | clk | vddd logic, 200 kHz, duty 40–60 % | the sequencer divides it by two on its rising edges, so the chopping clock is 100 kHz at 50 % whatever clk's duty (R12) |
 | trim[3:0] | vddd logic, static | clock-amplitude code; 8 is the held code |
@@ -253,7 +253,7 @@ where their nets run inside the cell, not at its edge: the level above is not dr
 
 Tools this project needs, all on this machine's kind (`chip`): ngspice 45 with the kit's OSDI
 models, xschem, Icarus Verilog 13 (ngspice's d_cosim runs the sequencer through it), Magic and
-KLayout (the drawn core; KLayout also runs the kit's PCells for its resistors), Python 3 with
+KLayout (the drawn core; KLayout also runs the kit's PCells for its resistors), OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys (the sequencer's build), Python 3 with
 numpy and pytest (matplotlib for `tools/plots.py` only), GNU make, the kit ihp-sg13g2 under `$PDK_ROOT` — and **`signoff`**, the
 project's sign-off command. Only a last line of **SIGNOFF PASS** from `signoff run` is signed off;
 SIGNOFF OPEN means that everything that failed is on the pending list.
@@ -266,7 +266,7 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 - `signoff sim signoff/front.toml core --corner tt`: the drawn core alone, extracted (about 20 s).
 - `signoff sim signoff/gwalen.toml BENCH --corner tt`: one bench at one corner, while working.
 - `make trim-sweep`, `make iin-tolerance`, `make inn-trace`, `make iin-mc`, `make iin-mechanism`,
-  `make blocks`, `make r9-check`, `make crossings`, `make r1-check`, `make trim-ends`, `make iin-window`, `make offset-window`, `make model-records`: longer
+  `make blocks`, `make r9-check`, `make crossings`, `make r1-check`, `make trim-ends`, `make iin-window`, `make offset-window`, `make model-records`, `make seq-flow`, `make least-gain`: longer
   records, written to `doc/` (the Makefile's head lists what each holds). Rerun `make iin-mc` and `make iin-mechanism` whenever the input core changes.
 
 ## Layout of the repository
@@ -279,6 +279,8 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 | `benches/` | plain ngspice decks, their post scripts, the command benches (iin, trim, iin_mc, the input core alone, the trace) and the measurement code |
 | `benches/blocks/` | each block's own bench |
 | `rtl/` | the sequencer (SystemVerilog) |
+| `tb/` | the sequencer's self-checking bench and reset test (Icarus; the seq_tb bench, `benches/seq_tb.py`) |
+| `flow/` | the sequencer through the kit's stock OpenROAD flow: `config.mk`, `seq.sdc`, `run.sh` and its hooks (the seq_flow bench, `benches/seq_flow.py`) |
 | `model/` | the model (`gwalen.py`), fitted by the model bench (`benches/model.py`) |
 | `signoff/` | the configurations (`front.toml`, the drawn core; `gwalen.toml`, the whole IP), the locked limits (copied unchanged) and the pending list; `benches/crossings.toml` is the corner-crossings record's, outside CI |
 | `tests/` | unit tests; `tests/cases/` holds the inputs they read, `tests/faults/` the planted faults (patches applied to a copy by signoff) |

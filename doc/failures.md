@@ -316,3 +316,50 @@ Each entry: what failed, in which run, why, and what changed. Figures are from t
     demodulation also took phase B's half period for phase A (the window started at a B edge),
     which flipped the residual offset's sign; a unit test on a made-up waveform now holds the
     sign (tests/test_model.py).
+44. **The sequencer's first SDC left its ports untimed** (flow/seq.sdc, make seq-flow, this
+    work: check_setup listed 5 inputs with no input delay, 10 outputs with no output delay and
+    10 unconstrained endpoints). So en to bias_en and trim to trim_q were never timed, and the
+    flow's slack covered the register paths only. Fix: en and trim take clk with a zero input
+    delay only so that every port is constrained. A 20 ns bound with no clock latency replaces
+    that relation, with no hold check: en is asynchronous, and trim is static. Every output has
+    a budget for the level shifter after it (5 ns, min 0). The rows now judge the worse corner
+    over all paths (setup 14.09 ns, set by those bounds; register paths 4998.55 ns).
+45. **Hold at fast was 0.074 ns on sync1 to sync2** (flow with HOLD_SLACK_MARGIN 0.05, this
+    work). There is no logic between the synchroniser's two flops, and the flow's slack has
+    been seen to differ from sign-off's by up to 25 ps. Fix: HOLD_SLACK_MARGIN 0.1, so the flow
+    adds delay there: 0.117 ns after routing (make seq-flow, run W: doc/seq_flow.md).
+46. **The flow hung in synthesis under CI's environment** (benches/seq_flow.py, this work: no
+    output after "Executing ABC pass" for 240 s, with TERM unset and a long TMPDIR, as CI runs
+    it). Cause: yosys-abc stalls in that environment. Fix: flow/run.sh exports TMPDIR=/tmp, and
+    the bench makes the flow's work folder under /tmp, outside the project's tree.
+47. **The first floorplan's core was 99.8 x 94.5 um** (CORE_AREA 20 20 120 120): the rows are
+    3.78 um high and the sites 0.48 um wide, and a core under 100 um has no room for the
+    platform's power ring. Fix: die and core on the site grid, with a core of 100.32 x
+    102.06 um at least 20 um inside the die. CORE_UTILIZATION is not set, because the stock
+    floorplan refuses it beside the two areas; about 7 % of the core is used.
+48. **The reset test counted one unknown output on known outputs** (tb/seq_tb.sv, this work:
+    unknown_outputs = 1 at 177.5 us, every output printed 0 or 1). Cause: Icarus 13's
+    $isunknown misreads a concatenation (it gave 1 for {1'b0, 1'b1}). Fix: the test takes the
+    XOR of the concatenation, which is x whenever any bit is x or z.
+49. **Low-gain loops read unloaded** (make least-gain, this work: PM 10.1 deg at gain 2, tt, by
+    the stability bench's break, against 52.6 deg by double injection). Cause: the break moves
+    the network from out to net, so out drives its 10 pF alone; near crossover out's impedance
+    is comparable to a low-gain network (5 kOhm at gain 2), and the loop reads too much gain.
+    Fix: the record gives double injection (a voltage, then a current, injected at the same
+    point) beside the break. The two agree at gain 100 (87.7 against 87.8 deg at tt), and both
+    give 10 as the least stable gain.
+50. **The static .op at other gains had two kinds of wrong answer** (make least-gain, this
+    work). At slow (gains 1, 2, 20), ngspice's transient fallback ran after gmin and source
+    stepping failed. It never lets the 1 MH and 1 F of the break settle, and left net near
+    0 V with out at 2.94 V: no DC solution. At tt (gain 1) and fast (gains 1 and 2), gmin
+    stepping found a second, real DC state of the static fixture: out at 2.7-3.5 V, inn past
+    the input range, ga pulled against its 10 MOhm forcing. So R15's single operating point
+    does not hold for the static fixture at low gains. Which points fail moves with small
+    netlist details. Fix: Newton from a .nodeset of every node of the nearest gain solved at
+    the same corner, checked by the same equations and by the break's own DC equation (out =
+    net within 20 uV); CI's stability bench now has that break check too (0 uV at gain 100).
+51. **The first double-injection deck read PM 360 deg at gain 100, tt** (crossover 224 kHz;
+    slow and fast were right). It switched the injection path with a 1e-20 F capacitor into a
+    node tied to net by a 0 V source; the cause was not traced further. Fix: the injection
+    source sits in series with the break's inductor and only L and C values change, so the DC
+    circuit and its .op stay the same; the break then reads 87.679 deg, as CI's bench.
