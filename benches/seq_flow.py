@@ -229,7 +229,7 @@ def main():
     ap.add_argument("--out", help="folder for the copied reports (default $SIGNOFF_DIR)")
     ap.add_argument("--keep", action="store_true", help="keep the flow's work folder")
     ap.add_argument("--record", help="write the record page here")
-    ap.add_argument("--png", help="draw the routed layout here (tools/seq_layout_png.py)")
+    ap.add_argument("--png", help="draw the routed layout here (tools/layout_png.py)")
     args = ap.parse_args()
     out = args.out or os.environ.get("SIGNOFF_DIR")
     if not out:
@@ -283,8 +283,10 @@ def main():
             gds = flat / "results/6_final.gds"
             if not gds.is_file():
                 fail(f"missing {gds}")
-            draw = subprocess.run(["klayout", "-b", "-r", str(ROOT / "tools/seq_layout_png.py"),
-                                   "-rd", f"gds={gds}", "-rd", f"png={png}"],
+            lyp = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms/ihp-sg13g2/sg13g2.lyp"
+            draw = subprocess.run(["klayout", "-b", "-r", str(ROOT / "tools/layout_png.py"), "-rd", f"gds={gds}",
+                                   "-rd", f"png={png}", "-rd", f"lyp={lyp}", "-rd", "width=640", "-rd", "text=false",
+                                   "-rd", "max_bytes=100000"],
                                   capture_output=True, text=True)
             if draw.returncode or not png.is_file():
                 fail(f"klayout could not draw the layout:\n{draw.stdout}{draw.stderr}")

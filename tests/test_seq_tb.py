@@ -7,6 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -30,18 +32,19 @@ def test_product_prints_both_counts(tmp_path):
     assert "unknown_outputs = 0" in done.stdout.splitlines()
 
 
-def test_missing_rtl_fails(tmp_path):
-    root = copy_tree(tmp_path)
+def drop_rtl(root):
     (root / "rtl/seq.sv").unlink()
-    done = bench(root)
-    assert done.returncode != 0
-    assert "failures =" not in done.stdout
 
 
-def test_compile_error_fails(tmp_path):
-    root = copy_tree(tmp_path)
+def break_rtl(root):
     rtl = root / "rtl/seq.sv"
     rtl.write_text(rtl.read_text().replace("endmodule", ""))
+
+
+@pytest.mark.parametrize("spoil", [drop_rtl, break_rtl], ids=["missing file", "compile error"])
+def test_no_build_gives_no_count(tmp_path, spoil):
+    root = copy_tree(tmp_path)
+    spoil(root)
     done = bench(root)
     assert done.returncode != 0
     assert "failures =" not in done.stdout

@@ -1,6 +1,7 @@
-"""Draws a layout to a PNG with the kit's layer colours (KLayout in batch mode):
+"""Draws a layout to a PNG with a kit's layer colours (KLayout in batch mode):
   klayout -b -r tools/layout_png.py -rd gds=build/layout/front.gds -rd png=doc/img/front_layout.png
-The picture shows every layer of the flattened cell, as the kit's layer properties colour them."""
+Optional: -rd lyp=FILE (the kit's layer properties by default), -rd width=PX, -rd text=false,
+-rd max_bytes=N (a larger picture is refused). The picture shows every layer of the flattened cell."""
 import os
 import sys
 
@@ -9,9 +10,11 @@ import pya
 gds = globals().get("gds") or sys.exit("layout_png: give -rd gds=FILE")
 png = globals().get("png") or sys.exit("layout_png: give -rd png=FILE")
 width = int(globals().get("width", 900))
-lyp = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
-if not os.path.exists(gds):
-    sys.exit(f"layout_png: no layout {gds}")
+lyp = globals().get("lyp") or os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech",
+                                           "sg13g2.lyp")
+for path in (gds, lyp):
+    if not os.path.exists(path):
+        sys.exit(f"layout_png: no file {path}")
 
 view = pya.LayoutView()
 view.load_layout(gds)
@@ -19,9 +22,12 @@ view.load_layer_props(lyp)
 view.max_hier()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
-view.set_config("text-visible", "true")
+view.set_config("text-visible", globals().get("text", "true"))
 view.zoom_fit()
 box = view.active_cellview().cell.dbbox()
 height = max(200, int(width * box.height() / box.width()))
 view.save_image(png, width, height)
-print(f"layout_png: {png} ({width} x {height} px) from {gds}")
+size = os.path.getsize(png)
+if size > int(globals().get("max_bytes", size)):
+    sys.exit(f"layout_png: {png} is {size} bytes, over {max_bytes}")
+print(f"layout_png: {png} ({width} x {height} px, {size} bytes) from {gds}")
