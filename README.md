@@ -58,7 +58,7 @@ extracted core alone. The model row compares the model (fitted at each corner fr
 that its bench makes) with one whole-IP run; the model's own records are listed under "The
 model" below. The core is the second drawing:
 gb's feed from C2 moved away from the pair's gate runs (design review R36; `doc/failures.md`,
-entry 40). Runs, all on 2026-12-22:
+entry 40). Runs, on 2026-12-22 (K to U) and 2026-12-23 (V to X):
 
 - **P**: `bash .ci/run` on a fresh clone (commit 955efe6) with an empty HOME, which ran `make test`
   and so `signoff run` on `signoff/front.toml` (SIGNOFF PASS: DRC, LVS, extraction, core_iin, the
@@ -70,6 +70,16 @@ entry 40). Runs, all on 2026-12-22:
   325.9 CPU-min of ngspice, of which 34.4 for the model bench at its three corners. Every row that
   run P measured read the same figure in run U; the model row and the model's planted fault are
   run U's;
+- **V**: `bash .ci/run` on a fresh clone (commit fe03640, the sequencer's verification and flow)
+  with an empty HOME: SIGNOFF PASS on `signoff/front.toml`, SIGNOFF OPEN on `signoff/gwalen.toml`
+  (only the trim row open, out of reach), 2254 s on 8 cores, 337.0 CPU-min of ngspice, over the
+  architecture's 330 (listed in `signoff/pending`, ci_budget). The flow took 96 s of wall time
+  and Icarus 0.4 s. Every analog row read the same figure as in runs P and U. The five
+  sequencer rows and the planted logic fault are run V's;
+- **W**: `make seq-flow` (`doc/seq_flow.md`, `doc/img/seq_layout.png`, commit a004ec8): the
+  sequencer through the stock flow, each corner's slack;
+- **X**: `make least-gain` (`doc/least_gain.md`, `doc/img/loop_least_gain.png`, commit a99d705):
+  the stability loop at gains 1 to 100, three corners, on the extracted core;
 - **Q**: `make trim-sweep` (`doc/trim_sweep.md`) and **R**: `make iin-mc` (`doc/iin_mc.md`), on
   this drawing (commits 6ccc9f4 to bd8b8b7: the same circuit and iin deck as run P);
 - **S**: `make iin-window` (`doc/iin_window.md`) and `make offset-window` (`doc/offset_window.md`),
@@ -107,7 +117,11 @@ entry 40). Runs, all on 2026-12-22:
 | Bias start-up, en to within 5 % | ≤ 20 µs | 0.52 | 0.63 | 0.46 | extracted core | P |
 | Trim: committed code minus the code of least current (out of reach, R25) | 0 | 1 (unmet: code 7 reads 0.027 pA less than code 8, under the 0.1 pA resolution) | — | — | extracted core | P, Q |
 | Model against transistors, input current at 1.0 V, worse pin | ≤ 20 pA | 0.310 | 0.466 | 0.240 | model; extracted core | U |
-| Sequencer bench, reset test, flow (route, slack) | 0 / ≥ 0 | not built | | | | — |
+| Sequencer self-checking bench, failures (seq_bench; 2872 checks, clk at 40, 50 and 60 %) | 0 | 0 | — | — | RTL (Icarus) | V |
+| Sequencer reset test, outputs unknown (seq_reset; en low from time 0) | 0 | 0 | — | — | RTL (Icarus) | V |
+| Sequencer through the stock OpenROAD flow, routing violations (seq_route) | 0 | 0 | — | — | routed sequencer | V |
+| — worst setup slack, worse of slow and fast, 5 % derate (seq_setup; 4998.55 ns between registers) | ≥ 0 ns | 14.09 | — | — | routed sequencer | V |
+| — worst hold slack, worse of slow and fast, 5 % derate (seq_hold; at fast) | ≥ 0 ns | 0.117 | — | — | routed sequencer | V |
 
 What moved with the redrawing (run K, the first drawing, against run P, this one; tt / slow /
 fast where the row has three corners):
@@ -123,7 +137,8 @@ fast where the row has three corners):
 | Wake-up, en before a clk edge | 85.2 µs | 75.2 µs | as above |
 | Trim | no figure | 1 (unmet, out of reach) | the bench now prints its measured figure (R25) |
 
-The planted faults are caught (runs P and U, faults checks): the start-up fault (a start-up that
+The planted faults are caught (runs P, U and V, faults checks): the logic fault (run V: ready's
+compare one count early in `rtl/seq.sv`, ready at t0 + 115 µs) by seq_bench with 313 failures, the start-up fault (a start-up that
 never switches off) by the startup row at all three corners, the model's fault (run U: stage 2's
 Miller capacitor drawn 6.3 µm a side for 63 µm; PM −2.5 / −7.7 / 0.4° and the model's loop time
 constant 3.8 → 0.2 µs in `signoff sim` on the patched copy, this work) by the stability row at all
