@@ -77,7 +77,8 @@ $(BUILD)/rtl/seq.vvp: rtl/seq.sv
 	iverilog -g2012 -Wall -o $@ $<
 
 # The sequencer through the kit's stock OpenROAD flow, outside signoff: the same bench as the rows
-# seq_route, seq_setup and seq_hold, writing its record and the routed layout's picture (no GDS kept).
+# seq_route, seq_setup, seq_hold, seq_async, seq_die, seq_net_bench and seq_net_reset (the final netlist
+# in Icarus with the flow's SDF), writing its record and the routed layout's picture (no GDS kept).
 .PHONY: seq-flow
 seq-flow:
 	$(PYTHON) benches/seq_flow.py --out $(BUILD)/seq_flow --record doc/seq_flow.md --png doc/img/seq_layout.png

@@ -1,9 +1,12 @@
-"""Builds the wake-up sequencer with the kit's stock OpenROAD flow and prints its routing violations and worst slacks.
+"""Builds the wake-up sequencer with the kit's stock OpenROAD flow, prints its routing violations, worst
+slacks and die area, and runs the flow's final netlist through the sequencer's bench with its SDF at
+slow and at fast.
 
     python3 benches/seq_flow.py [--out DIR] [--keep] [--record doc/seq_flow.md] [--png doc/img/seq_layout.png]
 
-The flow works in a fresh folder outside the project's tree; the reports read here and the tails of
-the flow's logs are copied to $SIGNOFF_DIR, or to --out.
+The flow works in a fresh folder outside the project's tree, and so do the netlist's simulations (no
+netlist or SDF is kept); the reports read here, the tails of the flow's logs and Icarus's log are
+copied to $SIGNOFF_DIR, or to --out.
 """
 
 import argparse
@@ -18,9 +21,22 @@ import tempfile
 import time
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import seq_tb as tb  # noqa: E402  (the bench's build and run, shared with the RTL's bench)
+
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("slow", "fast")
 CHECKS = {"setup": "max", "hold": "min"}
+# Each corner's sections in 6_corners.rpt (flow/corners.tcl): (check, title).
+SECTIONS = (("setup", "reg to reg"), ("setup", "from registers"), ("setup", "async"),
+            ("setup", "async clear"), ("setup", "async gates"), ("setup", "all paths"),
+            ("hold", "reg to reg"), ("hold", "all paths"))
+ASYNC_INPUTS = re.compile(r"^(en|trim\[\d\])$")
+CLOCKED_OUTPUTS = ("chop_en", "chop_en_b", "ck", "ck_b", "ready")
+GATED_OUTPUTS = re.compile(r"^(bias_en|bias_en_b|trim_q\[\d\]|trim_q_b\[\d\])$")
+REGISTERS = ("sync1", "sync2", "run", "chop_en", "ck", "ready")
+# Icarus's choice from OpenSTA's (min::max) triples, which have no typical value: each corner's extreme.
+PICK = {"slow": "-Tmax", "fast": "-Tmin"}
 NUMBER = r"-?\d+(?:\.\d+)?(?:[eE][+-]?\d+)?"
 DERATE = ("set_timing_derate -early 0.9500", "set_timing_derate -late 1.0500")
 COPIED = ["reports/5_route_drc.rpt", "reports/6_finish.rpt", "reports/6_corners.rpt",
@@ -29,8 +45,7 @@ COPIED = ["reports/5_route_drc.rpt", "reports/6_finish.rpt", "reports/6_corners.
 TAIL = 40  # lines of each log kept
 
 
-class Failed(Exception):
-    pass
+Failed = tb.Failed
 
 
 def fail(msg):
@@ -95,27 +110,41 @@ def route_violations(work):
 
 
 def corner_slacks(work):
-    """{(corner, check): {"reg": path, "all": path}} from the flow's own per-corner report."""
+    """{(corner, check, title): worst path} from the flow's own per-corner report, each section's
+    paths checked for their corner, kind and ends."""
     text = read(work / "reports/6_corners.rpt")
     if "=== end" not in text:
         fail("6_corners.rpt stops early")
+    if not re.search(r"^Reset-to-Q arcs enabled: 1$", text, re.M):
+        fail("6_corners.rpt: the reset-to-Q arcs were not enabled")
     secs = sections(text, "=== ")
     found = {}
     for corner in CORNERS:
-        for check, side in CHECKS.items():
-            entry = {}
-            for scope, title in (("reg", "reg to reg"), ("all", "all paths")):
-                key = f"{corner} {check} {title}"
-                if key not in secs:
-                    fail(f"6_corners.rpt has no section '{key}'")
-                got = paths(secs[key])
-                if not got:
-                    fail(f"6_corners.rpt: no path for '{key}' (corner {corner} not found)")
-                for c, kind, *_ in got:
-                    if c != corner or kind != side:
-                        fail(f"6_corners.rpt: '{key}' holds a {kind} path at corner {c}")
-                entry[scope] = min(got, key=lambda p: p[4])
-            found[(corner, check)] = entry
+        for check, title in SECTIONS:
+            key = f"{corner} {check} {title}"
+            if key not in secs:
+                fail(f"6_corners.rpt has no section '{key}'")
+            got = paths(secs[key])
+            if not got:
+                fail(f"6_corners.rpt: no path for '{key}'")
+            for c, kind, start, end, _ in got:
+                if c != corner or kind != CHECKS[check]:
+                    fail(f"6_corners.rpt: '{key}' holds a {kind} path at corner {c}")
+                if title.startswith("async") and not ASYNC_INPUTS.match(start):
+                    fail(f"6_corners.rpt: '{key}' holds a path from {start}")
+                if title == "async clear" and (start != "en" or end not in CLOCKED_OUTPUTS):
+                    fail(f"6_corners.rpt: '{key}' holds a path from {start} to {end}, not a clear path")
+                if title == "async gates" and not GATED_OUTPUTS.match(end):
+                    fail(f"6_corners.rpt: '{key}' holds a path to {end}")
+                if title in ("reg to reg", "from registers") and ASYNC_INPUTS.match(start):
+                    fail(f"6_corners.rpt: '{key}' holds a path from the input {start}")
+            found[(corner, check, title)] = min(got, key=lambda p: p[4])
+        worst = lambda title: found[(corner, "setup", title)][4]
+        if worst("async") > min(worst("async clear"), worst("async gates")) + 0.00005:
+            fail(f"6_corners.rpt: at {corner} the async section misses a clear or gate path")
+        if abs(worst("all paths") - min(worst("from registers"), worst("async"))) > 0.00005:
+            fail(f"6_corners.rpt: at {corner} the worst setup path over all paths is neither from a "
+                 "register nor from en or trim")
     return found
 
 
@@ -130,7 +159,7 @@ def finish_check(work, slacks):
         if len(got) != 1:
             fail(f"6_finish.rpt: '{key}' holds {len(got)} paths")
         corner, _, _, _, slack = got[0]
-        worst = min(slacks[(c, check)]["reg"][4] for c in CORNERS)
+        worst = min(slacks[(c, check, "reg to reg")][4] for c in CORNERS)
         if abs(worst - slack) > 0.0051:
             fail(f"6_finish.rpt gives {check} slack {slack} ns reg to reg, 6_corners.rpt {worst} ns")
         if corner not in CORNERS:
@@ -140,12 +169,94 @@ def finish_check(work, slacks):
         key = f"finish__timing__{check}__ws"
         if key not in metrics:
             fail(f"6_report.json has no {key}")
-        worst = min(slacks[(c, check)]["all"][4] for c in CORNERS)
+        worst = min(slacks[(c, check, "all paths")][4] for c in CORNERS)
         if abs(worst - float(metrics[key])) > 0.001:
             fail(f"6_report.json gives {key} {metrics[key]}, 6_corners.rpt {worst} ns")
+    for key in ("finish__design__die__area", "finish__design__core__area",
+                "finish__design__instance__count__stdcell", "finish__design__instance__area__stdcell"):
+        if not isinstance(metrics.get(key), (int, float)) or metrics[key] <= 0:
+            fail(f"6_report.json has no positive {key}")
     if int(metrics.get("finish__flow__errors__count", 1)) != 0:
         fail("the flow's final step counted errors")
     return metrics
+
+
+def flop_probes(netlist, params):
+    """seq_flops.svh for the bench: each of the design's flops by its Q pin in the netlist, found by
+    the register name that the flow keeps before '$' in the instance's name."""
+    width = (params["N_BIAS"] + params["N_STATIC"] + params["N_READY"]).bit_length()  # $clog2(NCNT + 1)
+    wanted = {name: f"q_{name}" for name in REGISTERS}
+    wanted.update({f"cnt[{i}]": f"q_cnt[{i}]" for i in range(width)})
+    found = {}
+    for cell, inst, pins in re.findall(r"^\s*(sg13g2_\w+)\s+(\\\S+|[A-Za-z_]\w*)\s*\((.*?)\);", netlist, re.M | re.S):
+        if not re.match(r"sg13g2_(s?df|dl[hl])", cell):
+            continue
+        name = inst.lstrip("\\").split("$")[0]
+        if name not in wanted:
+            fail(f"the netlist holds a flop or latch {inst} ({cell}) that is none of the design's registers")
+        if name in found:
+            fail(f"the netlist holds two flops for {name}")
+        if not re.search(r"\.Q\s*\(", pins):
+            fail(f"the netlist's flop {inst} has no Q pin connected")
+        found[name] = inst
+    missing = [name for name in wanted if name not in found]
+    if missing:
+        fail(f"the netlist keeps no flop for {', '.join(missing)}")
+    ref = lambda inst: f"dut.{inst} .Q" if inst.startswith("\\") else f"dut.{inst}.Q"
+    return "".join(f"assign {wanted[name]} = {ref(found[name])};\n" for name in wanted)
+
+
+def sdf_for_icarus(text):
+    """OpenSTA's SDF as Icarus reads it, and the number of lines changed. OpenSTA writes a COND's
+    AND and OR as & and |, which Icarus's SDF parser lacks (it takes && and ||): one such line
+    voids the whole file. Icarus ignores COND entries anyway, and keeps the unconditional IOPATH
+    that OpenSTA writes beside each; nothing else is changed."""
+    if not text.lstrip().startswith("(DELAYFILE") or "(CELL" not in text:
+        fail("the SDF holds no DELAYFILE with cells")
+    lines, edits = [], 0
+    for line in text.splitlines(keepends=True):
+        if "(COND" in line:
+            fixed = re.sub(r"(?<![&|])([&|])(?![&|])", r"\1\1", line)
+            edits += fixed != line
+            line = fixed
+        lines.append(line)
+    return "".join(lines), edits
+
+
+def cell_models():
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        fail("PDK_ROOT is not set: the kit's cell models can't be found")
+    folder = Path(pdk) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
+    return [folder / "sg13g2_stdcell.v", folder / "sg13g2_udp.v"]
+
+
+def netlist_runs(flat, sim):
+    """The bench and reset test on the final netlist with each corner's SDF: {corner: (counts,
+    largest clk-to-output delay in ns, SDF lines changed)}."""
+    netlist = flat / "results/6_final.v"
+    text = read(netlist)
+    params = tb.design_parameters(read(tb.RTL))
+    sim.mkdir(parents=True, exist_ok=True)
+    (sim / "seq_flops.svh").write_text(flop_probes(text, params))
+    log = sim / "icarus.log"
+    log.write_text("")
+    found = {}
+    for corner in CORNERS:
+        sdf, edits = sdf_for_icarus(read(flat / f"results/6_final_{corner}.sdf"))
+        (sim / f"seq_{corner}.sdf").write_text(sdf)
+        vvp = sim / f"seq_net_{corner}.vvp"
+        # -ginterconnect: the SDF's wire delays have no place in Icarus without it.
+        tb.build(vvp, [tb.TB, netlist, *cell_models()], log, params,
+                 flags=["-gspecify", "-ginterconnect", PICK[corner]], defines=["NETLIST"], incdirs=[sim])
+        out = tb.simulate(vvp, log, [f"+sdf={sim / f'seq_{corner}.sdf'}"])
+        counts = tb.counts(out)
+        delay = tb.clk_to_out_ns(out)
+        if delay < 0.05 and counts["failures"] == 0:
+            fail(f"the netlist at {corner}: outputs rose {delay} ns after clk, so no SDF delay was applied")
+        tb.echo(f"netlist {corner}", out)
+        found[corner] = (counts, delay, edits)
+    return found
 
 
 def git_commit():
@@ -153,18 +264,20 @@ def git_commit():
                           capture_output=True, text=True)
     if head.returncode:
         fail("git rev-parse failed")
-    dirty = subprocess.run(["git", "status", "--porcelain", "--", "rtl/seq.sv", "flow",
-                            "benches/seq_flow.py"], cwd=ROOT, capture_output=True, text=True)
-    return head.stdout.strip() + (" with uncommitted changes to the flow's sources"
+    dirty = subprocess.run(["git", "status", "--porcelain", "--", "rtl/seq.sv", "flow", "tb/seq_tb.sv",
+                            "benches/seq_flow.py", "benches/seq_tb.py"], cwd=ROOT, capture_output=True, text=True)
+    return head.stdout.strip() + (" with uncommitted changes to the flow's or the bench's sources"
                                   if dirty.stdout.strip() else "")
 
 
-def copy_out(work, out, runlog):
+def copy_out(work, out, runlog, sim=None):
     out.mkdir(parents=True, exist_ok=True)
     for rel in COPIED:
         src = work / rel
         if src.is_file():
             shutil.copy2(src, out / src.name)
+    if sim and (sim / "icarus.log").is_file():
+        shutil.copy2(sim / "icarus.log", out / "netlist_icarus.log")
     with open(out / "seq_flow_logs.txt", "w") as f:
         for log in sorted((work / "logs").glob("*.log")):
             lines = log.read_text(errors="replace").splitlines()
@@ -176,19 +289,28 @@ def copy_out(work, out, runlog):
 
 def versions():
     found = []
-    for tool, flag in (("openroad", "-version"), ("yosys", "-V")):
+    for tool, flag in (("openroad", "-version"), ("yosys", "-V"), ("iverilog", "-V")):
         run = subprocess.run([tool, flag], capture_output=True, text=True)
         if run.returncode or not run.stdout.strip():
             fail(f"{tool} {flag} failed")
         line = run.stdout.strip().splitlines()[0]
-        found.append(line if line.lower().startswith(tool) else f"{tool} {line}")
+        found.append(line if line.lower().startswith(tool) or tool == "iverilog" else f"{tool} {line}")
     return ", ".join(found)
 
 
-def record(path, cmd, stamp, commit, seconds, violations, slacks, metrics, png):
-    row = lambda c: (f"| {c} | {slacks[(c, 'setup')]['reg'][4]:.4f} | {slacks[(c, 'hold')]['reg'][4]:.4f} "
-                     f"| {slacks[(c, 'setup')]['all'][4]:.4f} | {slacks[(c, 'hold')]['all'][4]:.4f} |")
-    path_of = lambda c, k: f"`{slacks[(c, k)]['reg'][2]}` to `{slacks[(c, k)]['reg'][3]}`"
+def record(path, cmd, stamp, commit, seconds, sim_seconds, violations, slacks, metrics, nets, png):
+    config = read(ROOT / "flow/config.mk")
+    floorplan = [re.search(rf"^export {key}\s*=\s*(\S+)", config, re.M) for key in ("CORE_UTILIZATION", "CORE_MARGIN")]
+    if not all(floorplan):
+        fail("flow/config.mk sets no CORE_UTILIZATION or CORE_MARGIN")
+    floorplan = [m.group(1) for m in floorplan]
+    worst = lambda c, check, title: f"{slacks[(c, check, title)][4]:.4f}"
+    row = lambda c: (f"| {c} | {worst(c, 'setup', 'reg to reg')} | {worst(c, 'setup', 'from registers')} "
+                     f"| {worst(c, 'setup', 'async')} | {worst(c, 'hold', 'reg to reg')} "
+                     f"| {worst(c, 'hold', 'all paths')} |")
+    ends = lambda c, check, title: f"`{slacks[(c, check, title)][2]}` to `{slacks[(c, check, title)][3]}`"
+    net_row = lambda c: (f"| {c} | {nets[c][0]['failures']} | {nets[c][0]['unknown_outputs']} "
+                         f"| {nets[c][1]:.4f} | {nets[c][2]} |")
     lines = [
         "# The wake-up sequencer through the kit's stock OpenROAD flow",
         "",
@@ -197,16 +319,32 @@ def record(path, cmd, stamp, commit, seconds, violations, slacks, metrics, png):
         "",
         "The flow (OpenROAD-flow-scripts, platform ihp-sg13g2) builds `rtl/seq.sv` with `flow/config.mk`",
         "and the constraints `flow/seq.sdc`: clk at 200 kHz, slow (1.08 V, 125 C) and fast (1.32 V, -40 C)",
-        "corners in one session, a 5 % derate early and late, parasitics extracted after routing.",
-        "Slacks in ns, each corner's worst; the rows judge the worse corner over all paths.",
+        "corners in one session, a 5 % derate early and late, parasitics extracted after routing, reset-to-Q",
+        f"arcs timed. It is floorplanned as a macro inside the IP: the core sized by CORE_UTILIZATION {floorplan[0]}",
+        f"with a {floorplan[1]} um margin, Metal1 rails and Metal4 straps as its power pins (`flow/pdn.tcl`), no",
+        "TopMetal ring.",
         "",
-        "| corner | setup, reg to reg | hold, reg to reg | setup, all paths | hold, all paths |",
-        "|---|---|---|---|---|",
+        "Slacks in ns, each corner's worst; the rows judge the worse corner.",
+        "",
+        "| corner | setup, reg to reg | setup, from registers (rows: setup) | en and trim, 20 ns bound (row: async) "
+        "| hold, reg to reg | hold, all paths (row: hold) |",
+        "|---|---|---|---|---|---|",
         row("slow"),
         row("fast"),
         "",
-        "All paths adds the bounds on en and trim (20 ns, no clock relation) and the outputs' budgets.",
-        f"Worst register paths: setup {path_of('slow', 'setup')} (slow), hold {path_of('fast', 'hold')} (fast).",
+        "From registers: to registers and to the clocked outputs (chop_en, ck, ready and their complements,",
+        "5 ns budget outside). En and trim: every path from them against their 20 ns bound, en's clears",
+        "through the flops to the clocked outputs and bias_en and trim_q through gates (no clk relation).",
+        f"Worst paths at slow: setup {ends('slow', 'setup', 'from registers')}, "
+        f"en and trim {ends('slow', 'setup', 'async')}; hold at fast {ends('fast', 'hold', 'all paths')}.",
+        "",
+        "The final netlist through the sequencer's bench and reset test (`tb/seq_tb.sv`, Icarus with the",
+        "kit's cell models and the flow's SDF of each corner, written by OpenSTA from the final database):",
+        "",
+        "| corner | failures | unknown outputs | largest clk to output (ns) | SDF lines changed for Icarus |",
+        "|---|---|---|---|---|",
+        net_row("slow"),
+        net_row("fast"),
         "",
         "| figure | value |",
         "|---|---|",
@@ -216,6 +354,7 @@ def record(path, cmd, stamp, commit, seconds, violations, slacks, metrics, png):
         f"| core area | {float(metrics['finish__design__core__area']):.1f} um2 |",
         f"| die area | {float(metrics['finish__design__die__area']):.1f} um2 |",
         f"| flow wall time (2 threads) | {seconds:.0f} s |",
+        f"| netlist simulations' wall time (Icarus, both corners) | {sim_seconds:.1f} s |",
         "",
     ]
     if png:
@@ -239,20 +378,20 @@ def main():
     # Outside the tree, on a short path (yosys-abc).
     home = Path(tempfile.mkdtemp(prefix="seq_flow.", dir="/tmp"))
     work = home / "work"
+    sim = home / "netsim"
     design = Path("ihp-sg13g2/seq/base")
     runlog = home / "make.log"
     status = 1
+    flat = home / "flat"  # reports/, logs/, results/ of this design
     try:
         t0 = time.monotonic()
         with open(runlog, "w") as log:
             rc = subprocess.run(["bash", str(ROOT / "flow/run.sh"), str(work)], cwd=ROOT,
                                 stdout=log, stderr=subprocess.STDOUT).returncode
         seconds = time.monotonic() - t0
-        flat = home / "flat"  # reports/, logs/, results/ of this design
         flat.mkdir()
         for kind in ("reports", "logs", "results"):
             (flat / kind).symlink_to(work / kind / design)
-        copy_out(flat, out, runlog)
         print(f"seq_flow: flow/run.sh took {seconds:.0f} s, make exited with {rc}; work folder {work}")
         if rc:
             tail = runlog.read_text(errors="replace").splitlines()[-15:]
@@ -263,21 +402,36 @@ def main():
         violations = route_violations(flat)
         slacks = corner_slacks(flat)
         metrics = finish_check(flat, slacks)
-        for check in CHECKS:
-            for c in CORNERS:
-                reg, every = slacks[(c, check)]["reg"], slacks[(c, check)]["all"]
-                print(f"seq_flow: {check} at {c}: {reg[4]:.4f} ns reg to reg ({reg[2]} to {reg[3]}); "
-                      f"{every[4]:.4f} ns over all paths ({every[2]} to {every[3]})")
+        t1 = time.monotonic()
+        nets = netlist_runs(flat, sim)
+        sim_seconds = time.monotonic() - t1
+        for c in CORNERS:
+            for check, title in SECTIONS:
+                p = slacks[(c, check, title)]
+                print(f"seq_flow: {check} at {c}, {title}: {p[4]:.4f} ns ({p[2]} to {p[3]})")
+        for c in CORNERS:
+            counts, delay, edits = nets[c]
+            print(f"seq_flow: netlist at {c}: failures {counts['failures']}, unknown outputs "
+                  f"{counts['unknown_outputs']}, outputs at most {delay:.4f} ns after clk, {edits} SDF lines "
+                  "changed for Icarus")
         print(f"seq_flow: core {float(metrics['finish__design__core__area']):.1f} um2, "
-              f"die {float(metrics['finish__design__die__area']):.1f} um2; reports in {out}")
-        # The design's worst slack: every constrained path, the ports' bounds and budgets included.
-        setup = min(slacks[(c, "setup")]["all"][4] for c in CORNERS)
-        hold = min(slacks[(c, "hold")]["all"][4] for c in CORNERS)
+              f"die {float(metrics['finish__design__die__area']):.1f} um2; Icarus took {sim_seconds:.1f} s; "
+              f"reports in {out}")
+        # Setup from the registers (to registers and clocked outputs); en and trim against their bound.
+        setup = min(slacks[(c, "setup", "from registers")][4] for c in CORNERS)
+        hold = min(slacks[(c, "hold", "all paths")][4] for c in CORNERS)
+        async_ = min(slacks[(c, "setup", "async")][4] for c in CORNERS)
         print(f"route_violations = {violations}")
         print(f"setup_slack_ns = {setup:.4f}")
         print(f"hold_slack_ns = {hold:.4f}")
+        print(f"async_slack_ns = {async_:.4f}")
+        print(f"die_area_um2 = {float(metrics['finish__design__die__area']):.2f}")
         print(f"cells = {int(metrics['finish__design__instance__count__stdcell'])}")
         print(f"area_um2 = {float(metrics['finish__design__instance__area__stdcell']):.2f}")
+        for name in tb.FIGURES:
+            print(f"net_{name} = {max(nets[c][0][name] for c in CORNERS)}")
+            for c in CORNERS:
+                print(f"net_{name}_{c} = {nets[c][0][name]}")
         png = Path(args.png).resolve() if args.png else None
         if png:
             gds = flat / "results/6_final.gds"
@@ -285,22 +439,26 @@ def main():
                 fail(f"missing {gds}")
             lyp = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms/ihp-sg13g2/sg13g2.lyp"
             draw = subprocess.run(["klayout", "-b", "-r", str(ROOT / "tools/layout_png.py"), "-rd", f"gds={gds}",
-                                   "-rd", f"png={png}", "-rd", f"lyp={lyp}", "-rd", "width=640", "-rd", "text=false",
+                                   "-rd", f"png={png}", "-rd", f"lyp={lyp}", "-rd", "width=400", "-rd", "text=false",
                                    "-rd", "max_bytes=100000"],
                                   capture_output=True, text=True)
-            if draw.returncode or not png.is_file():
+            # klayout exits with 0 where the script refuses an oversized picture: its last line tells.
+            drawn = re.search(r"^layout_png: .* bytes\) from ", draw.stdout, re.M)
+            if draw.returncode or not png.is_file() or not drawn:
                 fail(f"klayout could not draw the layout:\n{draw.stdout}{draw.stderr}")
             print(draw.stdout.strip())
         if args.record:
             cmd = "python3 benches/seq_flow.py " + " ".join(sys.argv[1:])
             stamp = datetime.datetime.now().strftime("%Y-%m-%d %H:%M")
-            record(Path(args.record).resolve(), cmd, stamp, git_commit(), seconds, violations,
-                   slacks, metrics, png)
+            record(Path(args.record).resolve(), cmd, stamp, git_commit(), seconds, sim_seconds, violations,
+                   slacks, metrics, nets, png)
             print(f"seq_flow: wrote {args.record}")
         status = 0
     except Failed as e:
         print(f"seq_flow: FAILED: {e}", file=sys.stderr)
     finally:
+        if flat.is_dir():
+            copy_out(flat, out, runlog, sim)
         if args.keep:
             print(f"seq_flow: kept {home}")
         else:

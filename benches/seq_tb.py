@@ -1,8 +1,10 @@
-"""The sequencer's self-checking bench and reset test (tb/seq_tb.sv) in Icarus.
+"""The sequencer's self-checking bench and reset test (tb/seq_tb.sv) in Icarus, on the RTL.
 
-Builds tb/seq_tb.sv with rtl/seq.sv, runs it, and prints its two counts. A compile error, a
-missing file, a run that does not reach the bench's last line, or a count printed other than once
-is a failure (exit 1), never a zero.
+Builds tb/seq_tb.sv with rtl/seq.sv for each parameter set (the design's defaults, and N_READY 20),
+runs it, and prints each set's two counts and their sums. A compile error, a missing file, a run
+that does not reach the bench's last line, or a count printed other than once is a failure
+(exit 1), never a zero. benches/seq_flow.py runs the same bench on the flow's netlist through
+build() and simulate().
 """
 
 import os
@@ -13,16 +15,88 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = [ROOT / "tb" / "seq_tb.sv", ROOT / "rtl" / "seq.sv"]
+TB = ROOT / "tb" / "seq_tb.sv"
+RTL = ROOT / "rtl" / "seq.sv"
+PARAMETERS = ("N_BIAS", "N_STATIC", "N_READY")
 FIGURES = ("failures", "unknown_outputs")
+# The second set: a retuned ready count (design review R37, R45).
+SETS = (("default", {}), ("n_ready_20", {"N_READY": 20}))
+
+
+class Failed(Exception):
+    pass
+
+
+def design_parameters(text):
+    """The design's default counts, {name: int}, from rtl/seq.sv's parameter list."""
+    found = {}
+    for name in PARAMETERS:
+        values = re.findall(rf"^\s*parameter\s+int\s+{name}\s*=\s*(\d+)\b", text, re.M)
+        if len(values) != 1:
+            raise Failed(f"rtl/seq.sv: parameter {name} found {len(values)} times, not once")
+        found[name] = int(values[0])
+    return found
+
+
+def counts(stdout):
+    """{figure: int} from one run of the bench; a run that stopped early or a count printed other
+    than once raises."""
+    if not re.search(r"^seq_tb: end$", stdout, re.M):
+        raise Failed("the bench stopped before its end")
+    found = {}
+    for name in FIGURES:
+        values = re.findall(rf"^{name} = (\d+)$", stdout, re.M)
+        if len(values) != 1:
+            raise Failed(f"'{name} = N' printed {len(values)} times, not once")
+        found[name] = int(values[0])
+    return found
+
+
+def clk_to_out_ns(stdout):
+    """The largest delay from a clk edge to chop_en, ck or ready in the directed sequences, ns."""
+    values = re.findall(r"^seq_tb: duty \d+ %: outputs rose (-?[\d.]+), (-?[\d.]+), (-?[\d.]+) ns after their clk edges$",
+                        stdout, re.M)
+    if not values:
+        raise Failed("the bench printed no clk-to-output delay")
+    return max(float(v) for row in values for v in row)
 
 
 def run(cmd, log):
     """Run cmd, append its output to log; the completed process."""
-    done = subprocess.run(cmd, capture_output=True, text=True)
+    done = subprocess.run([str(c) for c in cmd], capture_output=True, text=True)
     with open(log, "a") as f:
         f.write(f"$ {' '.join(map(str, cmd))}\n{done.stdout}{done.stderr}")
     return done
+
+
+def build(vvp, sources, log, params, flags=(), defines=(), incdirs=()):
+    """Compile the bench with the given parameters into vvp."""
+    for src in sources:
+        if not Path(src).is_file():
+            raise Failed(f"{src} is missing")
+    cmd = ["iverilog", "-g2012", *flags, "-s", "seq_tb", *(f"-Pseq_tb.{k}={v}" for k, v in params.items()),
+           *(f"-D{d}" for d in defines), *(f"-I{i}" for i in incdirs), "-o", vvp, *sources]
+    done = run(cmd, log)
+    if done.returncode != 0 or not Path(vvp).is_file():
+        raise Failed(f"Icarus could not build the bench:\n{done.stdout}{done.stderr}"[-3000:])
+
+
+def simulate(vvp, log, plusargs=()):
+    """Run the compiled bench; its output. An SDF the annotator could not read fails the run."""
+    done = run(["vvp", "-n", vvp, *plusargs], log)
+    if done.returncode != 0:
+        raise Failed(f"vvp exited with {done.returncode}:\n{done.stderr[-2000:]}")
+    bad = [line for line in done.stdout.splitlines() if line.startswith(("SDF ERROR", "Error:"))]
+    if bad:
+        raise Failed("the annotator refused the SDF:\n" + "\n".join(bad[:10]))
+    return done.stdout
+
+
+def echo(tag, stdout):
+    """The bench's own lines, tagged; its figure lines are left to the caller."""
+    for line in stdout.splitlines():
+        if line.startswith("seq_tb: ") and " = " not in line:
+            print(f"[{tag}] {line}")
 
 
 def main():
@@ -30,25 +104,27 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
     log = work / "icarus.log"
     log.write_text("")
-    for src in SOURCES:
-        if not src.is_file():
-            sys.exit(f"seq_tb: {src.relative_to(ROOT)} is missing")
     start = time.monotonic()
-    vvp = work / "seq_tb.vvp"
-    built = run(["iverilog", "-g2012", "-Wall", "-s", "seq_tb", "-o", str(vvp), *map(str, SOURCES)], log)
-    if built.returncode != 0 or not vvp.is_file():
-        sys.stderr.write(built.stdout + built.stderr)
-        sys.exit("seq_tb: Icarus could not build the bench")
-    sim = run(["vvp", "-n", str(vvp)], log)
-    print(sim.stdout, end="")
-    if sim.returncode != 0 or not re.search(r"^seq_tb: end$", sim.stdout, re.M):
-        sys.stderr.write(sim.stderr)
-        sys.exit("seq_tb: the bench stopped before its end")
+    try:
+        defaults = design_parameters(RTL.read_text() if RTL.is_file() else "")
+        totals = dict.fromkeys(FIGURES, 0)
+        lines = []
+        for tag, change in SETS:
+            params = {**defaults, **change}
+            vvp = work / f"seq_tb_{tag}.vvp"
+            build(vvp, [TB, RTL], log, params, flags=["-Wall"])
+            out = simulate(vvp, log)
+            got = counts(out)
+            echo(tag, out)
+            for name in FIGURES:
+                totals[name] += got[name]
+                lines.append(f"{name}_{tag} = {got[name]}")
+    except Failed as e:
+        sys.exit(f"seq_tb: {e}")
+    print("\n".join(lines))
     for name in FIGURES:
-        found = re.findall(rf"^{name} = (\d+)$", sim.stdout, re.M)
-        if len(found) != 1:
-            sys.exit(f"seq_tb: '{name} = N' printed {len(found)} times, not once")
-    print(f"seq_tb: Icarus built and ran the bench in {time.monotonic() - start:.2f} s")
+        print(f"{name} = {totals[name]}")
+    print(f"seq_tb: Icarus built and ran the bench {len(SETS)} times in {time.monotonic() - start:.2f} s")
 
 
 if __name__ == "__main__":

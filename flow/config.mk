@@ -17,11 +17,12 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 # Hold repaired to 0.1 ns: sign-off's own extraction has differed from the flow's by up to 25 ps.
 export HOLD_SLACK_MARGIN = 0.1
 
-# A core of 100 x 102 um on the site grid (0.48 x 3.78 um), 20 um or more inside the die: room for
-# the platform's TopMetal ring (4.5 + 5 + 2 + 5 um). Both areas exclude CORE_UTILIZATION: the
-# floorplan takes one method only (about 7 % of the core is used).
-export DIE_AREA  = 0 0 140.64 147.42
-export CORE_AREA = 20.16 22.68 120.48 124.74
+# A macro inside the IP: the core sized by utilisation with a small margin for the pins, and a grid
+# of its own (pdn.tcl: Metal1 rails, Metal4 straps as its pins, no TopMetal ring).
+export CORE_UTILIZATION  = 45
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN       = 1.0
+export PDN_TCL           = $(SEQ_FLOW)/pdn.tcl
 export PLACE_DENSITY = 0.6
 
 # Liberty's fanout limit of 8 binds the clock tree too; the root needs a buffer distance.
@@ -38,5 +39,7 @@ export FASTROUTE_TCL = $(SEQ_FLOW)/fastroute.tcl
 # Fill cells only: no decap cells among them (signoff's closing notes, ihp-sg13g2).
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
-# Slack of each corner, written after the flow's own final report.
+# Reset-to-Q arcs timed in every final report (final_pre.tcl); each corner's slack and SDF written
+# after the flow's own final report (corners.tcl).
+export PRE_FINAL_REPORT_TCL  = $(SEQ_FLOW)/final_pre.tcl
 export POST_FINAL_REPORT_TCL = $(SEQ_FLOW)/corners.tcl

@@ -39,6 +39,12 @@ module seq #(
     output logic       ready
 );
 
+    // N_BIAS 0 would never raise chop_en. $error with one string in a generate block: an
+    // elaboration task that both Icarus (no formatted arguments there) and slang stop on.
+    if (N_BIAS < 1) begin : g_n_bias_check
+        $error("seq: N_BIAS must be 1 or more");
+    end
+
     localparam int NRUN = N_BIAS + N_STATIC;  // count at which the chopping clock starts
     localparam int NCNT = NRUN + N_READY;     // count at which the sequence ends
     localparam int CW   = $clog2(NCNT + 1);
@@ -57,9 +63,15 @@ module seq #(
     assign trim_q   = trim & {4{en}};
     assign trim_q_b = ~trim_q;
 
+    // en as the flops' clear. The cells clear on its level, an event control only on its edge:
+    // always_comb runs once at time zero, after the flops' process has started, so en held low
+    // from time 0 clears them in simulation too. The same net in synthesis.
+    logic clr_n;
+    always_comb clr_n = en;
+
     // Synchroniser, counter and clock divider, all on clk's rising edge and cleared by en low.
-    always_ff @(posedge clk or negedge en) begin
-        if (!en) begin
+    always_ff @(posedge clk or negedge clr_n) begin
+        if (!clr_n) begin
             sync1   <= 1'b0;
             sync2   <= 1'b0;
             cnt     <= '0;

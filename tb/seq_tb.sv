@@ -1,33 +1,78 @@
 `timescale 1ns/1ps
-// Self-checking bench of the wake-up sequencer against a reference model of the sequence.
-module seq_tb;
+// Self-checking bench of the wake-up sequencer against a reference model of the sequence, on the
+// RTL or (NETLIST defined) on the flow's netlist with the kit's cell models and, given +sdf=FILE,
+// the flow's delays. The netlist has no parameters: the bench is given the ones it was built with.
+module seq_tb #(
+    parameter int N_BIAS   = 2,
+    parameter int N_STATIC = 8,
+    parameter int N_READY  = 12
+);
 
     localparam real T = 5000.0;  // clk period, ns (200 kHz)
-    // Recovery window of en's release around a clk edge, ns: the kit's slow Liberty gives the
-    // reset flop (sg13g2_dfrbp_1) a recovery of up to 0.80 ns and a removal of up to 0.03 ns.
+    // Recovery window of en's release around a clk edge at the pins, ns: the kit's slow Liberty
+    // gives the reset flop (sg13g2_dfrbp_1) a recovery of up to 0.80 ns and a removal of up to
+    // 0.03 ns; in the routed netlist at slow, en reaches the clears about 0.75 ns after the pin and
+    // clk the flops about 0.3 ns after its pin, so a release up to about 0.75 ns before a clk edge
+    // misses it.
     localparam real W = 1.0;
+    // Outputs settle within WINDOW of the clk rising edge, en or trim change that moves them, and
+    // are checked on a strobe WINDOW after it: en's bound in the flow's constraints is 20 ns.
+    localparam real WINDOW = 20.0;
+    // ck's high and low times may each differ from T by CK_TOL: high minus low then stays within
+    // the 1 ns of the project's clock-duty rows.
+    localparam real CK_TOL = 0.5;
     localparam int SEED = 20261223;
     localparam int RUNS_PER_DUTY = 24;
 
+    // The design's counts, from the bench's own parameters.
+    localparam int R_RUN = 2 + N_BIAS + N_STATIC;     // model count of run's rise
+    localparam int NCNT  = N_BIAS + N_STATIC + N_READY;
+    localparam int CW    = $clog2(NCNT + 1);          // the design's counter width
+
+    // en low and clk stopped from time 0, with no edge at time 0 (the reset test's start).
     logic       clk = 1'b0;
-    logic       en;
-    logic [3:0] trim;
+    logic       en = 1'b0;
+    logic [3:0] trim = 4'd8;
     wire        bias_en, bias_en_b, chop_en, chop_en_b, ck, ck_b, ready;
     wire  [3:0] trim_q, trim_q_b;
 
+`ifdef NETLIST
     seq dut (.*);
+    string sdf;
+    initial if ($value$plusargs("sdf=%s", sdf)) $sdf_annotate(sdf, dut);
+`else
+    seq #(.N_BIAS(N_BIAS), .N_STATIC(N_STATIC), .N_READY(N_READY)) dut (.*);
+`endif
 
-    // The model takes the design's own parameters (read at run time, not overridden).
-    int n_bias, n_static, n_ready, r_run;
+    // The design's flops: on the RTL by name, on the netlist by the flops' Q pins (seq_flops.svh,
+    // written from the netlist by the bench that runs it).
+    wire          q_sync1, q_sync2, q_run, q_chop_en, q_ck, q_ready;
+    wire [CW-1:0] q_cnt;
+`ifdef NETLIST
+    `include "seq_flops.svh"
+`else
+    assign q_sync1   = dut.sync1;
+    assign q_sync2   = dut.sync2;
+    assign q_run     = dut.run;
+    assign q_chop_en = dut.chop_en;
+    assign q_ck      = dut.ck;
+    assign q_ready   = dut.ready;
+    assign q_cnt     = dut.cnt;
+`endif
+    wire [CW+5:0] flops = {q_sync1, q_sync2, q_run, q_chop_en, q_ck, q_ready, q_cnt};
+
     int seed = SEED;
-    int failures = 0, checks = 0, reported = 0;
+    int failures = 0, checks = 0, skipped = 0, reported = 0;
 
-    // --- Clock: period T, high for duty * T; t_pos is set before the edge is driven -----------
+    // --- Clock: period T, high for duty * T, only while clk_on --------------------------------
     real duty = 0.5;
-    realtime t_pos = -1.0, t_en = -1.0, t_trim = -1.0;
+    bit clk_on = 1'b0;
+    realtime t_pos = -1.0, t_en = 0.0, t_last = 0.0;  // t_last: last clk rise, en or trim change
     initial forever begin
+        wait (clk_on);
         #(T * (1.0 - duty));
         t_pos = $realtime;
+        t_last = $realtime;
         clk = 1'b1;
         #(T * duty);
         clk = 1'b0;
@@ -42,9 +87,9 @@ module seq_tb;
     bit  alive[3];  // index c + 1
     realtime t_rise;
 
-    function automatic bit exp_chop(int k);  return k >= 2 + n_bias; endfunction
-    function automatic bit exp_ck(int k);    return k > r_run && ((k - r_run) % 2 == 1); endfunction
-    function automatic bit exp_ready(int k); return k >= r_run + n_ready; endfunction
+    function automatic bit exp_chop(int k);  return k >= 2 + N_BIAS; endfunction
+    function automatic bit exp_ck(int k);    return k > R_RUN && ((k - R_RUN) % 2 == 1); endfunction
+    function automatic bit exp_ready(int k); return k >= R_RUN + N_READY; endfunction
 
     function automatic bit follows(int k);
         return chop_en === exp_chop(k) && ck === exp_ck(k) && ready === exp_ready(k);
@@ -59,8 +104,8 @@ module seq_tb;
         failures++;
         if (reported < 20) begin
             reported++;
-            $display("seq_tb: FAIL at %0.6f us: %s (en=%b n=%0d chop_en=%b ck=%b ready=%b trim=%h trim_q=%h bias_en=%b)",
-                     $realtime / 1000, what, en, n, chop_en, ck, ready, trim, trim_q, bias_en);
+            $display("seq_tb: FAIL at %0.6f us: %s (en=%b n=%0d chop_en=%b ck=%b ready=%b trim=%h trim_q=%h bias_en=%b flops=%b)",
+                     $realtime / 1000, what, en, n, chop_en, ck, ready, trim, trim_q, bias_en, flops);
         end
     endtask
 
@@ -71,6 +116,7 @@ module seq_tb;
         if (!pairs_ok()) fail({where, ": bias_en, trim_q or a complement wrong"});
         if (!en) begin
             if (chop_en !== 1'b0 || ck !== 1'b0 || ready !== 1'b0) fail({where, ": en low, outputs not cleared"});
+            if (flops !== '0) fail({where, ": en low, a flop not cleared"});
             return;
         end
         for (int c = -1; c <= 1; c++) begin
@@ -80,29 +126,58 @@ module seq_tb;
         if (!any) fail({where, ": no cycle alignment of the model matches"});
     endtask
 
-    // The model's count, then the check, just after each rising edge (the flops' updates are in).
+    // --- Reset test: en low from time 0 with no edge, clk stopped, then running ---------------
+    int unknown_outputs = 0, reset_checks = 0;
+    bit reset_phase = 1'b1;
+
+    // Every output and flop known; while en is low, every flop and output cleared as well.
+    task automatic check_known(string where);
+        reset_checks++;
+        // An x or z bit makes the XOR x (Icarus 13's $isunknown misreads a concatenation).
+        if ((^{bias_en, bias_en_b, chop_en, chop_en_b, ck, ck_b, trim_q, trim_q_b, ready, flops}) === 1'bx) begin
+            unknown_outputs++;
+            if (unknown_outputs <= 10)
+                $display("seq_tb: unknown at %0.6f us (%s): bias_en=%b/%b chop_en=%b/%b ck=%b/%b ready=%b trim_q=%b/%b flops=%b",
+                         $realtime / 1000, where, bias_en, bias_en_b, chop_en, chop_en_b, ck, ck_b, ready, trim_q,
+                         trim_q_b, flops);
+        end else if (!en && (flops !== '0 || {bias_en, chop_en, ck, ready, trim_q} !== '0
+                             || {bias_en_b, chop_en_b, ck_b, trim_q_b} !== '1)) begin
+            fail({where, ": reset test, en low, a flop or output not cleared"});
+        end
+    endtask
+
+    // A strobe WINDOW after its event; left to the later event's strobe where another clk rise, en
+    // or trim change came within WINDOW before it (the outputs may still be moving).
+    task automatic strobe(string where);
+        if ($realtime - t_last < WINDOW - 0.0005) skipped++;
+        else check(where);
+        if (reset_phase) check_known(where);
+    endtask
+
+    // The model's count at each rising edge; the checks WINDOW after each edge.
     always @(posedge clk) begin
         if (en) begin
             if (n == 0 && t_pos - t_rise < W) ;                     // within W before: c = -1 stays
             else if (n == 0) alive[0] = 1'b0;
             n++;
         end
-        #0.001 check("after a clk rising edge");
+        #(WINDOW) strobe("after a clk rising edge");
     end
-    always @(negedge clk) #0.001 check("after a clk falling edge");
+    always @(negedge clk) #(WINDOW) strobe("after a clk falling edge");
 
-    // Outputs may change only in the time step of a clk rising edge, of en or of trim.
-    always @(chop_en or ck or ready or trim_q or bias_en)
-        if (en !== 1'bx && $realtime != t_pos && $realtime != t_en && $realtime != t_trim)
-            fail("an output changed away from a clk rising edge, en or trim");
+    // Outputs may change only within WINDOW of a clk rising edge, en or trim change.
+    always @(chop_en or chop_en_b or ck or ck_b or ready or trim_q or trim_q_b or bias_en or bias_en_b)
+        if ($realtime - t_last > WINDOW)
+            fail($sformatf("an output changed %0.3f ns after the last clk rising edge, en or trim change",
+                           $realtime - t_last));
 
-    // ck: high and low for exactly T each once it runs (50 % at any clk duty).
+    // ck: high and low for T each once it runs (50 % at any clk duty).
     realtime t_ck = -1.0;
     int ck_halves = 0;
     always @(ck) begin
-        if (en && t_ck >= 0 && $realtime - t_en > 0.001 && t_ck > t_en) begin
+        if (en && t_ck >= 0 && t_ck > t_en + WINDOW) begin
             ck_halves++;
-            if ($realtime - t_ck < T - 0.001 || $realtime - t_ck > T + 0.001)
+            if ($realtime - t_ck < T - CK_TOL || $realtime - t_ck > T + CK_TOL)
                 fail($sformatf("ck held %0.3f ns, not one clk period", $realtime - t_ck));
         end
         t_ck = $realtime;
@@ -112,9 +187,10 @@ module seq_tb;
     int rises = 0, rises_before = 0, rises_after = 0;
     int drops[4] = '{0, 0, 0, 0};  // en dropped in bias, static, chopping, ready
 
+    // Each change of en or trim is followed by its strobe, so two such changes are WINDOW apart.
     task automatic set_en(logic v);
         if (!v && en)
-            drops[n < 2 + n_bias ? 0 : n <= r_run ? 1 : n < r_run + n_ready ? 2 : 3]++;
+            drops[n < 2 + N_BIAS ? 0 : n <= R_RUN ? 1 : n < R_RUN + N_READY ? 2 : 3]++;
         if (v && !en) begin
             rises++;
             if (t_pos >= 0 && $realtime - t_pos < W) rises_after++;
@@ -126,14 +202,15 @@ module seq_tb;
             alive[2] = (t_pos >= 0 && $realtime - t_pos < W);
         end
         t_en = $realtime;
+        t_last = $realtime;
         en = v;
-        #0.001 check(v ? "after en rose" : "after en fell");
+        #(WINDOW) strobe(v ? "after en rose" : "after en fell");
     endtask
 
     task automatic set_trim(logic [3:0] v);
-        t_trim = $realtime;
+        t_last = $realtime;
         trim = v;
-        #0.001 check("after trim changed");
+        #(WINDOW) strobe("after trim changed");
     endtask
 
     function automatic int urange(int lo, int hi);  // fixed-seed uniform integer in [lo, hi]
@@ -172,22 +249,34 @@ module seq_tb;
     always @(posedge ck)      if (t_ck_up < 0)   t_ck_up = $realtime;
     always @(posedge ready)   if (t_ready_up < 0) t_ready_up = $realtime;
 
-    // One directed sequence: en just after an edge t0, the architecture's times for the default
-    // parameters (chop_en at t0 + 20 us, first ck rise at t0 + 65 us, ready at t0 + 120 us).
+    // The architecture's times with en just after an edge t0: chop_en at t0 + (2 + N_BIAS)T, first
+    // ck rise at t0 + (3 + N_BIAS + N_STATIC)T, ready at t0 + (2 + N_BIAS + N_STATIC + N_READY)T;
+    // each rise within WINDOW after its clk edge.
+    function automatic bit on_time(realtime t, realtime due);
+        return t >= due && t <= due + WINDOW;
+    endfunction
+
     task automatic directed();
-        realtime t0;
+        realtime t0, due_chop, due_ck, due_ready;
         @(posedge clk);
         t0 = $realtime;
+        due_chop = t0 + (2 + N_BIAS) * T;
+        due_ck = t0 + (R_RUN + 1) * T;
+        due_ready = t0 + (R_RUN + N_READY) * T;
         t_chop_up = -1.0;
         t_ck_up = -1.0;
         t_ready_up = -1.0;
         #1.5 set_en(1'b1);
-        run_to(r_run + n_ready + 4);
-        if (t_chop_up - t0 != 20000.0 || t_ck_up - t0 != 65000.0 || t_ready_up - t0 != 120000.0)
-            fail($sformatf("directed: chop_en, ck, ready rose at t0 + %0.3f, %0.3f, %0.3f us, not 20, 65, 120",
-                           (t_chop_up - t0) / 1000, (t_ck_up - t0) / 1000, (t_ready_up - t0) / 1000));
-        $display("seq_tb: duty %0.0f %%: chop_en at t0 + %0.3f us, first ck rise at t0 + %0.3f us, ready at t0 + %0.3f us",
+        run_to(R_RUN + N_READY + 4);
+        if (!on_time(t_chop_up, due_chop) || !on_time(t_ck_up, due_ck) || !on_time(t_ready_up, due_ready))
+            fail($sformatf("directed: chop_en, ck, ready rose at t0 + %0.4f, %0.4f, %0.4f us, not %0.0f, %0.0f, %0.0f",
+                           (t_chop_up - t0) / 1000, (t_ck_up - t0) / 1000, (t_ready_up - t0) / 1000,
+                           (due_chop - t0) / 1000, (due_ck - t0) / 1000, (due_ready - t0) / 1000));
+        $display("seq_tb: duty %0.0f %%: chop_en at t0 + %0.4f us, first ck rise at t0 + %0.4f us, ready at t0 + %0.4f us",
                  duty * 100, (t_chop_up - t0) / 1000, (t_ck_up - t0) / 1000, (t_ready_up - t0) / 1000);
+        // With the flow's SDF these are the netlist's delays from the clk pin (0 on the RTL).
+        $display("seq_tb: duty %0.0f %%: outputs rose %0.4f, %0.4f, %0.4f ns after their clk edges", duty * 100,
+                 t_chop_up - due_chop, t_ck_up - due_ck, t_ready_up - due_ready);
         set_en(1'b0);
     endtask
 
@@ -199,10 +288,10 @@ module seq_tb;
             phase = r % 4;
             rise_at(pick_offset());
             case (phase)
-                0: k = urange(0, 1 + n_bias);                         // bias: chop_en low
-                1: k = urange(2 + n_bias, r_run);                     // static: chop_en, no ck
-                2: k = urange(r_run + 1, r_run + n_ready - 1);        // chopping, not ready
-                default: k = urange(r_run + n_ready, r_run + n_ready + 8);  // ready
+                0: k = urange(0, 1 + N_BIAS);                         // bias: chop_en low
+                1: k = urange(2 + N_BIAS, R_RUN);                     // static: chop_en, no ck
+                2: k = urange(R_RUN + 1, R_RUN + N_READY - 1);        // chopping, not ready
+                default: k = urange(R_RUN + N_READY, R_RUN + N_READY + 8);  // ready
             endcase
             if (urange(0, 1)) begin                                   // trim changed mid-run
                 run_to(urange(0, k));
@@ -215,36 +304,23 @@ module seq_tb;
         end
     endtask
 
-    // --- Reset test: en low from time 0, no initial values -----------------------------------
-    int unknown_outputs = 0, reset_checks = 0;
-    bit reset_phase = 1'b1;
-
-    task automatic check_known(string where);
-        reset_checks++;
-        // An x or z bit makes the XOR x (Icarus 13's $isunknown misreads a concatenation).
-        if ((^{bias_en, bias_en_b, chop_en, chop_en_b, ck, ck_b, trim_q, trim_q_b, ready}) === 1'bx) begin
-            unknown_outputs++;
-            if (unknown_outputs <= 10)
-                $display("seq_tb: unknown output at %0.6f us (%s): bias_en=%b/%b chop_en=%b/%b ck=%b/%b ready=%b trim_q=%b/%b",
-                         $realtime / 1000, where, bias_en, bias_en_b, chop_en, chop_en_b, ck, ck_b, ready, trim_q, trim_q_b);
-        end
-    endtask
-    always @(clk) if (reset_phase && $realtime > 0) #0.001 check_known("at a clk edge");
-
     initial begin
-        n_bias = dut.N_BIAS;
-        n_static = dut.N_STATIC;
-        n_ready = dut.N_READY;
-        r_run = 2 + n_bias + n_static;
-        trim = 4'd8;
-        en = 1'b0;                                                    // en's first fall (x to 0)
-        t_en = 0.0;
-        #0.001 check_known("after en's first fall");
-        // A full sequence from power-up, 50 % duty, every output checked at every clk edge.
-        #(3 * T) rise_at(2000.0);
-        run_to(r_run + n_ready + 6);
+        $display("seq_tb: N_BIAS %0d, N_STATIC %0d, N_READY %0d", N_BIAS, N_STATIC, N_READY);
+        // clk stopped: the flops clear on en's level alone.
+        #(WINDOW) check_known("en low, clk stopped");
+        repeat (8) begin
+            #(T / 2);
+            check_known("en low, clk stopped");
+        end
+        // clk running with en low: the flops stay cleared.
+        clk_on = 1'b1;
+        repeat (3) @(posedge clk);
+        // A full sequence from power-up, 50 % duty, every output and flop checked at every clk edge.
+        rise_at(2000.0);
+        run_to(R_RUN + N_READY + 6);
         set_en(1'b0);
         repeat (2) @(posedge clk);
+        #(2 * WINDOW);
         reset_phase = 1'b0;
         $display("seq_tb: reset test: %0d checks", reset_checks);
 
@@ -258,11 +334,12 @@ module seq_tb;
         end
         // A long run in ready: ck keeps toggling.
         rise_at(pick_offset());
-        run_to(r_run + n_ready + 40);
+        run_to(R_RUN + N_READY + 40);
         set_en(1'b0);
         if (ck_halves < 100) fail($sformatf("ck toggled only %0d times over the bench", ck_halves));
 
-        $display("seq_tb: %0d checks, %0d ck half-periods timed, %0d reset checks", checks, ck_halves, reset_checks);
+        $display("seq_tb: %0d checks (%0d strobes left to a later one), %0d ck half-periods timed, %0d reset checks",
+                 checks, skipped, ck_halves, reset_checks);
         $display("seq_tb: en rose %0d times, %0d within W before a clk edge and %0d within W after one", rises,
                  rises_before, rises_after);
         $display("seq_tb: en dropped in bias %0d, static %0d, chopping %0d, ready %0d times", drops[0], drops[1],
