@@ -38,12 +38,16 @@ PERIOD = 1 / F_CH
 T_CLK = 5e-6
 GAIN = 100.0
 VCMS = (0.5, 1.0, 1.6)
-SWING_STEP = 0.3          # the second swing: the held code's + 0.3 V (about 4 codes up)
+# The current's fit: the core on the IP's own clock path (front_clk_run.sp) at the two end codes and
+# the two ends of the common-mode range; the held code at 1.0 V is predicted, never fitted.
+FIT_CODES = (0, 15)
+FIT_VCMS = (0.5, 1.6)
+HELD_VCM = 1.0
 K_MOVE = 5                # one unit's length moved by 5 sigma
 SIGMA_L = core.SIGMA_DL
-# the electrode of the benches (architecture: bench conditions) and the chopper's own filter cap
+# the electrode of the benches (architecture: bench conditions)
 R_M, C_M, C_P = 1e6, 5e-12, 5e-12
-C_S = 4 * 29e-6 * 29e-6 * 1.5e-3   # four 29 um cmim at about 1.5 fF/um2 per input: ~5 pF
+C_P_KICK2 = 50e-12        # the second kick run's pad capacitance (records): how the kick shares with the gate side
 R_SRC = 10e3              # the offset bench's sources
 A_VT = 4.5e-9             # sg13_hv: 4.5 mV um (V m)
 DUTY_ERR = 1e-9           # ck's high minus low time: the sequencer rows' limit (1 ns)
@@ -53,6 +57,13 @@ R_INN = 2.475e3           # the core bench's source at inn (Rg || Rf)
 # core runs with other sources than the core bench's (inp, inn), read from their meters alone
 SOURCES = {"source1": (1.0, R_INN), "offset10k": (10e3, 10e3), "moved_offset10k": (10e3, 10e3)}
 SEQ = deck.ROOT / "rtl" / "seq.sv"
+FRONT_CLK = deck.ROOT / "benches" / "front_clk_run.sp"
+# The front_clk runs' timeline against the whole IP's: the IP's first chopping edge comes 65 us after
+# the clk edge before en (10 us), the block's at 69 us, so its meters start 6 us earlier than the IP's.
+IP_FIRST_EDGE, CLK_FIRST_EDGE = 75e-6, 69e-6
+# The agreement row's floor is three times the comparison's resolution, at least 0.1 pA (design
+# review R51), from the record that make model-resolution writes.
+RESOLUTION_RECORD = deck.ROOT / "doc" / "model" / "resolution.md"
 
 
 def fail(msg):
@@ -131,10 +142,11 @@ def roles(devices):
         "sw_in": find(devices, "sg13_hv_pmos", "ga", {"g2", inn_}),
         "rs_p": find(devices, "rppd", None, {"inp", ip}),
         "rs_n": find(devices, "rppd", None, {"inn", inn_}),
+        "cs_p": find(devices, "cap_cmim", None, {ip, "vssa"}),
     }
     r["pair1"] = [d for d in r["pair1"] if "tail" in d[1].split()]
     r["pair2"] = [d for d in r["pair2"] if "tail" in d[1].split()]
-    for name, want in (("pair1", None), ("pair2", None), ("sw_ip", 4), ("sw_in", 4), ("rs_p", 1), ("rs_n", 1)):
+    for name, want in (("pair1", None), ("pair2", None), ("sw_ip", 4), ("sw_in", 4), ("rs_p", 1), ("rs_n", 1), ("cs_p", 4)):
         if not r[name] or (want and len(r[name]) != want):
             fail(f"front: {len(r[name])} devices found for {name} (want {want or 'some'})")
     if len(r["pair1"]) != len(r["pair2"]):
@@ -174,6 +186,8 @@ def probe_lines(r):
             echo(f"{side}.{k}.gds", f"@n.xop.xfront.{path}.nsg13_hv_pmos[gds]")
     for side in ("rs_p", "rs_n"):
         echo(f"{side}.r", f"@n.xop.xfront.{r[side][0][0]}.nr1[r_ac]")
+    for k, (path, _) in enumerate(r["cs_p"]):
+        echo(f"cs_p.{k}.c", f"@c.xop.xfront.{path}.c1[capacitance]")
     for name, model in (("xm1", "nmos"), ("xm2", "nmos"), ("xm9", "pmos"), ("xm10", "pmos")):
         for q in ("gm", "ids", "gmb", "fknee"):
             echo(f"fold.{name}.{q}", f"abs(@n.xop.xfold.{name}.nsg13_hv_{model}[{q}])")
@@ -183,7 +197,7 @@ def probe_lines(r):
     echo("rg.r", "@n.xnet.xrg.xr.nr1[r_ac]")
     echo("rf.r", "@n.xnet.xf1.x1.xr.nr1[r_ac]*99")
     for name, expr in (("d1", "v(xop.d1)"), ("vsg_bp", "v(vdda) - v(xop.vbp)"),
-                       ("vsg_bpc", "v(vdda) - v(xop.vbpc)"), ("vamp", "v(xop.vamp)"),
+                       ("vsg_bpc", "v(vdda) - v(xop.vbpc)"), ("vamp", "v(xop.vamp)"), ("o1", "v(xop.o1)"),
                        ("out_static", "v(out) - v(ref)")):
         echo(f"level.{name}", expr)
     return out
@@ -267,20 +281,59 @@ def edited(path, text, edits):
 T_CE = 120e-6             # chop_en's edge in the opamp's kick run: the electrode settled from the ramp
 
 
-def kick_deck(folder, code):
+# After chop_en's edge the electrode's node first moves with the loop's and the filtered inputs' fast
+# settling (a few us), then decays with the electrode alone: the kick is read from that decay, at 25 us
+# and at 45 us after the edge, where the first chopping edge comes (N_STATIC + 1 clk periods).
+T_KICK_FIT = (25e-6, 45e-6)
+T_KICK_END = T_CE + 50e-6
+
+
+def kick_deck(folder, code, c_p=C_P):
     """The start-up bench's deck (the opamp from power-up in its rest state) with the electrode on
-    inp and a charge meter at the pin, and chop_en stepping up at T_CE: the charge that chop_en's
-    edge draws from the electrode (the switches turning on, stage 2 coming up through the network)."""
+    inp (pad capacitance c_p), a charge meter at the pin, and chop_en stepping up at T_CE: how far
+    chop_en's edge pulls the electrode's node (the switches turning on, stage 2 coming up through the
+    network)."""
     path = deck.write(deck.ROOT / "benches" / "startup.sp", folder, {"code": code})
     text = path.read_text()
-    edits = [("\nvin inp 0 {vcm}\n", "\nrm ref ex 1meg\ncm ref ex 5p\ncpad ex 0 5p\nvinp ex inp 0\n"
+    edits = [("\nvin inp 0 {vcm}\n", f"\nrm ref ex 1meg\ncm ref ex 5p\ncpad ex 0 {c_p:g}\nvinp ex inp 0\n"
               "fqinp 0 qinp vinp 1\ncqinp qinp 0 10f\n.ic v(ex)={vcm} v(inp)={vcm} v(qinp)=0\n"),
              ("\nvce ce 0 {rest ? 0 : vdd}\n", f"\nvce ce 0 pwl(0 0 {T_CE} 0 {T_CE + 2e-9} {{vdd}})\n"),
              ("\nvceb ceb 0 {rest ? vdd : 0}\n", f"\nvceb ceb 0 pwl(0 {{vdd}} {T_CE} {{vdd}} {T_CE + 2e-9} 0)\n"),
              ("\n.option method=gear reltol=1e-4\n", "\n.option method=gear reltol=1e-5 abstol=1e-12 chgtol=1e-16\n"),
              ("\nsave i(vdda)\ntran 10n 45u 0 100n\nwrdata startup.dat i(vdda)\n",
-              f"\nset num_threads=1\nset numdgt=15\nsave v(qinp)\ntran 10n {(T_CE + 10e-6) * 1e6:.6g}u 0 100n\nwrdata kick.dat v(qinp)\n")]
+              f"\nset num_threads=1\nset numdgt=15\nsave v(qinp) v(ex) v(ref)\ntran 10n {T_KICK_END * 1e6:.6g}u 0 100n\n"
+              "wrdata kick.dat v(qinp) v(ex) v(ref)\n")]
     return edited(path, text, edits)
+
+
+def clk_meter():
+    """(start, periods) of the front_clk runs' meters: the whole IP's (the iin bench's) as far from
+    the first chopping edge."""
+    start, count = iin.IIN_METER
+    return start - (IP_FIRST_EDGE - CLK_FIRST_EDGE), count
+
+
+def front_clk_deck(folder, params, tol=1.0):
+    """The core on the IP's own clock path, bias and fold (benches/front_clk_run.sp) at params (vcm,
+    code, vo1), run to a quarter period past its meters."""
+    path = deck.write(FRONT_CLK, folder, params, tol)
+    start, count = clk_meter()
+    stop = start + count * PERIOD + PERIOD / 4
+    return edited(path, path.read_text(), [("\ntran 10n 251.5u 0 100n\n", f"\ntran 10n {stop * 1e6:.6g}u 0 100n\n")])
+
+
+def clk_currents(folder, vamp):
+    """Period-averaged (I(inp), I(inn)) in A of a front_clk run: ga and gb must chop, and the inp
+    meter must agree with the electrode's own current."""
+    d = gm.read_wrdata(Path(folder) / "front_clk.dat")
+    start, count = clk_meter()
+    for gate in ("v(ga)", "v(gb)"):
+        gm.require_chopping(d["time"], d[gate], 0.8 * iin.COUPLING * vamp, 2 * count, start + PERIOD / 4)
+    try:
+        return gm.pin_currents(d["time"], d["v(qinp)"], d["v(qinn)"], d["v(ref)"], d["v(ex)"], core.Q_METER,
+                               core.ELECTRODE, core.METER_AGREE, start, PERIOD, count)
+    except gm.Dead as e:
+        raise mdl.FitError(f"{folder}: {e}") from None
 
 
 def core_deck(folder, params, netlist=None, source_r=None, idle=False, offset=False):
@@ -396,15 +449,39 @@ def demodulated_drain_a(d):
     return float((sign * parts).sum() / (count * PERIOD))
 
 
-def kick_charge(folder):
-    """The charge into inp over the 5 us after chop_en's edge, less what the pin drew at the rate
-    of the 5 us before it (the electrode's last drift from the power-up)."""
+def kick_step(folder):
+    """chop_en's kick at the electrode's node: (dV, tau) with v(ex) - v(ref) - its drift before the
+    edge = dV exp(-(t - T_CE) / tau) after the edge's fast part, dV and tau from its reads at the
+    two times of T_KICK_FIT (dV < 0 where the edge draws charge from the electrode): the step that
+    an electrode of time constant tau would have taken at the edge to be where it is at the first
+    chopping edge."""
     d = gm.read_wrdata(Path(folder) / "kick.dat")
-    t, q = d["time"], d["v(qinp)"] * core.Q_METER
-    if t[-1] < T_CE + 5e-6:
+    t = d["time"]
+    if t[-1] < T_KICK_END * (1 - 1e-6):
         fail(f"{folder}: the kick run stops early")
-    at = lambda x: float(np.interp(x, t, q))
-    return at(T_CE + 5e-6) - at(T_CE) - (at(T_CE) - at(T_CE - 5e-6))
+    v = d["v(ex)"] - d["v(ref)"]
+    at = lambda x: float(np.interp(x, t, v))
+    drift = (at(T_CE) - at(T_CE - 5e-6)) / 5e-6
+    dev = [at(T_CE + x) - at(T_CE) - drift * x for x in T_KICK_FIT]
+    if dev[0] == 0 or dev[1] / dev[0] <= 0 or dev[1] / dev[0] >= 1:
+        fail(f"{folder}: the electrode's node does not decay after chop_en's edge ({dev[0]:.3g}, {dev[1]:.3g} V)")
+    tau = (T_KICK_FIT[1] - T_KICK_FIT[0]) / math.log(dev[0] / dev[1])
+    return dev[0] * math.exp(T_KICK_FIT[0] / tau), tau
+
+
+def cmim_lines(devices, node):
+    """The cap_cmim devices from node to vssa in front (path, line)."""
+    return find(devices, "cap_cmim", None, {node, "vssa"})
+
+
+def wire_cap_f(netlist_text, node):
+    """The extracted wiring capacitance from node to vssa (the flat C lines of the extracted front;
+    none in the schematic)."""
+    total = 0.0
+    for m in re.finditer(r"(?im)^c\S*\s+(\S+)\s+(\S+)\s+([\d.eE+-]+)\s*$", netlist_text):
+        if {m[1].lower(), m[2].lower()} == {node, "vssa"}:
+            total += float(m[3])
+    return total
 
 
 # --- the fit -------------------------------------------------------------------------------------
@@ -452,17 +529,47 @@ def noise_model(p, temp_k):
     return terms, ron
 
 
-def fit(work, corner, code):
-    """Every block run at the corner, then the model's parameters and figures (a dict)."""
+def run_pool(paths, jobs):
+    """Run the decks, jobs at a time, longest first as given; raise on any failure."""
+    queue, lock, errors = list(paths), threading.Lock(), []
+
+    def worker():
+        while True:
+            with lock:
+                if not queue or errors:
+                    return
+                path = queue.pop(0)
+            try:
+                deck.run_all([path])
+            except RuntimeError as e:
+                with lock:
+                    errors.append(str(e))
+
+    threads = [threading.Thread(target=worker) for _ in range(jobs)]
+    for th in threads:
+        th.start()
+    for th in threads:
+        th.join()
+    if errors:
+        raise RuntimeError("; ".join(errors))
+
+
+def fit(work, corner, code, tol=1.0, records=False):
+    """Every block run at the corner, then the model's parameters and figures (a dict). tol scales
+    the front_clk and idle runs' tolerances; records adds what only the records read: the held point
+    on the clock path (the model's residual where it was not fitted, against its own block) and a
+    second kick with more pad capacitance (the kick for other electrodes)."""
     netlist_path = os.environ["SIGNOFF_NETLIST"]
     text = Path(netlist_path).read_text()
     devs = front_devices(text)
     r = roles(devs)
     temp_k = float(os.environ["SIGNOFF_TEMP"]) + 273.15
 
-    # static block runs: the opamp's .op and .noise, its loop's .ac, ampgen at 16 codes
+    # static block runs: the opamp's .op and .noise, its loop's .ac, ampgen at 16 codes, chop_en's kick
     decks = {"static": static_deck(work / "static", r, code), "stability": stability_deck(work / "stability", code),
              "ampgen": ampgen_deck(work / "ampgen"), "kick": kick_deck(work / "kick", code)}
+    if records:
+        decks["kick2"] = kick_deck(work / "kick2", code, C_P_KICK2)
     deck.run_all(list(decks.values()))
     p = probes(decks["static"].with_suffix(".log"))
     noise = figures(decks["static"].with_suffix(".log"), ["vn_nv", "vn_out_nv"])
@@ -471,34 +578,39 @@ def fit(work, corner, code):
     swing = {k: vamps[f"vamp.{k}"] for k in range(16) if f"vamp.{k}" in vamps}
     if len(swing) != 16:
         fail(f"ampgen: {len(swing)} codes of 16 read")
+    if code in FIT_CODES:
+        fail(f"the held code {code} is one of the fit's codes {FIT_CODES}: the model would not be judged off its fit")
     levels = {"vamp": swing[code], "vsg_bp": p["level.vsg_bp"], "vsg_bpc": p["level.vsg_bpc"], "vfold": p["level.d1"]}
+    c_s = sum(p[f"cs_p.{k}.c"] for k in range(len(r["cs_p"]))) + wire_cap_f(core.subckt(netlist_path, "front"), inner(devs, "ip"))
 
-    # the core alone: 2 swings x 3 common modes; idle; the unit moved; a 1 Ohm source; 10 kOhm sources
-    cases = {}
-    for dv in (levels["vamp"], levels["vamp"] + SWING_STEP):
-        for v in VCMS:
-            cases[f"core_{dv:.3f}_{v:.2f}"] = (dict(levels, vamp=dv, vcm=v), {})
+    # the core on the IP's own clock path: two codes x two common modes (and the held point for records)
+    clk_cases = {f"clk_c{c:02d}_{v:.2f}": (c, v) for c in FIT_CODES for v in FIT_VCMS}
+    if records:
+        clk_cases[f"clk_c{code:02d}_{HELD_VCM:.2f}"] = (code, HELD_VCM)
+    paths = {k: front_clk_deck(work / k, {"vcm": v, "code": c, "vo1": p["level.o1"]}, tol) for k, (c, v) in clk_cases.items()}
+
+    # the core alone with bench clocks: idle (the leakage) at the fit's common modes; at 1.0 V as it
+    # is and with one unit's length moved (the spread), with a 1 Ohm source and with the offset
+    # bench's 10 kOhm sources (the voltage-drop reading and the offset's terms)
     moved = work / "moved_cells.spice"
     moved.parent.mkdir(parents=True, exist_ok=True)
     moved.write_text(moved_netlist(text, r["sw_ip"][0][1]))
-    cases["moved"] = (dict(levels, vcm=1.0), {"netlist": moved})
-    cases["source1"] = (dict(levels, vcm=1.0), {"source_r": 1})
-    cases["offset10k"] = (dict(levels, vcm=1.0), {"offset": True})
-    cases["moved_offset10k"] = (dict(levels, vcm=1.0), {"offset": True, "netlist": moved})
-    for v in VCMS:
-        cases[f"idle_{v:.2f}"] = (dict(levels, vcm=v), {"idle": True})
-    paths = {k: core_deck(work / k, params, **opts) for k, (params, opts) in cases.items()}
-    labels = list(paths)
-    jobs = int(os.environ.get("CORE_JOBS", "3"))
-    for i in range(0, len(labels), jobs):
-        deck.run_all([paths[k] for k in labels[i:i + jobs]])
+    cases = {"held": (dict(levels, vcm=HELD_VCM), {}), "moved": (dict(levels, vcm=HELD_VCM), {"netlist": moved}),
+             "source1": (dict(levels, vcm=HELD_VCM), {"source_r": 1}),
+             "offset10k": (dict(levels, vcm=HELD_VCM), {"offset": True}),
+             "moved_offset10k": (dict(levels, vcm=HELD_VCM), {"offset": True, "netlist": moved})}
+    idle = {f"idle_{v:.2f}": (dict(levels, vcm=v), {"idle": True}) for v in FIT_VCMS}
+    for k, (params, opts) in {**cases, **idle}.items():
+        paths[k] = core_deck(work / k, params, **opts)
+        if k in idle and tol != 1.0:
+            paths[k].write_text(paths[k].read_text().replace("\n.end\n", f"\n.option reltol={1e-5 * tol:.3g} abstol={1e-12 * tol:.3g} "
+                                                                f"vntol={1e-6 * tol:.3g} chgtol={1e-16 * tol:.3g}\n.end\n"))
+    run_pool(list(paths.values()), int(os.environ.get("CORE_JOBS", "3")))
 
-    leak_at = {v: core_leak(paths[f"idle_{v:.2f}"].parent) for v in VCMS}
-    leak = {k: leak_at[params["vcm"]] for k, (params, _) in cases.items()}
+    leak_at = {v: core_leak(paths[f"idle_{v:.2f}"].parent) for v in FIT_VCMS}
+    clk = {k: clk_currents(paths[k].parent, swing[c]) for k, (c, v) in clk_cases.items()}
     meas, alt, demod = {}, {}, {}
-    for k in labels:
-        if k.startswith("idle_"):
-            continue
+    for k in cases:
         folder = paths[k].parent
         if k in SOURCES:
             d = core_data(folder)
@@ -507,23 +619,28 @@ def fit(work, corner, code):
             for gate in ("v(ga)", "v(gb)"):
                 gm.require_chopping(d["time"], d[gate], 0.8 * levels["vamp"], 2 * core.COUNT, core.T_AVG)
         else:
-            ip, im = (x * 1e-12 for x in core.currents(folder, cases[k][0]["vamp"]))
+            ip, im = (x * 1e-12 for x in core.currents(folder, levels["vamp"]))
             d = core_data(folder)
         meas[k] = (ip, im)
         alt[k] = tuple(half_charges(d, pin) for pin in ("inp", "inn"))
         demod[k] = demodulated_drain_a(d)
 
-    held = f"core_{levels['vamp']:.3f}_1.00"
-    fits = []
+    # q per pin: a plane in (amplitude, common mode) through the four fit runs, less the leakage
+    vs = list(FIT_VCMS)
+    planes = []
     for pin in (0, 1):
         pts = {}
-        for k, (params, _) in cases.items():
-            if k.startswith("core_"):
-                pts[(params["vamp"], params["vcm"])] = mdl.charge_per_period_c(meas[k][pin], leak[k][pin], F_CH)
-        fits.append(mdl.charge_fit(pts))
+        for k, (c, v) in clk_cases.items():
+            if (c, v) == (code, HELD_VCM):
+                continue
+            leak = mdl.leakage_a(vs, [leak_at[x][pin] for x in vs], v)
+            pts[(swing[c], v)] = mdl.charge_per_period_c(clk[k][pin], leak, F_CH)
+        q0, k_amp, k_cm, res = mdl.charge_plane_fit(pts, swing[code], HELD_VCM)
+        planes.append({"q0": q0, "k_amp": k_amp, "k_cm": k_cm, "residuals": [[dv, v, x] for (dv, v), x in sorted(res.items())]})
+
     _, gm1 = side_sum(p, "pair1", "gm")
-    s_own = mdl.sensitivity_a(meas["moved"][0], meas[held][0], K_MOVE)
-    s_other = mdl.sensitivity_a(meas["moved"][1], meas[held][1], K_MOVE)
+    s_own = mdl.sensitivity_a(meas["moved"][0], meas["held"][0], K_MOVE)
+    s_other = mdl.sensitivity_a(meas["moved"][1], meas["held"][1], K_MOVE)
     res = {k: mdl.demodulated_offset_v(demod[k], gm1) for k in demod}
     # the core's residual offset less the currents' own drops across its sources (a current into a
     # pin lowers it: 1 MOhm at inp, or 1 Ohm in source1; 2.475 kOhm at inn)
@@ -534,22 +651,26 @@ def fit(work, corner, code):
     a_ol = 10 ** (stab["l0_db"] / 20) * GAIN
     a1 = mdl.first_stage_gain(a_ol, s2_gain)
     n = seq_counts()
-    q_kick = kick_charge(decks["kick"].parent)
+    kick_dv, kick_tau = kick_step(decks["kick"].parent)
     out = {
-        "corner": corner, "code": code, "temp_k": temp_k, "levels": levels, "swing": swing,
-        "fits": fits, "leak": list(leak[held]),
-        "leak_vcm": [[v, *leak_at[v]] for v in VCMS], "s_own": s_own, "s_other": s_other,
-        "held_core": list(meas[held]), "alt_held": [list(a) for a in alt[held]],
-        "res_held": res[held], "res_source1": res["source1"], "res_moved": res["moved"],
-        "intrinsic_held": intrinsic[held], "intrinsic_source1": intrinsic["source1"],
+        "corner": corner, "code": code, "temp_k": temp_k, "levels": levels, "vo1": p["level.o1"],
+        "swing": {str(k): v for k, v in swing.items()},
+        "planes": planes, "leak_vcm": [[v, *leak_at[v]] for v in FIT_VCMS],
+        "clk_runs": {k: [c, v, *clk[k]] for k, (c, v) in clk_cases.items()},
+        "s_own": s_own, "s_other": s_other, "c_s": c_s,
+        "held_core": list(meas["held"]), "alt_held": [list(a) for a in alt["held"]],
+        "res_held": res["held"], "res_source1": res["source1"], "res_moved": res["moved"],
+        "intrinsic_held": intrinsic["held"], "intrinsic_source1": intrinsic["source1"],
         "intrinsic_offset10k": intrinsic["offset10k"], "res_offset10k": res["offset10k"],
         "res_moved_offset10k": res["moved_offset10k"],
         "gm1": gm1, "ron": ron, "noise_terms": noise_terms, "vn_nv": noise["vn_nv"],
-        "out_static": p["level.out_static"], "stab": stab, "a_ol": a_ol, "a2": s2_gain, "a1": a1,
-        "q_kick": q_kick, "seq": n,
+        "out_static": p["level.out_static"], "stab": stab, "a_ol": a_ol, "a1": a1, "a2": s2_gain,
+        "kick_dv": kick_dv, "kick_tau": kick_tau, "seq": n,
         "pair_wl": pair_size(r),
         "s2_wl": (64e-6, 4e-6),
     }
+    if records:
+        out["kick2_dv"], out["kick2_tau"] = kick_step(decks["kick2"].parent)
     groups = {"pair": [f"n.xop.xfront.{path}." for side in ("pair1", "pair2") for path, _ in r[side]],
               "sinks": ["n.xop.xfold.xm1.", "n.xop.xfold.xm2."], "mirror": ["n.xop.xfold.xm9.", "n.xop.xfold.xm10."],
               "switches": [f"n.xop.xfront.{path}." for side in ("sw_ip", "sw_in") for path, _ in r[side]],
@@ -569,24 +690,51 @@ def pair_size(r):
 
 # --- what the model says -------------------------------------------------------------------------
 
-def predict(m, dv=None, vcm=1.0):
-    """(I(inp), I(inn)) in A at a gate swing (the held code's by default) and a common mode."""
-    dv = m["levels"]["vamp"] if dv is None else dv
+def predict(m, dv=None, vcm=HELD_VCM):
+    """(I(inp), I(inn)) in A at a clock amplitude (the held code's by default) and a common mode:
+    I = f_ch q(dV, V_cm) + I_leak(V_cm)."""
+    dv = m["swing"][str(m["code"])] if dv is None else dv
+    dv_ref = m["swing"][str(m["code"])]
     vs = [row[0] for row in m["leak_vcm"]]
-    return tuple(mdl.pin_current_a(F_CH, mdl.charge_c(m["fits"][k], dv, vcm),
-                                   mdl.leakage_a(vs, [row[1 + k] for row in m["leak_vcm"]], vcm)) for k in (0, 1))
+    return tuple(mdl.pin_current_a(F_CH, mdl.charge_c(pl["q0"], pl["k_amp"], pl["k_cm"], dv, vcm, dv_ref, HELD_VCM),
+                                   mdl.leakage_a(vs, [row[1 + k] for row in m["leak_vcm"]], vcm))
+                 for k, pl in enumerate(m["planes"]))
+
+
+def electrode_c(m, c_m=C_M, c_p=C_P):
+    """All the capacitance that relaxes with the electrode's node: C_m + C_p + C_s (C_s from the netlist)."""
+    return c_m + c_p + m["c_s"]
+
+
+def kick_c(m, c_e):
+    """chop_en's charge with an electrode of total capacitance c_e, shared with the gate side as the
+    two kick runs (the bench's pad and C_P_KICK2) show; with the bench's kick alone (CI's fit, which
+    judges the bench's electrode only), the same charge for every electrode."""
+    q1 = mdl.kick_charge_c(m["kick_dv"], electrode_c(m))
+    if "kick2_dv" not in m:
+        return q1
+    q2 = mdl.kick_charge_c(m["kick2_dv"], electrode_c(m, c_p=C_P_KICK2))
+    q_inf, c_x = mdl.kick_sharing(q1, electrode_c(m), q2, electrode_c(m, c_p=C_P_KICK2))
+    return mdl.kick_at_c(q_inf, c_x, c_e)
 
 
 def figures_of(m):
     """The model's own figures at the corner: {name: value} in the bench's printed units."""
     ip, im = predict(m)
     f = {"model_iinp_pa": ip * 1e12, "model_iinn_pa": im * 1e12}
+    for pin, pl in zip(("inp", "inn"), m["planes"]):
+        f[f"model_i0_{pin}_pa"] = F_CH * pl["q0"] * 1e12
+        f[f"model_di_damp_{pin}_pa_v"] = F_CH * pl["k_amp"] * 1e12
+        f[f"model_di_dvcm_{pin}_pa_v"] = F_CH * pl["k_cm"] * 1e12
+    f["model_fit_residual_pa"] = max(abs(x[2]) for pl in m["planes"] for x in pl["residuals"]) * F_CH * 1e12
     per = {v: predict(m, vcm=v) for v in VCMS}
     slopes = [abs(per[b][k] - per[a][k]) / (b - a) for a, b in zip(VCMS, VCMS[1:]) for k in (0, 1)]
     f["model_slope_pa_v"] = max(slopes) * 1e12
-    sigma = mdl.mismatch_sigma_a(m["s_own"], m["s_other"])
-    f["model_sigma_pa"] = sigma * 1e12
-    f["model_leak_inp_pa"], f["model_leak_inn_pa"] = (x * 1e12 for x in m["leak"])
+    f["model_sigma_pa"] = mdl.mismatch_sigma_a(m["s_own"], m["s_other"]) * 1e12
+    f["model_sigma_diff_pa"] = mdl.difference_sigma_a(m["s_own"], m["s_other"]) * 1e12
+    vs = [row[0] for row in m["leak_vcm"]]
+    for k, pin in enumerate(("inp", "inn")):
+        f[f"model_leak_{pin}_pa"] = mdl.leakage_a(vs, [row[1 + k] for row in m["leak_vcm"]], HELD_VCM) * 1e12
     f["model_s_own_pa"], f["model_s_other_pa"] = m["s_own"] * 1e12, m["s_other"] * 1e12
     # noise
     terms = m["noise_terms"]
@@ -601,46 +749,56 @@ def figures_of(m):
     for name, (mean, sig) in ob.items():
         f[f"model_vos_{name}_uv"] = mean * 1e6
         f[f"model_vos_{name}_sigma_uv"] = sig * 1e6
-    # the electrode's error and the voltage-drop reading
+    # the electrode's error and the voltage-drop reading (the procedure's sign: out of the pin)
     f["model_electrode_uv"] = mdl.electrode_error_v(ip, R_M) * 1e6
-    dvos = m["intrinsic_held"] - m["intrinsic_source1"]
-    f["model_vdrop_pa"] = mdl.voltage_drop_reading_a(ip, dvos, R_M) * 1e12
+    f["model_vdrop_pa"] = vdrop_reading_a(m) * 1e12
     # wake-up
     f["model_wakeup_us"] = wakeup_us(m)
-    f["model_q_kick_fc"] = m["q_kick"] * 1e15
+    f["model_c_s_pf"] = m["c_s"] * 1e12
+    f["model_kick_mv"] = m["kick_dv"] * 1e3
+    f["model_q_kick_fc"] = kick_c(m, electrode_c(m)) * 1e15
+    f["model_kick_tau_us"] = m["kick_tau"] * 1e6
+    f["model_electrode_tau_us"] = mdl.electrode_tau_s(R_M, C_M, C_P, m["c_s"]) * 1e6
     f["model_loop_tau_us"] = mdl.loop_tau_s(m["stab"]["crossover_khz"] * 1e3) * 1e6
     f["model_a1_db"] = 20 * math.log10(m["a1"])
     return f
 
 
+def vdrop_reading_a(m):
+    """The voltage-drop procedure's reading from the model: the pin's drop plus the intrinsic offset's
+    change between the 1 Ohm source and the electrode, both from the core alone's runs (one block for
+    both terms: the core alone's residual offset holds its own pin current's drop)."""
+    return mdl.voltage_drop_reading_a(m["held_core"][0], m["intrinsic_held"] - m["intrinsic_source1"], R_M)
+
+
 def offset_budget(m):
-    """The offset's terms at the offset bench (10 kOhm at each input): {term: (mean, sigma)} in V."""
+    """The offset's terms at the offset bench (10 kOhm at each input): {term: (mean, sigma)} in V.
+    The current's term spreads with I_inp - I_inn, whose units move the pins in opposite senses."""
     ip, im = predict(m)
-    sig_i = mdl.mismatch_sigma_a(m["s_own"], m["s_other"])
+    sig_d = mdl.difference_sigma_a(m["s_own"], m["s_other"])
     pair_sig = mdl.pair_sigma_v(A_VT, *m["pair_wl"])
     s2_sig = mdl.pelgrom_sigma_v(A_VT, *m["s2_wl"])
     # the residual's spread at the offset bench's sources: one unit's move, 16 units (as for the current)
     s_res = (m["res_moved_offset10k"] - m["res_offset10k"]) / K_MOVE
-    return {
-        "current": (mdl.current_offset_v(ip, im, R_SRC), R_SRC * math.sqrt(2) * sig_i),
+    terms = {
+        "current": (mdl.current_offset_v(ip, im, R_SRC), R_SRC * sig_d),
         "duty": (0.0, mdl.duty_offset_v(pair_sig, DUTY_ERR, F_CH)),
         "stage2": (0.0, mdl.stage2_offset_v(s2_sig, m["a1"])),
         "spike": (m["intrinsic_offset10k"], math.sqrt(16) * abs(s_res)),
-        "total": (mdl.current_offset_v(ip, im, R_SRC) + m["intrinsic_offset10k"],
-                  mdl.rss(R_SRC * math.sqrt(2) * sig_i, mdl.duty_offset_v(pair_sig, DUTY_ERR, F_CH),
-                          mdl.stage2_offset_v(s2_sig, m["a1"]), math.sqrt(16) * s_res)),
     }
+    terms["total"] = (sum(mean for mean, _ in terms.values()), mdl.rss(*(sig for _, sig in terms.values())))
+    return terms
 
 
 def wakeup_us(m, c_m=C_M, c_p=C_P, r_m=R_M, n_ready=None, t_after_edge=0.2e-6):
     """Enable to settled for en t_after_edge after a clk rising edge, in us."""
     n = m["seq"]
     seq = mdl.sequence_times_s(T_CLK, n["N_BIAS"], n["N_STATIC"], n_ready or n["N_READY"])
-    tau_e = mdl.electrode_tau_s(r_m, c_m, c_p, C_S)
+    c_e = electrode_c(m, c_m, c_p)
+    tau_e = mdl.electrode_tau_s(r_m, c_m, c_p, m["c_s"])
     q_a, q_b = m["alt_held"][0]
     q_miss = mdl.missing_ripple_charge_c(q_a, q_b, PERIOD, tau_e)
-    step_e = mdl.electrode_error_at_first_edge_v(m["q_kick"], q_miss, seq["chop_en"], seq["first_edge"], tau_e,
-                                                 c_m + c_p + C_S, GAIN)
+    step_e = mdl.electrode_error_at_first_edge_v(kick_c(m, c_e), q_miss, seq["chop_en"], seq["first_edge"], tau_e, c_e, GAIN)
     tau_l = mdl.loop_tau_s(m["stab"]["crossover_khz"] * 1e3)
     t = mdl.wakeup_s(seq, PERIOD, tau_l, m["out_static"], tau_e, step_e, BAND * V_FINAL)
     return (t - t_after_edge) * 1e6
@@ -652,36 +810,63 @@ def save(m, path):
 
 # --- benches -----------------------------------------------------------------------------------
 
-def whole_ip(result):
+def whole_ip(result, tol):
+    """The whole IP at 1.0 V and the held code, with the iin bench's own meters."""
     try:
-        result["found"] = iin.simulate({"vcm100": {"vcm": 1.0, "code": iin.committed_code()}}, jobs=1)["vcm100"]
+        iin.TOL = tol
+        result["found"] = iin.simulate({"vcm100": {"vcm": HELD_VCM, "code": iin.committed_code()}}, jobs=1,
+                                       meter=iin.IIN_METER)["vcm100"]
     except Exception as e:  # reported by the caller, never a figure
         result["error"] = e
 
 
-def bench_model(with_ip=True):
+def agreement_floor_a(path=RESOLUTION_RECORD):
+    """The agreement row's floor from its record: the one line 'floor_pa = X' there, in A."""
+    if not Path(path).is_file():
+        fail(f"{path}: no resolution record (make model-resolution writes it)")
+    found = re.findall(r"(?m)^floor_pa = ([\d.]+)\s*$", Path(path).read_text())
+    if len(found) != 1:
+        fail(f"{path}: 'floor_pa = X' found {len(found)} times, not once")
+    floor = float(found[0]) * 1e-12
+    if floor < 0.1e-12:
+        fail(f"{path}: floor {found[0]} pA is under the 0.1 pA that the row takes at least")
+    return floor
+
+
+def bench_model(with_ip=True, tol=1.0, records=False, floor=True):
     corner = os.environ.get("SIGNOFF_CORNER", "")
     work = Path(os.environ.get("SIGNOFF_DIR", "."))
     code = iin.committed_code()
+    floor_a = agreement_floor_a() if with_ip and floor else None
     result, thread = {}, None
     if with_ip:
-        thread = threading.Thread(target=whole_ip, args=(result,))
+        thread = threading.Thread(target=whole_ip, args=(result, tol))
         thread.start()
-    m = fit(work / "blocks", corner, code)
+    m = fit(work / "blocks", corner, code, tol, records)
     save(m, work / "model_fit.json")
     f = figures_of(m)
     for name, value in f.items():
         print(f"{name} = {value:.4f}")
+    if records:
+        held = m["clk_runs"].get(f"clk_c{code:02d}_{HELD_VCM:.2f}")
+        for k, pin in enumerate(("inp", "inn")):
+            print(f"clk_held_{pin}_pa = {held[2 + k] * 1e12:.4f}")
+            print(f"model_held_residual_{pin}_pa = {(held[2 + k] - predict(m)[k]) * 1e12:.4f}")
     if not with_ip:
         return
     thread.join()
     if "error" in result:
         raise RuntimeError(f"whole IP: {result['error']}")
     ip, im = (x * 1e12 for x in result["found"])
-    print(f"iinp_pa = {ip:.3f}")
-    print(f"iinn_pa = {im:.3f}")
+    print(f"iinp_pa = {ip:.4f}")
+    print(f"iinn_pa = {im:.4f}")
     err = max(abs(f["model_iinp_pa"] - ip), abs(f["model_iinn_pa"] - im))
-    print(f"iin_err_pa = {err:.3f}")
+    print(f"iin_err_pa = {err:.4f}")
+    if floor_a is None:
+        return
+    ratio = max(mdl.agreement_ratio(f[f"model_{pin}_pa"] * 1e-12, x * 1e-12, floor_a) for pin, x in (("iinp", ip), ("iinn", im)))
+    print(f"agree_floor_pa = {floor_a * 1e12:.4f}")
+    print(f"agree_ratio = {ratio:.4f}")
 
 
 def bench_vdrop():
@@ -698,11 +883,17 @@ def bench_vdrop():
 
 
 if __name__ == "__main__":
-    modes = {"model": bench_model, "fit": lambda: bench_model(False), "vdrop": bench_vdrop}
-    if len(sys.argv) != 2 or sys.argv[1] not in modes:
-        sys.exit(f"usage: model.py {'|'.join(modes)}")
+    import argparse
+    ap = argparse.ArgumentParser()
+    ap.add_argument("mode", choices=("model", "fit", "vdrop"))
+    ap.add_argument("--tol", type=float, default=1.0, help="scales the front_clk, idle and whole-IP runs' tolerances")
+    ap.add_argument("--records", action="store_true", help="also the runs that only the records read")
+    ap.add_argument("--no-floor", action="store_true", help="no agreement figure (the resolution record's own runs)")
+    args = ap.parse_args()
+    modes = {"model": lambda: bench_model(True, args.tol, args.records, not args.no_floor),
+             "fit": lambda: bench_model(False, args.tol, True, False), "vdrop": bench_vdrop}
     try:
-        modes[sys.argv[1]]()
+        modes[args.mode]()
     except (gm.Dead, gm.NotSettled) as e:
         print(f"model {sys.argv[1]}: no figure: {e}")
         sys.exit(1)

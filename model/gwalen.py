@@ -40,12 +40,20 @@ def charge_per_period_c(i_a, i_leak_a, f_ch_hz):
     return (i_a - i_leak_a) / f_ch_hz
 
 
-def charge_fit(points):
-    """q(dV, V_cm) of one pin from the core's runs at two gate swings and three common modes.
+def charge_c(q0_c, k_amp_c_v, k_cm_c_v, dv_v, vcm_v, dv_ref_v, vcm_ref_v):
+    """q = q0 + k_amp (dV - dV_ref) + k_cm (V_cm - V_cm_ref): the net charge per chopping period at a
+    pin. Each edge leaves at the pin the share of a switch's channel and overlap charge that does not
+    come back at the next edge, and hands the pair's gate charge between the pins; the channel charge
+    grows with the overdrive dV - |V_T| (the switches' n-well sits on cm, so V_T does not move with the
+    common mode), and the gate and junction charges move with V_cm: both terms are linear."""
+    _finite("charge", q0_c, k_amp_c_v, k_cm_c_v, dv_v, vcm_v, dv_ref_v, vcm_ref_v)
+    return q0_c + k_amp_c_v * (dv_v - dv_ref_v) + k_cm_c_v * (vcm_v - vcm_ref_v)
 
-    points: {(dv_v, vcm_v): q_c}, exactly two swings at each of exactly three common modes.
-    Returns (swings, vcms, table), table[i][j] = q at swings[i], vcms[j]; charge_c reads it:
-    linear in the swing, quadratic in the common mode (exact at the six runs)."""
+
+def charge_plane_fit(points, dv_ref_v, vcm_ref_v):
+    """q0, k_amp, k_cm of charge_c by least squares through block runs {(dv_v, vcm_v): q_c}, at two
+    clock amplitudes or more and two common modes or more. Returns (q0, k_amp, k_cm, residuals),
+    residuals {(dv, vcm): q_run - q_fit}."""
     if not points:
         raise FitError("charge fit: no block runs")
     for key, q in points.items():
@@ -54,44 +62,40 @@ def charge_fit(points):
         _finite(f"charge fit at {key}", q, *key)
     swings = sorted({k[0] for k in points})
     vcms = sorted({k[1] for k in points})
-    if len(swings) != 2 or len(vcms) != 3:
-        raise FitError(f"charge fit: needs 2 swings x 3 common modes, got {len(swings)} x {len(vcms)}")
-    missing = [(s, v) for s in swings for v in vcms if (s, v) not in points]
-    if missing:
-        raise FitError(f"charge fit: runs missing at {missing}")
-    if swings[1] - swings[0] < 1e-3:
-        raise FitError("charge fit: the two swings are the same")
-    table = [[points[(s, v)] for v in vcms] for s in swings]
-    return swings, vcms, table
-
-
-def _lagrange(xs, ys, x):
-    """The polynomial through the points (xs, ys), at x."""
-    total = 0.0
-    for i, (xi, yi) in enumerate(zip(xs, ys)):
-        w = 1.0
-        for j, xj in enumerate(xs):
-            if j != i:
-                w *= (x - xj) / (xi - xj)
-        total += w * yi
-    return total
-
-
-def charge_c(fit, dv_v, vcm_v):
-    """q at a gate swing and a common mode: q = q_lo(V_cm) + (dV - dV_lo) * dq/dV(V_cm), each
-    of q_lo and dq/dV quadratic in V_cm through the three common modes."""
-    swings, vcms, table = fit
-    lo = _lagrange(vcms, table[0], vcm_v)
-    hi = _lagrange(vcms, table[1], vcm_v)
-    return lo + (dv_v - swings[0]) * (hi - lo) / (swings[1] - swings[0])
+    if len(points) < 3 or len(swings) < 2 or len(vcms) < 2:
+        raise FitError(f"charge fit: needs 3 runs or more over 2 swings and 2 common modes, got "
+                       f"{len(points)} runs, {len(swings)} swings, {len(vcms)} common modes")
+    if swings[-1] - swings[0] < 1e-3 or vcms[-1] - vcms[0] < 1e-3:
+        raise FitError("charge fit: the swings or the common modes are the same")
+    keys = sorted(points)
+    a = np.array([[1.0, dv - dv_ref_v, vcm - vcm_ref_v] for dv, vcm in keys])
+    q = np.array([points[k] for k in keys])
+    if np.linalg.matrix_rank(a) < 3:
+        raise FitError("charge fit: the runs lie on one line")
+    coef = np.linalg.lstsq(a, q, rcond=None)[0]
+    residuals = {k: float(points[k] - a[i] @ coef) for i, k in enumerate(keys)}
+    return float(coef[0]), float(coef[1]), float(coef[2]), residuals
 
 
 def leakage_a(vcms_v, leaks_a, vcm_v):
-    """I_leak at a common mode: quadratic through the idle core's three common modes."""
-    if len(vcms_v) != 3 or len(leaks_a) != 3:
-        raise FitError(f"leakage: needs 3 common modes, got {len(vcms_v)}")
-    _finite("leakage", *leaks_a)
-    return _lagrange(vcms_v, leaks_a, vcm_v)
+    """I_leak at a common mode: linear through the idle core's common modes (two, or a least-squares
+    line through more)."""
+    if len(vcms_v) < 2 or len(vcms_v) != len(leaks_a):
+        raise FitError(f"leakage: needs 2 common modes or more, got {len(vcms_v)} and {len(leaks_a)} values")
+    _finite("leakage", *leaks_a, *vcms_v)
+    if max(vcms_v) - min(vcms_v) < 1e-3:
+        raise FitError("leakage: the common modes are the same")
+    slope, level = np.polyfit(np.asarray(vcms_v, float), np.asarray(leaks_a, float), 1)
+    return float(level + slope * vcm_v)
+
+
+def agreement_ratio(model_a, transistors_a, floor_a, share=0.25):
+    """abs(model - transistors) / (floor + share * abs(transistors)): at most 1 where the model agrees
+    within the floor plus a quarter of the transistors' figure."""
+    _finite("agreement", model_a, transistors_a, floor_a)
+    if floor_a <= 0:
+        raise FitError(f"agreement: floor {floor_a}")
+    return abs(model_a - transistors_a) / (floor_a + share * abs(transistors_a))
 
 
 def sensitivity_a(i_moved_a, i_nominal_a, sigmas):
@@ -110,6 +114,13 @@ def mismatch_sigma_a(s_own_a, s_other_a, units_per_side=8):
     return math.sqrt(units_per_side * (s_own_a ** 2 + s_other_a ** 2))
 
 
+def difference_sigma_a(s_own_a, s_other_a, units=16):
+    """sigma of I_inp - I_inn: a unit on either side moves the two pins by S_own and S_other, so their
+    difference by S_own - S_other, and the units add in power: sqrt(units) * abs(S_own - S_other)."""
+    _finite("difference sigma", s_own_a, s_other_a)
+    return math.sqrt(units) * abs(s_own_a - s_other_a)
+
+
 # --- the error that an electrode sees ---------------------------------------------------------
 
 def electrode_error_v(i_a, r_m_ohm):
@@ -119,15 +130,23 @@ def electrode_error_v(i_a, r_m_ohm):
 
 def voltage_drop_current_a(dout_v, gain, r_m_ohm):
     """The reference's voltage-drop procedure (its section 4.2, Equation 22): the output with the
-    electrode less the output with the inputs shorted, over the closed-loop gain and R_m."""
+    electrode less the output with the inputs' source shorted, over the closed-loop gain and R_m.
+    The procedure's current flows out of the pin (it raises the input by I R_m), so a current into
+    the IP reads with the opposite sign."""
     _finite("voltage drop", dout_v, gain, r_m_ohm)
+    if gain <= 0 or r_m_ohm <= 0:
+        raise FitError(f"voltage drop: gain {gain}, R_m {r_m_ohm}")
     return dout_v / gain / r_m_ohm
 
 
-def voltage_drop_reading_a(i_inp_a, dvos_source_v, r_m_ohm):
-    """What the voltage-drop procedure reads: the pin current plus the part of the residual offset
-    that moves when the source goes from 1 Ohm to R_m, over R_m."""
-    return i_inp_a + dvos_source_v / r_m_ohm
+def voltage_drop_reading_a(i_inp_a, dvos_intrinsic_v, r_m_ohm):
+    """What the procedure reads, in its own sign (out of the pin): the pin's drop across R_m
+    (-I_inp R_m for a current into the IP) plus the change of the intrinsic residual offset (the
+    offset less the pins' own drops) between the shorted source and R_m, over R_m."""
+    _finite("voltage-drop reading", i_inp_a, dvos_intrinsic_v, r_m_ohm)
+    if r_m_ohm <= 0:
+        raise FitError(f"voltage-drop reading: R_m {r_m_ohm}")
+    return (-i_inp_a * r_m_ohm + dvos_intrinsic_v) / r_m_ohm
 
 
 # --- offset ----------------------------------------------------------------------------------
@@ -250,6 +269,31 @@ def loop_tau_s(f_c_hz):
     if f_c_hz <= 0:
         raise FitError(f"crossover {f_c_hz} Hz")
     return 1 / (2 * math.pi * f_c_hz)
+
+
+def kick_charge_c(dv_v, c_e_f):
+    """The charge that chop_en's edge draws from the electrode into the IP: -dV * C_e, dV the step of
+    the electrode's node, C_e all the capacitance that relaxes with it (C_m + C_p + C_s)."""
+    _finite("kick", dv_v, c_e_f)
+    return -dv_v * c_e_f
+
+
+def kick_sharing(q1_c, c1_f, q2_c, c2_f):
+    """(Q_inf, C_x) of Q(C) = Q_inf C / (C + C_x): the switches' gate side (C_x) shares chop_en's
+    charge with the electrode (C), from the kick at two electrode capacitances."""
+    _finite("kick sharing", q1_c, c1_f, q2_c, c2_f)
+    den = q1_c / c1_f - q2_c / c2_f
+    if den == 0 or c1_f == c2_f:
+        raise FitError("kick sharing: the two kicks give no sharing")
+    c_x = (q2_c - q1_c) / den
+    if c_x < 0:
+        raise FitError(f"kick sharing: negative gate-side capacitance {c_x:.3g} F")
+    return q1_c * (c1_f + c_x) / c1_f, c_x
+
+
+def kick_at_c(q_inf_c, c_x_f, c_e_f):
+    """chop_en's charge with an electrode of capacitance C: Q_inf C / (C + C_x)."""
+    return q_inf_c * c_e_f / (c_e_f + c_x_f)
 
 
 def electrode_tau_s(r_m_ohm, c_m_f, c_p_f, c_s_f):

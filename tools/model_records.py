@@ -1,10 +1,10 @@
 """The model's records (make model-records): its agreement with the transistors, and what it says
 at the corners and crossings. Writes doc/model/*.md and doc/img/model_*.png.
 
-    python3 tools/model_records.py RUNS
+    python3 tools/model_records.py RUNS FITS
 
-RUNS is the folder where make model-records put its signoff runs: fit_CORNER (the model_fit bench
-at tt, slow, fast), cross_CROSSING (at the crossings of benches/crossings.toml), iin (the iin
+FITS is make model-resolution's folder, whose nominal_CORNER runs (the model_nominal bench at tt,
+slow, fast) give the fits; RUNS is the folder where make model-records put its signoff runs: cross_CROSSING (at the crossings of benches/crossings.toml), iin (the iin
 bench, three corners), vdrop (tt), wake_CASE (the wakeup bench with another electrode). The
 transistors' figures that no run here makes come from committed records, named in each record:
 doc/trim_sweep.md (16 codes, tt), doc/trim_ends.md (codes 0, 8, 15 at slow and fast) and
@@ -20,9 +20,6 @@ import re
 import sys
 from pathlib import Path
 
-import matplotlib
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
@@ -34,10 +31,18 @@ DOC = ROOT / "doc" / "model"
 IMG = ROOT / "doc" / "img"
 CORNERS = ("tt", "slow", "fast")
 CROSSINGS = ("ss_cold_3v6", "ff_hot_3v0", "ff_rescap_wcs", "ss_rescap_bcs")
-SOURCES = ["model", "benches/model.py", "benches/core_run.sp", "benches/noise.sp", "benches/stability.sp",
+SOURCES = ["model", "benches/model.py", "benches/core_run.sp", "benches/front_clk_run.sp", "benches/noise.sp", "benches/stability.sp",
            "blocks", "netlist", "layout", "rtl", "benches/iin.py", "benches/iin_run.sp", "benches/rig.spice"]
 VIEW = ("the model fitted from block runs (signoff sim, kind models) with the input core (front) extracted "
         "from its layout, capacitance only, and the other leaves from their schematics")
+
+
+def pyplot():
+    """matplotlib's pyplot, drawing to files (only the plotting records need it)."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    return plt
 
 
 def die(msg):
@@ -150,8 +155,9 @@ def agree_current(fits, runs):
             worst = max(worst, d)
             lines.append(f"| {corner} | {code} | {m['swing'][str(code)]:.3f} | {pa(ip)} | {t[0]:.3f} | {pa(im)} | {t[1]:.3f} | {d:.3f} |")
     lines += ["", f"Largest difference: {worst:.2f} pA, against the specification's 20 pA for the model at 1.0 V. "
-              "The model's current is the core alone's (its pins' charge per period and its idle leakage); "
-              "what the whole IP adds (its own clock driver's edges, the network at inn) is not in it.", ""]
+              "The model's charge per period is fitted on the core on the IP's own clock path, bias and fold at codes 0 "
+              "and 15 and 0.5 and 1.6 V (benches/front_clk_run.sp): codes 0 and 15 are the fit's amplitudes, judged here "
+              "at 1.0 V, where it was not fitted; code 8 at 1.0 V is the agreement row's point.", ""]
     write("agree_current.md", lines)
 
 
@@ -170,8 +176,8 @@ def agree_slope(fits, iin_runs, runs):
             cells = " | ".join(f"{a:.3f} / {b:.3f}" for a, b in zip(model, trans))
             lines.append(f"| {corner} | {pin} | {cells} | {sm:.3f} / {st:.3f} |")
     lines += ["", "Both are a few tenths of a pA over the range, near the iin bench's resolution of about 0.03 pA a "
-              "point (make iin-tolerance, on the schematic); the model holds the core alone, whose curve over the "
-              "common mode is flatter at inp than the whole IP's.", ""]
+              "point (make iin-tolerance, on the schematic). The model is linear in the common mode between its fit's "
+              "0.5 and 1.6 V; 1.0 V is predicted.", ""]
     write("agree_slope.md", lines)
 
 
@@ -186,15 +192,22 @@ def agree_mismatch(fits, runs):
             sd_p, mean_p = sd, mean
         else:
             sd_n, mean_n = sd, mean
+    diffs = [r[1] - r[2] for r in rows]
+    mean_d = sum(diffs) / n
+    sd_d = math.sqrt(sum((v - mean_d) ** 2 for v in diffs) / (n - 1))
     m = fits["tt"]
     sig = mb.mdl.mismatch_sigma_a(m["s_own"], m["s_other"]) * 1e12
+    sig_d = mb.mdl.difference_sigma_a(m["s_own"], m["s_other"]) * 1e12
     lines = header("The model against the transistors: input current over mismatch", runs,
                    f"The transistors' figures: make iin-mc's {n} samples (doc/iin_mc.md, whole IP, extracted core, typical).")
     lines += ["sigma = sqrt(8 (S_own^2 + S_other^2)), S the pins' move per sigma of one ip-side switch unit's channel "
               f"length (3 nm; the unit moved by {mb.K_MOVE} sigma in the drawn core alone, found by its terminals): "
               f"S_own = {m['s_own'] * 1e12:.3f} pA (inp), S_other = {m['s_other'] * 1e12:.3f} pA (inn).", "",
               "| pin | model sigma, pA | transistors sigma, pA | transistors mean, pA |", "|---|---|---|---|",
-              f"| inp | {sig:.2f} | {sd_p:.2f} | {mean_p:.2f} |", f"| inn | {sig:.2f} | {sd_n:.2f} | {mean_n:.2f} |", "",
+              f"| inp | {sig:.2f} | {sd_p:.2f} | {mean_p:.2f} |", f"| inn | {sig:.2f} | {sd_n:.2f} | {mean_n:.2f} |",
+              f"| inp - inn | {sig_d:.2f} | {sd_d:.2f} | {mean_d:.2f} |", "",
+              "The difference's sigma is 4 abs(S_own - S_other): a unit moves the pins in opposite senses, so their "
+              "difference spreads more than either pin and the offset's current term follows it.", "",
               f"The model gives {sig / sd_p:.2f} of the measured spread: it holds only the switches' channel length, "
               "the largest of the mechanisms that make iin-mechanism measured one by one (doc/iin_mechanism.md); the "
               "others (width, threshold, the capacitors) are not in it.", ""]
@@ -225,18 +238,28 @@ def agree_wakeup(fits, wake, runs):
                    "The transistors' figures: the wakeup bench (whole IP, extracted core, en 0.2 us after a clk edge) "
                    "with the bench's electrode and with more capacitance from the pad, run by make model-records.")
     lines += ["The model: the sequencer's counts, then the output's period averages from the first chopping edge: "
-              "the electrode's error there (the charge q_kick that chop_en's edge drew from it, from the opamp's "
-              "start-up transient, decayed with R_m (C_m + C_p + C_s), less the charge that the steady chopping edges "
+              "the electrode's error there (the charge q_kick that chop_en's edge drew from it: its node's step in the "
+              "opamp's start-up transient times C_m + C_p + C_s, C_s from the extracted netlist, shared with the gate side as "
+              "the kick runs at C_p = 5 and 50 pF show; decayed with R_m (C_m + C_p + C_s)), less the charge that the steady chopping edges "
               "before the first would have left, from the core alone's edge charges), decaying with the electrode, "
               "and the static phase's offset, decaying with the loop's 1/(2 pi f_c); settled one period after the "
               "last period outside 0.1 %.", "",
-              "| corner | C_p, pF | model, us | transistors, us | ready - settled (transistors), us | q_kick model / bench's first-edge charge, fC |",
-              "|---|---|---|---|---|---|"]
+              "The kick runs are at C_p = 5 and 50 pF; the other electrodes here are points the model was not "
+              "fitted on. N_READY needed is the least count after run that rises after the output has settled "
+              "(wakeup_rc.md's rule), from the model's time and from the transistors'.", "",
+              "| corner | C_p, pF | in the kick fit | model, us | transistors, us | ready - settled (transistors), us | N_READY needed model / transistors | q_kick model / bench's first-edge charge, fC |",
+              "|---|---|---|---|---|---|---|---|"]
+    n = fits["tt"]["seq"]
+    t_run = (2 + n["N_BIAS"] + n["N_STATIC"]) * mb.T_CLK * 1e6 - 0.2
+    need = lambda t_us: max(0, math.ceil((t_us - t_run) / (mb.T_CLK * 1e6) - 1e-9))
     for (corner, cp), folder in sorted(wake.items()):
         f = printed(folder, "wakeup", corner, "post.log")
         model = mb.wakeup_us(fits[corner], c_p=cp * 1e-12)
-        lines.append(f"| {corner} | {cp:g} | {model:.1f} | {f.get('t_settle_us', float('nan')):.1f} | "
-                     f"{f.get('ready_after_us', float('nan')):.1f} | {fits[corner]['q_kick'] * 1e15:.2f} / "
+        settle = f.get('t_settle_us', float('nan'))
+        fitted = "yes" if any(abs(cp * 1e-12 - c) < 1e-15 for c in (mb.C_P, mb.C_P_KICK2)) else "no"
+        lines.append(f"| {corner} | {cp:g} | {fitted} | {model:.1f} | {settle:.1f} | "
+                     f"{f.get('ready_after_us', float('nan')):.1f} | {need(model)} / {need(settle) if settle == settle else '-'} | "
+                     f"{mb.kick_c(fits[corner], mb.electrode_c(fits[corner], c_p=cp * 1e-12)) * 1e15:.2f} / "
                      + (f"{f['q_first_pc'] * 1e3:.2f} |" if "q_first_pc" in f else "not printed (the bench refused its figure: ready rose first) |"))
     diffs = []
     for (corner, cp), folder in sorted(wake.items()):
@@ -263,10 +286,12 @@ def agree_vdrop(fits, vdrop_runs, runs):
               f"| voltage-drop reading, pA | {m['model_vdrop_pa']:.3f} | {f['vdrop_pa']:.3f} |",
               f"| output with the electrode - with 1 Ohm, uV | {m['model_vdrop_pa'] * 100:.1f} | "
               f"{f['out_electrode_uv'] - f['out_source1_uv']:.1f} |", "",
-              "The model's reading is I(inp) plus the change of the core's residual offset between a 1 Ohm and a "
-              "1 MOhm source (the core alone's demodulated drain current, with each source), over 1 MOhm. "
-              "The output's period average resolves about 0.5 uV at the input, so the reading resolves about "
-              "0.5 pA.", ""]
+              "Both readings are in the procedure's own sign (the reference's section 4.2: the current out of the pin, "
+              "which raises the input by I R_m), so a pure pin current into the IP reads as its negative through both "
+              "(tests/test_model.py). The model's reading is the pin's drop, -I(inp) R_m, plus the change of the core's "
+              "intrinsic offset (its residual offset less the pins' own drops, from the core alone's demodulated drain "
+              "current) between the 1 Ohm source and the 1 MOhm electrode, over 1 MOhm. The output's period average "
+              "resolves about 0.5 uV at the input, so the reading resolves about 0.5 pA.", ""]
     write("agree_vdrop.md", lines)
 
 
@@ -276,30 +301,68 @@ def figures_of(m):
     return mb.figures_of(m)
 
 
+def spread(values):
+    """(mean, sample sigma) of recorded samples."""
+    n = len(values)
+    if n < 2:
+        die(f"{n} recorded samples: no spread")
+    mean = sum(values) / n
+    return mean, math.sqrt(sum((v - mean) ** 2 for v in values) / (n - 1))
+
+
+def recorded_mismatch():
+    """The recorded spreads that the budget takes where the model's own mismatch is incomplete:
+    {'inp', 'inn', 'diff'}: (mean, sigma) in pA from make iin-mc's samples (doc/iin_mc.md), and
+    'vos': (mean, sigma) in uV from make offset-mc's samples (doc/offset_mc.md), with the counts."""
+    rows = table_rows(ROOT / "doc" / "iin_mc.md", 3)
+    out = {"inp": spread([r[1] for r in rows]), "inn": spread([r[2] for r in rows]),
+           "diff": spread([r[1] - r[2] for r in rows]), "n_iin": len(rows)}
+    vos = table_rows(ROOT / "doc" / "offset_mc.md", 2)
+    out["vos"], out["n_vos"] = spread([r[1] for r in vos]), len(vos)
+    return out
+
+
 def budget(fits, crossing_fits, runs, runs_dir):
-    lines = header("The error budget from the model, at the corners and the crossings", runs)
-    lines += ["Each term against the specification's limit, with its margin. Input current: the worse pin's "
-              "|mean| + 3 sigma (mismatch sigma from the switches' length); offset: |mean| + 3 sigma at the offset "
-              "bench's 10 kOhm sources; noise: the model's thermal and knee terms; wake-up: en just after a clk edge.", "",
+    rec = recorded_mismatch()
+    lines = header("The error budget from the model, at the corners and the crossings", runs,
+                   f"The spreads over mismatch are the recorded ones, read from doc/iin_mc.md ({rec['n_iin']} samples, "
+                   f"whole IP, typical) and doc/offset_mc.md ({rec['n_vos']} samples of the offset bench, typical), since "
+                   "the model's own spread holds only the input switches' channel length (doc/model/agree_mismatch.md).")
+    lines += ["Each term against the specification's limit, with its margin. Input current: the model's worse pin at the "
+              "corner, plus 3 sigma of the recorded pin spread; offset: the model's mean at the offset bench's 10 kOhm "
+              "sources (its intrinsic offset and the pins' currents through the sources), plus 3 sigma of the recorded "
+              "offset spread; noise: the model's thermal and knee terms; wake-up: en just after a clk edge. The recorded "
+              "spreads were measured at typical only and are taken at every corner and crossing.", "",
               "| corner | iin, pA (<= 100) | offset, uV (<= 20) | noise, nV/rtHz (<= 30) | wake-up, us (<= 150) |",
               "|---|---|---|---|---|"]
-    rows = list(fits.items()) + list(crossing_fits.items())
-    for corner, m in rows:
+    sig_pin = max(rec["inp"][1], rec["inn"][1])
+    for corner, m in list(fits.items()) + list(crossing_fits.items()):
         if m is None:
             lines.append(f"| {corner} | no fit: {why_no_fit(Path(runs_dir) / f'cross_{corner}', corner)} | | | |")
             continue
         f = figures_of(m)
-        iin = max(abs(f["model_iinp_pa"]), abs(f["model_iinn_pa"])) + 3 * f["model_sigma_pa"]
-        vos = abs(f["model_vos_total_uv"]) + 3 * f["model_vos_total_sigma_uv"]
+        iin = max(abs(f["model_iinp_pa"]), abs(f["model_iinn_pa"])) + 3 * sig_pin
+        vos = abs(f["model_vos_total_uv"]) + 3 * rec["vos"][1]
         cells = [(iin, 100), (vos, 20), (f["model_vn_nv"], 30), (f["model_wakeup_us"], 150)]
         lines.append(f"| {corner} | " + " | ".join(f"{v:.2f} (margin {lim - v:.2f})" for v, lim in cells) + " |")
-    lines += ["", "The offset's sigma here understates the spread: the model moves only one input switch unit's "
-              "channel length, and the offset bench measured 7.57 uV mean and 1.78 uV sigma over 30 mismatch samples "
-              "at typical (run P of the README: mean + 3 sigma = 12.9 uV), against the model's few tenths of a uV "
-              "of sigma (signoff/pending, model_offset_spread).",
-              "", "Offset terms at typical (mean / sigma, uV): " + ", ".join(
-        f"{t} {figures_of(fits['tt'])[f'model_vos_{t}_uv']:.3f} / {figures_of(fits['tt'])[f'model_vos_{t}_sigma_uv']:.3f}"
-        for t in ("current", "duty", "stage2", "spike")) + ".", ""]
+    tt = figures_of(fits["tt"])
+    lines += ["", "Recorded spreads against the model's own, typical:", "",
+              "| quantity | recorded mean | recorded sigma | model's sigma (switch length only) |", "|---|---|---|---|",
+              f"| I(inp), pA | {rec['inp'][0]:.2f} | {rec['inp'][1]:.2f} | {tt['model_sigma_pa']:.2f} |",
+              f"| I(inn), pA | {rec['inn'][0]:.2f} | {rec['inn'][1]:.2f} | {tt['model_sigma_pa']:.2f} |",
+              f"| I(inp) - I(inn), pA | {rec['diff'][0]:.2f} | {rec['diff'][1]:.2f} | {tt['model_sigma_diff_pa']:.2f} |",
+              f"| offset, 10 kOhm sources, uV | {rec['vos'][0]:.2f} | {rec['vos'][1]:.2f} | {tt['model_vos_total_sigma_uv']:.2f} |",
+              "", f"At typical the recorded offset itself reads {rec['vos'][0]:.2f} + 3 x {rec['vos'][1]:.2f} = "
+              f"{rec['vos'][0] + 3 * rec['vos'][1]:.2f} uV, against the budget's {abs(tt['model_vos_total_uv']) + 3 * rec['vos'][1]:.2f}: "
+              f"the model's mean ({tt['model_vos_total_uv']:.2f} uV, mostly the core alone's demodulated spikes) is "
+              f"{rec['vos'][0] - tt['model_vos_total_uv']:.2f} uV under the recorded mean, so the offset column understates "
+              "the offset by about that at every corner.",
+              "", "The offset's current term spreads with the pins' difference (I(inp) - I(inn) through 10 kOhm: "
+              f"{10e3 * rec['diff'][1] * 1e-12 * 1e6:.3f} uV sigma from the recorded difference); most of the recorded offset spread "
+              "is not in the model (signoff/pending, model_offset_spread).",
+              "", "Offset terms at typical, the model's (mean / sigma, uV): " + ", ".join(
+        f"{t_} {tt[f'model_vos_{t_}_uv']:.3f} / {tt[f'model_vos_{t_}_sigma_uv']:.3f}"
+        for t_ in ("current", "duty", "stage2", "spike")) + ".", ""]
     write("budget.md", lines)
 
 
@@ -308,6 +371,7 @@ def iin_vcm(fits, runs):
     lines = header("Input current over the common mode, 0.5 to 1.6 V in 0.05 V steps (the model)", runs)
     lines += ["| V_cm, V | " + " | ".join(f"{c} inp, pA | {c} inn, pA" for c in CORNERS) + " |",
               "|---|" + "---|" * 6]
+    plt = pyplot()
     fig, ax = plt.subplots(figsize=(4.6, 3.0))
     curves = {c: [mb.predict(fits[c], vcm=v) for v in vs] for c in CORNERS}
     for k, v in enumerate(vs):
@@ -322,7 +386,7 @@ def iin_vcm(fits, runs):
     fig.tight_layout()
     IMG.mkdir(parents=True, exist_ok=True)
     fig.savefig(IMG / "model_iin_vcm.png", dpi=110)
-    lines += ["", "Between the fit's three common modes (0.5, 1.0, 1.6 V) the model is a quadratic through them.", ""]
+    lines += ["", "The model is linear in the common mode, fitted at 0.5 and 1.6 V (codes 0 and 15) and predicted between.", ""]
     write("iin_vcm.md", lines)
 
 
@@ -331,6 +395,7 @@ def iin_trim(fits, runs):
     lines += ["1.0 V common mode; each code at ampgen's amplitude for it at the corner.", "",
               "| code | " + " | ".join(f"{c} vamp, V | {c} inp, pA | {c} inn, pA" for c in CORNERS) + " |",
               "|---|" + "---|" * 9]
+    plt = pyplot()
     fig, ax = plt.subplots(figsize=(4.6, 3.0))
     for code in range(16):
         cells = []
@@ -348,8 +413,7 @@ def iin_trim(fits, runs):
     ax.legend(fontsize=6, ncol=3)
     fig.tight_layout()
     fig.savefig(IMG / "model_iin_trim.png", dpi=110)
-    lines += ["", "Outside the fit's two amplitudes (the held code's and 0.3 V above it) the model extrapolates "
-              "the charge linearly in the amplitude.", ""]
+    lines += ["", "The model is linear in the clock amplitude between its fit's codes 0 and 15; the codes between are predicted.", ""]
     write("iin_trim.md", lines)
 
 
@@ -370,7 +434,7 @@ def wakeup_rc(fits, runs):
     for r in rs:
         for cp in caps:
             t = {c: mb.wakeup_us(fits[c], c_p=cp * 1e-12, r_m=r) for c in CORNERS}
-            tau = mb.mdl.electrode_tau_s(r, mb.C_M, cp * 1e-12, mb.C_S) * 1e6
+            tau = max(mb.mdl.electrode_tau_s(r, mb.C_M, cp * 1e-12, fits[c]["c_s"]) for c in CORNERS) * 1e6
             need = max(0, math.ceil((max(t.values()) - t_run) / (mb.T_CLK * 1e6) - 1e-9))
             points.append((tau, max(t.values()) <= t_ready + 1e-9))
             lines.append(f"| {r / 1e6:g} | {cp} | {tau:.1f} | " + " | ".join(f"{t[c]:.1f}" for c in CORNERS) + f" | {need} |")
@@ -387,26 +451,30 @@ def wakeup_rc(fits, runs):
 
 def fit_table(fits, crossing_fits, runs):
     lines = header("The model's parameters at each corner", runs)
-    lines += ["| corner | vamp, V | q(inp) / q(inn) at 1.0 V, fC | leak inp / inn, pA | S_own / S_other, pA | gm pair side, uS | R_on, kOhm | f_c, kHz | A1, dB | q_kick, fC |",
-              "|---|---|---|---|---|---|---|---|---|---|"]
+    lines += ["The charge per period at each pin, q = q0 + k_amp (dV - dV_held) + k_cm (V_cm - 1.0 V), given as currents "
+              "(times f_ch = 100 kHz); the residual is the fit's largest over its four runs, as a current.", "",
+              "| corner | vamp held, V | f q0 inp / inn, pA | f k_amp inp / inn, pA/V | f k_cm inp / inn, pA/V | fit residual, pA | leak at 1.0 V inp / inn, pA | S_own / S_other, pA | C_s, pF | kick, mV | f_c, kHz | A1, dB |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for corner, m in list(fits.items()) + list(crossing_fits.items()):
         if m is None:
-            lines.append(f"| {corner} | no fit | | | | | | | | |")
+            lines.append(f"| {corner} | no fit |" + " |" * 11)
             continue
-        q = [mb.mdl.charge_c(m["fits"][k], m["levels"]["vamp"], 1.0) * 1e15 for k in (0, 1)]
-        lines.append(f"| {corner} | {m['levels']['vamp']:.3f} | {q[0]:.4f} / {q[1]:.4f} | {pa(m['leak'][0])} / {pa(m['leak'][1])} | "
-                     f"{m['s_own'] * 1e12:.3f} / {m['s_other'] * 1e12:.3f} | {m['gm1'] * 1e6:.1f} | {m['ron'] / 1e3:.2f} | "
-                     f"{m['stab']['crossover_khz']:.1f} | {20 * math.log10(m['a1']):.1f} | {m['q_kick'] * 1e15:.2f} |")
+        f = figures_of(m)
+        lines.append(f"| {corner} | {m['swing'][str(m['code'])]:.3f} | {f['model_i0_inp_pa']:.3f} / {f['model_i0_inn_pa']:.3f} | "
+                     f"{f['model_di_damp_inp_pa_v']:.3f} / {f['model_di_damp_inn_pa_v']:.3f} | "
+                     f"{f['model_di_dvcm_inp_pa_v']:.3f} / {f['model_di_dvcm_inn_pa_v']:.3f} | {f['model_fit_residual_pa']:.4f} | "
+                     f"{f['model_leak_inp_pa']:.3f} / {f['model_leak_inn_pa']:.3f} | {m['s_own'] * 1e12:.3f} / {m['s_other'] * 1e12:.3f} | "
+                     f"{m['c_s'] * 1e12:.3f} | {m['kick_dv'] * 1e3:.3f} | {m['stab']['crossover_khz']:.1f} | {20 * math.log10(m['a1']):.1f} |")
     write("fit.md", lines + [""])
 
 
-def main(runs_dir):
+def main(runs_dir, fits_dir):
     top = Path(runs_dir)
     fits = {}
     for c in CORNERS:
-        fits[c] = fit_of(top / f"fit_{c}", "model_fit", c)
+        fits[c] = fit_of(Path(fits_dir) / f"nominal_{c}", "model_nominal", c)
         if fits[c] is None:
-            die(f"no fit at {c} under {top}/fit_{c}")
+            die(f"no fit at {c} under {fits_dir}/nominal_{c}")
     crossing_fits = {x: fit_of(top / f"cross_{x}", "model_fit", x) for x in CROSSINGS}
     wake = {}
     for folder in sorted(top.glob("wake_*")):
@@ -415,7 +483,7 @@ def main(runs_dir):
             wake[(m[1], int(m[2]))] = folder
     if not wake:
         die("no wake-up runs")
-    runs = (f"make model-records (signoff sim signoff/gwalen.toml model_fit at tt, slow and fast; "
+    runs = (f"make model-records (the fits at tt, slow and fast of make model-resolution's model_nominal runs, {fits_dir}; "
             f"benches/crossings.toml model_fit at its four crossings; iin at the three corners; vdrop at tt; "
             f"wakeup with C_p = {', '.join(f'{cp} pF at {c}' for c, cp in sorted(wake))}), folder {top}.")
     fit_table(fits, crossing_fits, runs)
@@ -432,6 +500,6 @@ def main(runs_dir):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        sys.exit("usage: model_records.py RUNS")
-    main(sys.argv[1])
+    if len(sys.argv) != 3:
+        sys.exit("usage: model_records.py RUNS FITS")
+    main(sys.argv[1], sys.argv[2])

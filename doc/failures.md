@@ -363,3 +363,41 @@ Each entry: what failed, in which run, why, and what changed. Figures are from t
     node tied to net by a 0 V source; the cause was not traced further. Fix: the injection
     source sits in series with the break's inductor and only L and C values change, so the DC
     circuit and its .op stay the same; the break then reads 87.679 deg, as CI's bench.
+52. **The RTL's flops cleared only on en's edge** (tb/seq_tb.sv's reset test with en low from
+    time 0 and clk stopped, this work: every output and flop unknown on the RTL, though the
+    kit's cells clear on the level; design review R44). Cause: `always_ff @(negedge en)` sees
+    no edge when en starts low. Fix: the flops clear on `clr_n`, driven by `always_comb clr_n
+    = en`, which runs once at time zero; the same net in synthesis. The reset test now starts
+    with no edge on en and checks the flops as well as the outputs.
+53. **The sequencer's bench was bound to the RTL** (design review R42, R45). It read the
+    design's counts by hierarchical name, checked 1 ps after each event with exact times and
+    used the default counts' directed times, so the flow's netlist with its SDF gave false
+    failures at slow and a retuned N_READY failed a correct design. Fix: the bench takes the
+    counts as its own parameters, checks on a strobe 20 ns after each event with windows, and
+    computes its directed times from the counts; a second set (N_READY 20) runs too.
+54. **The flow left en's clear paths untimed, and its setup figure came from a port bound**
+    (design review R43). Cause: OpenSTA skips reset-to-Q arcs unless asked, and every output had
+    a clk-relative delay. Fix: the clear arcs are enabled before the final reports, output
+    delays sit on the clocked outputs only, and the asynchronous bound's slack is its own figure.
+55. **The sequencer was floorplanned as a chip** (design review R46: 20,733 um2 for 1,081 um2 of
+    cells, and a TopMetal ring over the analog top's upper metals). Fix: a macro grid (Metal1
+    rails, Metal4 straps as the power pins) and a core by CORE_UTILIZATION 45: 2,099 um2.
+56. **The model's current was the core alone's, and matched nothing it was not fitted on**
+    (design review R38). The core alone with bench clocks and its drains held gave -0.17 /
+    +0.29 pA at tt against the whole IP's -0.48 / +0.57 pA. The IP's own clock path (level
+    shifter, clock driver, ampgen and bias) moved it little (-0.19 / +0.28 pA in a trial run
+    with the drains still held); the fold did (-0.45 / +0.53 pA once the pair's drains went
+    into the fold with CH2 and CH3 switching, o1 held at its .op level). How the fold moves the
+    pins' current was not traced; a likely path is the pair's drains, which CH2's edges move,
+    coupled through the pair's gate-drain capacitance to the gates that the switches hand to
+    the pins. Fix: the model's block run is the core on the IP's own
+    clock path, bias and fold (benches/front_clk_run.sp), fitted at codes 0 and 15 and at 0.5
+    and 1.6 V, and judged at 1.0 V and code 8, where it was not fitted. A 2.475 kOhm source in
+    place of the electrode gave +0.35 pA at inp: the pin's source impedance at the edges sets
+    part of the charge, so the block run keeps the bench's electrode.
+57. **chop_en's kick read at 5 us was a mix of fast and slow settling** (the model's kick run,
+    this work: the electrode's node decayed with 7.5 us between 2 and 8 us after chop_en, and
+    with 13.8 us with 50 pF from the pad, against 15 and 60 us of R_m (C_m + C_p + C_s)). Cause:
+    the loop and the filtered inputs settle within a few us after chop_en, and only then does
+    the node decay with the electrode alone. Fix: the kick is read from that decay at 25 and
+    45 us (where the first chopping edge comes): 14.8 and 59.7 us, as the electrodes' own.
