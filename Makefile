@@ -17,8 +17,13 @@
 #   make iin-window     the iin bench's points run to 300 us, three corners: its meters' window -> doc/iin_window.md
 #   make offset-window  the offset bench's circuit run to 190 us, six samples: its window       -> doc/offset_window.md
 #   make model-records  the model at the corners and crossings, against the transistors       -> doc/model/
+#   make offset-mc      the offset bench over 10 mismatch samples: offset and ripple          -> doc/offset_mc.md
+#   make model-resolution the model bench with its tolerances halved: the agreement row's floor -> doc/model/resolution.md
 #   make seq-flow       the sequencer through the stock OpenROAD flow, slow and fast            -> doc/seq_flow.md
 #   make least-gain     the stability loop at gains 1 to 100, three corners: the least stable gain -> doc/least_gain.md
+#   make closed-window  the closed bench against a timeline 40 us shorter, typical               -> doc/closed_window.md
+#   make wakeup-window  the wake-up benches against their stop before the cut, their corners      -> doc/wakeup_window.md
+#   make iin-window-point  the trim and iin_mc benches' point run to 300 us, nominal and six samples -> doc/iin_window_point.md
 SHELL      := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 PDK_ROOT   ?= /opt/pdk
@@ -239,29 +244,57 @@ offset-window: all
 	for run in $(OFFW_OUT)/spec/offset_window/*/; do sed "s|^|offset_window/$$(basename $$run): |" $$run/command.log || exit 1; done >> $(OFFW_LOG) && \
 	$(PYTHON) tools/record.py offset-window $(OFFW_LOG) doc/offset_window.md && exit $$status
 
-# make model-records (outside CI): the model's block runs and fit at tt, slow and fast and at the four
+# make offset-mc (outside CI): the offset bench over ten mismatch samples at typical, three at a time:
+# each sample's offset and output ripple -> doc/offset_mc.md (tools/offset_mc.py), which the model's
+# error budget reads for the offset's spread (design review R41, R47).
+.PHONY: offset-mc
+OMC_OUT := $(BUILD)/signoff/offset_mc
+
+offset-mc: all
+	signoff sim $(CONFIG) offset --corner tt --samples 10 -j 3 --out $(OMC_OUT) | tee $(BUILD)/offset_mc.log; \
+	status=$$?; $(PYTHON) tools/offset_mc.py $(OMC_OUT) doc/offset_mc.md && exit $$status
+
+# make model-resolution (outside CI, design review R51): the model bench as CI runs it and with its
+# front_clk, idle and whole-IP tolerances halved, at tt, slow and fast, the two benches of a corner at
+# a time (each runs three ngspice at once: CORE_JOBS 2 and the whole IP) -> doc/model/resolution.md, the agreement row's floor, which
+# benches/model.py reads (tools/model_resolution.py).
+.PHONY: model-resolution
+MRES_OUT := $(BUILD)/signoff/model_resolution
+
+model-resolution: all
+	rm -rf $(MRES_OUT) && mkdir -p $(MRES_OUT); export CORE_JOBS=2; \
+	for c in tt slow fast; do \
+	  signoff sim $(CONFIG) model_nominal --corner $$c --out $(MRES_OUT)/nominal_$$c > $(MRES_OUT)/nominal_$$c.log 2>&1 & \
+	  signoff sim $(CONFIG) model_halftol --corner $$c --out $(MRES_OUT)/halftol_$$c > $(MRES_OUT)/halftol_$$c.log 2>&1 & \
+	  wait; done; \
+	cat $(MRES_OUT)/*.log; $(PYTHON) tools/model_resolution.py $(MRES_OUT)
+
+# make model-records (outside CI): the model's fits at tt, slow and fast are make model-resolution's
+# CI-tolerance runs (model_nominal, which also ran the whole IP at 1.0 V); the fits at the four
 # crossings of benches/crossings.toml; the whole IP's iin bench at the three corners, the
-# voltage-drop pair (vdrop, tt) and the wakeup bench with more capacitance from the pad, for the
-# agreement records -> doc/model/*.md, doc/img/model_*.png (tools/model_records.py). The fits run
-# first (three at a time), then the whole-IP runs (about eight ngspice runs at once). A crossing
+# voltage-drop pair (vdrop, tt) and the wakeup bench with more capacitance from the pad (20 pF and
+# 35 pF: electrodes that the model's two kick runs, at 5 and 50 pF, were not fitted on; run to 430 us,
+# since the bench's 340 us holds its own electrode's settling only), for the
+# agreement records -> doc/model/*.md, doc/img/model_*.png (tools/model_records.py). A crossing
 # where the fit fails is written down in the record and does not fail the target; any other failed
 # run does, after the records are written.
 .PHONY: model-records
 MR_OUT  := $(BUILD)/signoff/model_records
-MR_WAKE := tt:20 slow:5 slow:20 slow:50
+MR_WAKE := tt:20 slow:5 slow:20 slow:35
 
 model-records: all
-	rm -rf $(MR_OUT) && mkdir -p $(MR_OUT); status=0; \
-	for c in tt slow fast; do signoff sim $(CONFIG) model_fit --corner $$c --out $(MR_OUT)/fit_$$c > $(MR_OUT)/fit_$$c.log 2>&1 & done; \
-	wait; grep -h "model_fit" $(MR_OUT)/fit_*.log; for c in tt slow fast; do test -s $(MR_OUT)/fit_$$c/spec/model_fit/$$c/model_fit.json || status=1; done; \
-	for x in ss_cold_3v6 ff_hot_3v0 ff_rescap_wcs ss_rescap_bcs; do signoff sim benches/crossings.toml model_fit --corner $$x --out $(MR_OUT)/cross_$$x > $(MR_OUT)/cross_$$x.log 2>&1 & done; \
+	for c in tt slow fast; do test -s $(MRES_OUT)/nominal_$$c/spec/model_nominal/$$c/model_fit.json || \
+	  { echo "model-records: no fit at $$c under $(MRES_OUT): run make model-resolution first"; exit 1; }; done
+	rm -rf $(MR_OUT) && mkdir -p $(MR_OUT); status=0; export CORE_JOBS=2; \
+	for x in ss_cold_3v6 ff_hot_3v0; do signoff sim benches/crossings.toml model_fit --corner $$x --out $(MR_OUT)/cross_$$x > $(MR_OUT)/cross_$$x.log 2>&1 & done; \
+	wait; for x in ff_rescap_wcs ss_rescap_bcs; do signoff sim benches/crossings.toml model_fit --corner $$x --out $(MR_OUT)/cross_$$x > $(MR_OUT)/cross_$$x.log 2>&1 & done; \
 	wait; grep -h "model_fit" $(MR_OUT)/cross_*.log; \
 	signoff sim $(CONFIG) iin --corner tt,slow,fast -j 3 --out $(MR_OUT)/iin > $(MR_OUT)/iin.log 2>&1 & \
 	signoff sim $(CONFIG) vdrop --corner tt --out $(MR_OUT)/vdrop > $(MR_OUT)/vdrop.log 2>&1 & \
 	for w in $(MR_WAKE); do c=$${w%:*}; cp=$${w#*:}; \
-	  signoff sim $(CONFIG) wakeup --corner $$c --at src_cp=$${cp}e-12 --out $(MR_OUT)/wake_$${c}_cp$$cp > $(MR_OUT)/wake_$${c}_cp$$cp.log 2>&1 & done; \
+	  signoff sim $(CONFIG) wakeup --corner $$c --at src_cp=$${cp}e-12 --at t_stop=430e-6 --out $(MR_OUT)/wake_$${c}_cp$$cp > $(MR_OUT)/wake_$${c}_cp$$cp.log 2>&1 & done; \
 	wait; cat $(MR_OUT)/iin.log $(MR_OUT)/vdrop.log; grep -q "vdrop_pa" $(MR_OUT)/vdrop/spec/vdrop/tt/command.log || status=1; \
-	$(PYTHON) tools/model_records.py $(MR_OUT) && exit $$status
+	$(PYTHON) tools/model_records.py $(MR_OUT) $(MRES_OUT) && exit $$status
 
 # make least-gain (design review R17, R27, outside CI): the stability bench's loop at gains 1, 2, 5, 10,
 # 20 and 100 (benches/stability_gain.py), the three corners at once, each running its gains one after
@@ -278,3 +311,43 @@ least-gain: all
 	for c in tt slow fast; do sed "s|^|stability_gain/$$c: |" $(LG_OUT)/spec/stability_gain/$$c/command.log || exit 1; done >> $(LG_LOG) && \
 	$(PYTHON) tools/record.py least-gain $(LG_LOG) doc/least_gain.md && \
 	$(PYTHON) tools/plot_least_gain.py $(LG_OUT) $(LG_LOG) doc/img/loop_least_gain.png && exit $$status
+
+# make closed-window, make wakeup-window and make iin-window-point (design review R29, R34, outside CI): the
+# cuts of CI's time. closed_window runs its deck as it stands, the same with its tolerances halved and
+# on a shorter timeline, at typical (three ngspice runs at once); the wake-up benches run their deck as
+# it stands, the same with its tolerances halved and to their stop before the cut, one corner after the
+# other; iin_window_point runs the trim and iin_mc benches' point (1.0 V, the held code) to 300 us on the
+# nominal circuit, then on six mismatch samples, three at once.
+# Each run's own lines are added to the log, prefixed by BENCH/RUN, as for iin-window.
+.PHONY: closed-window wakeup-window iin-window-point
+CW_LOG := $(BUILD)/closed_window.log
+CW_OUT := $(BUILD)/signoff/closed_window
+WW_LOG := $(BUILD)/wakeup_window.log
+WW_OUT := $(BUILD)/signoff/wakeup_window
+WW_RUNS := wakeup_window:tt wakeup_window:slow wakeup_window:fast wakeup_early_window:slow
+IWP_LOG := $(BUILD)/iin_window_point.log
+IWP_NOM := signoff sim $(CONFIG) iin_window_point --corner tt
+IWP_MC  := signoff sim $(CONFIG) iin_window_point --corner tt --samples 6 -j 3
+IWP_OUT := $(BUILD)/signoff/iin_window_point
+
+closed-window: all
+	rm -rf $(CW_OUT) && : > $(CW_LOG); status=0; \
+	for c in tt; do out=$(CW_OUT)/$$c; echo "command: signoff sim $(CONFIG) closed_window --corner $$c" >> $(CW_LOG); \
+	  signoff sim $(CONFIG) closed_window --corner $$c --out $$out | tee -a $(CW_LOG) || status=1; \
+	  sed "s|^|closed_window/$$c: |" $$out/spec/closed_window/$$c/command.log >> $(CW_LOG) || status=1; done; \
+	$(PYTHON) tools/record.py closed-window $(CW_LOG) doc/closed_window.md && exit $$status
+
+wakeup-window: all
+	rm -rf $(WW_OUT) && : > $(WW_LOG); status=0; \
+	for r in $(WW_RUNS); do b=$${r%:*}; c=$${r#*:}; out=$(WW_OUT)/$${b}_$$c; \
+	  echo "command: signoff sim $(CONFIG) $$b --corner $$c" >> $(WW_LOG); \
+	  signoff sim $(CONFIG) $$b --corner $$c --out $$out | tee -a $(WW_LOG) || status=1; \
+	  sed "s|^|$$b/$$c: |" $$out/spec/$$b/$$c/command.log >> $(WW_LOG) || status=1; done; \
+	$(PYTHON) tools/record.py wakeup-window $(WW_LOG) doc/wakeup_window.md && exit $$status
+
+iin-window-point: all
+	rm -rf $(IWP_OUT) && : > $(IWP_LOG); status=0; \
+	echo "command: $(IWP_NOM)" >> $(IWP_LOG); $(IWP_NOM) --out $(IWP_OUT)/nominal | tee -a $(IWP_LOG) || status=1; \
+	echo "command: $(IWP_MC)" >> $(IWP_LOG); $(IWP_MC) --out $(IWP_OUT)/mc | tee -a $(IWP_LOG) || status=1; \
+	for run in $(IWP_OUT)/*/spec/iin_window_point/*/; do sed "s|^|iin_window_point/$$(basename $$run): |" $$run/command.log || exit 1; done >> $(IWP_LOG) && \
+	$(PYTHON) tools/record.py iin-window-point $(IWP_LOG) doc/iin_window_point.md && exit $$status

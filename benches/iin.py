@@ -23,10 +23,14 @@
                                  the cut (217.5 us, eight periods) and move_SSSSxN_pa, the largest move
                                  of both pins and three points over other windows (SSSS the start in
                                  tenths of a us, N periods).
+  python3 benches/iin.py window_point  the same at V_cm = 1.0 V alone (the trim and iin_mc benches'
+                                 point), with two more windows, one run, nominal or one mismatch
+                                 sample (make iin-window-point).
   python3 benches/iin.py mc      V_cm = 1.0 V at the committed code, one run: one mismatch sample
                                  (the seed that signoff puts in $SIGNOFF_HEADER). Prints iinp_pa and
                                  iinn_pa, each pin's signed current in pA (positive into the IP); no
                                  figure without a seed ($SIGNOFF_SEED empty: no mismatch drawn).
+Each bench reads its own meters' window (IIN_METER, TT_METER) and stops a quarter period after it.
 Signs of life in each run (R3): ga and gb chop with at least 0.8 of the expected gate swing, and out
 lies within 0.1 V of V_cm (the network's gain of 100 on a 1 MOhm source turns 1 nA into 0.1 V).
 Works in $SIGNOFF_DIR; exits non-zero when a simulation fails.
@@ -42,7 +46,8 @@ import deck
 import gwmeas as gm
 
 PERIOD = 10e-6
-# Averaging window: the four whole chopping periods from T_AVG to the run's end (260 us). make
+# The deck's own window (iin_run.sp, 260 us): the four whole chopping periods from T_AVG to its end,
+# which simulate reads unless told another (the model bench's whole-IP run, inn_trace). make
 # iin-window (doc/iin_window.md) ran the deck to 300 us at the three corners: against the eight
 # periods from 217.5 us, the four read here move no pin by more than 0.01 pA (design review R29).
 T_AVG = 220e-6
@@ -61,6 +66,12 @@ def committed_code():
 TOL = 1.0                # --tol scales the deck's tolerances (make iin-tolerance: 0.5)
 Q_METER = 10e-15         # the deck's charge meters (cqinp, cqinn)
 METER_START = T_AVG - PERIOD / 4   # meters read between chopping edges: 217.5 .. 257.5 us
+# The benches' own meters (start, periods), each run to a quarter period past its end (design review
+# R29, R34), against the eight periods from 217.5 us. iin (three corners): 207.5 us, within 0.025 pA
+# at slow (doc/iin_window.md, window 2075x4). trim and iin_mc (typical, 1.0 V only): 187.5 us, within
+# 0.016 pA on the nominal circuit and six mismatch samples (doc/iin_window_point.md, window 1875x4).
+IIN_METER = (207.5e-6, 4)
+TT_METER = (187.5e-6, 4)
 ELECTRODE = (1e6, 5e-12, 5e-12)    # R_m, C_m, C_p (the deck's src_r, src_c, src_cp)
 METER_AGREE = 0.5e-12    # inp meter against the electrode's current
 
@@ -69,14 +80,25 @@ def tran_line(stop):
     return f"tran 10n {stop * 1e6:.6g}u 0 100n"
 
 
-def simulate(cases, jobs=3, stop=None, windows=(), outs=None):
+def meter_stop(meter):
+    """The deck's stop for meters (start, periods): a quarter period past their last period."""
+    start, count = meter
+    return start + count * PERIOD + PERIOD / 4
+
+
+def simulate(cases, jobs=3, stop=None, windows=(), outs=None, meter=None):
     """cases: {label: params}. Returns {label: (I(inp), I(inn)) in A}, positive into the IP: each
-    pin's charge meter over the whole periods from METER_START, checked at inp against the
-    electrode's own current (design review R18). stop runs the deck past T_STOP; windows, a list of
-    (meter start, periods), adds {label: {window: (I(inp), I(inn))}} as a second result. outs, a
-    dict, gets each label's period-averaged out - V_cm (V). A case with its own src_r (the model's
-    1 Ohm source) reads its meters without the electrode's check: the drop across 1 Ohm is below
-    the data's digits."""
+    pin's charge meter over the whole periods of meter (start, periods; the deck's own METER_START,
+    COUNT unless given), checked at inp against the electrode's own current (design review R18).
+    stop runs the deck to another time than its own T_STOP (meter's own stop when only meter is
+    given); windows, a list of (meter start, periods), adds {label: {window: (I(inp), I(inn))}} as a
+    second result. outs, a dict, gets each label's period-averaged out - V_cm (V). A case with its
+    own src_r (the model's 1 Ohm source) reads its meters without the electrode's check: the drop
+    across 1 Ohm is below the data's digits."""
+    start, count = meter or (METER_START, COUNT)
+    t_avg = start + PERIOD / 4      # the same periods on the chopping grid: signs of life, out
+    if stop is None and meter is not None:
+        stop = meter_stop(meter)
     text = TEMPLATE.read_text()
     if ".param src_r=1meg src_c=5p src_cp=5p " not in text:
         raise RuntimeError(f"{TEMPLATE.name}: the electrode differs from ELECTRODE {ELECTRODE}")
@@ -94,21 +116,21 @@ def simulate(cases, jobs=3, stop=None, windows=(), outs=None):
     for label, params in cases.items():
         d = gm.read_wrdata(decks[label].parent / "iin.dat")
         t = d["time"]
-        vamp = float(gm.period_averages(t, d["v(xdut.xop.vamp)"], T_AVG, PERIOD, COUNT).mean())
+        vamp = float(gm.period_averages(t, d["v(xdut.xop.vamp)"], t_avg, PERIOD, count).mean())
         for gate in ("v(xdut.ga)", "v(xdut.gb)"):
-            gm.require_chopping(t, d[gate], 0.8 * COUPLING * vamp, 2 * COUNT, T_AVG)
-        out = float(gm.period_averages(t, d["v(out)"], T_AVG, PERIOD, COUNT).mean())
-        ref = float(gm.period_averages(t, d["v(ref)"], T_AVG, PERIOD, COUNT).mean())
+            gm.require_chopping(t, d[gate], 0.8 * COUPLING * vamp, 2 * count, t_avg)
+        out = float(gm.period_averages(t, d["v(out)"], t_avg, PERIOD, count).mean())
+        ref = float(gm.period_averages(t, d["v(ref)"], t_avg, PERIOD, count).mean())
         gm.require_near(out, ref, 0.1, f"{label}: out against V_cm")
         if outs is not None:
             outs[label] = out - ref
         if "src_r" in params:
-            found[label] = tuple(float(gm.meter_averages(t, Q_METER * d[f"v(q{pin})"], METER_START, PERIOD,
-                                                         COUNT).mean()) for pin in ("inp", "inn"))
+            found[label] = tuple(float(gm.meter_averages(t, Q_METER * d[f"v(q{pin})"], start, PERIOD,
+                                                         count).mean()) for pin in ("inp", "inn"))
             continue
         try:
             found[label] = gm.pin_currents(t, d["v(qinp)"], d["v(qinn)"], d["v(emf)"], d["v(ex)"], Q_METER,
-                                           ELECTRODE, METER_AGREE, METER_START, PERIOD, COUNT)
+                                           ELECTRODE, METER_AGREE, start, PERIOD, count)
             extra[label] = {w: gm.pin_currents(t, d["v(qinp)"], d["v(qinn)"], d["v(emf)"], d["v(ex)"], Q_METER,
                                                ELECTRODE, METER_AGREE, w[0], PERIOD, w[1]) for w in windows}
         except gm.Dead as e:
@@ -125,10 +147,16 @@ def summarize(points, per_pin):
     return abs(iin[1]), abs(slope[1])
 
 
+# CI's benches run their decks one after another: signoff already runs a bench a core, and ngspice's
+# analysis time, which CI's budget adds up, is elapsed time, so decks beyond the cores inflate it
+# (doc/failures.md, entry 58).
+CI_JOBS = 1
+
+
 def bench_iin():
     code = committed_code()
     cases = {f"vcm{int(v * 100):03d}": {"vcm": v, "code": code} for v in POINTS}
-    found = simulate(cases)
+    found = simulate(cases, jobs=CI_JOBS, meter=IIN_METER)
     per_pin = {"inp": [], "inn": []}
     for label, (ip, im) in found.items():
         print(f"iinp_{label}_pa = {ip * 1e12:.3f}")
@@ -177,7 +205,7 @@ def least_code_delta(figure, c):
 def bench_trim():
     c = committed_code()
     codes = [k for k in (c - 1, c, c + 1) if 0 <= k <= 15]
-    found = simulate({f"code{k:02d}": {"vcm": 1.0, "code": k} for k in codes})
+    found = simulate({f"code{k:02d}": {"vcm": 1.0, "code": k} for k in codes}, jobs=CI_JOBS, meter=TT_METER)
     currents = {k: (found[f"code{k:02d}"][0] * 1e12, found[f"code{k:02d}"][1] * 1e12) for k in codes}
     for k, (ip, im) in currents.items():
         print(f"i_code_{k:02d}_inp_pa = {ip:.3f}")
@@ -200,7 +228,7 @@ def bench_mc():
     if not os.environ.get("SIGNOFF_SEED"):
         print("mc: no figure: no mismatch seed ($SIGNOFF_SEED is empty), so the run would be the nominal circuit")
         return
-    found = simulate({"vcm100": {"vcm": 1.0, "code": committed_code()}}, jobs=1)
+    found = simulate({"vcm100": {"vcm": 1.0, "code": committed_code()}}, jobs=1, meter=TT_METER)
     ip, im = found["vcm100"]
     print(f"iinp_pa = {ip * 1e12:.3f}")
     print(f"iinn_pa = {im * 1e12:.3f}")
@@ -223,19 +251,29 @@ WINDOW_STOP = 300e-6
 WINDOWS = ((217.5e-6, 8), (METER_START, COUNT), (207.5e-6, 4), (197.5e-6, 8), (197.5e-6, 4), (177.5e-6, 6))
 
 
-def bench_window():
+def bench_window(points=POINTS, jobs=3, windows=WINDOWS):
     code = committed_code()
-    cases = {f"vcm{int(v * 100):03d}": {"vcm": v, "code": code} for v in POINTS}
-    _, found = simulate(cases, stop=WINDOW_STOP, windows=WINDOWS)
+    cases = {f"vcm{int(v * 100):03d}": {"vcm": v, "code": code} for v in points}
+    _, found = simulate(cases, jobs=jobs, stop=WINDOW_STOP, windows=windows)
     ref = WINDOWS[0]
     for label, by_window in found.items():
         for pin, k in (("inp", 0), ("inn", 1)):
             print(f"i_{label}_{pin}_pa = {by_window[ref][k] * 1e12:.3f}")
-    for start, count in WINDOWS[1:]:
+    for start, count in windows[1:]:
         name = f"{start * 1e7:.0f}x{count}"
         moves = [abs(by_window[(start, count)][k] - by_window[ref][k]) * 1e12
                  for by_window in found.values() for k in (0, 1)]
         print(f"move_{name}_pa = {max(moves):.4f}")
+
+
+# make iin-window-point: the trim and iin_mc benches' point alone, with two more windows.
+WINDOWS_POINT = WINDOWS + ((187.5e-6, 4), (177.5e-6, 4))
+
+
+def bench_window_point():
+    """The window record of the point that trim and iin_mc read (V_cm = 1.0 V, the held code), one
+    run: on the nominal circuit, or on a mismatch sample where signoff draws one."""
+    bench_window(points=(1.0,), jobs=1, windows=WINDOWS_POINT)
 
 
 def bench_ends():
@@ -260,6 +298,7 @@ if __name__ == "__main__":
     benches = {"iin": bench_iin, "trim": bench_trim, "sweep": bench_sweep, "mc": bench_mc}
     benches["ends"] = bench_ends
     benches["window"] = bench_window
+    benches["window_point"] = bench_window_point
     if mode not in benches:
         sys.exit(f"usage: iin.py {'|'.join(benches)}")
     try:

@@ -9,6 +9,8 @@ iin_run: whole IP at gain 100 behind the electrode, EMF = V_cm, sequencer acting
 * The meters are read at 217.5 and 257.5 us, a quarter period away from the chopping edges: by then
 * the electrode (tau = 1 MOhm * 15 pF) and the chopper's common-mode node cm (R_sense * ~0.2 pF)
 * have settled from the first edge. The electrode's own current (R_m, C_m, C_p) checks the inp meter.
+* The iin, trim and iin_mc benches stop the deck earlier and read four periods from 207.5 us (iin)
+* or 187.5 us (trim, iin_mc): benches/iin.py, IIN_METER and TT_METER, each with its record.
 * Tolerances: gear, reltol 1e-4, abstol 10 pA, vntol 10 uV, chgtol 1 fC, at most 100 ns a step, and
 * xtrtol 7 (ngspice otherwise cuts the truncation tolerance to 1 for the co-simulated logic);
 * make iin-tolerance reruns it with reltol, abstol, vntol and chgtol halved (benches/iin.py --tol 0.5;

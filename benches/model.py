@@ -564,13 +564,15 @@ def fit(work, corner, code, tol=1.0, records=False):
     devs = front_devices(text)
     r = roles(devs)
     temp_k = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    jobs = int(os.environ.get("CORE_JOBS", "1"))
 
     # static block runs: the opamp's .op and .noise, its loop's .ac, ampgen at 16 codes, chop_en's kick
     decks = {"static": static_deck(work / "static", r, code), "stability": stability_deck(work / "stability", code),
-             "ampgen": ampgen_deck(work / "ampgen"), "kick": kick_deck(work / "kick", code)}
+             "ampgen": ampgen_deck(work / "ampgen")}
     if records:
+        decks["kick"] = kick_deck(work / "kick", code)
         decks["kick2"] = kick_deck(work / "kick2", code, C_P_KICK2)
-    deck.run_all(list(decks.values()))
+    run_pool(list(decks.values()), jobs)
     p = probes(decks["static"].with_suffix(".log"))
     noise = figures(decks["static"].with_suffix(".log"), ["vn_nv", "vn_out_nv"])
     stab = figures(decks["stability"].with_suffix(".log"), ["l0_db", "crossover_khz", "pm_deg"])
@@ -595,17 +597,18 @@ def fit(work, corner, code, tol=1.0, records=False):
     moved = work / "moved_cells.spice"
     moved.parent.mkdir(parents=True, exist_ok=True)
     moved.write_text(moved_netlist(text, r["sw_ip"][0][1]))
-    cases = {"held": (dict(levels, vcm=HELD_VCM), {}), "moved": (dict(levels, vcm=HELD_VCM), {"netlist": moved}),
-             "source1": (dict(levels, vcm=HELD_VCM), {"source_r": 1}),
-             "offset10k": (dict(levels, vcm=HELD_VCM), {"offset": True}),
-             "moved_offset10k": (dict(levels, vcm=HELD_VCM), {"offset": True, "netlist": moved})}
+    cases = {"held": (dict(levels, vcm=HELD_VCM), {}), "moved": (dict(levels, vcm=HELD_VCM), {"netlist": moved})}
+    if records:
+        cases.update({"source1": (dict(levels, vcm=HELD_VCM), {"source_r": 1}),
+                      "offset10k": (dict(levels, vcm=HELD_VCM), {"offset": True}),
+                      "moved_offset10k": (dict(levels, vcm=HELD_VCM), {"offset": True, "netlist": moved})})
     idle = {f"idle_{v:.2f}": (dict(levels, vcm=v), {"idle": True}) for v in FIT_VCMS}
     for k, (params, opts) in {**cases, **idle}.items():
         paths[k] = core_deck(work / k, params, **opts)
         if k in idle and tol != 1.0:
             paths[k].write_text(paths[k].read_text().replace("\n.end\n", f"\n.option reltol={1e-5 * tol:.3g} abstol={1e-12 * tol:.3g} "
                                                                 f"vntol={1e-6 * tol:.3g} chgtol={1e-16 * tol:.3g}\n.end\n"))
-    run_pool(list(paths.values()), int(os.environ.get("CORE_JOBS", "3")))
+    run_pool(list(paths.values()), jobs)
 
     leak_at = {v: core_leak(paths[f"idle_{v:.2f}"].parent) for v in FIT_VCMS}
     clk = {k: clk_currents(paths[k].parent, swing[c]) for k, (c, v) in clk_cases.items()}
@@ -646,12 +649,18 @@ def fit(work, corner, code, tol=1.0, records=False):
     # pin lowers it: 1 MOhm at inp, or 1 Ohm in source1; 2.475 kOhm at inn)
     intrinsic = {k: res[k] + mdl.electrode_error_v(meas[k][0], SOURCES.get(k, (R_M, R_INN))[0])
                  - mdl.electrode_error_v(meas[k][1], SOURCES.get(k, (R_M, R_INN))[1]) for k in res}
+    rec = {}
+    if records:
+        rec = {"res_source1": res["source1"], "intrinsic_source1": intrinsic["source1"],
+               "intrinsic_offset10k": intrinsic["offset10k"], "res_offset10k": res["offset10k"],
+               "res_moved_offset10k": res["moved_offset10k"]}
+        rec["kick_dv"], rec["kick_tau"] = kick_step(decks["kick"].parent)
+        rec["kick2_dv"], rec["kick2_tau"] = kick_step(decks["kick2"].parent)
     noise_terms, ron = noise_model(p, temp_k)
     s2_gain = mdl.stage_gain(p["s2.gm"], p["s2.gds1"] + p["s2.gds2"] + 1 / (p["rg.r"] + p["rf.r"]))
     a_ol = 10 ** (stab["l0_db"] / 20) * GAIN
     a1 = mdl.first_stage_gain(a_ol, s2_gain)
     n = seq_counts()
-    kick_dv, kick_tau = kick_step(decks["kick"].parent)
     out = {
         "corner": corner, "code": code, "temp_k": temp_k, "levels": levels, "vo1": p["level.o1"],
         "swing": {str(k): v for k, v in swing.items()},
@@ -659,18 +668,13 @@ def fit(work, corner, code, tol=1.0, records=False):
         "clk_runs": {k: [c, v, *clk[k]] for k, (c, v) in clk_cases.items()},
         "s_own": s_own, "s_other": s_other, "c_s": c_s,
         "held_core": list(meas["held"]), "alt_held": [list(a) for a in alt["held"]],
-        "res_held": res["held"], "res_source1": res["source1"], "res_moved": res["moved"],
-        "intrinsic_held": intrinsic["held"], "intrinsic_source1": intrinsic["source1"],
-        "intrinsic_offset10k": intrinsic["offset10k"], "res_offset10k": res["offset10k"],
-        "res_moved_offset10k": res["moved_offset10k"],
+        "res_held": res["held"], "res_moved": res["moved"], "intrinsic_held": intrinsic["held"], **rec,
         "gm1": gm1, "ron": ron, "noise_terms": noise_terms, "vn_nv": noise["vn_nv"],
         "out_static": p["level.out_static"], "stab": stab, "a_ol": a_ol, "a1": a1, "a2": s2_gain,
-        "kick_dv": kick_dv, "kick_tau": kick_tau, "seq": n,
+        "seq": n,
         "pair_wl": pair_size(r),
         "s2_wl": (64e-6, 4e-6),
     }
-    if records:
-        out["kick2_dv"], out["kick2_tau"] = kick_step(decks["kick2"].parent)
     groups = {"pair": [f"n.xop.xfront.{path}." for side in ("pair1", "pair2") for path, _ in r[side]],
               "sinks": ["n.xop.xfold.xm1.", "n.xop.xfold.xm2."], "mirror": ["n.xop.xfold.xm9.", "n.xop.xfold.xm10."],
               "switches": [f"n.xop.xfront.{path}." for side in ("sw_ip", "sw_in") for path, _ in r[side]],
@@ -744,21 +748,21 @@ def figures_of(m):
         f[f"spice_vn_{g}_nv"] = math.sqrt(m["noise_spice"][g]) * 1e9
     f["spice_vn_nv"] = m["vn_nv"]
     f["model_ron_kohm"] = m["ron"] / 1e3
-    # offset terms (mean and sigma), the offset bench's 10 kOhm sources
-    ob = offset_budget(m)
-    for name, (mean, sig) in ob.items():
-        f[f"model_vos_{name}_uv"] = mean * 1e6
-        f[f"model_vos_{name}_sigma_uv"] = sig * 1e6
-    # the electrode's error and the voltage-drop reading (the procedure's sign: out of the pin)
     f["model_electrode_uv"] = mdl.electrode_error_v(ip, R_M) * 1e6
-    f["model_vdrop_pa"] = vdrop_reading_a(m) * 1e12
-    # wake-up
-    f["model_wakeup_us"] = wakeup_us(m)
     f["model_c_s_pf"] = m["c_s"] * 1e12
-    f["model_kick_mv"] = m["kick_dv"] * 1e3
-    f["model_q_kick_fc"] = kick_c(m, electrode_c(m)) * 1e15
-    f["model_kick_tau_us"] = m["kick_tau"] * 1e6
     f["model_electrode_tau_us"] = mdl.electrode_tau_s(R_M, C_M, C_P, m["c_s"]) * 1e6
+    # The records' runs only (the offset's terms, the voltage-drop reading, wake-up): CI's fit leaves
+    # them out, since no row reads them (design review R48).
+    if "res_offset10k" in m:
+        for name, (mean, sig) in offset_budget(m).items():
+            f[f"model_vos_{name}_uv"] = mean * 1e6
+            f[f"model_vos_{name}_sigma_uv"] = sig * 1e6
+        f["model_vdrop_pa"] = vdrop_reading_a(m) * 1e12
+    if "kick_dv" in m:
+        f["model_wakeup_us"] = wakeup_us(m)
+        f["model_kick_mv"] = m["kick_dv"] * 1e3
+        f["model_q_kick_fc"] = kick_c(m, electrode_c(m)) * 1e15
+        f["model_kick_tau_us"] = m["kick_tau"] * 1e6
     f["model_loop_tau_us"] = mdl.loop_tau_s(m["stab"]["crossover_khz"] * 1e3) * 1e6
     f["model_a1_db"] = 20 * math.log10(m["a1"])
     return f
@@ -838,10 +842,6 @@ def bench_model(with_ip=True, tol=1.0, records=False, floor=True):
     work = Path(os.environ.get("SIGNOFF_DIR", "."))
     code = iin.committed_code()
     floor_a = agreement_floor_a() if with_ip and floor else None
-    result, thread = {}, None
-    if with_ip:
-        thread = threading.Thread(target=whole_ip, args=(result, tol))
-        thread.start()
     m = fit(work / "blocks", corner, code, tol, records)
     save(m, work / "model_fit.json")
     f = figures_of(m)
@@ -854,7 +854,9 @@ def bench_model(with_ip=True, tol=1.0, records=False, floor=True):
             print(f"model_held_residual_{pin}_pa = {(held[2 + k] - predict(m)[k]) * 1e12:.4f}")
     if not with_ip:
         return
-    thread.join()
+    # after the block runs, not beside them: one ngspice at a time (benches/iin.py, CI_JOBS)
+    result = {}
+    whole_ip(result, tol)
     if "error" in result:
         raise RuntimeError(f"whole IP: {result['error']}")
     ip, im = (x * 1e12 for x in result["found"])

@@ -3,6 +3,10 @@ offset: residual input offset, untrimmed (code 8), 10 kOhm at each input, one mi
 * sequencer acting. vos_uv = (period-averaged out - V_cm) / 100, averaged over the four whole chopping
 * periods of 150-190 us (chopping runs from 75 us). The row's samples draw mismatch (signoff's seeds); no seed is set here.
 * Sign of life: ga, gb chop (their swing is printed) and out lies within 0.1 V of V_cm.
+* Ripple at out over the same window, in mV, for the datasheet (design review R47; no row reads them):
+* ripple_pp_mv, its peak to peak, and ripple_100k_mv, the amplitude of its 100 kHz component, a DFT
+* over the window's four whole periods on a copy linearized at the tran step (ngspice's fourier reads
+* only the last period before the stop). A triangle's is 8/pi^2 of its peak (tests/test_offset_ripple.py).
 * Tolerances: gear, reltol 1e-4, abstol 10 pA, vntol 10 uV, chgtol 1 fC, at most 100 ns a step, and
 * xtrtol 7 (ngspice otherwise cuts the truncation tolerance to 1 for the co-simulated logic).
 .include ../netlist/gwalen.spice
@@ -21,8 +25,28 @@ meas tran vr avg v(ref) from=150u to=190u
 meas tran gapp pp v(xdut.ga) from=150u to=190u
 meas tran gbpp pp v(xdut.gb) from=150u to=190u
 let vos = (vo - vr)/100*1e6
+meas tran opp pp v(out) from=150u to=190u
 if (gapp gt 0.8) & (gbpp gt 0.8) & (abs(vo - vr) lt 0.1)
   echo "vos_uv = $&vos"
+  * ripple
+  let rpp = 1e3*opp
+  set ripple_pp = $&rpp
+  linearize v(out)
+  let dt = time[1] - time[0]
+  let k1 = floor((150u - time[0])/dt + 0.5)
+  let k2 = floor((190u - time[0])/dt + 0.5) - 1
+  if length(time) gt k2 + 1
+    let vw = v(out)[$&k1,$&k2]
+    let wt = 2*pi*100k*time[$&k1,$&k2]
+    let re = 2*mean(vw*cos(wt))
+    let im = 2*mean(vw*sin(wt))
+    let r100 = 1e3*sqrt(re*re + im*im)
+    echo "ripple_pp_mv = $ripple_pp"
+    echo "ripple_100k_mv = $&r100"
+  else
+    echo "offset: no ripple figure: the run ends before the window does"
+  end
+  * ripple end
 else
   echo "offset: no figure: no chopping or out far from V_cm"
 end

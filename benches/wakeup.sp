@@ -7,7 +7,7 @@ wakeup: enable to period-averaged output within 0.1 % of final, sequencer acting
 * en 120 us after the ramp leaves under 10 uV of it. The first enable right after a power-up waits
 * for that too (the datasheet states it).
 * benches/post_wakeup.py averages out over whole chopping periods, takes the final value as the
-* average of the last two periods (405-425 us), which must lie within 1 % of V_ref + 100 V_in,
+* average of the last two periods (315-335 us), which must lie within 1 % of V_ref + 100 V_in,
 * and reports the end of the first period after the last one outside +-0.1 % of final; ready
 * must rise after that and within 150 us of en (R13), and ga, gb must chop. It also prints the
 * charge into inp over the first chopping edge (R10 budget: <= 0.3 pC).

@@ -5,7 +5,8 @@
 For each folder (one signoff run): every bench's runs under FOLDER/spec, and each planted fault's
 reruns under FOLDER/faults/NAME/run/spec, listed as fault:NAME/BENCH. CPU s is the sum of the
 "Total analysis time" lines (rusage all, at the end of each deck) of the logs there: a deck's
-run.log, or each ngspice run of a command bench. Wall s is a command bench's own time, from the
+run.log, or each ngspice run of a command bench. ngspice counts that time as elapsed time, so it
+grows when more runs than cores share the machine (doc/failures.md, entry 58). Wall s is a command bench's own time, from the
 start of its command (command.log.cmd) to its last output (command.log): it covers what ngspice's
 figure does not (the bench's Python, Icarus builds). The benches that run no ngspice (Icarus's
 seq_tb, the flow's seq_flow) are listed again after the total, with their wall time. Exits 1 if a

@@ -43,6 +43,9 @@ TITLES = {
     "iin-window": "The input-current meters' window: the iin bench's points run to 300 us (design review R29, outside CI)",
     "offset-window": "The offset bench's window: its circuit run to 190 us on mismatch samples (design review R29, outside CI)",
     "least-gain": "The least stable closed-loop gain: the stability loop at gains 1 to 100 (design review R17, R27, outside CI)",
+    "closed-window": "The closed bench's timeline against one 40 us shorter (design review R29, R34, outside CI)",
+    "wakeup-window": "The wake-up benches' shorter run: their decks against their stop before the cut (design review R29, R34, outside CI)",
+    "iin-window-point": "The trim and iin_mc benches' window: their point run to 300 us, nominal and on mismatch samples (design review R29, R34, outside CI)",
 }
 MOVES = {
     "dl_sw_inp": "channel length of one switch unit on inp (kit: 3 nm)",
@@ -621,6 +624,121 @@ def window_body(text, bench, unit, resolution, used, what, chosen):
     return body + [""]
 
 
+def bench_constants(module, *names):
+    """Constants of a bench's script in benches/ (the timelines that a record names)."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    found = __import__(module)
+    return [getattr(found, name) for name in names]
+
+
+def run_table(text, benches):
+    """[(bench, run)] in the order of the log's command lines, and {(bench, run): figures}, {(bench,
+    run): other lines}; exits when a run that a command asked for printed nothing."""
+    runs = asked_runs(text, benches)
+    figures, other = prefixed_runs(text, benches)
+    for run in runs:
+        if run not in figures and run not in other:
+            sys.exit(f"record: the log holds no line of {run[0]} at {run[1]}")
+    return runs, figures, other
+
+
+def moves_verdict(runs, figures, name, unit):
+    """The largest move_NAME and tol_move_NAME over the runs, and whether every run has both."""
+    have = all(f"move_{name}" in figures.get(r, {}) and f"tol_move_{name}" in figures.get(r, {}) for r in runs)
+    move = max((figures[r][f"move_{name}"] for r in runs if f"move_{name}" in figures.get(r, {})), default=math.inf)
+    tol = max((figures[r][f"tol_move_{name}"] for r in runs if f"tol_move_{name}" in figures.get(r, {})), default=math.inf)
+    ok = have and move <= tol
+    return [f"- {name}: largest move {move:.5f} {unit} against the largest move with the tolerances halved, "
+            f"{tol:.5f} {unit}: " + ("within it." if ok else "NOT within it.")], ok
+
+
+def closed_window_body(text):
+    runs, figures, other = run_table(text, ("closed_window",))
+    step, stop, new = bench_constants("post_closed", "T_STEP", "T_STOP", "CANDIDATE")
+    used = ["blocks", "netlist", "rtl", "layout", "benches/closed.sp", "benches/post_closed.py", "benches/rig.spice",
+            "benches/gainnet.spice", "benches/trim_code.spice", "benches/deck.py", "benches/gwmeas.py"]
+    body = [sources_line(used), "", "Commands (not run by CI):", ""]
+    body += [f"    {c}" for c in re.findall(r"(?m)^command: (signoff sim .*)$", text)]
+    body += ["", f"Each corner, three ngspice runs of benches/closed.sp at once: old, the deck as it stands (the EMF's "
+             f"step at {step * 1e6:g} us, the run to {stop * 1e6:g} us); half, the same with its tolerances halved; "
+             f"new, a shorter timeline (step at {new[0] * 1e6:g} us, run to {new[1] * 1e6:g} us). Each "
+             "level is read over the four whole chopping periods that end at the step and at the run's end "
+             "(benches/post_closed.py). A move is new against old; the resolution is the largest move that halving "
+             "the tolerances makes (tol_move, half against old). Not run: mismatch samples.", "",
+             "| run | gain error old, % | new, % | move, % | halved, % | tol move, % | supply old, uA | new, uA | move, uA | tol move, uA |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for run in runs:
+        fig = figures.get(run, {})
+        keys = [f"{n}_{r}" for n in ("gain_err_pct", "idd_ua") for r in ("old", "new", "half")]
+        if not all(k in fig for k in keys + ["move_gain_err_pct", "tol_move_gain_err_pct", "move_idd_ua", "tol_move_idd_ua"]):
+            body.append(f"| {run[1]} | no figure: {'; '.join(other.get(run, ['no lines']))} |")
+            continue
+        body.append(f"| {run[1]} | {fig['gain_err_pct_old']:.5f} | {fig['gain_err_pct_new']:.5f} | {fig['move_gain_err_pct']:.5f} | "
+                    f"{fig['gain_err_pct_half']:.5f} | {fig['tol_move_gain_err_pct']:.5f} | {fig['idd_ua_old']:.4f} | "
+                    f"{fig['idd_ua_new']:.4f} | {fig['move_idd_ua']:.5f} | {fig['tol_move_idd_ua']:.5f} |")
+    gain, gain_ok = moves_verdict(runs, figures, "gain_err_pct", "%")
+    idd, idd_ok = moves_verdict(runs, figures, "idd_ua", "uA")
+    body += ["", "Over the runs:", ""] + gain + idd
+    body += ["", "The shorter timeline holds: every figure moved by less than halving the tolerances moves it." if gain_ok and idd_ok else
+             "The shorter timeline does not hold on this record (a figure moved by more than halving the tolerances "
+             "moves it), so the bench keeps its timeline (design review R29: a cut only where a record shows the figure "
+             "unmoved)."]
+    return body + [""]
+
+
+def wakeup_window_body(text):
+    runs, figures, other = run_table(text, ("wakeup_window", "wakeup_early_window"))
+    stop, old = bench_constants("post_wakeup", "T_STOP", "OLD_STOP")
+    used = ["blocks", "netlist", "rtl", "layout", "benches/wakeup.sp", "benches/wakeup_early.sp", "benches/wakeup_run.spice",
+            "benches/post_wakeup.py", "benches/rig.spice", "benches/gainnet.spice", "benches/trim_code.spice",
+            "benches/deck.py", "benches/gwmeas.py"]
+    body = [sources_line(used), "", "Commands (not run by CI):", ""]
+    body += [f"    {c}" for c in re.findall(r"(?m)^command: (signoff sim .*)$", text)]
+    body += ["", f"Each run, three ngspice runs at once of its deck (wakeup_window: benches/wakeup.sp, en at 120.2 us; "
+             f"wakeup_early_window: benches/wakeup_early.sp, en at 119.8 us): new, the deck as it stands (run to "
+             f"{stop * 1e6:g} us: the final is the average of its last two chopping periods); half, the same with its "
+             f"tolerances halved; old, run to {old * 1e6:g} us, its stop before the cut (benches/post_wakeup.py). "
+             "t_wake is the end of the first whole chopping period after the last period outside +-0.1 % of the final, "
+             "so it moves by whole periods only; the band margin is how near any period average after en comes to "
+             "the band's edge in the new run: a final that moves by less than it leaves every period on its side of the "
+             "edge, and the periods before the new stop are the same run. Not run: mismatch samples.", "",
+             "| run | t_wake old, us | new, us | halved, us | final old, V | new, V | final move, uV | tol move, uV | "
+             "band margin, uV | ready after settling, new, us | first-edge charge old / new, pC |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
+    verdicts = []
+    for run in runs:
+        fig = figures.get(run, {})
+        keys = [f"{n}_{r}" for n in ("t_wake_us", "out_final_v") for r in ("old", "new", "half")]
+        keys += ["band_margin_uv_new", "ready_after_us_new", "q_first_pc_old", "q_first_pc_new", "move_out_final_uv",
+                 "tol_move_out_final_uv", "move_t_wake_us"]
+        if not all(k in fig for k in keys):
+            body.append(f"| {run[0]}/{run[1]} | no figure: {'; '.join(other.get(run, ['no lines']))} |")
+            verdicts.append(f"- {run[0]} at {run[1]}: no figure, so no verdict.")
+            continue
+        body.append(f"| {run[0]}/{run[1]} | {fig['t_wake_us_old']:.3f} | {fig['t_wake_us_new']:.3f} | {fig['t_wake_us_half']:.3f} | "
+                    f"{fig['out_final_v_old']:.6f} | {fig['out_final_v_new']:.6f} | {fig['move_out_final_uv']:.2f} | "
+                    f"{fig['tol_move_out_final_uv']:.2f} | {fig['band_margin_uv_new']:.1f} | {fig['ready_after_us_new']:.3f} | "
+                    f"{fig['q_first_pc_old']:.4f} / {fig['q_first_pc_new']:.4f} |")
+        ok = (fig["move_t_wake_us"] == 0 and fig["move_out_final_uv"] < fig["band_margin_uv_new"]
+              and fig["move_out_final_uv"] <= fig["tol_move_out_final_uv"])
+        verdicts.append(f"- {run[0]} at {run[1]}: t_wake " + ("unmoved" if fig["move_t_wake_us"] == 0 else
+                        f"moved by {fig['move_t_wake_us']:.3f} us") + f", the final by {fig['move_out_final_uv']:.2f} uV "
+                        f"against a band margin of {fig['band_margin_uv_new']:.1f} uV and {fig['tol_move_out_final_uv']:.2f} uV "
+                        "with the tolerances halved: " + ("the cut holds." if ok else "the cut does NOT hold."))
+    cuts = sorted({int(m) for fig in figures.values() for k in fig for m in re.findall(r"^t_wake_us_cut(\d+)$", k)})
+    if cuts:
+        body += ["", "The old run's data cut at other stops (what the deck computes when it stops there), against the old "
+                 "run: t_wake, us / the final's move, uV (the tolerance move of the new run beside):", "",
+                 "| run | " + " | ".join(f"stop {c} us" for c in cuts) + " | tol move, uV |", "|---" * (len(cuts) + 2) + "|"]
+        for run in runs:
+            fig = figures.get(run, {})
+            cells = [f"{fig[f't_wake_us_cut{c}']:.3f} / {fig[f'move_out_final_uv_cut{c}']:.2f}"
+                     if f"t_wake_us_cut{c}" in fig and f"move_out_final_uv_cut{c}" in fig else "no figure" for c in cuts]
+            body.append(f"| {run[0]}/{run[1]} | " + " | ".join(cells) + f" | {fig.get('tol_move_out_final_uv', math.nan):.2f} |")
+    body += ["", "Verdicts:", ""] + verdicts
+    return body + [""]
+
+
 LG_GAINS = (1, 2, 5, 10, 20, 100)
 LG_PM = 60.0                  # the specification's stability row, deg
 LG_OP = {0: "the stability bench's solver", 1: "source stepping alone", 2: ".nodeset from gain"}
@@ -773,6 +891,19 @@ def main(kind, log, out):
                             "distance from the window 150-190 us, which the offset bench reads.", "150")
     if kind == "least-gain":
         body += least_gain_body(text)
+    if kind == "closed-window":
+        body += closed_window_body(text)
+    if kind == "wakeup-window":
+        body += wakeup_window_body(text)
+    if kind == "iin-window-point":
+        chosen, = bench_constants("iin", "TT_METER")
+        body += window_body(text, "iin_window_point", "pa", IIN_RESOLUTION_PA,
+                            ["blocks", "netlist", "rtl", "layout", "benches/iin.py", "benches/iin_run.sp", "benches/rig.spice"],
+                            "At typical, the point that the trim and iin_mc benches read (1.0 V, the held code) with its deck run to "
+                            "300 us: tt on the nominal circuit, tt_sample_N on one mismatch sample each (signoff's seeds). A window "
+                            "is named by its meters' start (in tenths of a us) and its count of chopping periods; each move is the "
+                            "larger over both pins, against the window 2175x8 (217.5-297.5 us). Not run: the trim bench's other "
+                            "codes (7 and 9), other corners.", f"{chosen[0] * 1e7:.0f}x{chosen[1]}")
     body += ["```"] + lines + ["```", ""]
     Path(out).write_text("\n".join(body))
 

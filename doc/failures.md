@@ -401,3 +401,22 @@ Each entry: what failed, in which run, why, and what changed. Figures are from t
     the loop and the filtered inputs settle within a few us after chop_en, and only then does
     the node decay with the electrode alone. Fix: the kick is read from that decay at 25 and
     45 us (where the first chopping edge comes): 14.8 and 59.7 us, as the electrodes' own.
+58. **CI's printed ngspice time was elapsed time, not CPU time** (this work, design review R48).
+    ngspice's `rusage all` prints "Total analysis time", which on this build counts elapsed time:
+    a front_clk deck cut to 90 us read 31.3 s alone and with 4 or 6 copies at once, 37.8 s with
+    8 and 56.9 s with 12 on the 8 cores (user time 33 s). signoff runs several benches at once and
+    the command benches ran three or four decks each beside them, so the figure that CI adds up grew
+    with the machine's load (identical iin_mc runs had read 246 to 500 s). Fix: the command benches
+    that CI runs (iin, trim, model) run their decks one after another, so that fewer ngspice runs
+    share the cores; CI's figure keeps its name and meaning (the sum of ngspice's analysis times).
+59. **The first wake-up cut moved the final value more than halving the tolerances did** (make
+    wakeup-window: to 300 us the final value moved 3.1 uV at tt against 2.2 uV; to 320 us, 1.55 uV
+    at fast against 1.51 uV). Fix: the bench stops at 340 us, within the tolerances' move at every
+    corner and at slow with en before a clk edge.
+60. **A shorter closed-loop timeline moved the gain error by twelve times its tolerances' move**
+    (make closed-window: 0.00036 % against 0.00003 %): the gain error is set by how far each level
+    has settled, not by the tolerances. Fix: none; the closed bench keeps its timeline.
+61. **The first ripple DFT gave a figure from a run that ended before its window** (offset bench):
+    ngspice clamps a vector's index range silently and `meas pp` takes whatever data there is.
+    Fix: a length check before the DFT. `ripple_pp_mv` also printed empty after `linearize`,
+    since a vector belongs to its plot: the value is carried in a `set` variable first.
