@@ -365,3 +365,17 @@ def run_post(bench, main):
     except (Dead, ValueError, KeyError) as e:
         print(f"{bench}: no figure: {e}")
         sys.exit(1)
+
+
+def run_post_or_window(bench, main, window):
+    """A post script with a record mode: 'window' as its first argument runs window() (a command
+    bench of a make record; any failure exits 1), else main() as run_post does."""
+    import sys
+    if len(sys.argv) > 1 and sys.argv[1] == "window":
+        try:
+            window()
+        except (Dead, ValueError, KeyError, RuntimeError) as e:
+            print(f"{bench}_window: failed: {e}")
+            sys.exit(1)
+    else:
+        run_post(bench, main)

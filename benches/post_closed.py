@@ -21,7 +21,6 @@ old).
 
 import os
 import re
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -104,11 +103,4 @@ def window():
 
 
 if __name__ == "__main__":
-    if len(sys.argv) > 1 and sys.argv[1] == "window":
-        try:
-            window()
-        except (gm.Dead, ValueError, KeyError, RuntimeError) as e:
-            print(f"closed_window: failed: {e}")
-            sys.exit(1)
-    else:
-        gm.run_post("closed", main)
+    gm.run_post_or_window("closed", main, window)

@@ -25,7 +25,6 @@ moves against old: what the deck computes when it stops there.
 import argparse
 import os
 import re
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -143,11 +142,4 @@ def window():
 
 
 if __name__ == "__main__":
-    if len(sys.argv) > 1 and sys.argv[1] == "window":
-        try:
-            window()
-        except (gm.Dead, ValueError, KeyError, RuntimeError) as e:
-            print(f"wakeup_window: failed: {e}")
-            sys.exit(1)
-    else:
-        gm.run_post("wakeup", main)
+    gm.run_post_or_window("wakeup", main, window)

@@ -27,15 +27,18 @@ class Failed(Exception):
     pass
 
 
+def once(pattern, text, what):
+    """The one integer that pattern's group finds in text; none or several raise."""
+    values = re.findall(pattern, text, re.M)
+    if len(values) != 1:
+        raise Failed(f"{what} found {len(values)} times, not once")
+    return int(values[0])
+
+
 def design_parameters(text):
     """The design's default counts, {name: int}, from rtl/seq.sv's parameter list."""
-    found = {}
-    for name in PARAMETERS:
-        values = re.findall(rf"^\s*parameter\s+int\s+{name}\s*=\s*(\d+)\b", text, re.M)
-        if len(values) != 1:
-            raise Failed(f"rtl/seq.sv: parameter {name} found {len(values)} times, not once")
-        found[name] = int(values[0])
-    return found
+    return {name: once(rf"^\s*parameter\s+int\s+{name}\s*=\s*(\d+)\b", text, f"rtl/seq.sv: parameter {name}")
+            for name in PARAMETERS}
 
 
 def counts(stdout):
@@ -43,13 +46,7 @@ def counts(stdout):
     than once raises."""
     if not re.search(r"^seq_tb: end$", stdout, re.M):
         raise Failed("the bench stopped before its end")
-    found = {}
-    for name in FIGURES:
-        values = re.findall(rf"^{name} = (\d+)$", stdout, re.M)
-        if len(values) != 1:
-            raise Failed(f"'{name} = N' printed {len(values)} times, not once")
-        found[name] = int(values[0])
-    return found
+    return {name: once(rf"^{name} = (\d+)$", stdout, f"'{name} = N' printed") for name in FIGURES}
 
 
 def clk_to_out_ns(stdout):

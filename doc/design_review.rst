@@ -481,6 +481,125 @@ other than 100 (R17, R27). Figures name their run: "CI" is the clean-clone run i
        (the en and trim bounds), 4998.55 ns between registers, hold 0.117 ns at fast, 5 % derate
        at slow and fast); seq_bench.
 
+The review of the model and the sequencer after they landed
+-----------------------------------------------------------
+
+The architecture's review of the model and the sequencer after they landed (R38 to R48, R51).
+Figures name their run: "CI" is the clean-clone run in the README (run Y), "resolution" is
+``make model-resolution`` (``doc/model/resolution.md``), "records" is ``make model-records``
+(``doc/model/``), "seq-flow" is ``make seq-flow`` (``doc/seq_flow.md``), all with the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 4 32 27
+
+   * - #
+     - Failing case
+     - Sev.
+     - Fix in the design
+     - Test or run that covers it
+   * - R38
+     - The model's current was the run it was compared at: q = (I - I_leak) / f_ch and
+       I = f_ch q + I_leak cancel, and the quadratic passed through the core-alone runs, so a
+       model that returns zero passed the 20 pA row. The core alone with bench clocks gave
+       -0.17 / +0.29 pA at tt against the whole IP's -0.48 / +0.57 pA.
+     - H
+     - q = q0 + k_amp (dV - dV_held) + k_cm (V_cm - 1.0 V) per pin, the charge that each period's
+       edges leave at the pin (channel charge with the overdrive, gate and junction charge with
+       the common mode), fitted by least squares on the core on the IP's own clock path, bias and
+       fold (``benches/front_clk_run.sp``: level shifter, clock driver, ampgen, bias, the fold
+       with CH2 and CH3, o1 held at its .op level) at codes 0 and 15 and at 0.5 and 1.6 V, and
+       judged at 1.0 V and code 8, which it never sees. The fold was the missing part (failures
+       list, entry 56). At tt the model reads -0.448 / +0.540 pA, its own block at the held
+       point -0.445 / +0.540, the whole IP -0.481 / +0.571 (resolution). A project row holds
+       abs(model - IP) to the floor plus 25 % of abs(IP), worse pin, at every corner; the
+       planted model fault (2 f_ch q for f_ch q) fails it.
+     - model_agree (CI, every corner: 0.119 / 0.049 / 0.235 at tt / slow / fast, floor 0.153 pA; the fault reads 1.60 at tt); fault model_slip (CI); doc/model/resolution.md
+       (the fit's residuals, the held block run); tests/test_model.py (the plane fit predicts a
+       point it was not fitted on, refuses runs on one line or one common mode).
+   * - R39
+     - The voltage-drop reading counted the pin current twice: -3.085 pA against the whole IP's
+       -2.749 pA.
+     - M
+     - One sign convention, the procedure's (the current out of the pin, as the reference's
+       section 4.2 takes it): the reading is the pin's drop, -I R_m, plus the intrinsic offset's
+       change, over R_m, both from the core alone's runs. The model reads -2.745 pA at tt.
+     - tests/test_model.py: a pure pin current reads -I through the procedure and through the
+       model; doc/model/agree_vdrop.md (records).
+   * - R40
+     - chop_en's kick was metered at the pin (C_s sits behind R_s), the same kick served every
+       electrode, and C_s was typed from its area.
+     - M
+     - The kick is read at the electrode's node, from its decay at 25 and 45 us after chop_en
+       (where the first chopping edge comes), once with the bench's 5 pF from the pad and once
+       with 50 pF; the charge shares with the gate side as Q = Q_inf C / (C + C_x) between the
+       two. C_s is the sum of the kit's cmim capacitances on the filtered input, read at the
+       .op, and the extracted wiring to vssa: 5.086 pF at tt. The decays read 14.8 and 59.7 us
+       against 15.1 and 60.1 us of R_m (C_m + C_p + C_s) at tt.
+     - doc/model/agree_wakeup.md (records: the whole IP at 20 pF and 35 pF from the pad, which
+       the kick runs were not fitted on, with the N_READY each needs); tests/test_model.py.
+   * - R41
+     - The error budget understated the spreads (9.42 pA against 13.77; 5.78 uV against 12.9),
+       its offset figures were typed in, and the current's offset term used sqrt(2) sigma where
+       the pins are anti-correlated.
+     - M
+     - The budget reads the recorded spreads, make iin-mc's (doc/iin_mc.md) and make offset-mc's
+       (doc/offset_mc.md), where the model's own mismatch is incomplete, and says so; the
+       current's offset term is 10 kOhm times 4 abs(S_own - S_other).
+     - doc/model/budget.md (records); tests/test_model.py (the difference sigma).
+   * - R42
+     - The sequencer's bench read the design's parameters and checked 1 ps after each event with
+       exact times: 3746 false failures on the netlist at slow.
+     - M
+     - The bench takes N_BIAS, N_STATIC, N_READY as its own parameters and checks on a strobe
+       20 ns after each event with windows. The flow's final netlist runs through it and the
+       reset test with the flow's SDF at slow and fast (Icarus with the kit's cell models;
+       OpenSTA's COND operators rewritten for Icarus in the work copy).
+     - seq_net_bench, seq_net_reset (CI: 0 and 0 at slow and fast); seq_bench.
+   * - R43
+     - Reset-to-Q arcs were untimed, and the printed setup figure was a port bound.
+     - M
+     - Clear arcs enabled before the flow's final reports; output delays on the clocked outputs
+       only; the asynchronous bound's slack printed as its own figure.
+     - seq_async (CI: 13.53 ns), seq_setup (from registers), seq_hold.
+   * - R44
+     - The reset test passed only through en's x-to-0 edge at time 0; unreset flops went unseen.
+     - M
+     - The flops clear on en's level (failures list, entry 52); the test starts with en low
+       and clk stopped and checks every flop, on the RTL and on the netlist.
+     - seq_reset, seq_net_reset (CI).
+   * - R45
+     - Directed times were the defaults'; N_BIAS = 0 built and never raised chop_en.
+     - L
+     - Directed times from the parameters; seq.sv stops at elaboration with N_BIAS < 1 (Icarus
+       and slang both stop on it); a second set (N_READY 20) runs in the bench.
+     - seq_bench (CI: both sets); fault ready_early (640 failures over the two sets).
+   * - R46
+     - The sequencer was floorplanned as a chip: 20,733 um2 with a TopMetal ring.
+     - M
+     - A macro: Metal1 rails, Metal4 straps as its power pins, CORE_UTILIZATION 45.
+     - seq_die (CI: 2,099 um2), seq_route.
+   * - R47
+     - The output carries a 100 kHz triangle of up to about 190 mV at gain 100 over mismatch,
+       which no period-averaged row sees.
+     - H
+     - The offset bench prints each sample's peak-to-peak ripple and its 100 kHz component over
+       its window, for the datasheet that comes next; the ripple-reduction loop comes after.
+     - The offset bench's figures (CI, 30 samples: 6.7 to 290 mV peak to peak, mean 104 and sigma
+       67 mV; 100 kHz component 2.7 to 126 mV); doc/offset_mc.md (10 samples, make offset-mc).
+   * - R48
+     - CI's budget was stated three ways while CI printed 343.1 CPU-min.
+     - H
+     - One figure, ngspice <= 330 CPU-min as CI prints it, with the flow's and Icarus's wall time
+       beside it. ngspice's analysis time, which CI adds up, is elapsed time: with more ngspice runs than cores it grew (a deck read 31 s alone, 57 s with 12 at once), so the command benches run one deck at a time; the wake-up benches stop at 340 us and the iin, trim and iin_mc meters start earlier, each where a record shows the figure unmoved. Run Y: 237.7 CPU-min with the new model bench and its fault (was 337.0 in run V), the flow 46 s and Icarus 0.2 s of wall time.
+     - CI's last lines (tools/bench_times.py).
+   * - R51
+     - A floor of 0.1 pA on a current under 0.75 pA is near the comparison's own resolution.
+     - M
+     - The floor is the larger of 0.1 pA and three times the comparison's resolution, the model's
+       and the whole IP's moves added when their tolerances are halved: 0.051 pA at slow, so a floor of 0.153 pA.
+     - doc/model/resolution.md (resolution), read by the model bench.
+
 The run of R9's check
 ---------------------
 

@@ -58,8 +58,26 @@ extracted core alone. The model row compares the model (fitted at each corner fr
 that its bench makes) with one whole-IP run; the model's own records are listed under "The
 model" below. The core is the second drawing:
 gb's feed from C2 moved away from the pair's gate runs (design review R36; `doc/failures.md`,
-entry 40). Runs, on 2026-12-22 (K to U) and 2026-12-23 (V to X):
+entry 40). Runs, on 2026-12-22 (K to U) and 2026-12-23 (V to Z, L, M, O):
 
+- **Y**: `bash .ci/run` on a fresh clone (commit 5be703b, the model's and the sequencer's repairs)
+  with an empty HOME: SIGNOFF PASS on `signoff/front.toml`, SIGNOFF OPEN on `signoff/gwalen.toml`
+  (only the trim row open, out of reach), all five planted faults caught, 2984 s on 8 cores,
+  237.7 CPU-min of ngspice (under the 330 of the budget; the model bench 42.2 of it at three
+  corners and its fault 13.5 more), the flow 46 s and Icarus 0.2 s of wall time. Every row that
+  run P measured read the same figure in run Y but the iin rows, whose meters now start at
+  207.5 µs (run S's record);
+- **Z**: `make model-resolution` and `make model-records` (`doc/model/`, commit 5be703b's
+  sources): the model at tt, slow and fast as CI runs it and with its tolerances halved, the
+  agreement row's floor, the held point on the model's own block, the crossings, and whole-IP
+  runs (iin at three corners, the voltage-drop pair, wake-up with 5, 20 and 35 pF from the pad);
+- **L**: `make offset-mc` (`doc/offset_mc.md`): the offset bench over ten mismatch samples, each
+  sample's offset and output ripple;
+- **M**: `make wakeup-window`, `make iin-window-point` and `make closed-window`
+  (`doc/wakeup_window.md`, `doc/iin_window_point.md`, `doc/closed_window.md`): the records behind
+  the shorter wake-up, trim and iin_mc transients, and the closed bench's kept timeline;
+- **O**: `make seq-flow` (`doc/seq_flow.md`, `doc/img/seq_layout.png`, commit acc0ab3): the
+  sequencer through the stock flow as a macro, its netlist in the bench at slow and fast;
 - **P**: `bash .ci/run` on a fresh clone (commit 955efe6) with an empty HOME, which ran `make test`
   and so `signoff run` on `signoff/front.toml` (SIGNOFF PASS: DRC, LVS, extraction, core_iin, the
   planted layout fault) and on `signoff/gwalen.toml` (SIGNOFF OPEN): 1932 s on 8 cores, 285.7
@@ -97,31 +115,36 @@ entry 40). Runs, on 2026-12-22 (K to U) and 2026-12-23 (V to X):
 
 | Row (specification) | Limit | tt | slow | fast | Netlist | Run |
 |---|---|---|---|---|---|---|
-| Input current, worse pin, 0.5-1.6 V, after trim | ≤ 100 pA | 0.599 | 0.739 | 0.673 | extracted core | P |
-| Input current of the drawn core alone, worse pin, 1.0 V (core_iin, own configuration) | ≤ 100 pA | 0.275 | 0.223 | 0.443 | extracted core | P |
-| Slope of input current over 0.5-1.6 V | ≤ 20 pA/V | 0.088 | 0.132 | 0.096 | extracted core | P |
-| Input current over mismatch, inp, mean ± 3σ, 10 samples | ±100 pA | −11.01 … 12.53 | — | — | extracted core | P |
-| Input current over mismatch, inn, mean ± 3σ, 10 samples | ±100 pA | −12.45 … 11.12 | — | — | extracted core | P |
+| Input current, worse pin, 0.5-1.6 V, after trim | ≤ 100 pA | 0.604 | 0.744 | 0.674 | extracted core | Y |
+| Input current of the drawn core alone, worse pin, 1.0 V (core_iin, own configuration) | ≤ 100 pA | 0.275 | 0.223 | 0.443 | extracted core | P, Y |
+| Slope of input current over 0.5-1.6 V | ≤ 20 pA/V | 0.083 | 0.134 | 0.100 | extracted core | Y |
+| Input current over mismatch, inp, mean ± 3σ, 10 samples | ±100 pA | −11.01 … 12.53 | — | — | extracted core | P, Y |
+| Input current over mismatch, inn, mean ± 3σ, 10 samples | ±100 pA | −12.45 … 11.12 | — | — | extracted core | P, Y |
 | — the same over 30 samples, inp / inn, σ 4.42 / 4.42 pA | | −13.66 … 12.84 / −12.75 … 13.77 | — | — | extracted core | R |
-| Stretch: input current at typical | ≤ 20 pA | 0.599 | — | — | extracted core | P |
-| Residual offset, mean ± 3σ, 30 samples, 10 kΩ, code 8 | ±20 µV | 2.23 … 12.90 | — | — | extracted core | P |
-| Offset with clk at 45 % duty, two samples (project row, R12) | ±20 µV | 9.24, 7.77 | — | — | extracted core | P |
-| ck's high less low time, clk at 40 / 60 % (project rows, R12) | ≤ 1 ns | 0.086 / 0.086 | — | — | sequencer (co-simulation) | P |
-| Noise floor at 100 kHz (.noise estimate, static) | ≤ 30 nV/√Hz | 25.4 | 21.9 | 28.1 | extracted core | P |
-| Wake-up, en to output within 0.1 %, ready after it (R13) | ≤ 150 µs | 74.8 | 74.8 | 74.8 | extracted core | P |
-| Wake-up, en just before a clk edge (project row, R13) | ≤ 150 µs | — | 75.2 | — | extracted core | P |
-| Supply current while chopping | ≤ 160 µA | 89.1 | — | — | extracted core | P |
-| Shutdown current, 1.6 V, network attached | ≤ 100 nA | — | — | 3.24 | extracted core | P |
-| Gain error, gain 100, chopping, sequencer acting | ±0.5 % | −0.022 | −0.019 | −0.034 | extracted core | P |
-| Phase margin, gain-100 loop into 10 pF (static) | ≥ 60° | 87.7 | 87.5 | 87.7 | extracted core | P |
-| Bias start-up, en to within 5 % | ≤ 20 µs | 0.52 | 0.63 | 0.46 | extracted core | P |
-| Trim: committed code minus the code of least current (out of reach, R25) | 0 | 1 (unmet: code 7 reads 0.027 pA less than code 8, under the 0.1 pA resolution) | — | — | extracted core | P, Q |
-| Model against transistors, input current at 1.0 V, worse pin | ≤ 20 pA | 0.310 | 0.466 | 0.240 | model; extracted core | U |
-| Sequencer self-checking bench, failures (seq_bench; 2872 checks, clk at 40, 50 and 60 %) | 0 | 0 | — | — | RTL (Icarus) | V |
-| Sequencer reset test, outputs unknown (seq_reset; en low from time 0) | 0 | 0 | — | — | RTL (Icarus) | V |
-| Sequencer through the stock OpenROAD flow, routing violations (seq_route) | 0 | 0 | — | — | routed sequencer | V |
-| — worst setup slack, worse of slow and fast, 5 % derate (seq_setup; 4998.55 ns between registers) | ≥ 0 ns | 14.09 | — | — | routed sequencer | V |
-| — worst hold slack, worse of slow and fast, 5 % derate (seq_hold; at fast) | ≥ 0 ns | 0.117 | — | — | routed sequencer | V |
+| Stretch: input current at typical | ≤ 20 pA | 0.604 | — | — | extracted core | Y |
+| Residual offset, mean ± 3σ, 30 samples, 10 kΩ, code 8 | ±20 µV | 2.23 … 12.90 | — | — | extracted core | P, Y |
+| Offset with clk at 45 % duty, two samples (project row, R12) | ±20 µV | 9.24, 7.77 | — | — | extracted core | P, Y |
+| ck's high less low time, clk at 40 / 60 % (project rows, R12) | ≤ 1 ns | 0.086 / 0.086 | — | — | sequencer (co-simulation) | P, Y |
+| Noise floor at 100 kHz (.noise estimate, static) | ≤ 30 nV/√Hz | 25.4 | 21.9 | 28.1 | extracted core | P, Y |
+| Wake-up, en to output within 0.1 %, ready after it (R13) | ≤ 150 µs | 74.8 | 74.8 | 74.8 | extracted core | P, Y |
+| Wake-up, en just before a clk edge (project row, R13) | ≤ 150 µs | — | 75.2 | — | extracted core | P, Y |
+| Supply current while chopping | ≤ 160 µA | 89.1 | — | — | extracted core | P, Y |
+| Shutdown current, 1.6 V, network attached | ≤ 100 nA | — | — | 3.24 | extracted core | P, Y |
+| Gain error, gain 100, chopping, sequencer acting | ±0.5 % | −0.022 | −0.019 | −0.034 | extracted core | P, Y |
+| Phase margin, gain-100 loop into 10 pF (static) | ≥ 60° | 87.7 | 87.5 | 87.7 | extracted core | P, Y |
+| Bias start-up, en to within 5 % | ≤ 20 µs | 0.52 | 0.63 | 0.46 | extracted core | P, Y |
+| Trim: committed code minus the code of least current (out of reach, R25) | 0 | 1 (unmet: code 7 reads 0.027 pA less than code 8, under the 0.1 pA resolution) | — | — | extracted core | P, Q, Y |
+| Model against transistors, input current at 1.0 V, worse pin | ≤ 20 pA | 0.033 | 0.014 | 0.065 | model; extracted core | Y |
+| Model against the whole IP where it was not fitted, abs(model − IP) / (0.153 pA + 25 % of abs(IP)), worse pin (project rows model_agree_*, R38, R51) | ≤ 1 | 0.119 | 0.049 | 0.235 | model; extracted core | Y |
+| Sequencer self-checking bench, failures (seq_bench; clk at 40, 50 and 60 %, the design's counts and N_READY 20) | 0 | 0 | — | — | RTL (Icarus) | Y |
+| Sequencer reset test, outputs and flops unknown (seq_reset; en low and clk stopped from time 0) | 0 | 0 | — | — | RTL (Icarus) | Y |
+| The flow's netlist in the same bench and reset test, worse of slow and fast SDF (project rows seq_net_bench, seq_net_reset, R42, R44) | 0 | 0 / 0 | — | — | routed sequencer (Icarus) | Y |
+| Sequencer through the stock OpenROAD flow, routing violations (seq_route) | 0 | 0 | — | — | routed sequencer | Y |
+| — worst setup slack from registers, worse of slow and fast, 5 % derate (seq_setup; 4998.52 ns between registers) | ≥ 0 ns | 4994.23 | — | — | routed sequencer | Y |
+| — en's and trim's 20 ns bound, clear arcs timed (project row seq_async, R43) | ≥ 0 ns | 13.53 | — | — | routed sequencer | Y |
+| — worst hold slack, worse of slow and fast, 5 % derate (seq_hold; at fast) | ≥ 0 ns | 0.122 | — | — | routed sequencer | Y |
+| — die area as a macro (project row seq_die, R46) | ≤ 3,000 µm² | 2,099 | — | — | routed sequencer | Y |
+| Output ripple at gain 100, 30 offset samples (printed, no row; R47): peak to peak / 100 kHz component, mean (σ) and largest | — | 104 (67), 290 / 45 (29), 126 mV | — | — | extracted core | Y |
 
 What moved with the redrawing (run K, the first drawing, against run P, this one; tt / slow /
 fast where the row has three corners):
@@ -137,9 +160,11 @@ fast where the row has three corners):
 | Wake-up, en before a clk edge | 85.2 µs | 75.2 µs | as above |
 | Trim | no figure | 1 (unmet, out of reach) | the bench now prints its measured figure (R25) |
 
-The planted faults are caught (runs P, U and V, faults checks): the logic fault (run V: ready's
-compare one count early in `rtl/seq.sv`, ready at t0 + 115 µs) by seq_bench with 313 failures, the start-up fault (a start-up that
-never switches off) by the startup row at all three corners, the model's fault (run U: stage 2's
+The planted faults are caught (runs P, U, V and Y, faults checks): the logic fault (ready's
+compare one count early in `rtl/seq.sv`, ready at t0 + 115 µs) by seq_bench with 640 failures over
+its two count sets (run Y), the model fault (run Y: the pin current taken as 2 f_ch q, so the
+prediction nearly doubles) by model_agree_tt at 1.60, the start-up fault (a start-up that
+never switches off) by the startup row at all three corners, circuit fault two (run U: stage 2's
 Miller capacitor drawn 6.3 µm a side for 63 µm; PM −2.5 / −7.7 / 0.4° and the model's loop time
 constant 3.8 → 0.2 µs in `signoff sim` on the patched copy, this work) by the stability row at all
 three corners, and the layout fault (gb's right Metal4 run
@@ -152,12 +177,19 @@ channel-length mismatch moves 1.15 pA; with the first cut's single 8 µm switche
 spreads with σ 17.6 pA, as designed 4.57 pA). The trim row is unmet and out of reach, with its
 three attempts in `doc/attempts/trim-1.md` to `trim-3.md`: across the 16 codes the worse pin moves
 from 0.51 to 0.61 pA (run Q), every step under the trim bench's resolution, and the untrimmed
-code 8 is held. CI's printed ngspice total came down from 306 to 285.7 CPU-min (and went up to
-325.9 with the model bench, run U, under the 330 of the budget): the iin, trim
-and iin_mc benches' deck runs to 260 µs instead of 300 µs and reads its meters over four chopping
-periods from 217.5 µs (run S: no pin moves by more than 0.0103 pA at any corner or common mode,
-under the bench's 0.03 pA). The offset bench keeps its window (run S: the earlier window was
-0.0147 µV off on one of six samples, over the 0.0136 µV that halving its tolerances moves it).
+code 8 is held (run Q read the deck's own window from 217.5 µs; the trim bench now reads from
+187.5 µs, about 0.008 pA higher). CI's budget (design review R48) is one figure, ngspice's summed
+analysis time as CI prints it, ≤ 330 CPU-min; that time is elapsed time, so it grows when more
+ngspice runs than cores share the machine (`doc/failures.md`, entry 58), and the command benches
+now run one deck at a time. Each transient was cut only where a record shows its figure unmoved
+(run M): the iin bench reads four chopping periods from 207.5 µs (run S, `doc/iin_window.md`:
+within 0.025 pA at slow, under the bench's 0.03 pA), trim and iin_mc from 187.5 µs
+(`doc/iin_window_point.md`: within 0.016 pA on the nominal circuit and six mismatch samples), and
+the wake-up benches stop at 340 µs (`doc/wakeup_window.md`: t_wake unchanged, the final value
+within what halving the tolerances moves it). The offset bench keeps its window (run S: the
+earlier window was 0.0147 µV off on one of six samples, over the 0.0136 µV that halving its
+tolerances moves it), and so does the closed bench (`doc/closed_window.md`: 40 µs less moved the
+gain error by twelve times its tolerances' move).
 
 Known behaviour, seen in the runs above:
 
@@ -209,36 +241,55 @@ The plots below are drawn by `tools/plots.py` from run P (input current, wake-up
 ## The model
 
 `model/gwalen.py` is the model: plain numpy, one function an equation, each named with its unit.
-Input current at each pin I = f_ch · q(ΔV, V_cm) + I_leak, q being the net charge per chopping
-period that the drawn core alone passes (two clock amplitudes × three common modes, linear in the
-amplitude and quadratic in the common mode) and I_leak the idle core's; its spread over mismatch
-σ = √(8 (S_own² + S_other²)), S from one switch unit's channel length moved in the extracted
-core; the electrode's error I·R_m and what the reference's voltage-drop procedure reads (I plus
-the change of the core's residual offset between a 1 Ω and a 1 MΩ source, over 1 MΩ); the
-offset's terms; noise from each device's gm, I_D and knee at the .op (4kT·n·γ(IC)·gm) and the
-resistors' 4kTR; wake-up from the sequencer's counts, chop_en's kick on the electrode, the
-chopping edges' steady charges and the loop's 1/(2π f_c). The `model` bench fits it at each
-corner from its own block runs (the core alone eleven times, ampgen at 16 codes, the static
-opamp's .op, .ac and .noise, and the opamp's start-up transient through chop_en) and runs the
-whole IP once at 1.0 V: that is the model row (`benches/model.py`; 10 to 12 CPU-min a corner
-in CI, run U). Its unit tests (`tests/test_model.py`) hold its equations to known answers and its
+Input current at each pin I = f_ch · q(ΔV, V_cm) + I_leak(V_cm), with the charge per chopping
+period q = q0 + k_amp (ΔV − ΔV_held) + k_cm (V_cm − 1.0 V): each period's edges leave at the pin
+the part of the switches' channel and overlap charge that does not come back, which grows with
+the overdrive (the switches' n-well sits on cm, so V_T does not move with the common mode), and
+hand the pair's gate charge between the pins, which moves with V_cm. The `model` bench fits q by
+least squares on four runs of the drawn core on the IP's own clock path, bias and fold
+(`benches/front_clk_run.sp`: ck's level shifter, the clock driver, ampgen at the code, the bias,
+and the fold with CH2 and CH3, o1 held at its .op level) at codes 0 and 15 and at 0.5 and 1.6 V,
+and I_leak on the idle core at the same common modes. It then predicts 1.0 V at the held code 8,
+a point it never sees, and runs the whole IP there once: the locked model row (≤ 20 pA) and
+the project's rows model_agree_tt, _slow and _fast, abs(model − IP) ≤ floor + 25 % of abs(IP)
+on the worse pin, with the floor the larger of 0.1 pA and three times the comparison's
+resolution (0.153 pA, `doc/model/resolution.md`, design review R51). The core alone, which the
+first model fitted, gives a third to a half of the whole IP's current at tt; the fold is what it lacked
+(`doc/failures.md`, entry 56). The rest of the model: its spread over mismatch
+σ = √(8 (S_own² + S_other²)) a pin and 4·abs(S_own − S_other) for the pins' difference, S from
+one switch unit's channel length moved in the extracted core; the electrode's error I·R_m and the
+voltage-drop procedure's reading, in the procedure's own sign (current out of the pin); the
+offset's terms; noise from each device's gm, I_D and knee at the .op; wake-up from the
+sequencer's counts, chop_en's kick read from the electrode's own decay (C_s from the netlist,
+shared with the gate side between runs at 5 and 50 pF from the pad), the chopping edges' steady
+charges and the loop's 1/(2π f_c). CI's `model` bench makes only the runs its rows need (12.5
+to 16.3 CPU-min a corner in run Y, one deck at a time); `make model-resolution` and `make model-records` add
+the rest. The unit tests (`tests/test_model.py`) hold its equations to known answers and its
 readers to refusing a missing or garbled run.
 
-What it agrees with (run T, each in its own record in `doc/model/`): the current at codes 0, 8
-and 15 at three corners within 0.47 pA of the whole IP (`agree_current.md`; the model holds the
-core alone, −0.17 / 0.29 pA at inp / inn, typical, against the whole IP's −0.48 / 0.57 pA); the
-voltage-drop procedure's reading −3.08 pA against the whole IP's −2.75 pA, where the pin meter
-reads −0.48 pA (`agree_vdrop.md`: with a 1 MΩ electrode the reference's procedure reads the
-residual offset's move with the source, not the pin current); noise 26.1 / 22.6 / 28.8 nV/√Hz
-against .noise's 25.4 / 21.9 / 28.1, group by group within 1.5 nV/√Hz (`agree_noise.md`);
-wake-up the same as the whole IP at slow with 5, 20 and 50 pF from the pad and one period later at
-tt with 20 pF (`agree_wakeup.md`); the spread over mismatch 3.0 pA against 4.4 pA
-(`agree_mismatch.md`: the switches' length alone). Its offset spread misses most of the
-offset bench's (0.15 against 1.78 µV), which stands in `signoff/pending`. From the model
-(`wakeup_rc.md`): the default ready count serves every source time constant up to 30 µs of the
-grid at every corner (1 MΩ with up to 20 pF from the pad), and the records give the N_READY that
-a larger one needs; the error budget at the corners and crossings is `budget.md`, the current over
-0.5–1.6 V in 0.05 V steps `iin_vcm.md`, and against the trim code `iin_trim.md`.
+What it agrees with, where it was not fitted (run Z, `doc/model/`, extracted core):
+
+| figure | tt | slow | fast | record |
+|---|---|---|---|---|
+| current at 1.0 V, code 8, I(inp) / I(inn): model, pA | −0.448 / 0.540 | −0.544 / 0.665 | −0.366 / 0.596 | `resolution.md` |
+| the same, whole IP, pA | −0.481 / 0.571 | −0.559 / 0.677 | −0.427 / 0.661 | `resolution.md` |
+| the same, the model's own block run there, pA | −0.445 / 0.540 | −0.525 / 0.634 | −0.357 / 0.588 | `resolution.md` |
+| largest fit residual over the four fit runs, pA | 0.004 | 0.005 | 0.004 | `resolution.md` |
+| current at codes 0 and 15 (1.0 V) against the whole IP, worse difference, pA | 0.095 / 0.041 | 0.065 / 0.043 | 0.141 / 0.009 | `agree_current.md` |
+| voltage-drop reading, model / whole IP, pA | −2.745 / −2.748 | — | — | `agree_vdrop.md` |
+| noise, model / .noise, nV/√Hz | 26.1 / 25.4 | 22.6 / 21.9 | 28.8 / 28.1 | `agree_noise.md` |
+
+Wake-up (`agree_wakeup.md`) against whole-IP runs with 20 pF from the pad at tt and slow and
+35 pF at slow, which the kick runs were not fitted on: the model gives the same settling time
+at 20 pF (104.8 and 114.8 µs), and 134.8 µs against 144.8 µs at 35 pF, where it is one period
+early: ready then needs N_READY 17 where the model says 15. With the default count ready rises
+5 µs after settling with 20 pF at slow and 25 µs before it with 35 pF (`wakeup_rc.md` holds the
+model's table over R_m and C_p; it serves source time constants up to 30.6 µs at every corner).
+The spread over mismatch is 3.0 pA a pin against make iin-mc's 4.4 pA (`agree_mismatch.md`: the
+switches' length alone), and the offset's spread is mostly not in the model, so the error budget
+(`budget.md`) takes the recorded spreads, make iin-mc's and make offset-mc's (`doc/offset_mc.md`),
+and says so; both stand in `signoff/pending` (model_offset_spread). The current over 0.5–1.6 V in
+0.05 V steps is `iin_vcm.md`, against the trim code `iin_trim.md`.
 
 ![Input current over common mode, the model](doc/img/model_iin_vcm.png)
 ![Input current against the trim code, the model](doc/img/model_iin_trim.png)
@@ -281,7 +332,7 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 - `signoff sim signoff/front.toml core --corner tt`: the drawn core alone, extracted (about 20 s).
 - `signoff sim signoff/gwalen.toml BENCH --corner tt`: one bench at one corner, while working.
 - `make trim-sweep`, `make iin-tolerance`, `make inn-trace`, `make iin-mc`, `make iin-mechanism`,
-  `make blocks`, `make r9-check`, `make crossings`, `make r1-check`, `make trim-ends`, `make iin-window`, `make offset-window`, `make model-records`, `make seq-flow`, `make least-gain`: longer
+  `make blocks`, `make r9-check`, `make crossings`, `make r1-check`, `make trim-ends`, `make iin-window`, `make offset-window`, `make model-records`, `make model-resolution`, `make offset-mc`, `make wakeup-window`, `make iin-window-point`, `make closed-window`, `make seq-flow`, `make least-gain`: longer
   records, written to `doc/` (the Makefile's head lists what each holds). Rerun `make iin-mc` and `make iin-mechanism` whenever the input core changes.
 
 ## Layout of the repository
