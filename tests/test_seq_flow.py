@@ -16,6 +16,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import seq_flow  # noqa: E402
+import printed
 
 SLACKS = {  # (corner, section): (start, end, slack)
     ("slow", "setup reg to reg"): ("cnt[2]$_DFFE_PN0P_", "cnt[4]$_DFFE_PN0P_", 4998.5210),
@@ -177,13 +178,7 @@ def bench(root, rc=0):
 
 
 def figures(stdout):
-    found = {}
-    for line in stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            assert name not in found, f"{name} printed twice"
-            found[name] = float(value)
-    return found
+    return printed.figures(stdout, float)
 
 
 def test_prints_the_worse_corners_figures(tree):

@@ -14,6 +14,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import seq_tb  # noqa: E402
+import printed
 
 
 def copy_tree(tmp_path):
@@ -30,13 +31,7 @@ def bench(root):
 
 
 def figures(stdout):
-    found = {}
-    for line in stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            assert name not in found, f"{name} printed twice"
-            found[name] = int(value)
-    return found
+    return printed.figures(stdout, int)
 
 
 def edit(path, old, new):
