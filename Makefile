@@ -1,41 +1,14 @@
-# Gwalen: build, simulate and sign off.
-#   make sim    the closed bench at typical (gain error and supply current), after all the set-up
-#   make test   the unit tests, then the whole sign-off (signoff run on signoff/front.toml, then on
-#               signoff/gwalen.toml)
-#   make layout the drawn core (layout/front.tcl) -> build/layout/front.gds; make layout-png draws it
-# Longer records (make them by hand; each writes its result under doc/):
-#   make trim-sweep     input current at all 16 trim codes, 1.0 V, typical  -> doc/trim_sweep.md
-#   make iin-tolerance  the iin bench with its tolerances halved, typical    -> doc/iin_tolerance.md
-#   make inn-trace      the inputs' DC current device by device, typical     -> doc/inn_trace.md
-#   make blocks         each block's own bench at the three corners          -> doc/blocks.md
-#   make iin-mc         the iin_mc bench over 30 mismatch samples, typical   -> doc/iin_mc.md
-#   make iin-mechanism  the input core alone: what sets the spread, typical  -> doc/iin_mechanism.md
-#   make r9-check       stability and noise with gb forced (must fail)       -> doc/r9_check.txt
-#   make r1-check       1 mV on one gate of the fold, tt; folding-node dips  -> doc/r1_check.md
-#   make trim-ends      input current at codes 0, 8, 15, 1.0 V, slow, fast   -> doc/trim_ends.md
-#   make crossings      each leaf block's bench and the short analog benches at the corner crossings -> doc/crossings.md
-#   make iin-window     the iin bench's points run to 300 us, three corners: its meters' window -> doc/iin_window.md
-#   make offset-window  the offset bench's circuit run to 190 us, six samples: its window       -> doc/offset_window.md
-#   make model-records  the model at the corners and crossings, against the transistors       -> doc/model/
-#   make offset-mc      the offset bench over 10 mismatch samples: offset and ripple          -> doc/offset_mc.md
-#   make model-resolution the model bench with its tolerances halved: the agreement row's floor -> doc/model/resolution.md
-#   make seq-flow       the sequencer through the stock OpenROAD flow, slow and fast            -> doc/seq_flow.md
-#   make least-gain     the stability loop at gains 1 to 100, three corners: the least stable gain -> doc/least_gain.md
-#   make closed-window  the closed bench against a timeline 40 us shorter, typical               -> doc/closed_window.md
-#   make wakeup-window  the wake-up benches against their stop before the cut, their corners      -> doc/wakeup_window.md
-#   make iin-window-point  the trim and iin_mc benches' point run to 300 us, nominal and six samples -> doc/iin_window_point.md
 SHELL      := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 BLOCKS     := chop_in pair fold stage2 clkdrv ampgen bias lshift
-DRAWN      := lshift clkdrv bias ampgen
 BUILD      := build
 NETLISTS   := $(BLOCKS:%=$(BUILD)/xschem/%.spice)
 PYTHON     ?= python3
 CONFIG     := signoff/gwalen.toml
 
-.PHONY: all netlists rtl layout layout-png schematics sim test unit signoff trim-sweep iin-tolerance inn-trace iin-mc iin-mechanism blocks r9-check least-gain clean
+.PHONY: all netlists rtl layout layout-png plots schematic-png redraw-equiv sim test unit signoff trim-sweep iin-tolerance inn-trace iin-mc iin-mechanism blocks r9-check least-gain clean
 .SECONDEXPANSION:
 
 all: netlists rtl layout
@@ -81,16 +54,27 @@ $(BUILD)/rtl/seq.vvp: rtl/seq.sv
 	@mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -Wall -o $@ $<
 
-# The sequencer through the kit's stock OpenROAD flow, outside signoff: the same bench as the rows
-# seq_route, seq_setup, seq_hold, seq_async, seq_die, seq_net_bench and seq_net_reset (the final netlist
-# in Icarus with the flow's SDF), writing its record and the routed layout's picture (no GDS kept).
+# The sequencer through the stock flow, as the seq_flow bench runs it, with its record and picture.
 .PHONY: seq-flow
 seq-flow:
 	$(PYTHON) benches/seq_flow.py --out $(BUILD)/seq_flow --record doc/seq_flow.md --png doc/img/seq_layout.png
 
-# The drawn-from-a-list schematics (lshift, clkdrv, bias, ampgen): redraw after editing a list.
-schematics:
-	for b in $(DRAWN); do $(PYTHON) tools/schgen.py blocks/$$b/$${b}_devices.py blocks/$$b || exit 1; done
+# The datasheet's curves from a finished run of the whole IP's configuration (RUN: its folder; NAME:
+# the run's letter in the README's results). The noise curve reruns that run's noise decks, swept.
+RUN ?= $(BUILD)/signoff/gwalen
+plots:
+	test -n "$(NAME)" || { echo "usage: make plots NAME=<run> [RUN=<folder>]"; exit 1; }
+	$(PYTHON) tools/plots.py $(RUN) $(NAME)
+	$(PYTHON) tools/noise_density.py $(RUN) $(NAME) doc/img/noise_density.png
+
+# Each leaf's schematic as a PNG for the datasheet (xschem's own SVG export).
+schematic-png:
+	$(PYTHON) tools/sch_png.py doc/img $(BLOCKS)
+
+# The redrawn schematics against the label grids of commit REF, compared by netgen -> doc/redraw_equiv.md
+REF ?= 1a11bcb
+redraw-equiv:
+	$(PYTHON) tools/redraw_equiv.py $(REF) doc/redraw_equiv.md $(BLOCKS)
 
 sim: all
 	signoff sim $(CONFIG) closed --corner tt
@@ -122,9 +106,7 @@ iin-tolerance: all
 inn-trace: all
 	signoff sim $(CONFIG) inn_trace --corner tt --schematic | tee $(BUILD)/inn_trace.log
 
-# signoff prints only the spread of the samples, so each sample's own lines are added to the log
-# from its run folder. The record is written even when a row misses (signoff's lines on the rows
-# are in it), and the target then fails with signoff's status.
+# signoff prints only the samples' spread, so each sample's own lines are added from its run folder.
 IIN_MC      := signoff sim $(CONFIG) iin_mc --corner tt --samples 30
 IIN_MC_RUNS := $(BUILD)/signoff/gwalen.sim.iin_mc/spec/iin_mc
 
@@ -140,13 +122,9 @@ blocks: all
 	for c in tt slow fast; do signoff sim $(CONFIG) seq_cosim seq_duty40 seq_duty60 --corner $$c | tee -a $(BUILD)/blocks.log || exit 1; done
 	$(PYTHON) tools/record.py blocks $(BUILD)/blocks.log doc/blocks.md
 
-# make crossings: each leaf block's own bench once at each corner crossing (benches/crossings.toml,
-# not run by CI), the analog part's short benches (startup, stability, noise: they stand for
-# chop_in, pair, fold and stage2, which have no bench of their own), and one input switch's R_on bench (swron_blk: the least vamp that ampgen's code 0
-# must reach; the switch has no supply, so no vdd is swept on it) -> doc/crossings.md. Each signoff
-# command gets its own out folder, and each run's own figure lines (also those printed before a
-# failed check) are added to the log, prefixed by BENCH/RUN. At most 3 cores. The record is written
-# even when a bench fails its own checks, and the target then fails with signoff's status.
+# Corner crossings (benches/crossings.toml). startup, stability and noise stand for chop_in, pair,
+# fold and stage2, which have no bench of their own. Each run's own lines go into the log, since
+# signoff shortens them, and the record is written even when a bench fails.
 .PHONY: crossings
 CROSS      := signoff sim benches/crossings.toml -j 3
 CROSS_B    := lshift_blk clkdrv_blk bias_blk ampgen_blk swron_blk
@@ -186,12 +164,7 @@ iin-mechanism: all
 	$(CORE_MC) | tee -a $(BUILD)/iin_mechanism.log
 	$(PYTHON) tools/record.py iin-mechanism $(BUILD)/iin_mechanism.log doc/iin_mechanism.md
 
-# make r1-check (design review R1, outside CI): r1_fold at typical (the offset bench's circuit on
-# nominal devices with 1 mV on one gate of the fold, four runs at once), then r1_dip at slow and fast
-# (the folding-node dips, one run a corner, the two at once) -> doc/r1_check.md. At most 4 cores. Each signoff
-# command gets its own out folder; signoff's summary shortens a long list of figures, so each run's own
-# lines are added to the log, prefixed by BENCH/CORNER. The record is written even when a run fails
-# (its message is in the log), and the target then fails with signoff's status.
+# Design review R1: 1 mV on one gate of the fold, then the folding-node dips at slow and fast.
 .PHONY: r1-check trim-ends
 R1_LOG     := $(BUILD)/r1_check.log
 R1_OUT     := $(BUILD)/signoff/r1_check
@@ -206,9 +179,7 @@ r1-check: all
 	r1 dip r1_dip --corner slow,fast; \
 	$(PYTHON) tools/record.py r1-check $(R1_LOG) doc/r1_check.md && exit $$status
 
-# make trim-ends (design review R2, outside CI): the trim_ends bench (codes 0, the committed code and
-# 15 at 1.0 V, three runs at once) at slow, then at fast -> doc/trim_ends.md. At most 3 cores. Each
-# run's own lines are added to the log, prefixed by BENCH/CORNER, as for r1-check.
+# Design review R2: codes 0, the held code and 15 at slow and fast.
 TE_LOG     := $(BUILD)/trim_ends.log
 TE_OUT     := $(BUILD)/signoff/trim_ends
 
@@ -219,11 +190,7 @@ trim-ends: all
 	  sed "s|^|trim_ends/$$c: |" $$out/spec/trim_ends/$$c/command.log >> $(TE_LOG) || status=1; done; \
 	$(PYTHON) tools/record.py trim-ends $(TE_LOG) doc/trim_ends.md && exit $$status
 
-# make iin-window and make offset-window (design review R29, outside CI): the iin bench's points run
-# to 300 us at the three corners, and the offset bench's circuit run to 190 us on six mismatch
-# samples, each read over other windows -> doc/iin_window.md, doc/offset_window.md. Each run's own
-# lines are added to the log, prefixed by BENCH/RUN. The iin corners run one after the other (three
-# runs at once), the samples four at once, each with its rerun at halved tolerances.
+# Design review R29: the iin and offset benches' windows, read from longer runs.
 .PHONY: iin-window offset-window
 WIN_LOG := $(BUILD)/iin_window.log
 WIN_OUT := $(BUILD)/signoff/iin_window
@@ -244,9 +211,7 @@ offset-window: all
 	for run in $(OFFW_OUT)/spec/offset_window/*/; do sed "s|^|offset_window/$$(basename $$run): |" $$run/command.log || exit 1; done >> $(OFFW_LOG) && \
 	$(PYTHON) tools/record.py offset-window $(OFFW_LOG) doc/offset_window.md && exit $$status
 
-# make offset-mc (outside CI): the offset bench over ten mismatch samples at typical, three at a time:
-# each sample's offset and output ripple -> doc/offset_mc.md (tools/offset_mc.py), which the model's
-# error budget reads for the offset's spread (design review R41, R47).
+# Offset and ripple over ten samples; the model's error budget reads the record (design review R41, R47).
 .PHONY: offset-mc
 OMC_OUT := $(BUILD)/signoff/offset_mc
 
@@ -254,10 +219,8 @@ offset-mc: all
 	signoff sim $(CONFIG) offset --corner tt --samples 10 -j 3 --out $(OMC_OUT) | tee $(BUILD)/offset_mc.log; \
 	status=$$?; $(PYTHON) tools/offset_mc.py $(OMC_OUT) doc/offset_mc.md && exit $$status
 
-# make model-resolution (outside CI, design review R51): the model bench as CI runs it and with its
-# front_clk, idle and whole-IP tolerances halved, at tt, slow and fast, the two benches of a corner at
-# a time (each runs three ngspice at once: CORE_JOBS 2 and the whole IP) -> doc/model/resolution.md, the agreement row's floor, which
-# benches/model.py reads (tools/model_resolution.py).
+# Design review R51: the model bench with its tolerances halved. The record is the agreement row's
+# floor, which benches/model.py reads.
 .PHONY: model-resolution
 MRES_OUT := $(BUILD)/signoff/model_resolution
 
@@ -269,15 +232,9 @@ model-resolution: all
 	  wait; done; \
 	cat $(MRES_OUT)/*.log; $(PYTHON) tools/model_resolution.py $(MRES_OUT)
 
-# make model-records (outside CI): the model's fits at tt, slow and fast are make model-resolution's
-# CI-tolerance runs (model_nominal, which also ran the whole IP at 1.0 V); the fits at the four
-# crossings of benches/crossings.toml; the whole IP's iin bench at the three corners, the
-# voltage-drop pair (vdrop, tt) and the wakeup bench with more capacitance from the pad (20 pF and
-# 35 pF: electrodes that the model's two kick runs, at 5 and 50 pF, were not fitted on; run to 430 us,
-# since the bench's 340 us holds its own electrode's settling only), for the
-# agreement records -> doc/model/*.md, doc/img/model_*.png (tools/model_records.py). A crossing
-# where the fit fails is written down in the record and does not fail the target; any other failed
-# run does, after the records are written.
+# The model's records. Its fits at the three corners are make model-resolution's CI-tolerance runs.
+# The wake-up runs with 20 and 35 pF from the pad go to 430 us: the bench's 340 us holds only its own
+# electrode's settling. A crossing where the fit fails is recorded and does not fail the target.
 .PHONY: model-records
 MR_OUT  := $(BUILD)/signoff/model_records
 MR_WAKE := tt:20 slow:5 slow:20 slow:35
@@ -296,11 +253,7 @@ model-records: all
 	wait; cat $(MR_OUT)/iin.log $(MR_OUT)/vdrop.log; grep -q "vdrop_pa" $(MR_OUT)/vdrop/spec/vdrop/tt/command.log || status=1; \
 	$(PYTHON) tools/model_records.py $(MR_OUT) $(MRES_OUT) && exit $$status
 
-# make least-gain (design review R17, R27, outside CI): the stability bench's loop at gains 1, 2, 5, 10,
-# 20 and 100 (benches/stability_gain.py), the three corners at once, each running its gains one after
-# the other (3 cores) -> doc/least_gain.md and doc/img/loop_least_gain.png. Each run's own lines are
-# added to the log, prefixed by BENCH/CORNER, as for trim-ends. The record is written even when a point
-# has no .op (the record says so), and the target then fails with signoff's status.
+# Design review R17, R27: the stability loop at gains 1 to 100.
 LG_CMD := signoff sim $(CONFIG) stability_gain --corner tt,slow,fast -j 3
 LG_LOG := $(BUILD)/least_gain.log
 LG_OUT := $(BUILD)/signoff/least_gain
@@ -312,13 +265,7 @@ least-gain: all
 	$(PYTHON) tools/record.py least-gain $(LG_LOG) doc/least_gain.md && \
 	$(PYTHON) tools/plot_least_gain.py $(LG_OUT) $(LG_LOG) doc/img/loop_least_gain.png && exit $$status
 
-# make closed-window, make wakeup-window and make iin-window-point (design review R29, R34, outside CI): the
-# cuts of CI's time. closed_window runs its deck as it stands, the same with its tolerances halved and
-# on a shorter timeline, at typical (three ngspice runs at once); the wake-up benches run their deck as
-# it stands, the same with its tolerances halved and to their stop before the cut, one corner after the
-# other; iin_window_point runs the trim and iin_mc benches' point (1.0 V, the held code) to 300 us on the
-# nominal circuit, then on six mismatch samples, three at once.
-# Each run's own lines are added to the log, prefixed by BENCH/RUN, as for iin-window.
+# Design review R29, R34: the records behind the cuts of CI's time.
 .PHONY: closed-window wakeup-window iin-window-point
 CW_LOG := $(BUILD)/closed_window.log
 CW_OUT := $(BUILD)/signoff/closed_window

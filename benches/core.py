@@ -1,29 +1,3 @@
-"""Command benches on the input core alone (front: chop_in and pair, benches/core_run.sp): its
-input current at each corner (the row core_iin), and what sets its spread over mismatch (mech, mc;
-design review R14).
-
-  python3 benches/core.py core_iin  signoff/front.toml's core bench: the drawn core as it is (schematic
-                                 or extracted), at the corner's levels (LEVELS): the clock amplitude
-                                 that ampgen gives at the held code 8, the pair's bias and its drains
-                                 at the fold's level. Prints the period-averaged current at each pin
-                                 (iinp_pa, iinn_pa, signed) and the worse pin's size (iin_pa).
-  python3 benches/core.py mech   no mismatch: the nominal core, then one device at a time moved by
-                                 K sigma of one of the kit's mismatch parameters (channel length,
-                                 width, threshold; coupling and filter capacitors, series resistor,
-                                 the pair's threshold). Prints each move's current per sigma at each
-                                 pin (s_NAME_inp_pa, s_NAME_inn_pa), and the same for the first
-                                 cut's 8 um switch, and the current at three clock amplitudes.
-  python3 benches/core.py mc     one mismatch sample (signoff's seed) of three cores: as designed
-                                 (cur_*), with mismatch in the input switches only (sw_*), and the
-                                 first cut's switches, one 8 um device each (first_*). Prints the
-                                 signed current at each pin; signoff prints their spread.
-The cell front comes from $SIGNOFF_NETLIST (cell = ["front"]); mech and mc read chop_in and front
-from it too (--schematic) and simulate a renamed copy of both (front_v, chop_v) with the change.
-Sign of life in each run: ga and gb chop with at least 0.8 of the clock amplitude, and the inp meter
-agrees with the electrode's own current. Works in $SIGNOFF_DIR; exits non-zero when a simulation
-fails.
-"""
-
 import os
 import re
 import sys
@@ -36,33 +10,30 @@ import gwmeas as gm
 
 TEMPLATE = Path(__file__).with_name("core_run.sp")
 PERIOD = 10e-6
-# Meters read a quarter period from the edges, over 10 periods from 197.5 us: the pins' period
-# averages settle from the first edges by about 0.45 a period, and at slow the inp meter's still
-# moved by 0.07 pA across a window from 97.5 us (signoff sim signoff/front.toml core, schematic).
+# Meters read a quarter period off the edges, over 10 periods from 197.5 us. At slow the inp meter
+# still moved by 0.07 pA across a window from 97.5 us (signoff sim signoff/front.toml core, schematic).
 T_AVG, COUNT = 197.5e-6, 10
 Q_METER = 10e-15
 ELECTRODE = (1e6, 5e-12, 5e-12)  # R_m, C_m, C_p of core_run.sp
 METER_AGREE = 0.5e-12
-# mech and mc: the amplitude of the first records (doc/iin_mechanism.md), swept there to 1.7 and 2.7 V
+# clock amplitude of mech and mc, as in the first records (doc/iin_mechanism.md)
 VAMP = 2.35
-# The levels that the whole IP gives the core at each corner, at the held trim code 8 (schematic):
-# vamp, vdd - vbp, vdd - vbpc and d1 (d2 within 0.1 mV of it) from benches/core_levels.sp's .op, run
-# with signoff sim (kind models, gwalen.toml's cells) at tt, slow and fast; vamp as ampgen's own
-# bench prints it at code 8 (doc/blocks.md, ampgen_blk: vamp_c08_v 2.1343, 2.3836, 1.8864 V).
-# The fold's level moves by -46 and +53 mV from typical at slow and fast, so the pair's drains
-# follow the corner as well. Rerun on the extracted core at tt (signoff sim gwalen.toml core_levels
-# --corner tt, this work): the same values to the digits kept here.
+# Levels that the whole IP gives the core at each corner at the held code 8, on the schematic.
+# vdd - vbp, vdd - vbpc and d1 (d2 within 0.1 mV of it) come from benches/core_levels.sp's .op,
+# vamp from ampgen's own bench (doc/blocks.md, ampgen_blk). The fold's level moves by -46 and +53 mV
+# at slow and fast, so the pair's drains follow the corner too. The extracted core at tt
+# (signoff sim gwalen.toml core_levels --corner tt) gives the same values to the digits kept.
 LEVELS = {
     "tt": {"vamp": 2.1343, "vsg_bp": 1.0780, "vsg_bpc": 1.4977, "vfold": 0.5371},
     "slow": {"vamp": 2.3836, "vsg_bp": 1.1481, "vsg_bpc": 1.5094, "vfold": 0.4908},
     "fast": {"vamp": 1.8864, "vsg_bp": 1.0068, "vsg_bpc": 1.4829, "vfold": 0.5900},
 }
-K = 5
+K = 5                            # sigmas a move
 SWITCHES = ("XM1", "XM2", "XM3", "XM4")
 
-# Kit mismatch (sg13_hv_pmos): delvto 4.5 mV um, dl and dw 3 nm, whatever the size; cmim area 1 %;
-# rppd sheet 1 % stands in for its mismatch here.
-SIGMA_VT_UM = 4.5e-3
+# Kit mismatch of sg13_hv_pmos, dl and dw whatever the size. cmim area and rppd sheet move by 1 %
+# a sigma, the sheet standing in for the resistor's mismatch.
+SIGMA_VT_UM = 4.5e-3             # delvto, V um
 SIGMA_DL = 3e-9
 SIGMA_DW = 3e-9
 
@@ -157,8 +128,7 @@ def moved(text, device, what, sigmas):
 
 
 def variant(front, chop, pair_vt=0.0):
-    """front_v and chop_v: the cell front (its text) over the chopper text chop, and the pair's
-    gate g1 moved by pair_vt (a threshold shift of the pair's first device)."""
+    """front_v over chop_v (the chopper text chop), with pair_vt in series with the pair's gate g1."""
     text, n = re.subn(r"(?im)^(xchop\s.*\s)chop_in\s*$", r"\1chop_v", rename(front, "front_v", "front"))
     if n != 1:
         raise RuntimeError("front: no single chop_in instance")
@@ -170,8 +140,7 @@ def variant(front, chop, pair_vt=0.0):
 
 
 def write(folder, chop, params, pair_vt=0.0):
-    """A core deck in folder: the cell front as signoff gives it (chop None), or the variant
-    front_v over the chopper text chop (renamed chop_v)."""
+    """A core deck in folder with the cell front as signoff gives it (chop None) or the variant front_v."""
     path = deck.write(TEMPLATE, folder, params)
     if chop is None:
         return path
@@ -186,8 +155,7 @@ def write(folder, chop, params, pair_vt=0.0):
 
 
 def currents(folder, vamp):
-    """Period-averaged (I(inp), I(inn)) in pA of the run in folder, from the charge meters; ga, gb
-    must chop, and the inp meter must agree with the electrode's own current."""
+    """Period-averaged (I(inp), I(inn)) in pA of the run in folder, from the charge meters."""
     d = gm.read_wrdata(Path(folder) / "core.dat")
     t = d["time"]
     for gate in ("v(ga)", "v(gb)"):
@@ -212,7 +180,7 @@ def run(cases):
 
 
 def base_levels():
-    """mech and mc: the corner's bias and drain levels, the clock at VAMP."""
+    """The corner's bias and drain levels with the clock at VAMP (mech and mc)."""
     return {**levels(os.environ.get("SIGNOFF_CORNER", "")), "vamp": VAMP}
 
 
@@ -226,6 +194,7 @@ def bench_core_iin():
     print(f"iin_pa = {max(abs(ip), abs(im)):.3f}")
 
 
+# mech and mc read chop_in from $SIGNOFF_NETLIST, so they need the schematic (--schematic).
 def bench_mech():
     chop = chop_subckt(os.environ["SIGNOFF_NETLIST"])
     units = [line.split()[0] for line in device_lines(chop) if line.split()[0].upper().startswith(SWITCHES)]

@@ -1,11 +1,4 @@
 core_levels: the levels that the whole IP gives its input core, at .op (closed gain-100 loop, phase A static)
-* The core bench (benches/core.py core_iin, signoff/front.toml) drives the drawn core from bench
-* sources; this deck reads the levels it copies at each corner: the pair's bias (vdd - vbp, vdd - vbpc),
-* the folding nodes d1, d2 (the pair's drains), and ampgen's clock amplitude vamp at the held code.
-* The fixture and the .op are the noise bench's (rig_static, rest = 0: chop_en high, phase A forced on
-* ga through 10 MOhm; gmin stepping from the start, reltol 1e-6, vntol 1 nV), and the .op is checked
-* as a solution in the same way (the network's equation at inn within 20 uV, the forcing resistors'
-* ends within 1 mV), or no figure.
 .include ../netlist/opamp.spice
 .include gainnet.spice
 .include trim_code.spice
@@ -18,12 +11,15 @@ vin inp 0 {vcm}
 vcm ref 0 {vcm}
 xnet out inn ref 0 gainnet
 cload out 0 10p
+* gmin stepping from the start (noopiter), since a plain Newton pass accepted points that are no solution
 .option reltol=1e-6 vntol=1e-9 noopiter
 .control
 set num_threads=1
 op
+* the .op must be a solution
 let kcl_uv = abs(v(inn) - v(ref) - (v(out) - v(ref))/100)*1e6
 let force_mv = max(abs(v(ga) - v(fa)), abs(v(gb) - v(fb)))*1e3
+* levels that the core bench copies
 let d1 = v(xop.d1)
 let d2 = v(xop.d2)
 let vsg_bp = v(vdda) - v(xop.vbp)

@@ -1,12 +1,3 @@
-"""Assemble and run the project's own ngspice decks from a command bench (iin, trim).
-
-A command bench simulates through signoff's header ($SIGNOFF_HEADER: models, temperature,
-corner parameters, mismatch seed) and the cells' netlist ($SIGNOFF_NETLIST); the decks and the
-levels above the cells are the project's files, read in here with their .include lines, with
-$ROOT replaced by the project's root and the sequencer's compiled model linked into the run's
-folder (ngspice lowers the case of a path in sim_args).
-"""
-
 import os
 import re
 import subprocess
@@ -31,14 +22,12 @@ def inline(path, seen=()):
 
 
 def write(template, folder, params, tol=1.0):
-    """Write folder/run.sp: the template deck under signoff's header and netlist, params last.
-
-    tol scales the template's tolerances (reltol, abstol, vntol, chgtol), by a later .option line.
-    """
+    """Write folder/run.sp, the template deck under signoff's header and netlist with params last."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     body = inline(template).split("\n", 1)
     vvp = ROOT / "build" / "rtl" / "seq.vvp"
+    # Link the compiled sequencer into the run's folder, since ngspice lowers the case of a path in sim_args.
     link = folder / "seq.vvp"
     if link.is_symlink() or link.exists():
         link.unlink()
@@ -47,10 +36,11 @@ def write(template, folder, params, tol=1.0):
     lines = [f"* {body[0]}", f".include {os.environ['SIGNOFF_HEADER']}",
              f".include {os.environ['SIGNOFF_NETLIST']}", text]
     lines += [f".param {name}={value}" for name, value in params.items()]
+    # tol scales reltol, abstol, vntol and chgtol by a later .option line
     if tol != 1.0:
         lines.append(f".option reltol={1e-4 * tol:.3g} abstol={1e-11 * tol:.3g} vntol={1e-5 * tol:.3g} chgtol={1e-15 * tol:.3g}")
-    # The corner's own parameters come last, as in signoff's decks (vddd only where the
-    # configuration has it: signoff/front.toml's corners have no digital supply).
+    # Corner parameters last, as in signoff's decks. vddd only where the corner has one, since
+    # signoff/front.toml's corners have no digital supply.
     lines += [f".param vdd={os.environ['SIGNOFF_VDD']}"]
     lines += [f".param vddd={os.environ['SIGNOFF_VDDD']}"] if "SIGNOFF_VDDD" in os.environ else []
     lines.append(".end")
@@ -60,7 +50,7 @@ def write(template, folder, params, tol=1.0):
 
 
 def run_all(decks):
-    """Run each deck in its own folder, all at once (one thread each); raise on any failure."""
+    """Run each deck in its own folder, all at once with one thread each, and raise on any failure."""
     procs = []
     for deck in decks:
         log = open(deck.with_suffix(".log"), "w")

@@ -1,15 +1,6 @@
 front_clk_run: the drawn input core on the IP's own clock path, bias and fold, behind the electrode (input current)
-* Run by benches/model.py (the model's block runs), which sets vcm, code and vo1 and reads front_clk.dat.
-* Every block that touches the core is the IP's own: bias, ampgen at the code, the clock driver fed
-* through ck's level shifter, and the fold with its output held at the level that the IP's .op gives
-* (vo1); only stage 2 and the network are left out, with inn fed from Rg || Rf. ck and chop_en come
-* from vddd-level sources with the sequencer's 0.1 ns edges. The run starts from an operating point at
-* zero supply, as the whole-IP benches do (benches/rig.spice): the supplies ramp over 2 us, bias_en
-* rises at 4 us, chop_en 20 us later and ck 45 us after that, as the sequencer spaces them, so the
-* meters' window (211.5-251.5 us, a quarter period from the edges) lies as far from chop_en's kick and
-* from the first chopping edge as the iin bench's does (187 and 142.5 us): the pins' current still
-* drifts by a few hundredths of a pA over the run's last 100 us.
 .param vcm=1.0 code=8 vo1=2.223
+* from zero supply, as in the whole-IP benches
 vdda vdda 0 pwl(0 0 2u {vdd})
 vddd vddd 0 pwl(0 0 2u {vddd})
 vssa vssa 0 0
@@ -23,6 +14,7 @@ vt2 t2 0 pwl(0 0 2u {vdd*b2})
 vt2b t2_b 0 pwl(0 0 2u {vdd*(1-b2)})
 vt3 t3 0 pwl(0 0 2u {vdd*b3})
 vt3b t3_b 0 pwl(0 0 2u {vdd*(1-b3)})
+* sequencer outputs at vddd levels, 0.1 ns edges, spaced as the sequencer spaces them
 vckl ckl 0 pulse(0 {vddd} 69u 0.1n 0.1n {5u-0.1n} 10u)
 vcel cel 0 pwl(0 0 24u 0 {24u+0.1n} {vddd})
 venl enl 0 pwl(0 0 4u 0 {4u+0.1n} {vddd})
@@ -38,8 +30,9 @@ xamp vdda vssa en en_b vbp t0 t0_b t1 t1_b t2 t2_b t3 t3_b vamp ampgen
 xclk vdda vssa vamp ck ck_b ce ce_b ca cb p1 p1_b p2 p2_b clkdrv
 xfront vdda vssa inp inn ca cb ga gb cm d1 d2 vbp vbpc ce ce_b front
 xfold vdda vssa d1 d2 o1 vbn vbnc vbpc p1_b p2_b fold
+* fold output held at the IP's .op level, stage 2 left out
 vo1 o1 0 pwl(0 0 2u {vo1})
-* Estimated wire loads of the levels above (netlist/opamp.spice, netlist/gwalen.spice)
+* estimated wire loads, as in the levels above
 xcwvbp vbp vssa cparasitic c=40f
 xcwvbpc vbpc vssa cparasitic c=40f
 xcwvbn vbn vssa cparasitic c=40f
@@ -70,8 +63,7 @@ cqinp qinp 0 10f
 fqinn 0 qinn vinn 1
 cqinn qinn 0 10f
 .ic v(qinp)=0 v(qinn)=0
-* Tolerances as the whole-IP benches' (benches/iin_run.sp): gear, reltol 1e-4, abstol 10 pA, vntol
-* 10 uV, chgtol 1 fC, at most 100 ns a step; the model bench's tol argument scales them.
+* the whole-IP benches' tolerances, which the model bench's tol scales
 .option method=gear reltol=1e-4 abstol=1e-11 vntol=1e-5 chgtol=1e-15
 .control
 set num_threads=1
@@ -79,6 +71,8 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=15
 save v(qinp) v(qinn) v(ex) v(ref) v(ga) v(gb) v(vamp)
+* Meters read 211.5-251.5 us, as far from chop_en's kick and the first edge as in the iin bench.
+* The pin currents still drift by a few hundredths of a pA there.
 tran 10n 251.5u 0 100n
 wrdata front_clk.dat v(qinp) v(qinn) v(ex) v(ref) v(ga) v(gb) v(vamp)
 rusage all

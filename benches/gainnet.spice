@@ -1,8 +1,7 @@
-* gainnet: the benches' gain-of-100 network (design review R8). Rg is one rhigh unit and Rf is 99
-* identical units in series (11 strings of 9), so Rf/Rg = 99 at every corner whatever the sheet
-* resistance does. Unit: rhigh w = 1 um, l = 1.75 um, about 2.5 kOhm. The resistors' substrate goes
-* to the bench's ground (sub), so that the IP's vssa current is the IP's alone. ref is the V_cm
-* source that also feeds the electrode, so the network returns where the electrode sits.
+* Gain-100 network of identical rhigh units (R8)
+* Rf is 99 units in 11 strings of 9 and Rg is one, so Rf/Rg = 99 whatever the sheet resistance does.
+* The substrate goes to the bench's ground, so that vssa carries the IP's current alone.
+* unit of about 2.5 kOhm
 .subckt runit a b sub
 xr a b sub rhigh w=1e-6 l=1.75e-6 m=1 b=0
 .ends runit

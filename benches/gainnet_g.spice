@@ -1,7 +1,5 @@
-* gainnet_g: the stability_gain bench's networks at closed-loop gains 2, 5, 10 and 20, of the same
-* rhigh unit as the gain-100 network (runit and r9 of gainnet.spice, which the deck includes first):
-* the ratio is a count of identical units, so Rf/Rg = G - 1 at every corner (design review R8).
-* Gain 100 is gainnet itself; gain 1 (the follower) is a wire in the deck. Ports as gainnet's.
+* Networks for closed-loop gains 2, 5, 10 and 20 of the gain-100 network's units (R8)
+* Include gainnet.spice first, since these use its runit and r9.
 .subckt gainnet_g2 out inn ref sub
 * Rf 1 unit, Rg 1 unit
 xrg inn ref sub runit

@@ -1,17 +1,3 @@
-"""Gwalen bench measurements: the figures that the benches' post scripts compute from ngspice data.
-
-Everything here is plain numpy on sampled waveforms as ngspice writes them (`set wr_singlescale`,
-`set wr_vecnames`, `wrdata FILE vec ...`): a header line of names, then one row a time point.
-Waveforms are taken as piecewise linear between samples, which is what ngspice's own
-interpolation and its trapezoid integration assume. A current that feeds capacitors is not
-averaged from its samples when ngspice integrates with gear (its capacitors' currents do not add
-up to their charge by the trapezoid rule, design review R18): it is read from a charge meter that
-ngspice integrates itself (meter_averages).
-
-A figure is refused rather than computed from a dead circuit (design review R3): the `require_*`
-checks raise `Dead` with a message that says what was expected and what was seen.
-"""
-
 from __future__ import annotations
 
 import math
@@ -40,24 +26,18 @@ __all__ = [
 
 
 class Dead(Exception):
-    """The circuit shows no sign of life where the bench expects one: no figure is given."""
+    """The circuit shows no sign of life where the bench expects one, so no figure is given."""
 
 
 class NotSettled(ValueError):
     """The waveform is still outside its band at the end of the data."""
 
 
-# --- data --------------------------------------------------------------------------------------
+# DATA
 
 
 def read_wrdata(path) -> dict[str, np.ndarray]:
-    """Read a file written by ngspice's wrdata with wr_singlescale and wr_vecnames.
-
-    Returns {name: column} with the header's names ('time', 'v(out)', 'i(vinp)', ...).
-    Raises ValueError for a missing file, an empty file, a header with repeated names, a
-    non-numeric or non-finite field, a row whose length differs from the header's, and a time
-    scale that does not strictly increase.
-    """
+    """{name: column} of a file that ngspice's wrdata wrote with wr_singlescale and wr_vecnames."""
     p = Path(path)
     try:
         text = p.read_text()
@@ -115,7 +95,8 @@ def _waveform(t, y) -> tuple[np.ndarray, np.ndarray]:
     return t, y
 
 
-# --- averages and settling ---------------------------------------------------------------------
+# AVERAGES AND SETTLING
+# Waveforms are piecewise linear between samples, as ngspice's interpolation and trapezoid rule take them.
 
 
 def _integral_to(t: np.ndarray, y: np.ndarray, cum: np.ndarray, x: np.ndarray) -> np.ndarray:
@@ -142,40 +123,27 @@ def _period_edges(t: np.ndarray, t_start: float, period: float, count: int) -> n
 
 
 def period_averages(t, y, t_start: float, period: float, count: int) -> np.ndarray:
-    """Averages of y over whole periods [t_start + k*period, t_start + (k+1)*period), k < count.
-
-    Exact for the piecewise-linear waveform: trapezoids between samples, the window edges
-    interpolated linearly. Raises ValueError if any window lies outside the data.
-    """
+    """Averages of y over whole periods [t_start + k*period, t_start + (k+1)*period), k < count."""
     t, y = _waveform(t, y)
     edges = _period_edges(t, t_start, period, count)
-    cum = np.concatenate(([0.0], np.cumsum(0.5 * (y[1:] + y[:-1]) * np.diff(t))))
+    cum = np.concatenate(([0.0], np.cumsum(0.5 * (y[1:] + y[:-1]) * np.diff(t))))   # exact on trapezoids
     integ = _integral_to(t, y, cum, edges)
     return np.diff(integ) / period
 
 
+# Average a current that feeds capacitors from a charge meter, never from its samples. Under gear the
+# capacitors' currents do not add up to their charge by the trapezoid rule (design review R18).
 def meter_averages(t, q, t_start: float, period: float, count: int) -> np.ndarray:
-    """Average currents over whole periods from a charge meter: q(t) is the running integral of
-    the current (C), as a capacitor integrates it inside the simulator.
-
-        (q(t_start + (k+1)*period) - q(t_start + k*period)) / period,  k < count
-
-    q is interpolated linearly at the window edges, so they must lie where the current is small
-    and smooth (between switching edges). Raises ValueError if any edge lies outside the data.
-    """
+    """Average currents over whole periods from a charge meter q(t), the current's running integral in C."""
     t, q = _waveform(t, q)
+    # q is interpolated at the edges, so they must lie between switching edges.
     edges = _period_edges(t, t_start, period, count)
     return np.diff(np.interp(edges, t, q)) / period
 
 
 def source_averages(t, v_src, v_pin, r: float, c_series: float, c_shunt: float,
                     t_start: float, period: float, count: int) -> np.ndarray:
-    """Average current over whole periods that a source delivers into a pin through r || c_series,
-    with c_shunt from the pin to ground (the bench's electrode): the resistor's current averaged
-    by trapezoids, plus the charge gained by c_series and lost by c_shunt over each period.
-
-        mean((v_src - v_pin) / r) + (c_series * d(v_src - v_pin) - c_shunt * d(v_pin)) / period
-    """
+    """Average current over whole periods from v_src into a pin through r || c_series, c_shunt to ground."""
     t, v_src = _waveform(t, v_src)
     t, v_pin = _waveform(t, v_pin)
     if not r > 0 or c_series < 0 or c_shunt < 0:
@@ -189,10 +157,7 @@ def source_averages(t, v_src, v_pin, r: float, c_series: float, c_shunt: float,
 
 def pin_currents(t, q_inp, q_inn, v_src, v_pin, q_scale: float, electrode, agree: float,
                  t_start: float, period: float, count: int) -> tuple[float, float]:
-    """Mean currents into inp and inn over whole periods from the benches' charge meters (their
-    voltages times q_scale, the meter's capacitance), with the inp meter checked against the
-    electrode's own current (electrode = (r, c_series, c_shunt) from v_src to v_pin).
-    Raises Dead when the two at inp lie more than agree apart."""
+    """Mean currents into inp and inn from charge meters of q_scale farads, checked against the electrode."""
     inp, inn = (float(meter_averages(t, q_scale * np.asarray(q, dtype=float), t_start, period, count).mean())
                 for q in (q_inp, q_inn))
     source = float(source_averages(t, v_src, v_pin, *electrode, t_start, period, count).mean())
@@ -203,13 +168,7 @@ def pin_currents(t, q_inp, q_inn, v_src, v_pin, q_scale: float, electrode, agree
 
 
 def settle_time(t, y, target: float, band: float, t_from: float | None = None) -> float:
-    """Time of the last exit from the band |y - target| <= band: from then on y stays inside.
-
-    Only samples at or after t_from count (the waveform is interpolated at t_from). The time
-    is that of the last crossing of the band's edge, interpolated linearly. If y is inside the
-    band from t_from on, returns t_from (t[0] when t_from is None). Raises NotSettled if the
-    last sample is outside the band.
-    """
+    """Time of the last exit from the band |y - target| <= band after t_from, interpolated at its edge."""
     t, y = _waveform(t, y)
     if not band > 0:
         raise ValueError(f"band must be positive, got {band}")
@@ -228,19 +187,14 @@ def settle_time(t, y, target: float, band: float, t_from: float | None = None) -
         )
     if not outside.any():
         return float(t_from)
-    j = int(np.flatnonzero(outside)[-1])  # last sample outside; j + 1 is inside
+    j = int(np.flatnonzero(outside)[-1])  # last sample outside, j + 1 inside
     edge = target + math.copysign(band, err[j])
     frac = (edge - yw[j]) / (yw[j + 1] - yw[j])
     return float(tw[j] + frac * (tw[j + 1] - tw[j]))
 
 
 def settle_time_periods(t_start: float, period: float, averages, target: float, band: float) -> float:
-    """Settling of period averages: average k is placed at its period's end, t_start + (k+1)*period.
-
-    Returns the end time of the first period after the last one outside the band (a measure
-    taken once a period is not interpolated between periods); the first period's end if all are
-    inside. Raises NotSettled if the last average is outside the band.
-    """
+    """End of the first period after the last average outside the band, not interpolated between periods."""
     a = np.asarray(averages, dtype=float)
     if a.ndim != 1 or a.size < 1 or not np.all(np.isfinite(a)):
         raise ValueError("averages must be a non-empty 1-D array of finite values")
@@ -255,14 +209,11 @@ def settle_time_periods(t_start: float, period: float, averages, target: float, 
     return float(t_start + (first_in + 1) * period)
 
 
-# --- sweeps and worst cases --------------------------------------------------------------------
+# SWEEPS AND WORST CASES
 
 
 def adjacent_slopes(x, y) -> np.ndarray:
-    """(y[i+1] - y[i]) / (x[i+1] - x[i]) with the points sorted by x first (y follows x).
-
-    Raises ValueError on fewer than 2 points, a repeated x, or non-finite values.
-    """
+    """(y[i+1] - y[i]) / (x[i+1] - x[i]) with the points sorted by x first (y follows x)."""
     x, y = _pair(x, y, "slopes")
     order = np.argsort(x, kind="stable")
     xs, ys = x[order], y[order]
@@ -273,10 +224,7 @@ def adjacent_slopes(x, y) -> np.ndarray:
 
 
 def worst_abs(mapping: Mapping[str, float]) -> tuple[str, float]:
-    """The entry of largest |value| (the first key on a tie), its value with its sign.
-
-    Raises ValueError on an empty mapping or a non-finite value.
-    """
+    """The entry of largest |value| (the first key on a tie), its value with its sign."""
     if not mapping:
         raise ValueError("no values to pick the worst from")
     worst_key, worst_val = None, None
@@ -290,10 +238,7 @@ def worst_abs(mapping: Mapping[str, float]) -> tuple[str, float]:
 
 
 def gain_error_pct(dout: float, dvin: float, ratio: float) -> float:
-    """Closed-loop gain error against the network's own ratio Rf/Rg (design review R8):
-
-        100 * ( (dout / dvin) / (1 + ratio) - 1 )
-    """
+    """Closed-loop gain error in % against the network's own ratio Rf/Rg (design review R8)."""
     if dvin == 0:
         raise ValueError("dvin is zero")
     if not ratio > -1:
@@ -301,14 +246,12 @@ def gain_error_pct(dout: float, dvin: float, ratio: float) -> float:
     return 100.0 * (dout / dvin / (1.0 + ratio) - 1.0)
 
 
-# --- signs of life -----------------------------------------------------------------------------
+# SIGNS OF LIFE
+# A figure is refused rather than computed from a dead circuit (design review R3).
 
 
 def require_chopping(t, v, min_swing: float, min_edges: int, t_from: float) -> int:
-    """The waveform after t_from must swing by >= min_swing peak to peak and cross its midpoint
-    at least min_edges times. A crossing counts when v goes from below mid - swing/10 to above
-    mid + swing/10 or back (noise at the midpoint does not count). Returns the edge count.
-    """
+    """Midpoint crossings of v after t_from, refused below min_swing peak to peak or min_edges crossings."""
     t, v = _waveform(t, v)
     w = v[t >= t_from]
     if w.size < 2:
@@ -317,6 +260,7 @@ def require_chopping(t, v, min_swing: float, min_edges: int, t_from: float) -> i
     swing = hi - lo
     if swing < min_swing:
         raise Dead(f"chopping: peak-to-peak {swing:.4g} < {min_swing:.4g} after t = {t_from:.6g}")
+    # A crossing must pass mid +- swing/10, so noise at the midpoint does not count.
     mid, hyst = 0.5 * (lo + hi), 0.1 * swing
     state = np.where(w > mid + hyst, 1, np.where(w < mid - hyst, -1, 0))
     state = state[state != 0]
@@ -327,8 +271,7 @@ def require_chopping(t, v, min_swing: float, min_edges: int, t_from: float) -> i
 
 
 def require_not_stuck(t, v, lo_rail: float, hi_rail: float, margin: float) -> None:
-    """Fails (Dead) for a waveform that stays within margin of either rail over the whole window,
-    and for a constant waveform (a node that never moved)."""
+    """Refuse a waveform that stays within margin of either rail over the whole window, or never moves."""
     t, v = _waveform(t, v)
     lo, hi = float(v.min()), float(v.max())
     if hi == lo:
@@ -347,7 +290,7 @@ def require_near(value: float, target: float, tol: float, what: str) -> float:
     return value
 
 
-# --- post scripts -------------------------------------------------------------------------------
+# POST SCRIPTS
 
 
 def run_data(name):
@@ -357,8 +300,7 @@ def run_data(name):
 
 
 def run_post(bench, main):
-    """Run a post script's main(); a dead circuit or an unreadable input prints why no figure is
-    given and exits 1, so that the run's row is not measured (never a pass)."""
+    """Run a post script's main(). A dead circuit or unreadable input prints why and exits 1, never a pass."""
     import sys
     try:
         main()
@@ -368,8 +310,7 @@ def run_post(bench, main):
 
 
 def run_post_or_window(bench, main, window):
-    """A post script with a record mode: 'window' as its first argument runs window() (a command
-    bench of a make record; any failure exits 1), else main() as run_post does."""
+    """window() for the argument 'window' (a make record's bench), else main() as run_post runs it."""
     import sys
     if len(sys.argv) > 1 and sys.argv[1] == "window":
         try:

@@ -1,41 +1,3 @@
-"""Command benches iin, trim and iin_mc: period-averaged input current of the whole IP behind the electrode.
-
-  python3 benches/iin.py iin     V_cm = 0.5, 1.0 and 1.6 V at the committed trim code, in three
-                                 parallel ngspice runs (one thread each). Prints each pin's current
-                                 at each point, iin_pa (worse pin and point, abs) and slope_pa_v
-                                 (worse pin, largest abs slope between adjacent points), in pA, pA/V.
-  python3 benches/iin.py trim    V_cm = 1.0 V at codes c-1, c, c+1 (c the committed code), three
-                                 parallel runs. code_delta = 0 only when the worse pin's abs current
-                                 at c is below both neighbours' by more than the bench's resolution
-                                 (design review R3, R5, R20); else, when another of the three codes
-                                 reads less, c minus that code, measured but unresolved (R25); when
-                                 c reads least but unresolved, no figure.
-  python3 benches/iin.py iin --tol 0.5   the same with the tolerances halved (make iin-tolerance).
-  python3 benches/iin.py sweep   all 16 codes at V_cm = 1.0 V, eight runs at a time, for make
-                                 trim-sweep; prints i_code_NN_inp_pa, i_code_NN_inn_pa, writes sweep.csv.
-  python3 benches/iin.py ends    V_cm = 1.0 V at codes 0, c and 15 (c the committed code), three
-                                 parallel runs, for make trim-ends at slow and fast
-                                 (design review R2): prints i_code_NN_inp_pa, i_code_NN_inn_pa, and
-                                 held_excess_pa: the worse pin's abs current at c less the least of
-                                 the three codes' (0 when c is the best of them).
-  python3 benches/iin.py window  the iin bench's three points run to 300 us, for make iin-window (design
-                                 review R29): prints each pin's current over the meters' window before
-                                 the cut (217.5 us, eight periods) and move_SSSSxN_pa, the largest move
-                                 of both pins and three points over other windows (SSSS the start in
-                                 tenths of a us, N periods).
-  python3 benches/iin.py window_point  the same at V_cm = 1.0 V alone (the trim and iin_mc benches'
-                                 point), with two more windows, one run, nominal or one mismatch
-                                 sample (make iin-window-point).
-  python3 benches/iin.py mc      V_cm = 1.0 V at the committed code, one run: one mismatch sample
-                                 (the seed that signoff puts in $SIGNOFF_HEADER). Prints iinp_pa and
-                                 iinn_pa, each pin's signed current in pA (positive into the IP); no
-                                 figure without a seed ($SIGNOFF_SEED empty: no mismatch drawn).
-Each bench reads its own meters' window (IIN_METER, TT_METER) and stops a quarter period after it.
-Signs of life in each run (R3): ga and gb chop with at least 0.8 of the expected gate swing, and out
-lies within 0.1 V of V_cm (the network's gain of 100 on a 1 MOhm source turns 1 nA into 0.1 V).
-Works in $SIGNOFF_DIR; exits non-zero when a simulation fails.
-"""
-
 import os
 import re
 import sys
@@ -46,14 +8,13 @@ import deck
 import gwmeas as gm
 
 PERIOD = 10e-6
-# The deck's own window (iin_run.sp, 260 us): the four whole chopping periods from T_AVG to its end,
-# which simulate reads unless told another (the model bench's whole-IP run, inn_trace). make
-# iin-window (doc/iin_window.md) ran the deck to 300 us at the three corners: against the eight
-# periods from 217.5 us, the four read here move no pin by more than 0.01 pA (design review R29).
+# The deck's own window, the four chopping periods before its 260 us stop. Against the eight periods
+# from 217.5 us of a 300 us run it moves no pin by more than 0.01 pA at any corner (make iin-window,
+# doc/iin_window.md, design review R29).
 T_AVG = 220e-6
 COUNT = 4
 T_STOP = T_AVG + COUNT * PERIOD
-COUPLING = 0.93           # gate swing over vamp: Cc against two four-unit switches and a clamp
+COUPLING = 0.93           # gate swing over vamp, Cc against two four-unit switches and a clamp
 TEMPLATE = Path(__file__).with_name("iin_run.sp")
 POINTS = (0.5, 1.0, 1.6)
 
@@ -63,15 +24,13 @@ def committed_code():
     return int(re.search(r"(?m)^\.param trim_code=(\d+)", text)[1])
 
 
-TOL = 1.0                # --tol scales the deck's tolerances (make iin-tolerance: 0.5)
+TOL = 1.0                # --tol scales the deck's tolerances (0.5 for make iin-tolerance)
 Q_METER = 10e-15         # the deck's charge meters (cqinp, cqinn)
-METER_START = T_AVG - PERIOD / 4   # meters read between chopping edges: 217.5 .. 257.5 us
-# The benches' own meters (start, periods), each run to a quarter period past its end (design review
-# R29, R34), against the eight periods from 217.5 us. iin (three corners): 207.5 us, within 0.025 pA
-# at slow (doc/iin_window.md, window 2075x4). trim and iin_mc (typical, 1.0 V only): 187.5 us, within
-# 0.016 pA on the nominal circuit and six mismatch samples (doc/iin_window_point.md, window 1875x4).
-IIN_METER = (207.5e-6, 4)
-TT_METER = (187.5e-6, 4)
+METER_START = T_AVG - PERIOD / 4   # meters read between chopping edges, 217.5 to 257.5 us
+# Each bench's own meters (start, periods), its run stopped a quarter period past them. Each stays
+# within the move given of the eight periods from 217.5 us (design review R29, R34).
+IIN_METER = (207.5e-6, 4)    # iin, 0.025 pA at slow (doc/iin_window.md, window 2075x4)
+TT_METER = (187.5e-6, 4)     # trim and iin_mc, 0.016 pA, nominal and six samples (doc/iin_window_point.md)
 ELECTRODE = (1e6, 5e-12, 5e-12)    # R_m, C_m, C_p (the deck's src_r, src_c, src_cp)
 METER_AGREE = 0.5e-12    # inp meter against the electrode's current
 
@@ -87,16 +46,9 @@ def meter_stop(meter):
 
 
 def simulate(cases, jobs=3, stop=None, windows=(), outs=None, meter=None):
-    """cases: {label: params}. Returns {label: (I(inp), I(inn)) in A}, positive into the IP: each
-    pin's charge meter over the whole periods of meter (start, periods; the deck's own METER_START,
-    COUNT unless given), checked at inp against the electrode's own current (design review R18).
-    stop runs the deck to another time than its own T_STOP (meter's own stop when only meter is
-    given); windows, a list of (meter start, periods), adds {label: {window: (I(inp), I(inn))}} as a
-    second result. outs, a dict, gets each label's period-averaged out - V_cm (V). A case with its
-    own src_r (the model's 1 Ohm source) reads its meters without the electrode's check: the drop
-    across 1 Ohm is below the data's digits."""
+    """{label: (I(inp), I(inn))} in A, positive into the IP, from the pins' charge meters over meter."""
     start, count = meter or (METER_START, COUNT)
-    t_avg = start + PERIOD / 4      # the same periods on the chopping grid: signs of life, out
+    t_avg = start + PERIOD / 4      # the same periods on the chopping grid, for signs of life and out
     if stop is None and meter is not None:
         stop = meter_stop(meter)
     text = TEMPLATE.read_text()
@@ -121,9 +73,11 @@ def simulate(cases, jobs=3, stop=None, windows=(), outs=None, meter=None):
             gm.require_chopping(t, d[gate], 0.8 * COUPLING * vamp, 2 * count, t_avg)
         out = float(gm.period_averages(t, d["v(out)"], t_avg, PERIOD, count).mean())
         ref = float(gm.period_averages(t, d["v(ref)"], t_avg, PERIOD, count).mean())
-        gm.require_near(out, ref, 0.1, f"{label}: out against V_cm")
+        gm.require_near(out, ref, 0.1, f"{label}: out against V_cm")   # 1 nA on 1 MOhm at a gain of 100
         if outs is not None:
             outs[label] = out - ref
+        # No electrode check on a case with its own src_r, since the drop across 1 Ohm is below the
+        # data's digits.
         if "src_r" in params:
             found[label] = tuple(float(gm.meter_averages(t, Q_METER * d[f"v(q{pin})"], start, PERIOD,
                                                          count).mean()) for pin in ("inp", "inn"))
@@ -139,17 +93,15 @@ def simulate(cases, jobs=3, stop=None, windows=(), outs=None, meter=None):
 
 
 def summarize(points, per_pin):
-    """per_pin: {pin: [current at each point, pA]}. Returns (iin_pa, slope_pa_v): the largest
-    abs(current) over pins and points, and the largest abs(slope) between adjacent points."""
+    """(iin_pa, slope_pa_v) of per_pin {pin: [pA at each point]}, each the largest abs value."""
     iin = gm.worst_abs({f"{pin}@{v}": val for pin, vals in per_pin.items() for v, val in zip(points, vals)})
     slope = gm.worst_abs({f"{pin}{k}": s for pin, vals in per_pin.items()
                           for k, s in enumerate(gm.adjacent_slopes(points, vals))})
     return abs(iin[1]), abs(slope[1])
 
 
-# CI's benches run their decks one after another: signoff already runs a bench a core, and ngspice's
-# analysis time, which CI's budget adds up, is elapsed time, so decks beyond the cores inflate it
-# (doc/failures.md, entry 58).
+# Run CI's decks one after another. signoff already runs a bench a core, and ngspice's analysis time,
+# which CI's budget adds up, is elapsed time (doc/failures.md, entry 58).
 CI_JOBS = 1
 
 
@@ -168,21 +120,18 @@ def bench_iin():
     print(f"slope_pa_v = {slope:.3f}")
 
 
-# Least difference between codes that the bench resolves: make iin-tolerance moves the pin
-# currents by at most 0.03 pA (doc/iin_tolerance.md), rounded up here.
+# Least difference between codes that the bench resolves. Halved tolerances move the pin currents
+# by 0.03 pA at most (make iin-tolerance, doc/iin_tolerance.md).
 TRIM_RESOLUTION_PA = 0.1
 
 
 def worse_pin(found_pa):
-    """{code: (I(inp), I(inn)) in pA} -> {code: the larger abs current of the two pins}."""
+    """{code: the larger abs current of the two pins} of {code: (I(inp), I(inn))}."""
     return {k: max(abs(ip), abs(im)) for k, (ip, im) in found_pa.items()}
 
 
 def trim_delta(figure, c, resolution=TRIM_RESOLUTION_PA):
-    """figure: {code: worse-pin abs current in pA} at c-1, c, c+1. Returns 0 when c is a minimum
-    that the bench resolves (both neighbours above it by more than resolution), else None: an
-    edge of the range, a neighbour as low or lower, or a curve flatter than the resolution proves
-    no minimum at c (design review R20)."""
+    """0 where c is a minimum that the bench resolves, both neighbours above it by more than resolution."""
     if sorted(figure) != [c - 1, c, c + 1] or not 0 < c < 15:
         return None
     if figure[c - 1] - figure[c] > resolution and figure[c + 1] - figure[c] > resolution:
@@ -191,9 +140,7 @@ def trim_delta(figure, c, resolution=TRIM_RESOLUTION_PA):
 
 
 def least_code_delta(figure, c):
-    """figure: {code: worse-pin abs current in pA} for the codes run, c among them. Returns c minus
-    the code that reads least, or None when c reads least (alone or tied): then the three codes give
-    no measured figure beside the rule of trim_delta (design review R25)."""
+    """c minus the code that reads least, or None where c reads least alone or tied (design review R25)."""
     if c not in figure:
         return None
     least = min(figure.values())
@@ -245,8 +192,8 @@ def bench_sweep():
     (Path(os.environ.get("SIGNOFF_DIR", ".")) / "sweep.csv").write_text("\n".join(rows) + "\n")
 
 
-# make iin-window: the iin bench's three points run to 300 us, the meters read over other windows
-# (start in s, periods); the first is the window that this bench read before the cut (R29).
+# make iin-window runs the three points to 300 us and reads the meters over these windows (start,
+# periods). The first is the window read before the cut (R29).
 WINDOW_STOP = 300e-6
 WINDOWS = ((217.5e-6, 8), (METER_START, COUNT), (207.5e-6, 4), (197.5e-6, 8), (197.5e-6, 4), (177.5e-6, 6))
 
@@ -266,13 +213,12 @@ def bench_window(points=POINTS, jobs=3, windows=WINDOWS):
         print(f"move_{name}_pa = {max(moves):.4f}")
 
 
-# make iin-window-point: the trim and iin_mc benches' point alone, with two more windows.
+# make iin-window-point, the trim and iin_mc point alone with two more windows
 WINDOWS_POINT = WINDOWS + ((187.5e-6, 4), (177.5e-6, 4))
 
 
 def bench_window_point():
-    """The window record of the point that trim and iin_mc read (V_cm = 1.0 V, the held code), one
-    run: on the nominal circuit, or on a mismatch sample where signoff draws one."""
+    """Window record of the trim and iin_mc point in one run, nominal or on a mismatch sample."""
     bench_window(points=(1.0,), jobs=1, windows=WINDOWS_POINT)
 
 

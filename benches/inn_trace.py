@@ -1,27 +1,3 @@
-"""Command bench inn_trace: where the DC current at the inputs goes, device by device (review R18).
-
-  python3 benches/inn_trace.py [--out doc/inn_trace.md]      (make inn-trace, typical corner)
-
-The iin bench's deck (benches/iin_run.sp on benches/rig.spice) at V_cm = 1.0 V and the committed
-trim code, with the input chopper (chop_in), the input pair and the gain network instrumented: a
-0 V ammeter at every device terminal and beside it a charge meter, a current-controlled source
-copying the ammeter's current into 10 fF, so that ngspice integrates it with the same formula and
-time steps as every capacitor in the circuit. A terminal's DC current is its meter's change over
-whole chopping periods, read between chopping edges. Three runs in parallel, one thread each:
-  gear    the deck as it is, to 380 us (two windows of the iin bench's periods: settling shows);
-  half    reltol, abstol, vntol and chgtol halved;
-  trap    method=trap, where the trapezoid average of a sampled current is its charge.
-Each pin's current is printed by three estimators: the charge meter, the trapezoid average of the
-sampled ammeter current (the iin bench's estimator until R18), and, at inp, the electrode's own
-current (R_m, C_m, C_p). A small .ac run gives the input pair's differential gate capacitance C_g
-at the gear run's mean bias, for the switched-capacitor estimate 2 f C_g dV, dV the mean of
-V(in) - V(ip) 20 ns before each switch opens.
-Figures are printed as name = value (pA); with --out the record is written there. Works in
-$SIGNOFF_DIR through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, which must hold front's schematic
-(signoff sim ... --schematic: the extracted front has no chop_in or pair to meter); exits non-zero
-when a simulation fails or a figure cannot be made.
-"""
-
 import argparse
 import datetime
 import math
@@ -36,21 +12,22 @@ import deck
 import gwmeas as gm
 import iin
 
-Q_CAP = 10e-15           # charge meter: 1 pA over 80 us reads 8 mV
+Q_CAP = 10e-15           # charge meter, 1 pA over 80 us reads 8 mV
 PERIOD = iin.PERIOD
-START = iin.METER_START  # 217.5 us: between edges
+START = iin.METER_START  # 217.5 us, between edges
 COUNT = iin.COUNT
-AGREE = 0.5e-12          # estimators that agree: within a quarter of the 2 pA resolution
+AGREE = 0.5e-12          # estimators agree within a quarter of the 2 pA resolution
 SHOWN = 0.01e-12         # a terminal below this carries no DC worth a row
 PATHS = {"chop_in": "xdut.xop.xfront.xchop", "pair": "xdut.xop.xfront.xpair", "gainnet": "xnet"}
+# (tolerance scale, method, stop). gear runs two windows so that settling shows, and under trap the
+# trapezoid average of a sampled current is its charge.
 RUNS = {"gear": (1.0, "gear", 380e-6), "half": (0.5, "gear", 300e-6), "trap": (1.0, "trap", 300e-6)}
 NODES = ("inn", "in", "cm", "g1", "g2", "ip", "inp")   # the chopper's nodes, in the path's order
 INTERNAL = ("ip", "in", "g1", "g2", "cm", "tail", "d1", "d2", "vbp", "vbpc")
 
 
 def instrument(text, subckt, meters):
-    """An ammeter and a charge meter at every terminal of every instance inside subckt; meters
-    collects (subckt, instance, terminal index, node). Other lines pass unchanged."""
+    """An ammeter and a charge meter at every terminal inside subckt, each added to meters."""
     out, inside, found = [], False, False
     for line in text.split("\n"):
         w = line.split()
@@ -65,6 +42,8 @@ def instrument(text, subckt, meters):
             params = [x for x in w[1:] if "=" in x]
             new = []
             for k, node in enumerate(nodes):
+                # Copy the ammeter's current into 10 fF, so that ngspice integrates it with the same
+                # formula and time steps as every capacitor in the circuit.
                 tag = f"{w[0].lower()}_{k}"
                 out += [f"vam_{tag} {node} n_{tag} 0", f"fq_{tag} 0 q_{tag} vam_{tag} 1",
                         f"cq_{tag} q_{tag} 0 {Q_CAP}"]
@@ -136,14 +115,13 @@ def cg_deck(folder, bias):
 
 
 def off_edges(t, gates, t0, t1):
-    """Times between t0 and t1 where a gate rises through its midpoint: the switches it drives open
-    (break-before-make: both gates are high for ~70 ns before the other one falls)."""
+    """Times between t0 and t1 where a gate rises through its midpoint and its switches open."""
     found = []
     m = (t >= t0) & (t <= t1)
     for v in gates:
         vw = v[m]
         mid = 0.5 * (vw.min() + vw.max())
-        k = np.flatnonzero((vw[:-1] < mid) & (vw[1:] >= mid))
+        k = np.flatnonzero((vw[:-1] < mid) & (vw[1:] >= mid))   # both gates high for ~70 ns, then one falls
         found.append(t[m][k])
     return np.sort(np.concatenate(found))
 
@@ -193,7 +171,7 @@ def main():
     fig["gear2_trapz_inn"] = g.trapz("i(vinn)", iin.T_AVG + COUNT * PERIOD)
     fig["gear2_electrode_inp"] = g.electrode(START + COUNT * PERIOD)
 
-    # switched-capacitor estimate: V(in) - V(ip) as each switch opens, C_g from .ac
+    # Switched-capacitor estimate 2 f C_g dV, dV 20 ns before each switch opens, C_g from .ac
     x = "v(xdut.xop.xfront.xchop."
     edges = off_edges(g.t, (g.d["v(xdut.ga)"], g.d["v(xdut.gb)"]), START, START + COUNT * PERIOD)
     if edges.size != 2 * COUNT:
@@ -298,7 +276,7 @@ def conclusion(fig, gear, chop):
         "the tolerances halved) is an artefact of the estimator: under gear with changing steps, "
         "the capacitors' currents do not add up to their charge by the trapezoid rule. With "
         f"method=trap the same average reads {fig['trap_trapz_inn'] * 1e12:+.2f} pA, as its meter does.")
-    # a switch is one device or several units (xm2a, xm2b, ...): match the name's stem
+    # Match the name's stem, since a switch is one device or several units (xm2a, xm2b, ...).
     at = lambda node, insts: sum(gear[m] for m in chop if m[3] == node and m[0] == "chop_in"
                                  and re.fullmatch(r"(" + "|".join(insts) + r")[a-z]?", m[1]))
     gates = sum(abs(gear[m]) for m in chop if m[0] == "pair" and m[2] == 1)

@@ -1,20 +1,3 @@
-"""Command bench model: fits model/gwalen.py at the corner from block runs that it makes, predicts
-the whole IP's pin currents at 1.0 V, then runs the whole IP once and prints iin_err_pa.
-
-  python3 benches/model.py model   the CI bench (every corner)
-  python3 benches/model.py fit     the block runs and the fit alone, no whole-IP run (records)
-  python3 benches/model.py vdrop   the voltage-drop procedure on the whole IP: 1 MOhm electrode and
-                                   1 Ohm source at 1.0 V, held code (one pair of runs, records)
-
-Block runs, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST: the static opamp (the noise bench's
-fixture: .op and .noise, with device probes; the stability bench's .ac; the start-up bench's
-transient with the electrode on inp, through chop_en's edge: the wake-up's kick), ampgen with the
-bias at the 16 codes (.op), and the drawn core alone (benches/core_run.sp) at the .op's levels: two
-gate swings x three common modes, idle (the leakage) at each common mode, one switch unit's channel
-length moved, a 1 Ohm source, and the offset bench's 10 kOhm sources with and without the move. A
-failed or garbled run stops the bench with no figure.
-"""
-
 import json
 import math
 import os
@@ -38,31 +21,31 @@ PERIOD = 1 / F_CH
 T_CLK = 5e-6
 GAIN = 100.0
 VCMS = (0.5, 1.0, 1.6)
-# The current's fit: the core on the IP's own clock path (front_clk_run.sp) at the two end codes and
-# the two ends of the common-mode range; the held code at 1.0 V is predicted, never fitted.
+# The current is fitted on the core with the IP's own clock path (front_clk_run.sp) at the end codes
+# and the ends of the common-mode range. The held code at 1.0 V is predicted, never fitted.
 FIT_CODES = (0, 15)
 FIT_VCMS = (0.5, 1.6)
 HELD_VCM = 1.0
 K_MOVE = 5                # one unit's length moved by 5 sigma
 SIGMA_L = core.SIGMA_DL
-# the electrode of the benches (architecture: bench conditions)
+# the benches' electrode
 R_M, C_M, C_P = 1e6, 5e-12, 5e-12
-C_P_KICK2 = 50e-12        # the second kick run's pad capacitance (records): how the kick shares with the gate side
+C_P_KICK2 = 50e-12        # second kick run's pad, which shows how the kick shares with the gate side
 R_SRC = 10e3              # the offset bench's sources
-A_VT = 4.5e-9             # sg13_hv: 4.5 mV um (V m)
-DUTY_ERR = 1e-9           # ck's high minus low time: the sequencer rows' limit (1 ns)
-BAND = 1e-3               # wake-up band: 0.1 % of the final output
+A_VT = 4.5e-9             # sg13_hv's 4.5 mV um, in V m
+DUTY_ERR = 1e-9           # ck's high minus low time, the sequencer rows' 1 ns limit
+BAND = 1e-3               # wake-up band, 0.1 % of the final output
 V_FINAL = 1.5             # the wake-up bench's final output (1.0 V + 100 * 5 mV)
 R_INN = 2.475e3           # the core bench's source at inn (Rg || Rf)
 # core runs with other sources than the core bench's (inp, inn), read from their meters alone
 SOURCES = {"source1": (1.0, R_INN), "offset10k": (10e3, 10e3), "moved_offset10k": (10e3, 10e3)}
 SEQ = deck.ROOT / "rtl" / "seq.sv"
 FRONT_CLK = deck.ROOT / "benches" / "front_clk_run.sp"
-# The front_clk runs' timeline against the whole IP's: the IP's first chopping edge comes 65 us after
-# the clk edge before en (10 us), the block's at 69 us, so its meters start 6 us earlier than the IP's.
+# Start the front_clk meters 6 us before the IP's. The IP's first chopping edge comes 65 us after the
+# clk edge before en (10 us), the block's at 69 us.
 IP_FIRST_EDGE, CLK_FIRST_EDGE = 75e-6, 69e-6
-# The agreement row's floor is three times the comparison's resolution, at least 0.1 pA (design
-# review R51), from the record that make model-resolution writes.
+# The agreement row's floor, three times the comparison's resolution and at least 0.1 pA (design
+# review R51), as make model-resolution records it.
 RESOLUTION_RECORD = deck.ROOT / "doc" / "model" / "resolution.md"
 
 
@@ -70,7 +53,7 @@ def fail(msg):
     raise mdl.FitError(msg)
 
 
-# --- the cells' netlist ----------------------------------------------------------------------
+# CELLS' NETLIST
 
 def subckts(text):
     """{name: (ports, [instance lines])} of every .subckt in a netlist."""
@@ -82,8 +65,7 @@ def subckts(text):
 
 
 def front_devices(netlist_text):
-    """front's devices, flattened: [(path below xop.xfront, model, terminals, line)], whether front
-    is the extracted flat cell or its schematic (xchop over chop_in, xpair over pair)."""
+    """front's devices flattened as [(path below xop.xfront, model, terminals, line)]."""
     cells = subckts(netlist_text)
     if "front" not in cells:
         fail("no front subcircuit in the cells' netlist")
@@ -132,8 +114,7 @@ def inner(devices, name):
 
 
 def roles(devices):
-    """The devices that the model reads, by what they do: the pair's two sides, the switch units
-    on in phase A (ga low: ip to g1, in to g2), the series resistors, one unit of ip's switch."""
+    """The devices that the model reads by role, the switch units being those on in phase A (ga low)."""
     ip, inn_ = inner(devices, "ip"), inner(devices, "in")
     r = {
         "pair1": find(devices, "sg13_hv_pmos", "g1", None),
@@ -166,7 +147,7 @@ def moved_netlist(text, line):
     return text.replace(line, new)
 
 
-# --- decks -------------------------------------------------------------------------------------
+# DECKS
 
 def probe_lines(r):
     """ngspice control lines that echo each device's operating point for the model."""
@@ -204,8 +185,7 @@ def probe_lines(r):
 
 
 def static_deck(folder, r, code):
-    """The noise bench's deck with the model's probes after its .op and each device's share of
-    the noise written out (noise2.txt)."""
+    """The noise bench's deck with the model's probes after its .op and each device's noise in noise2.txt."""
     path = deck.write(deck.ROOT / "benches" / "noise.sp", folder, {"code": code})
     text = path.read_text()
     probes = "\n".join(["set num_threads=1", "op"] + probe_lines(r))
@@ -265,7 +245,7 @@ def ampgen_deck(folder):
     return deck.write(tmp, folder, {})
 
 
-T_IDLE = 60e-6            # the idle run's end; its meters read the four periods before it
+T_IDLE = 60e-6            # the idle run's end, its meters over the four periods before it
 
 
 def edited(path, text, edits):
@@ -278,21 +258,17 @@ def edited(path, text, edits):
     return path
 
 
-T_CE = 120e-6             # chop_en's edge in the opamp's kick run: the electrode settled from the ramp
+T_CE = 120e-6             # chop_en's edge in the kick run, once the electrode has settled from the ramp
 
 
-# After chop_en's edge the electrode's node first moves with the loop's and the filtered inputs' fast
-# settling (a few us), then decays with the electrode alone: the kick is read from that decay, at 25 us
-# and at 45 us after the edge, where the first chopping edge comes (N_STATIC + 1 clk periods).
+# Read the kick from the electrode's own decay, 25 and 45 us after chop_en's edge (the first chopping
+# edge, N_STATIC + 1 clk periods). The first few us hold the loop's and the filtered inputs' settling.
 T_KICK_FIT = (25e-6, 45e-6)
 T_KICK_END = T_CE + 50e-6
 
 
 def kick_deck(folder, code, c_p=C_P):
-    """The start-up bench's deck (the opamp from power-up in its rest state) with the electrode on
-    inp (pad capacitance c_p), a charge meter at the pin, and chop_en stepping up at T_CE: how far
-    chop_en's edge pulls the electrode's node (the switches turning on, stage 2 coming up through the
-    network)."""
+    """The start-up bench's deck with the electrode on inp, a meter at the pin and chop_en rising at T_CE."""
     path = deck.write(deck.ROOT / "benches" / "startup.sp", folder, {"code": code})
     text = path.read_text()
     edits = [("\nvin inp 0 {vcm}\n", f"\nrm ref ex 1meg\ncm ref ex 5p\ncpad ex 0 {c_p:g}\nvinp ex inp 0\n"
@@ -307,15 +283,13 @@ def kick_deck(folder, code, c_p=C_P):
 
 
 def clk_meter():
-    """(start, periods) of the front_clk runs' meters: the whole IP's (the iin bench's) as far from
-    the first chopping edge."""
+    """The front_clk runs' meters (start, periods), as far from the first chopping edge as the IP's."""
     start, count = iin.IIN_METER
     return start - (IP_FIRST_EDGE - CLK_FIRST_EDGE), count
 
 
 def front_clk_deck(folder, params, tol=1.0):
-    """The core on the IP's own clock path, bias and fold (benches/front_clk_run.sp) at params (vcm,
-    code, vo1), run to a quarter period past its meters."""
+    """The core on the IP's own clock path, bias and fold at params, run a quarter period past its meters."""
     path = deck.write(FRONT_CLK, folder, params, tol)
     start, count = clk_meter()
     stop = start + count * PERIOD + PERIOD / 4
@@ -323,8 +297,7 @@ def front_clk_deck(folder, params, tol=1.0):
 
 
 def clk_currents(folder, vamp):
-    """Period-averaged (I(inp), I(inn)) in A of a front_clk run: ga and gb must chop, and the inp
-    meter must agree with the electrode's own current."""
+    """Period-averaged (I(inp), I(inn)) in A of a front_clk run, from its meters."""
     d = gm.read_wrdata(Path(folder) / "front_clk.dat")
     start, count = clk_meter()
     for gate in ("v(ga)", "v(gb)"):
@@ -337,10 +310,7 @@ def clk_currents(folder, vamp):
 
 
 def core_deck(folder, params, netlist=None, source_r=None, idle=False, offset=False):
-    """The core bench's deck (benches/core_run.sp) at params; netlist replaces the cells' netlist,
-    source_r the electrode's resistor; idle stops the chopper (both clock plates held high, every
-    switch off) for the pins' leakage; offset puts the offset bench's sources on both inputs (10 kOhm,
-    no electrode capacitors)."""
+    """The core bench's deck at params, with another netlist or source, the chopper idle or offset sources."""
     path = core.write(folder, None, params)
     text = path.read_text()
     edits = []
@@ -348,9 +318,11 @@ def core_deck(folder, params, netlist=None, source_r=None, idle=False, offset=Fa
         edits.append((f".include {os.environ['SIGNOFF_NETLIST']}\n", f".include {netlist}\n"))
     if source_r is not None:
         edits.append(("\nrm ref ex 1meg\n", f"\nrm ref ex {source_r}\n"))
+    # 10 kOhm at both inputs, the electrode's capacitors down to 1 fF
     if offset:
         edits += [("\nrm ref ex 1meg\n", f"\nrm ref ex {R_SRC:g}\n"), ("\ncm ref ex 5p\n", "\ncm ref ex 1f\n"),
                   ("\ncpad ex 0 5p\n", "\ncpad ex 0 1f\n"), ("\nrinn ref fbs 2.475k\n", f"\nrinn ref fbs {R_SRC:g}\n")]
+    # Idle holds both clock plates high, every switch off, for the pins' leakage.
     if idle:
         edits += [("\nvca ca 0 pulse({vamp} 0 {5u+gap} {edge} {edge} {5u-gap-edge} 10u)\n", "\nvca ca 0 {vamp}\n"),
                   ("\nvcb cb 0 pulse({vamp} 0 {10u+gap} {edge} {edge} {5u-gap-edge} 10u)\n", "\nvcb cb 0 {vamp}\n"),
@@ -358,11 +330,10 @@ def core_deck(folder, params, netlist=None, source_r=None, idle=False, offset=Fa
     return edited(path, text, edits)
 
 
-# --- reading the runs ------------------------------------------------------------------------
+# READING THE RUNS
 
 def probes(log):
-    """{key: value} of the 'probe KEY = VALUE' lines of a run's log; a missing or unparsed value
-    stops the fit."""
+    """{key: value} of the 'probe KEY = VALUE' lines of a run's log, each parsed."""
     text = Path(log).read_text(errors="replace")
     out = {}
     for m in re.finditer(r"(?m)^probe (\S+) = (\S+)\s*$", text):
@@ -388,8 +359,7 @@ def figures(log, names):
 
 
 def noise_groups(path, total_out, groups):
-    """Each group's share of the .noise output (V rms over the 1 kHz band), from noise2.txt:
-    {group: V rms}; devices matched by their ngspice names' start."""
+    """{group: V rms} of the .noise output over the 1 kHz band, devices matched by name prefix."""
     text = Path(path).read_text(errors="replace")
     subs = ("flicker", "ibd", "ibs", "idid", "ididedge", "igd", "igig", "igs", "rbulk", "rdrain",
             "rgate", "rjund", "rjuns", "rsource", "rwell")
@@ -414,8 +384,7 @@ def core_data(folder):
 
 
 def core_leak(folder):
-    """Leakage at the pins with the chopper stopped (an idle run): (I(inp), I(inn)) in A, positive
-    into the IP, from the meters over the four periods before the run's end."""
+    """Pin leakage (I(inp), I(inn)) in A of an idle run, from the meters over its last four periods."""
     d = core_data(folder)
     if d["time"][-1] < T_IDLE * (1 - 1e-6):
         fail(f"{folder}: the idle run stops early")
@@ -424,8 +393,7 @@ def core_leak(folder):
 
 
 def half_charges(d, pin):
-    """(q_A, q_B): the mean charge into a pin over the half periods that hold phase A's edge (5 us
-    + k 10 us) and phase B's, read from its meter a quarter period away from the edges."""
+    """(q_A, q_B), a pin's mean charge over the half periods holding phase A's edge and phase B's."""
     t, q = d["time"], d[f"v(q{pin})"] * core.Q_METER
     starts = core.T_AVG + PERIOD * np.arange(core.COUNT)
     qb = np.interp(starts + PERIOD / 2, t, q) - np.interp(starts, t, q)
@@ -434,12 +402,11 @@ def half_charges(d, pin):
 
 
 def demodulated_drain_a(d):
-    """<s * (i_d1 - i_d2)> over nine whole periods from 205 us: s = +1 in phase A (ca low from
-    5 us + k 10 us), -1 in phase B, switching halfway through the clocks' 70 ns gap."""
+    """<s * (i_d1 - i_d2)> over nine whole periods from 205 us, s = +1 in phase A and -1 in phase B."""
     t = d["time"]
     di = d["i(vd1)"] - d["i(vd2)"]
     cum = np.concatenate(([0.0], np.cumsum(0.5 * (di[1:] + di[:-1]) * np.diff(t))))
-    start = core.T_AVG + 3 * PERIOD / 4 + 35e-9
+    start = core.T_AVG + 3 * PERIOD / 4 + 35e-9   # s switches halfway through the clocks' 70 ns gap
     count = core.COUNT - 1
     edges = start + PERIOD / 2 * np.arange(2 * count + 1)
     if edges[-1] > t[-1]:
@@ -450,11 +417,7 @@ def demodulated_drain_a(d):
 
 
 def kick_step(folder):
-    """chop_en's kick at the electrode's node: (dV, tau) with v(ex) - v(ref) - its drift before the
-    edge = dV exp(-(t - T_CE) / tau) after the edge's fast part, dV and tau from its reads at the
-    two times of T_KICK_FIT (dV < 0 where the edge draws charge from the electrode): the step that
-    an electrode of time constant tau would have taken at the edge to be where it is at the first
-    chopping edge."""
+    """chop_en's kick (dV, tau), v(ex) - v(ref) less its drift being dV exp(-(t - T_CE) / tau)."""
     d = gm.read_wrdata(Path(folder) / "kick.dat")
     t = d["time"]
     if t[-1] < T_KICK_END * (1 - 1e-6):
@@ -465,6 +428,8 @@ def kick_step(folder):
     dev = [at(T_CE + x) - at(T_CE) - drift * x for x in T_KICK_FIT]
     if dev[0] == 0 or dev[1] / dev[0] <= 0 or dev[1] / dev[0] >= 1:
         fail(f"{folder}: the electrode's node does not decay after chop_en's edge ({dev[0]:.3g}, {dev[1]:.3g} V)")
+    # dV is the step at the edge that would leave the node where it is at the first chopping edge. It is
+    # negative where the edge draws charge from the electrode.
     tau = (T_KICK_FIT[1] - T_KICK_FIT[0]) / math.log(dev[0] / dev[1])
     return dev[0] * math.exp(T_KICK_FIT[0] / tau), tau
 
@@ -475,8 +440,7 @@ def cmim_lines(devices, node):
 
 
 def wire_cap_f(netlist_text, node):
-    """The extracted wiring capacitance from node to vssa (the flat C lines of the extracted front;
-    none in the schematic)."""
+    """The extracted wiring capacitance from node to vssa, none in the schematic."""
     total = 0.0
     for m in re.finditer(r"(?im)^c\S*\s+(\S+)\s+(\S+)\s+([\d.eE+-]+)\s*$", netlist_text):
         if {m[1].lower(), m[2].lower()} == {node, "vssa"}:
@@ -484,7 +448,7 @@ def wire_cap_f(netlist_text, node):
     return total
 
 
-# --- the fit -------------------------------------------------------------------------------------
+# FIT
 
 def seq_counts():
     text = SEQ.read_text()
@@ -555,10 +519,7 @@ def run_pool(paths, jobs):
 
 
 def fit(work, corner, code, tol=1.0, records=False):
-    """Every block run at the corner, then the model's parameters and figures (a dict). tol scales
-    the front_clk and idle runs' tolerances; records adds what only the records read: the held point
-    on the clock path (the model's residual where it was not fitted, against its own block) and a
-    second kick with more pad capacitance (the kick for other electrodes)."""
+    """Every block run at the corner, then the model's parameters and figures as a dict."""
     netlist_path = os.environ["SIGNOFF_NETLIST"]
     text = Path(netlist_path).read_text()
     devs = front_devices(text)
@@ -566,7 +527,7 @@ def fit(work, corner, code, tol=1.0, records=False):
     temp_k = float(os.environ["SIGNOFF_TEMP"]) + 273.15
     jobs = int(os.environ.get("CORE_JOBS", "1"))
 
-    # static block runs: the opamp's .op and .noise, its loop's .ac, ampgen at 16 codes, chop_en's kick
+    # Static block runs
     decks = {"static": static_deck(work / "static", r, code), "stability": stability_deck(work / "stability", code),
              "ampgen": ampgen_deck(work / "ampgen")}
     if records:
@@ -585,15 +546,13 @@ def fit(work, corner, code, tol=1.0, records=False):
     levels = {"vamp": swing[code], "vsg_bp": p["level.vsg_bp"], "vsg_bpc": p["level.vsg_bpc"], "vfold": p["level.d1"]}
     c_s = sum(p[f"cs_p.{k}.c"] for k in range(len(r["cs_p"]))) + wire_cap_f(core.subckt(netlist_path, "front"), inner(devs, "ip"))
 
-    # the core on the IP's own clock path: two codes x two common modes (and the held point for records)
+    # Core on the IP's clock path, the held point for records only
     clk_cases = {f"clk_c{c:02d}_{v:.2f}": (c, v) for c in FIT_CODES for v in FIT_VCMS}
     if records:
         clk_cases[f"clk_c{code:02d}_{HELD_VCM:.2f}"] = (code, HELD_VCM)
     paths = {k: front_clk_deck(work / k, {"vcm": v, "code": c, "vo1": p["level.o1"]}, tol) for k, (c, v) in clk_cases.items()}
 
-    # the core alone with bench clocks: idle (the leakage) at the fit's common modes; at 1.0 V as it
-    # is and with one unit's length moved (the spread), with a 1 Ohm source and with the offset
-    # bench's 10 kOhm sources (the voltage-drop reading and the offset's terms)
+    # Core alone with bench clocks
     moved = work / "moved_cells.spice"
     moved.parent.mkdir(parents=True, exist_ok=True)
     moved.write_text(moved_netlist(text, r["sw_ip"][0][1]))
@@ -628,7 +587,7 @@ def fit(work, corner, code, tol=1.0, records=False):
         alt[k] = tuple(half_charges(d, pin) for pin in ("inp", "inn"))
         demod[k] = demodulated_drain_a(d)
 
-    # q per pin: a plane in (amplitude, common mode) through the four fit runs, less the leakage
+    # Charge plane per pin in amplitude and common mode, less the leakage
     vs = list(FIT_VCMS)
     planes = []
     for pin in (0, 1):
@@ -645,8 +604,7 @@ def fit(work, corner, code, tol=1.0, records=False):
     s_own = mdl.sensitivity_a(meas["moved"][0], meas["held"][0], K_MOVE)
     s_other = mdl.sensitivity_a(meas["moved"][1], meas["held"][1], K_MOVE)
     res = {k: mdl.demodulated_offset_v(demod[k], gm1) for k in demod}
-    # the core's residual offset less the currents' own drops across its sources (a current into a
-    # pin lowers it: 1 MOhm at inp, or 1 Ohm in source1; 2.475 kOhm at inn)
+    # Residual offset less the currents' own drops across the sources. A current into a pin lowers it.
     intrinsic = {k: res[k] + mdl.electrode_error_v(meas[k][0], SOURCES.get(k, (R_M, R_INN))[0])
                  - mdl.electrode_error_v(meas[k][1], SOURCES.get(k, (R_M, R_INN))[1]) for k in res}
     rec = {}
@@ -692,11 +650,10 @@ def pair_size(r):
     return w, core.param(r["pair1"][0][1], "l")
 
 
-# --- what the model says -------------------------------------------------------------------------
+# MODEL FIGURES
 
 def predict(m, dv=None, vcm=HELD_VCM):
-    """(I(inp), I(inn)) in A at a clock amplitude (the held code's by default) and a common mode:
-    I = f_ch q(dV, V_cm) + I_leak(V_cm)."""
+    """(I(inp), I(inn)) in A, f_ch q(dV, V_cm) + I_leak(V_cm), at the held code's amplitude by default."""
     dv = m["swing"][str(m["code"])] if dv is None else dv
     dv_ref = m["swing"][str(m["code"])]
     vs = [row[0] for row in m["leak_vcm"]]
@@ -711,10 +668,9 @@ def electrode_c(m, c_m=C_M, c_p=C_P):
 
 
 def kick_c(m, c_e):
-    """chop_en's charge with an electrode of total capacitance c_e, shared with the gate side as the
-    two kick runs (the bench's pad and C_P_KICK2) show; with the bench's kick alone (CI's fit, which
-    judges the bench's electrode only), the same charge for every electrode."""
+    """chop_en's charge with an electrode of total capacitance c_e, shared as the two kick runs show."""
     q1 = mdl.kick_charge_c(m["kick_dv"], electrode_c(m))
+    # CI's fit has the bench's kick alone and judges the bench's electrode only.
     if "kick2_dv" not in m:
         return q1
     q2 = mdl.kick_charge_c(m["kick2_dv"], electrode_c(m, c_p=C_P_KICK2))
@@ -740,7 +696,7 @@ def figures_of(m):
     for k, pin in enumerate(("inp", "inn")):
         f[f"model_leak_{pin}_pa"] = mdl.leakage_a(vs, [row[1 + k] for row in m["leak_vcm"]], HELD_VCM) * 1e12
     f["model_s_own_pa"], f["model_s_other_pa"] = m["s_own"] * 1e12, m["s_other"] * 1e12
-    # noise
+    # Noise
     terms = m["noise_terms"]
     f["model_vn_nv"] = mdl.noise_total_v_rthz(*terms.values()) * 1e9
     for g, v in terms.items():
@@ -751,8 +707,7 @@ def figures_of(m):
     f["model_electrode_uv"] = mdl.electrode_error_v(ip, R_M) * 1e6
     f["model_c_s_pf"] = m["c_s"] * 1e12
     f["model_electrode_tau_us"] = mdl.electrode_tau_s(R_M, C_M, C_P, m["c_s"]) * 1e6
-    # The records' runs only (the offset's terms, the voltage-drop reading, wake-up): CI's fit leaves
-    # them out, since no row reads them (design review R48).
+    # Records only. CI's fit leaves these runs out, since no row reads them (design review R48).
     if "res_offset10k" in m:
         for name, (mean, sig) in offset_budget(m).items():
             f[f"model_vos_{name}_uv"] = mean * 1e6
@@ -769,20 +724,18 @@ def figures_of(m):
 
 
 def vdrop_reading_a(m):
-    """The voltage-drop procedure's reading from the model: the pin's drop plus the intrinsic offset's
-    change between the 1 Ohm source and the electrode, both from the core alone's runs (one block for
-    both terms: the core alone's residual offset holds its own pin current's drop)."""
+    """The voltage-drop procedure's reading from the model, both terms from the core alone's runs."""
+    # One block for both terms, since the core alone's residual offset holds its own pin current's drop.
     return mdl.voltage_drop_reading_a(m["held_core"][0], m["intrinsic_held"] - m["intrinsic_source1"], R_M)
 
 
 def offset_budget(m):
-    """The offset's terms at the offset bench (10 kOhm at each input): {term: (mean, sigma)} in V.
-    The current's term spreads with I_inp - I_inn, whose units move the pins in opposite senses."""
+    """{term: (mean, sigma)} in V of the offset at the offset bench, 10 kOhm at each input."""
     ip, im = predict(m)
-    sig_d = mdl.difference_sigma_a(m["s_own"], m["s_other"])
+    sig_d = mdl.difference_sigma_a(m["s_own"], m["s_other"])   # I_inp - I_inn, a unit moving the pins apart
     pair_sig = mdl.pair_sigma_v(A_VT, *m["pair_wl"])
     s2_sig = mdl.pelgrom_sigma_v(A_VT, *m["s2_wl"])
-    # the residual's spread at the offset bench's sources: one unit's move, 16 units (as for the current)
+    # residual's spread from one unit's move, over 16 units as for the current
     s_res = (m["res_moved_offset10k"] - m["res_offset10k"]) / K_MOVE
     terms = {
         "current": (mdl.current_offset_v(ip, im, R_SRC), R_SRC * sig_d),
@@ -812,7 +765,7 @@ def save(m, path):
     Path(path).write_text(json.dumps(m, indent=1, default=float) + "\n")
 
 
-# --- benches -----------------------------------------------------------------------------------
+# BENCHES
 
 def whole_ip(result, tol):
     """The whole IP at 1.0 V and the held code, with the iin bench's own meters."""
@@ -854,7 +807,7 @@ def bench_model(with_ip=True, tol=1.0, records=False, floor=True):
             print(f"model_held_residual_{pin}_pa = {(held[2 + k] - predict(m)[k]) * 1e12:.4f}")
     if not with_ip:
         return
-    # after the block runs, not beside them: one ngspice at a time (benches/iin.py, CI_JOBS)
+    # After the block runs, not beside them, to keep one ngspice at a time (iin.CI_JOBS)
     result = {}
     whole_ip(result, tol)
     if "error" in result:

@@ -1,23 +1,4 @@
 noise: input-referred thermal noise floor at the chopping frequency, choppers static
-* .noise of the closed gain-100 loop (network Rg = 1 rhigh unit, Rf = 99 units; design review R6)
-* with a 0 Ohm source at inp and phase A forced on ga through a 10 MOhm noiseless resistor (R9).
-* An estimate: ngspice has no periodic noise analysis and its devices are silent in transient, so
-* the chopped circuit's floor is taken as the static circuit's at 100 kHz, the chopping frequency.
-* Negative feedback is asserted (R9): out within 0.1 V of V_cm at .op (the static phase is not
-* chopped, so its offset is not removed), a closed-loop gain within 5 % of 100 at 1 kHz, and a
-* closed-loop phase that lags at 10 kHz. The .op can also settle on a positive-feedback loop's
-* balance point, where out and the gain's magnitude look the same; there the closed loop's pole
-* lies in the right half-plane and its phase leads instead.
-* One resistor's contribution (Rg) is printed, to show that the kit's resistors make noise.
-* The .op has no .nodeset (every node has a DC path, R15). It is solved by gmin stepping from the
-* start (noopiter) to reltol 1e-5 and vntol 1 nV (at 1e-6 gmin stepping gave up at slow on the
-* extracted core and only ngspice's transient fallback ended, on no solution: design failures,
-* entry 38): with ngspice's first plain Newton pass, or with
-* reltol 1e-4, it was accepted at points that are no solution (nA of error at the 10 MOhm-forced
-* ga, gb and at cm, out off by 30 mV to 1.9 V; a transient from such a point moves away at once).
-* So the .op is checked as a solution before any figure: the network's own equation at inn
-* (inn = ref + (out - ref)/100, within 20 uV) and the forcing resistors' currents (< 100 pA:
-* their ends within 1 mV). Tolerances of the small-signal analyses: reltol 1e-4 is not used by them.
 .include ../netlist/opamp.spice
 .include gainnet.spice
 .include trim_code.spice
@@ -26,10 +7,13 @@ noise: input-referred thermal noise floor at the chopping frequency, choppers st
 .include rig_static.spice
 ven enh 0 {vdd}
 venb enbh 0 0
+* 0 Ohm source (R6)
 vin inp 0 dc {vcm} ac 1
 vcm ref 0 {vcm}
 xnet out inn ref 0 gainnet
 cload out 0 10p
+* Solve by gmin stepping from the start (noopiter) at reltol 1e-5 and vntol 1 nV. A plain Newton
+* pass or reltol 1e-4 accepted points that are no solution, and at 1e-6 gmin stepping gave up at slow.
 .option reltol=1e-5 vntol=1e-9 noopiter
 .control
 op
@@ -45,15 +29,20 @@ let acl = real(v(out))
 meas ac gcl find acl at=1k
 let aci = imag(v(out))
 meas ac gcl_im find aci at=10k
+* Estimate the chopped floor by the static circuit's at 100 kHz, since ngspice has no periodic
+* noise analysis.
 noise v(out) vin lin 2 100k 101k
 setplot noise1
 let vnn = inoise_spectrum[0]*1e9
 let von = onoise_spectrum[0]*1e9
 echo "vn_out_nv = $&von"
 
+* the .op must be a solution
 if (op1.kcl_uv gt 20) | (op1.force_mv gt 1)
   echo "noise: no figure: the .op is no solution (network or forcing off)"
 else
+* Feedback must be negative (R9). A positive-feedback balance point gives the same out and gain
+* magnitude, but its closed-loop phase leads at 10 kHz.
 if (abs(op1.vout_op - op1.vcm_op) lt 0.1) & (abs(ac1.gcl - 100) lt 5) & (ac1.gcl_im lt 0)
   echo "vn_nv = $&vnn"
 else

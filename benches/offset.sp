@@ -1,14 +1,4 @@
 offset: residual input offset, untrimmed (code 8), 10 kOhm at each input, one mismatch sample
-* Whole IP at gain 100 with 10 kOhm from V_cm to inp and 10 kOhm between the network and inn,
-* sequencer acting. vos_uv = (period-averaged out - V_cm) / 100, averaged over the four whole chopping
-* periods of 150-190 us (chopping runs from 75 us). The row's samples draw mismatch (signoff's seeds); no seed is set here.
-* Sign of life: ga, gb chop (their swing is printed) and out lies within 0.1 V of V_cm.
-* Ripple at out over the same window, in mV, for the datasheet (design review R47; no row reads them):
-* ripple_pp_mv, its peak to peak, and ripple_100k_mv, the amplitude of its 100 kHz component, a DFT
-* over the window's four whole periods on a copy linearized at the tran step (ngspice's fourier reads
-* only the last period before the stop). A triangle's is 8/pi^2 of its peak (tests/test_offset_ripple.py).
-* Tolerances: gear, reltol 1e-4, abstol 10 pA, vntol 10 uV, chgtol 1 fC, at most 100 ns a step, and
-* xtrtol 7 (ngspice otherwise cuts the truncation tolerance to 1 for the co-simulated logic).
 .include ../netlist/gwalen.spice
 .include gainnet.spice
 .param code=8
@@ -16,21 +6,27 @@ offset: residual input offset, untrimmed (code 8), 10 kOhm at each input, one mi
 .param src_r=10k src_c=1f src_cp=1f inn_r=10k
 .param t_ramp=2u clk_duty=0.5
 .include rig.spice
+* xtrtol=7 keeps the truncation tolerance, which ngspice otherwise cuts to 1 for co-simulated logic
 .option method=gear xtrtol=7 reltol=1e-4 abstol=1e-11 vntol=1e-5 chgtol=1e-15
+* no seed here, signoff's samples draw the mismatch
 .control
 save v(out) v(ref) v(xdut.ga) v(xdut.gb)
 tran 10n 190u 0 100n
+* four whole chopping periods, chopping from 75 us
 meas tran vo avg v(out) from=150u to=190u
 meas tran vr avg v(ref) from=150u to=190u
 meas tran gapp pp v(xdut.ga) from=150u to=190u
 meas tran gbpp pp v(xdut.gb) from=150u to=190u
 let vos = (vo - vr)/100*1e6
 meas tran opp pp v(out) from=150u to=190u
+* signs of life, ga and gb chopping and out near V_cm
 if (gapp gt 0.8) & (gbpp gt 0.8) & (abs(vo - vr) lt 0.1)
   echo "vos_uv = $&vos"
   * ripple
+  * for the datasheet (R47), no row reads them
   let rpp = 1e3*opp
   set ripple_pp = $&rpp
+  * DFT over the four periods, since ngspice's fourier reads only the last period
   linearize v(out)
   let dt = time[1] - time[0]
   let k1 = floor((150u - time[0])/dt + 0.5)

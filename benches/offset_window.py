@@ -1,14 +1,3 @@
-"""Command bench offset_window (make offset-window, outside CI; design review R29): the offset
-bench's circuit (benches/offset.sp as it stands) on one mismatch sample, run to REFERENCE_STOP
-instead of its own stop, and its offset read over each window of WINDOWS, four whole chopping
-periods each. Prints vos_TTT_uv (TTT the window's start in us) and move_TTT_uv, its distance from
-the last window's: what shortening the offset bench's transient would move. The same sample runs
-again with the deck's tolerances halved (deck.write's tol 0.5), at once: tol_move_TTT_uv, the
-offset's move there, is the bench's resolution against which the windows' moves are read.
-Signs of life as offset.sp's (r1_fold.offset_uv). Works in $SIGNOFF_DIR; exits non-zero when the
-simulation fails.
-"""
-
 import os
 import re
 import sys
@@ -19,8 +8,8 @@ import gwmeas as gm
 import r1_fold
 
 REFERENCE_STOP = 190e-6        # the offset bench's stop before the cut
-WINDOWS = (110e-6, 120e-6, 130e-6, 140e-6, 150e-6)
-COUNT = 4
+WINDOWS = (110e-6, 120e-6, 130e-6, 140e-6, 150e-6)   # start of each window
+COUNT = 4                      # whole chopping periods a window
 SAVED = ("v(out)", "v(ref)", "v(xdut.ga)", "v(xdut.gb)")
 
 
@@ -40,6 +29,8 @@ def write(folder, tol):
 def main():
     r1_fold.offset_control()       # offset.sp is still the circuit that r1_fold knows
     top = Path(os.environ.get("SIGNOFF_DIR", "."))
+    # The same sample with its tolerances halved gives the resolution that the windows' moves are
+    # read against.
     folders = {"base": top / "offset_window", "half": top / "offset_window_halftol"}
     deck.run_all([write(folders["base"], 1.0), write(folders["half"], 0.5)])
     vos = {}

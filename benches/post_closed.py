@@ -1,24 +1,3 @@
-"""Post script of the closed bench: the IP's closed-loop gain error and its supply current.
-
-Reads closed.dat from $SIGNOFF_DIR (the deck's wrdata) and prints, in the rows' units:
-  gain_err_pct  100 * (gain / (1 + Rf/Rg) - 1), gain = d(out)/d(EMF) between the two EMF levels,
-                Rf/Rg = d(out - inn)/d(inn - ref), the network's own ratio at the operating point (R8)
-  idd_ua        analog supply current, averaged over the first level's window
-Each level is read over the four whole chopping periods that end at the EMF's step (T_STEP) and at
-the run's end (T_STOP); both must be where the data put them.
-Signs of life (design review R3), each refusing the figures: ga and gb chop with at least 0.8 of
-the expected gate swing (0.84 * vamp, the coupling divider), out sits within 1 % of its target
-V_ref + 100 * V_in at each level, and ready has risen.
-
-    python3 benches/post_closed.py window
-
-is the command bench of make closed-window (design review R29, R34, outside CI): the deck as it
-stands (old), the same with its tolerances halved (half), and the deck on a shorter timeline
-(new: CANDIDATE, EMF step and stop), three ngspice runs at once in $SIGNOFF_DIR; prints each run's
-figures (suffixes _new, _half, _old), move_NAME (new against old) and tol_move_NAME (half against
-old).
-"""
-
 import os
 import re
 from pathlib import Path
@@ -29,22 +8,22 @@ import gwmeas as gm
 
 PERIOD = 10e-6
 COUNT = 4
-T_STEP = 240e-6                 # closed.sp's t_step: the EMF from V_cm + 5 mV to V_cm - 5 mV
+T_STEP = 240e-6                 # closed.sp's t_step, the EMF from V_cm + 5 mV to V_cm - 5 mV
 T_STOP = 420e-6                 # closed.sp's stop
-# A timeline 40 us shorter (the first level read 85 us after chopping starts, not 125 us): make
-# closed-window (doc/closed_window.md) moved the gain error by more than halving the tolerances does.
+# Timeline 40 us shorter, the first level read 85 us after chopping starts instead of 125 us. Its
+# record (make closed-window, doc/closed_window.md) moved the gain error by more than halving the
+# tolerances does, so the deck keeps its own.
 CANDIDATE = (200e-6, 380e-6)
-VSTEP = 5e-3                    # EMF - V_cm at the first level; minus that at the second
-COUPLING = 0.84                 # gate swing / vamp: Cc / (Cc + gate load), chop_in's divider
+VSTEP = 5e-3                    # EMF - V_cm at the first level, its negative at the second
+COUPLING = 0.84                 # gate swing over vamp, chop_in's divider Cc / (Cc + gate load)
 
 
 def figures(d, t_step, t_stop, vddd):
-    """{name: value} of one run's waveforms d, its EMF stepping at t_step and the run ending at
-    t_stop. Raises gm.Dead for a dead circuit, ValueError for data that do not end at t_stop or an
-    EMF that is not at its levels in the windows."""
+    """{name: value} of one run's waveforms d, its EMF stepping at t_step and the run ending at t_stop."""
     t = d["time"]
     if abs(t[-1] - t_stop) > 1e-9:
         raise ValueError(f"the data end at {t[-1] * 1e6:.4f} us, not at {t_stop * 1e6:g} us")
+    # Each level over the four whole chopping periods that end at the step and at the stop.
     windows = (t_step - COUNT * PERIOD, t_stop - COUNT * PERIOD)
     avg = {name: [float(gm.period_averages(t, d[name], w, PERIOD, COUNT).mean()) for w in windows]
            for name in ("v(out)", "v(inn)", "v(ref)", "v(emf)", "i(vdda)")}
@@ -52,6 +31,8 @@ def figures(d, t_step, t_stop, vddd):
         gm.require_near(avg["v(emf)"][k] - avg["v(ref)"][k], sign * VSTEP, 1e-6, f"EMF - V_cm at level {k + 1}")
     after = float(np.interp(t_step + 1e-6, t, d["v(emf)"] - d["v(ref)"]))
     gm.require_near(after, -VSTEP, 1e-6, f"EMF - V_cm 1 us after the step at {t_step * 1e6:g} us")
+
+    # Signs of life
     vamp = float(gm.period_averages(t, d["v(xdut.xop.vamp)"], windows[0], PERIOD, COUNT).mean())
     for gate in ("v(xdut.ga)", "v(xdut.gb)"):
         gm.require_chopping(t, d[gate], min_swing=0.8 * COUPLING * vamp, min_edges=2 * COUNT, t_from=windows[0])
@@ -60,6 +41,8 @@ def figures(d, t_step, t_stop, vddd):
         gm.require_near(avg["v(out)"][k], target, 0.01 * target, f"out at level {k + 1}")
     if d["v(ready)"][-1] < 0.5 * vddd:
         raise gm.Dead("ready never rose")
+
+    # Gain against the network's own ratio Rf/Rg at the operating point (design review R8)
     dout = avg["v(out)"][0] - avg["v(out)"][1]
     demf = avg["v(emf)"][0] - avg["v(emf)"][1]
     ratio = ((avg["v(out)"][0] - avg["v(inn)"][0]) - (avg["v(out)"][1] - avg["v(inn)"][1])) / (
@@ -78,6 +61,7 @@ def main():
 
 
 def window():
+    """Record of make closed-window: the deck as it stands, with halved tolerances, and on CANDIDATE."""
     import deck
     template = Path(__file__).with_name("closed.sp")
     top = Path(os.environ.get("SIGNOFF_DIR", "."))

@@ -1,27 +1,3 @@
-"""Post script of the wakeup bench: enable to the period-averaged output within 0.1 % of final.
-
-Reads wakeup.dat ($SIGNOFF_DIR). Prints t_wake_us (from en to the end of the first chopping
-period after the last period whose average lies outside +-0.1 % of final), out_final_v, t_ready_us
-(en to ready's rise), ready_after_us (ready's rise less t_wake: ready must mean "settled", design
-review R13), band_margin_uv (how near any period average after en comes to the band's edge: the
-final can move by less than that without moving t_wake), and q_first_pc, the charge into inp from
-chop_en's rise to the end of that chopping period (the first edge's kick, R10). Signs of life (R3):
-the final average within 1 % of V_ref + 100 V_in, and ga, gb chopping with at least 0.8 of the
-expected gate swing. No t_wake_us is printed unless ready rose after the output settled
-(ready_after_us >= 0) and within 150 us of en (R13).
-Argument: --t-en SECONDS, the time at which the deck raises en (required: the wake-up deck raises
-it just after a clk rising edge, the early one just before).
-
-    python3 benches/post_wakeup.py window --deck wakeup.sp --t-en 120.2e-6
-
-is the command bench of make wakeup-window (design review R29, R34, outside CI): the deck as it
-stands (its stop, T_STOP), the same with its tolerances halved, and the deck run to OLD_STOP (its
-stop before the cut), three ngspice runs at once in $SIGNOFF_DIR; prints each run's figures
-(suffixes _new, _half, _old), move_NAME (new against old) and tol_move_NAME (half against new),
-and the figures of the old run's data cut at each of CUTS (suffix _cutTTT, TTT in us), with their
-moves against old: what the deck computes when it stops there.
-"""
-
 import argparse
 import os
 import re
@@ -32,20 +8,18 @@ import numpy as np
 import gwmeas as gm
 
 PERIOD = 10e-6           # the chopping period (clk at 200 kHz, divided by two)
-T_FIRST = 5e-6           # averaging windows start here: whole chopping periods on clk's 5 us grid
+T_FIRST = 5e-6           # averaging windows start here, on clk's 5 us grid
 VIN = 5e-3
 COUPLING = 0.84
 READY_MAX = 150e-6       # ready within 150 us of en (R13)
 BAND = 1e-3
-T_STOP = 340e-6          # wakeup_run.spice's t_stop: the last two periods (315-335 us) give the final
+T_STOP = 340e-6          # wakeup_run.spice's t_stop, whose last two periods (315-335 us) give the final
 OLD_STOP = 430e-6        # its t_stop before make wakeup-window's record (doc/wakeup_window.md)
-CUTS = (300e-6, 320e-6, 340e-6, 360e-6, 380e-6)
+CUTS = (300e-6, 320e-6, 340e-6, 360e-6, 380e-6)   # the old run's data cut here
 
 
 def figures(d, t_en, vddd, fig):
-    """The bench's figures from its waveforms d, en rising at t_en, into fig ({name: value}, in the
-    units printed), as they are found. Raises gm.Dead for a dead or unsettled run: fig then holds
-    the figures found before the check that failed."""
+    """Figures of waveforms d, en rising at t_en, into fig as found, so a failed check keeps the earlier."""
     t = d["time"]
     count = int((t[-1] - T_FIRST) // PERIOD)
     avgs = gm.period_averages(t, d["v(out)"], T_FIRST, PERIOD, count)
@@ -64,15 +38,18 @@ def figures(d, t_en, vddd, fig):
     band = BAND * final
     t_set = gm.settle_time_periods(T_FIRST, PERIOD, avgs, final, band)
     after = T_FIRST + PERIOD * np.arange(count) >= t_en
+    # How far the final can move without moving t_wake
     fig["band_margin_uv"] = float(np.min(np.abs(np.abs(avgs[after] - final) - band))) * 1e6
     fig["t_ready_us"] = (t_ready - t_en) * 1e6
     fig["ready_after_us"] = (t_ready - t_set) * 1e6
     fig["t_settle_us"] = (t_set - t_en) * 1e6
+    # Ready must mean settled, within READY_MAX of en (design review R13).
     if t_ready < t_set:
         raise gm.Dead(f"ready rose {(t_set - t_ready) * 1e6:.1f} us before the output settled")
     if t_ready - t_en > READY_MAX:
         raise gm.Dead(f"ready rose {(t_ready - t_en) * 1e6:.1f} us after en, over {READY_MAX * 1e6:.0f} us")
     fig["t_wake_us"] = (t_set - t_en) * 1e6
+    # First edge's kick, the charge into inp from chop_en's rise to the end of its period (R10)
     ce = d["v(xdut.ce_h)"]
     rise = np.flatnonzero(ce > 0.5 * ce.max())
     if rise.size:
@@ -87,6 +64,8 @@ FORMATS = {"out_final_v": ".6f", "band_margin_uv": ".2f", "t_ready_us": ".3f", "
 
 
 def main():
+    # No default for --t-en. The wake-up deck raises en just after a clk rising edge, the early deck
+    # just before.
     ap = argparse.ArgumentParser()
     ap.add_argument("--t-en", type=float, required=True)
     t_en = ap.parse_args().t_en
@@ -100,6 +79,7 @@ def main():
 
 
 def window():
+    """Record of make wakeup-window: the deck as it stands, with halved tolerances, and run to OLD_STOP."""
     import deck
     ap = argparse.ArgumentParser()
     ap.add_argument("mode")
@@ -121,6 +101,7 @@ def window():
         finally:
             for name, value in found[run].items():
                 print(f"{name}_{run} = {value:{FORMATS[name]}}")
+    # What the deck computes when it stops at each cut
     old = gm.read_wrdata(decks["old"].parent / "wakeup.dat")
     for cut in CUTS:
         keep = old["time"] <= cut * (1 + 1e-9)

@@ -1,42 +1,3 @@
-"""Command benches r1_fold and r1_dip: the fold's devices between the choppers (design review R1,
-outside CI; make r1-check records them in doc/r1_check.md).
-
-In the fold, CH2 (XM5-XM8) sits at the NMOS cascodes' drains n1, n2 and CH3 (XM13-XM16) between the
-PMOS mirror's cascode drains m1, m2 and x, o1: the sinks XM1, XM2 and the cascodes XM3, XM4 lie on the
-pair's side of CH2, and the mirror XM9, XM10 and its cascodes XM11, XM12 behind CH3. A gate error of
-any of them reaches o1 as a square wave at the chopping rate, and as DC only through what the edges
-leave behind. These benches measure that residue.
-
-  python3 benches/r1_fold.py shift   the offset bench's circuit (benches/offset.sp as it stands: code
-                                     8, 10 kOhm at each input, V_cm 1.0 V, its transient, its window)
-                                     on nominal devices, four runs at once (one thread each): one with
-                                     no gate moved, and one each with 1 mV in series with one gate of
-                                     the fold: XM3 (NMOS cascode, vbnc + 1 mV), XM1 (NMOS sink,
-                                     vbn + 1 mV), XM9 (PMOS mirror, x + 1 mV). Every run carries the
-                                     source, at 0 V where no gate is moved, so the four netlists differ
-                                     by its value only. Prints vos_CASE_uv (input-referred offset:
-                                     (out - V_cm) / 100 averaged over the window's whole chopping
-                                     periods, as offset.sp computes it), shift_CASE_uv (vos_CASE -
-                                     vos_nominal), and the nominal run's folding-node dips (below).
-  python3 benches/r1_fold.py dip     the nominal run alone: the folding-node dips.
-
-Folding-node dip: for each edge of the chopping clock ck (ck_h, at vdda levels) in the window, the
-drop of d1 and of d2 below its value DIP_BEFORE before the edge, the least value within DIP_AFTER
-after it: dip_dN_tTTT_mv (TTT the edge's time in us, rounded), dip_dN_mv (the largest over the
-window's edges), dip_dN_at_ns (where that largest drop lies, after its ck edge), ck_tTTT_dir (+1 ck
-rising, -1 falling), ch2_delay_ns (the longest time from a ck edge to the later of CH2's two gate
-edges, p1_b and p2_b), chin_delay_ns (the same to the later of the input chopper's clock edges, ca
-and cb, each crossing the middle of its own swing: its break-before-make "make" edge), and
-dip_early_dN_mv: the largest drop before that later input-chopper edge, which holds CH2's edge, so
-that a dip at the input chopper's edge is told from one at CH2's.
-Signs of life in each run (design review R3): ga and gb chop with more than 0.8 V peak to peak (as
-offset.sp asks), out lies within 0.1 V of V_cm, ck has an edge every 5 us through the window, and
-both of CH2's gates and both of the input chopper's clocks switch once within DIP_AFTER of each ck
-edge. Refused when $SIGNOFF_HEADER loads the kit's mismatch libraries (a sample): the check is on
-nominal devices.
-Works in $SIGNOFF_DIR; exits non-zero when a simulation fails.
-"""
-
 import os
 import re
 import sys
@@ -48,16 +9,17 @@ import deck
 import gwmeas as gm
 
 OFFSET = Path(__file__).with_name("offset.sp")
-HALF = 5e-6                    # ck's half period: 200 kHz clk divided by two
+HALF = 5e-6                    # ck's half period, 200 kHz clk divided by two
 PERIOD = 2 * HALF
 DIP_BEFORE = 100e-9            # the folding node's level "just before" an edge
 DIP_AFTER = 500e-9             # the dip is looked for this long after the edge
 DV = 1e-3                      # the gate error, V
-GAIN = 100                     # the gain network's closed-loop gain (offset.sp: (out - V_cm) / 100)
+GAIN = 100                     # closed-loop gain, offset.sp's (out - V_cm) / 100
 SWING_MIN = 0.8                # ga, gb peak to peak, V (offset.sp)
 OUT_NEAR = 0.1                 # out within this of V_cm, V (offset.sp)
-# case: (device in the fold, its gate's net, what it is); "nominal" moves nothing (its source at 0 V
-# stands on XM3's gate).
+# A gate error behind CH2 or CH3 reaches o1 as a square wave, and as DC only through what the edges
+# leave behind. Each case puts 1 mV on one gate (device, gate net, role). nominal keeps the source at
+# 0 V on XM3's gate, so the netlists differ by its value only.
 CASES = {"nominal": ("XM3", "vbnc", "no gate moved"),
          "xm3": ("XM3", "vbnc", "NMOS cascode"),
          "xm1": ("XM1", "vbn", "NMOS sink"),
@@ -67,8 +29,7 @@ SAVED = ("v(out)", "v(ref)", "v(xdut.ga)", "v(xdut.gb)", "v(xdut.xop.d1)", "v(xd
 
 
 def offset_control():
-    """offset.sp's transient line and its averaging window (start, stop) in s, read from the deck
-    so that this bench runs what the offset bench runs; the window must hold whole periods."""
+    """offset.sp's tran line, window start and period count, as the offset bench runs them."""
     text = OFFSET.read_text()
     for must in (".param code=8", ".param src_r=10k", "inn_r=10k", ".include rig.spice"):
         if must not in text:
@@ -118,8 +79,7 @@ def control(tran):
 
 
 def write(folder, case, tran):
-    """folder/run.sp: offset.sp's circuit with its .control replaced (save, the same tran, wrdata),
-    on a copy of signoff's netlist whose fold carries the case's gate source."""
+    """folder/run.sp, offset.sp with its own .control, on a netlist whose fold has the case's gate source."""
     netlist = os.environ["SIGNOFF_NETLIST"]
     device, net, _ = CASES[case]
     path = deck.write(OFFSET, folder, {})
@@ -159,8 +119,7 @@ def offset_uv(d, start, count):
 
 
 def dips(d, start, count, vdd):
-    """{edge time: (ck direction, d1 drop, d2 drop, CH2 delay)} for each ck edge in the window, V
-    and s; each drop is the value DIP_BEFORE before the edge less the least value within DIP_AFTER."""
+    """Each ck edge's direction, d1 and d2 drops and CH2 and input-chopper delays, in V and s."""
     t = d["time"]
     edges, dirs = crossings(t, d["v(xdut.ck_h)"], vdd / 2)
     keep = (edges >= start - 0.1 * HALF) & (edges < start + count * PERIOD - 0.1 * HALF)
@@ -188,6 +147,7 @@ def dips(d, start, count, vdd):
     found = {}
     for e, direction in zip(edges, dirs):
         ch2 = late_edge(e, ("v(xdut.xop.p1_b)", "v(xdut.xop.p2_b)"), "CH2")
+        # The later of ca and cb is the input chopper's make edge (break-before-make).
         chin = late_edge(e, ("v(xdut.xop.ca)", "v(xdut.xop.cb)"), "input chopper")
         drops = []
         for node in ("v(xdut.xop.d1)", "v(xdut.xop.d2)"):
@@ -220,6 +180,8 @@ def print_dips(found):
         print(f"dip_{node}_at_ns = {at * 1e9:.1f}")
     print(f"ch2_delay_ns = {max(v[3] for v in found.values()) * 1e9:.1f}")
     print(f"chin_delay_ns = {max(v[4] for v in found.values()) * 1e9:.1f}")
+    # Drops before the input chopper's later edge, so that a dip at CH2's edge is told from one at
+    # the input chopper's.
     for k, node in ((1, "d1"), (2, "d2")):
         early = [v[k][2] for v in found.values()]
         if None in early:

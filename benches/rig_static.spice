@@ -1,25 +1,12 @@
-* rig_static: the fixture of the static benches (noise, stability, startup), at the opamp level:
-* the level shifters' outputs are bench sources at vdda levels through 1 kOhm. The deck drives
-* enh/enbh (en and its complement at vdda levels) and sets vcm, code and rest:
-*  - rest = 1: the product's rest state (the bias phase): chop_en and ck low. The input chopper's
-*    rest devices tie every node (g1 = inp, g2 = inn through MR1, MR2; ga, gb at cm), and CH2/CH3
-*    rest in phase A, so the loop is closed (design review R15). No bench forcing.
-*  - rest = 0: a static phase A of the running chopper (noise, stability): chop_en high and ck low,
-*    so the clock driver holds ca low and cb high, and phase A is forced on ga by pulling it through
-*    a 10 MOhm noiseless bench resistor to V_cm - dv_force; gb is held at V_cm, its clamp's off
-*    level, through 10 MOhm too (the coupling caps give neither a DC level). force_gb = 1 forces gb
-*    instead, only for the R9 check (both benches must then fail: it inverts the first stage).
-*    10 MOhm, not 1 GOhm: with 1 GOhm the node's level rested on the switches' and clamps' leakage;
-*    being noiseless and above the 255 fF coupling caps' 6 MOhm at 100 kHz, the forcing moves the
-*    noise figure by 0.02 nV/rtHz.
-* No .nodeset: every node has a DC path (R15).
-* vdda: DC at vdd for the .op benches; with rest = 1 (the start-up bench's transient) it ramps up
-* from 0 over 2 us, en staying low through the ramp (the pins' power-up rule, R22), and its dc value
-* is 0 V so that the transient's operating point at t = 0 is taken at zero supply.
+* Static fixture at the opamp level, the level shifters replaced by sources through 1 kOhm
+* Every node has a DC path (R15), so there is no .nodeset.
+* vdda is 0 V at the operating point when rest = 1 and ramps over 2 us with en low (R22).
 vdda vdda 0 dc {rest ? 0 : vdd} pwl(0 {rest ? 0 : vdd} 2u {vdd})
 vssa vssa 0 0
 ren enh en 1k
 renb enbh en_b 1k
+* rest = 1 is the bias phase, its loop closed through the chopper's rest devices (R15).
+* rest = 0 is a static phase A of the running chopper, ca held low and cb high.
 vce ce 0 {rest ? 0 : vdd}
 vceb ceb 0 {rest ? vdd : 0}
 vck ck 0 0
@@ -35,7 +22,10 @@ vt2b t2b 0 {vdd*(1-b2)}
 vt3 t3 0 {vdd*b3}
 vt3b t3b 0 {vdd*(1-b3)}
 xop vdda vssa inp inn out ck ckb ce ceb en en_b t0 t0b t1 t1b t2 t2b t3 t3b ga gb opamp
-* rest = 0, force_gb = 0: ga low (phase A), gb at V_cm; force_gb = 1: the reverse. rest = 1: open.
+* Force phase A through noiseless 10 MOhm, ga to V_cm - dv_force and gb to its clamp's off level,
+* since the coupling caps set no DC level. 1 GOhm left the nodes on the switches' leakage, and
+* 10 MOhm moves the noise figure by only 0.02 nV/rtHz.
+* force_gb = 1 forces gb instead, only for the R9 check, where both static benches must fail. Open at rest.
 .param rforce={rest ? 1e15 : 10e6}
 vforce_a fa 0 {force_gb ? vcm : vcm-dv_force}
 vforce_b fb 0 {force_gb ? vcm-dv_force : vcm}

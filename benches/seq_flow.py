@@ -1,14 +1,3 @@
-"""Builds the wake-up sequencer with the kit's stock OpenROAD flow, prints its routing violations, worst
-slacks and die area, and runs the flow's final netlist through the sequencer's bench with its SDF at
-slow and at fast.
-
-    python3 benches/seq_flow.py [--out DIR] [--keep] [--record doc/seq_flow.md] [--png doc/img/seq_layout.png]
-
-The flow works in a fresh folder outside the project's tree, and so do the netlist's simulations (no
-netlist or SDF is kept); the reports read here, the tails of the flow's logs and Icarus's log are
-copied to $SIGNOFF_DIR, or to --out.
-"""
-
 import argparse
 import datetime
 import json
@@ -27,7 +16,7 @@ import seq_tb as tb  # noqa: E402  (the bench's build and run, shared with the R
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("slow", "fast")
 CHECKS = {"setup": "max", "hold": "min"}
-# Each corner's sections in 6_corners.rpt (flow/corners.tcl): (check, title).
+# Each corner's sections in 6_corners.rpt (flow/corners.tcl), as (check, title)
 SECTIONS = (("setup", "reg to reg"), ("setup", "from registers"), ("setup", "async"),
             ("setup", "async clear"), ("setup", "async gates"), ("setup", "all paths"),
             ("hold", "reg to reg"), ("hold", "all paths"))
@@ -35,7 +24,7 @@ ASYNC_INPUTS = re.compile(r"^(en|trim\[\d\])$")
 CLOCKED_OUTPUTS = ("chop_en", "chop_en_b", "ck", "ck_b", "ready")
 GATED_OUTPUTS = re.compile(r"^(bias_en|bias_en_b|trim_q\[\d\]|trim_q_b\[\d\])$")
 REGISTERS = ("sync1", "sync2", "run", "chop_en", "ck", "ready")
-# Icarus's choice from OpenSTA's (min::max) triples, which have no typical value: each corner's extreme.
+# Icarus picks each corner's extreme from OpenSTA's (min::max) triples, which have no typical value.
 PICK = {"slow": "-Tmax", "fast": "-Tmin"}
 NUMBER = r"-?\d+(?:\.\d+)?(?:[eE][+-]?\d+)?"
 DERATE = ("set_timing_derate -early 0.9500", "set_timing_derate -late 1.0500")
@@ -110,8 +99,7 @@ def route_violations(work):
 
 
 def corner_slacks(work):
-    """{(corner, check, title): worst path} from the flow's own per-corner report, each section's
-    paths checked for their corner, kind and ends."""
+    """{(corner, check, title): worst path} from the flow's per-corner report, each path checked."""
     text = read(work / "reports/6_corners.rpt")
     if "=== end" not in text:
         fail("6_corners.rpt stops early")
@@ -182,8 +170,7 @@ def finish_check(work, slacks):
 
 
 def flop_probes(netlist, params):
-    """seq_flops.svh for the bench: each of the design's flops by its Q pin in the netlist, found by
-    the register name that the flow keeps before '$' in the instance's name."""
+    """seq_flops.svh for the bench, each design flop by its Q pin, found by its name before '$'."""
     width = (params["N_BIAS"] + params["N_STATIC"] + params["N_READY"]).bit_length()  # $clog2(NCNT + 1)
     wanted = {name: f"q_{name}" for name in REGISTERS}
     wanted.update({f"cnt[{i}]": f"q_cnt[{i}]" for i in range(width)})
@@ -207,14 +194,13 @@ def flop_probes(netlist, params):
 
 
 def sdf_for_icarus(text):
-    """OpenSTA's SDF as Icarus reads it, and the number of lines changed. OpenSTA writes a COND's
-    AND and OR as & and |, which Icarus's SDF parser lacks (it takes && and ||): one such line
-    voids the whole file. Icarus ignores COND entries anyway, and keeps the unconditional IOPATH
-    that OpenSTA writes beside each; nothing else is changed."""
+    """OpenSTA's SDF as Icarus reads it, and the number of lines changed."""
     if not text.lstrip().startswith("(DELAYFILE") or "(CELL" not in text:
         fail("the SDF holds no DELAYFILE with cells")
     lines, edits = [], 0
     for line in text.splitlines(keepends=True):
+        # Double a COND's & and |. Icarus's parser takes only && and ||, and one such line voids the
+        # whole file. Icarus ignores COND entries anyway and keeps the IOPATH written beside each.
         if "(COND" in line:
             fixed = re.sub(r"(?<![&|])([&|])(?![&|])", r"\1\1", line)
             edits += fixed != line
@@ -232,8 +218,7 @@ def cell_models():
 
 
 def netlist_runs(flat, sim):
-    """The bench and reset test on the final netlist with each corner's SDF: {corner: (counts,
-    largest clk-to-output delay in ns, SDF lines changed)}."""
+    """{corner: (counts, largest clk-to-output ns, SDF lines changed)} of the final netlist's bench runs."""
     netlist = flat / "results/6_final.v"
     text = read(netlist)
     params = tb.design_parameters(read(tb.RTL))
@@ -246,7 +231,7 @@ def netlist_runs(flat, sim):
         sdf, edits = sdf_for_icarus(read(flat / f"results/6_final_{corner}.sdf"))
         (sim / f"seq_{corner}.sdf").write_text(sdf)
         vvp = sim / f"seq_net_{corner}.vvp"
-        # -ginterconnect: the SDF's wire delays have no place in Icarus without it.
+        # -ginterconnect, or Icarus has no place for the SDF's wire delays
         tb.build(vvp, [tb.TB, netlist, *cell_models()], log, params,
                  flags=["-gspecify", "-ginterconnect", PICK[corner]], defines=["NETLIST"], incdirs=[sim])
         out = tb.simulate(vvp, log, [f"+sdf={sim / f'seq_{corner}.sdf'}"])
@@ -364,7 +349,8 @@ def record(path, cmd, stamp, commit, seconds, sim_seconds, violations, slacks, m
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(description="Build the wake-up sequencer with the kit's stock OpenROAD "
+                                             "flow and run its netlist through the sequencer's bench.")
     ap.add_argument("--out", help="folder for the copied reports (default $SIGNOFF_DIR)")
     ap.add_argument("--keep", action="store_true", help="keep the flow's work folder")
     ap.add_argument("--record", help="write the record page here")
@@ -375,7 +361,7 @@ def main():
         print("seq_flow: give --out or set SIGNOFF_DIR", file=sys.stderr)
         return 2
     out = Path(out).resolve()
-    # Outside the tree, on a short path (yosys-abc).
+    # Outside the tree, on a short path for yosys-abc
     home = Path(tempfile.mkdtemp(prefix="seq_flow.", dir="/tmp"))
     work = home / "work"
     sim = home / "netsim"
@@ -417,7 +403,7 @@ def main():
         print(f"seq_flow: core {float(metrics['finish__design__core__area']):.1f} um2, "
               f"die {float(metrics['finish__design__die__area']):.1f} um2; Icarus took {sim_seconds:.1f} s; "
               f"reports in {out}")
-        # Setup from the registers (to registers and clocked outputs); en and trim against their bound.
+        # Setup from the registers to registers and clocked outputs. En and trim against their bound.
         setup = min(slacks[(c, "setup", "from registers")][4] for c in CORNERS)
         hold = min(slacks[(c, "hold", "all paths")][4] for c in CORNERS)
         async_ = min(slacks[(c, "setup", "async")][4] for c in CORNERS)
@@ -442,7 +428,8 @@ def main():
                                    "-rd", f"png={png}", "-rd", f"lyp={lyp}", "-rd", "width=400", "-rd", "text=false",
                                    "-rd", "max_bytes=100000"],
                                   capture_output=True, text=True)
-            # klayout exits with 0 where the script refuses an oversized picture: its last line tells.
+            # Read the script's last line, since klayout exits with 0 where the script refuses an
+            # oversized picture.
             drawn = re.search(r"^layout_png: .* bytes\) from ", draw.stdout, re.M)
             if draw.returncode or not png.is_file() or not drawn:
                 fail(f"klayout could not draw the layout:\n{draw.stdout}{draw.stderr}")

@@ -1,12 +1,3 @@
-"""The sequencer's self-checking bench and reset test (tb/seq_tb.sv) in Icarus, on the RTL.
-
-Builds tb/seq_tb.sv with rtl/seq.sv for each parameter set (the design's defaults, and N_READY 20),
-runs it, and prints each set's two counts and their sums. A compile error, a missing file, a run
-that does not reach the bench's last line, or a count printed other than once is a failure
-(exit 1), never a zero. benches/seq_flow.py runs the same bench on the flow's netlist through
-build() and simulate().
-"""
-
 import os
 import re
 import subprocess
@@ -19,7 +10,7 @@ TB = ROOT / "tb" / "seq_tb.sv"
 RTL = ROOT / "rtl" / "seq.sv"
 PARAMETERS = ("N_BIAS", "N_STATIC", "N_READY")
 FIGURES = ("failures", "unknown_outputs")
-# The second set: a retuned ready count (design review R37, R45).
+# Second set with a retuned ready count (design review R37, R45)
 SETS = (("default", {}), ("n_ready_20", {"N_READY": 20}))
 
 
@@ -42,8 +33,7 @@ def design_parameters(text):
 
 
 def counts(stdout):
-    """{figure: int} from one run of the bench; a run that stopped early or a count printed other
-    than once raises."""
+    """{figure: int} from one run, which must reach the bench's end and print each count once."""
     if not re.search(r"^seq_tb: end$", stdout, re.M):
         raise Failed("the bench stopped before its end")
     return {name: once(rf"^{name} = (\d+)$", stdout, f"'{name} = N' printed") for name in FIGURES}
@@ -59,13 +49,14 @@ def clk_to_out_ns(stdout):
 
 
 def run(cmd, log):
-    """Run cmd, append its output to log; the completed process."""
+    """Run cmd and append its output to log."""
     done = subprocess.run([str(c) for c in cmd], capture_output=True, text=True)
     with open(log, "a") as f:
         f.write(f"$ {' '.join(map(str, cmd))}\n{done.stdout}{done.stderr}")
     return done
 
 
+# build() and simulate() also run the flow's netlist (seq_flow.py).
 def build(vvp, sources, log, params, flags=(), defines=(), incdirs=()):
     """Compile the bench with the given parameters into vvp."""
     for src in sources:
@@ -79,7 +70,7 @@ def build(vvp, sources, log, params, flags=(), defines=(), incdirs=()):
 
 
 def simulate(vvp, log, plusargs=()):
-    """Run the compiled bench; its output. An SDF the annotator could not read fails the run."""
+    """Run the compiled bench and return its output. An SDF that the annotator refused fails the run."""
     done = run(["vvp", "-n", vvp, *plusargs], log)
     if done.returncode != 0:
         raise Failed(f"vvp exited with {done.returncode}:\n{done.stderr[-2000:]}")

@@ -1,27 +1,3 @@
-"""Command bench stability_gain: the stability bench's loop at closed-loop gains 1 to 100, one corner.
-
-  python3 benches/stability_gain.py    runs benches/stability_gain.sp at each gain of GAINS, one
-                                       ngspice run at a time. For each gain G it prints, for the
-                                       loop broken at out as the stability bench breaks it,
-                                       gG_l0_db, gG_crossover_khz, gG_pm_deg and, where the phase
-                                       reaches -180 deg within the sweep, gG_f180_khz and gG_gm_db
-                                       (the gain margin, -|L| there); the same with gG_di_ for the
-                                       loop by double injection (the network's load left on out);
-                                       gG_op_help (0 the stability bench's solver, 1 source stepping
-                                       alone, 2 .nodeset from a solved gain) and a line gG_op: saying
-                                       how the .op was found or why it was refused; and
-                                       least_gain_pm60, least_gain_di_pm60: the least gain from which
-                                       up every gain has PM >= 60 deg at this corner.
-
-The .op is solved first as the stability bench solves it. Where that gives no solution (the same
-checks: the network's equation at inn within 20 uV, the forcing resistors' ends within 1 mV, out
-within 0.1 V of V_cm; and the break's ends within 20 uV), source stepping alone is tried, then Newton from a .nodeset of every node
-of the nearest gain already solved at this corner; each result is checked by the same equations.
-A gain that none of them solves has no figure, and the bench exits non-zero after printing all.
-Works in $SIGNOFF_DIR; each gain's loop data go to loop_gG.dat and loop_di_gG.dat there
-(frequency in Hz, |L| in dB, phase in deg), for tools/plot_least_gain.py.
-"""
-
 import math
 import os
 import re
@@ -33,7 +9,7 @@ import deck
 
 GAINS = (100, 20, 10, 5, 2, 1)     # solved from the most stable down, so a neighbour is at hand
 TEMPLATE = Path(__file__).with_name("stability_gain.sp")
-KCL_UV, FORCE_MV, OUT_V = 20.0, 1.0, 0.1   # the stability bench's checks
+KCL_UV, FORCE_MV, OUT_V = 20.0, 1.0, 0.1   # the stability bench's checks of its .op
 BREAK_UV = 20.0          # and the break's own DC equation, out = net
 HELP = {0: "the stability bench's solver", 1: "source stepping alone", 2: ".nodeset"}
 
@@ -59,8 +35,7 @@ def op_path(text):
 
 
 def gain_margin(rows):
-    """(f, -|L| in dB) where the phase first reaches -180 deg, read between the sweep's points
-    (log f); None where it stays above up to the sweep's end."""
+    """(f, -|L| in dB) where the phase first reaches -180 deg, interpolated in log f, or None."""
     for (f0, db0, ph0), (f1, db1, ph1) in zip(rows, rows[1:]):
         if ph1 <= -180 < ph0:
             w = (-180 - ph0) / (ph1 - ph0)
@@ -69,8 +44,7 @@ def gain_margin(rows):
 
 
 def nodesets(raw):
-    """.nodeset lines for every node voltage of an ascii .op rawfile, but the network's own nodes
-    (another gain's network has others) and the devices' internal nodes."""
+    """.nodeset lines for the node voltages of an ascii .op rawfile."""
     lines = Path(raw).read_text().split("\n")
     n = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
     at = lines.index("Variables:")
@@ -80,6 +54,7 @@ def nodesets(raw):
     out = []
     for name, value in zip(names, values):
         m = re.fullmatch(r"v\((.+)\)", name)
+        # Skip the devices' internal nodes, and the network's, which differ between gains.
         if m and "#" not in m[1] and not m[1].startswith("xnet."):
             out.append(f".nodeset v({m[1]})={value:.12g}")
     return out
@@ -130,6 +105,8 @@ def main():
         tried[gain] = [f"{HELP[0]} ({r['path']}): {r['why'] or 'solved'}"]
         if r["why"] is None:
             solved[gain] = (0, r)
+    # Where the bench's own solver fails, try source stepping alone, then Newton from a .nodeset of
+    # every node of the nearest gain solved. Each result passes the same checks.
     for gain in [g for g in GAINS if g not in solved]:
         r = run(top, gain, 1)
         tried[gain].append(f"{HELP[1]}: {r['why'] or 'solved'}")
@@ -157,6 +134,7 @@ def main():
         for data, tag in (("loop_gain.dat", ""), ("loop_gain_di.dat", "di_")):
             rows = [[float(x) for x in l.split()] for l in (r["folder"] / data).read_text().split("\n") if l.strip()]
             rows = [(row[0], row[1], row[3]) for row in rows]
+            # f in Hz, |L| in dB, phase in deg, for tools/plot_least_gain.py
             (top / f"loop_{tag}g{gain}.dat").write_text("".join(f"{f:.10g} {db:.10g} {ph:.10g}\n" for f, db, ph in rows))
             if tag:
                 print(f"g{gain}_di_crossover_khz = {r['di_crossover_khz']:.6g}")

@@ -1,7 +1,4 @@
 stability_gain: the stability bench's loop at closed-loop gain {gain} (1, 2, 5, 10, 20 or 100) into 10 pF, choppers static (phase A forced on ga)
-* Gain 1 is the follower: out wired to inn by a 0 V source, which meters inn's current; no Rg.
-* ophelp = 0 solves the .op as the stability bench does; 1, by source stepping alone; 2, by Newton
-* from .nodeset lines that benches/stability_gain.py adds (no transient fallback in either).
 .include ../netlist/opamp.spice
 .include gainnet.spice
 .include gainnet_g.spice
@@ -9,6 +6,7 @@ stability_gain: the stability bench's loop at closed-loop gain {gain} (1, 2, 5, 
 .param code={trim_code}
 .param vcm=1.0 dv_force=1.6
 .param force_gb=0 rest=0
+* ophelp 1 solves the .op by source stepping alone, 2 by Newton from .nodeset lines that stability_gain.py adds
 .param gain=100 ophelp=0
 .csparam gain={gain}
 .csparam ophelp={ophelp}
@@ -23,6 +21,7 @@ vinj inj 0 dc 0 ac 1
 * the double injection's sources at the same break, idle until the control block uses them
 vtest brk net dc 0 ac 0
 itest 0 net dc 0 ac 0
+* the follower wires net to inn through a 0 V ammeter
 .if (gain == 1)
 vwire net inn 0
 .elseif (gain == 2)
@@ -54,16 +53,14 @@ set filetype=ascii
 write op_point.raw
 let vout_op = v(out)
 let vcm_op = v(ref)
-* the network's equation at inn; the follower's wire instead: its current, as 20 uV would be on
-* the gain-100 network's inn node (Rf || Rg = 2.475 kOhm nominal)
+* the network's equation at inn, or for the follower its wire's current as on 2.475 kOhm
 if gain eq 1
   let kcl_uv = abs(i(vwire))*2.475e3*1e6
 else
   let kcl_uv = abs(v(inn) - v(ref) - (v(net) - v(ref))/gain)*1e6
 end
 let force_mv = max(abs(v(ga) - v(fa)), abs(v(gb) - v(fb)))*1e3
-* the break's DC equation too: ngspice's transient fallback stops long before the 1 MH and 1 F
-* settle, and leaves net near 0 V with out at a rail
+* Check the break's DC equation too, since ngspice's transient fallback leaves net near 0 V with out at a rail.
 let break_uv = abs(v(out) - v(net))*1e6
 let net_op = v(net)
 let inn_op = v(inn)
@@ -96,8 +93,8 @@ if (l0_re gt 0) & (abs(op1.vout_op - op1.vcm_op) lt 0.1)
   let fck = fc_hz/1000
   echo "crossover_khz = $&fck"
   echo "pm_deg = $&pm"
-* The same loop with the network's load on out: Middlebrook's double injection at the same point,
-* T = (Tv Ti - 1)/(Tv + Ti + 2). Only L and C values change, so each .ac's .op is the one above.
+* Middlebrook's double injection at the same point, with the network's load on out,
+* T = (Tv Ti - 1)/(Tv + Ti + 2). Only L and C change, so each .ac keeps the .op above.
   alter lbreak = 1e-12
   alter cinj = 1e-20
   alter vinj acmag = 0

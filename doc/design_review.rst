@@ -223,9 +223,8 @@ R13). Figures are from signoff sim runs of this work on the schematic unless a r
    * - R19
      - Leaf schematics as grids of devices joined by labels; four generated from device lists.
      - L
-     - Not done in this work: covered by the datasheet's issue, which redraws the leaves with
-       wires and retires the generator.
-     - Later (the datasheet's issue).
+     - Each leaf redrawn with wires, the generator retired (R30).
+     - See R30.
    * - R22
      - A power-up with en already high leaves the sequencer's flops anywhere.
      - H
@@ -599,6 +598,52 @@ Figures name their run: "CI" is the clean-clone run in the README (run Y), "reso
      - The floor is the larger of 0.1 pA and three times the comparison's resolution, the model's
        and the whole IP's moves added when their tolerances are halved: 0.051 pA at slow, so a floor of 0.153 pA.
      - doc/model/resolution.md (resolution), read by the model bench.
+
+The schematics and the datasheet
+--------------------------------
+
+The architecture's review of the views that the IP ships with (R30, R35, R37, R52), with R19,
+which they close. "equiv" is ``make redraw-equiv`` (``doc/redraw_equiv.md``); "CI" is the
+clean-clone run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 4 32 27
+
+   * - #
+     - Failing case
+     - Sev.
+     - Fix in the design
+     - Test or run that covers it
+   * - R30
+     - R19 stands: four leaf schematics come from a generator and all eight are label grids, and
+       most files open with long summaries.
+     - L
+     - The generator and its device lists are gone. Each leaf's ``.sch`` is drawn with wires inside
+       each stage and labels at ports, bias lines and between stages, the reason for each size beside
+       its device. File openings and comments trimmed to the specification's style, with no change
+       of code (each file compared with the commit before, comments and docstrings taken out).
+     - equiv; the unit test that every leaf has wires and no multiplier; LVS of the drawn core; CI
+       figures unchanged.
+   * - R35
+     - A text compare of the redrawn netlists fails a correct redraw, since wired nets get new names.
+     - M
+     - netgen compares each leaf's old and new netlist as circuits with the kit's setup, and the
+       port line, the devices' order and sizes, and the nets that benches name are compared beside it.
+     - equiv: every leaf equal.
+   * - R37
+     - ready is a count set for the bench's electrode; a larger source time constant settles after it.
+     - M
+     - ready stays a count. The datasheet gives, from the model's wake-up record checked against
+       whole-IP runs, the largest source time constant that the default count serves at every corner
+       (30.6 us) and the N_READY that larger ones need, with the model's one-period miss at 35 pF.
+     - doc/model/wakeup_rc.md, doc/model/agree_wakeup.md; the datasheet's wake-up table.
+   * - R52
+     - If the kit draws mismatch in netlist order, a redraw moves every fixed-seed sample.
+     - L
+     - The redraw keeps every device's instance line in its old order, so the netlists list the
+       devices in the same order with the same sizes and the samples do not move.
+     - equiv (devices in order: same); the mismatch rows in CI against run Y's.
 
 The run of R9's check
 ---------------------

@@ -1,10 +1,6 @@
-# front: the input core of Gwalen drawn in Magic (the input chopper chop_in, its coupling and filter
-# capacitors, its rest devices, and the input pair with its tail), as netlist/front.spice joins them.
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/front.tcl
-# run from the project's root (make layout); writes build/layout/front.mag and front.gds.
-# The resistors come from the kit's KLayout PCells (layout/res_cells.py, build/layout/res_cells.gds),
-# read with 'gds readonly true' so that their EXTBlock and nSD layers reach the GDS; every MOS and
-# MIM is the kit's Magic generator. All wiring is written out below; no router.
+# The input core: chop_in with its capacitors and rest devices, and the input pair with its tail.
+# The resistors are the kit's KLayout PCells (layout/res_cells.py), read with 'gds readonly true'
+# so that their EXTBlock and nSD layers reach the GDS. No router: every wire is written out below.
 #
 # Matching written out (coordinates in um; x = 0 is the axis between the two inputs):
 #  - the input chopper is mirror-symmetric about x = 0 with ip (inp's side) on the left and in

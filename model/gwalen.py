@@ -1,9 +1,4 @@
-"""Gwalen's model: input current, the electrode's error, offset, noise and wake-up at one corner.
-
-One function an equation; each name ends in the unit of what it returns. The parameters come from
-block runs at the corner (benches/model.py makes them): the drawn input core alone, ampgen, and
-the static opamp's .op, .ac and .noise. SI units throughout.
-"""
+# One function an equation; each name ends in the unit of what it returns. SI units.
 
 import math
 

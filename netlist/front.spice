@@ -1,10 +1,8 @@
-* front: the input chopper and the input pair, the core that is drawn (layout/front.tcl). Hand-written
-* level above the leaves chop_in and pair; make joins the three into build/xschem/front.spice, the
-* drawn cell's schematic. Its wire and well loads are those of the extracted layout, so none is
-* estimated here.
+* Drawn input core, the input chopper and the input pair as one cell
+* make joins chop_in, pair and this level into the cell's schematic.
+* No wire loads here, since the extracted layout carries them.
 .subckt front vdda vssa inp inn ca cb ga gb cm d1 d2 vbp vbpc chop_en chop_en_b
-* chop_en, chop_en_b (vdda levels): low / high at rest, where chop_in ties every node of the chopper
-* (design review R15).
+* at rest (chop_en low) chop_in ties every node of the chopper (R15)
 xchop inp inn g1 g2 ca cb ga gb vssa cm chop_en chop_en_b chop_in
 xpair vdda g1 g2 d1 d2 vbp vbpc tail pair
 .ends front

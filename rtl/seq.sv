@@ -1,29 +1,10 @@
+// Gwalen's wake-up sequencer: bias at en, then chop_en, the chopping clock and ready after set counts of clk.
 `timescale 1ns/1ps
-// Gwalen wake-up sequencer (architecture, block 9). Kit standard cells on vddd.
-//
-//   en ──────────────► bias_en               (combinational: bias starts at once)
-//   en ─► sync1 ─► sync2 ─► count clk rising edges
-//                           N_BIAS edges later:   chop_en rises (on a clk rising edge); ck held
-//                                                 low: the clock driver holds phase A, so the
-//                                                 loop is closed before chopping (static phase A)
-//                           N_STATIC edges later: run rises; ck rises on the next edge and then
-//                                                 toggles on every clk rising edge (clk / 2, a
-//                                                 flop: 50 % at any clk duty)
-//                           N_READY edges after run: ready rises
-//   en low: every flop clears asynchronously; ck, chop_en, ready, trim_q go low at once.
-//
-// clk is 200 kHz (T = 5 us), any duty from 40 to 60 %; only its rising edges are used, so ck is
-// 100 kHz with high and low times of exactly T each. Timing with en just after a clk rising
-// edge t0 (en at t0 + δ):
-//   sync2 at t0 + 2T, chop_en at t0 + (2 + N_BIAS)T, first ck rise at
-//   t0 + (3 + N_BIAS + N_STATIC)T, ready at t0 + (2 + N_BIAS + N_STATIC + N_READY)T.
-// Outputs come in true/complement pairs for the differential level shifters.
 module seq #(
-    // Set from the wake-up bench's slowest case (benches/wakeup.sp, wakeup_early.sp):
-    parameter int N_BIAS   = 2,  // clk periods from sync2 to chop_en: bias and clock amplitude up
-    parameter int N_STATIC = 8,  // clk periods of static phase A: the electrode settles from the
-                                 // pair's gates moving onto it, with the loop closed
-    parameter int N_READY  = 12  // clk periods of chopping before ready: the output settled
+    // Counts in clk periods, set from the wake-up bench's slowest case.
+    parameter int N_BIAS   = 2,  // to chop_en: bias and clock amplitude up
+    parameter int N_STATIC = 8,  // static phase A, loop closed: the electrode settles
+    parameter int N_READY  = 12  // chopping before ready: the output settled
 ) (
     input  logic       clk,
     input  logic       en,
@@ -59,7 +40,7 @@ module seq #(
     assign bias_en_b = ~en;
     assign bias_en   = ~bias_en_b;
 
-    // Trim is static: passed through while en is high, 0 in shutdown.
+    // Trim, 0 in shutdown
     assign trim_q   = trim & {4{en}};
     assign trim_q_b = ~trim_q;
 
@@ -69,7 +50,7 @@ module seq #(
     logic clr_n;
     always_comb clr_n = en;
 
-    // Synchroniser, counter and clock divider, all on clk's rising edge and cleared by en low.
+    // Synchroniser, counter and clock divider
     always_ff @(posedge clk or negedge clr_n) begin
         if (!clr_n) begin
             sync1   <= 1'b0;
@@ -84,16 +65,13 @@ module seq #(
             sync2 <= sync1;
             if (sync2 && cnt != CW'(NCNT))
                 cnt <= cnt + 1'b1;
-            // chop_en rises N_BIAS edges after sync2, run N_STATIC edges later, ready N_READY
-            // edges after run.
             if (sync2 && cnt == CW'(N_BIAS - 1))
                 chop_en <= 1'b1;
             if (sync2 && cnt == CW'(NRUN - 1))
                 run <= 1'b1;
             if (sync2 && cnt == CW'(NCNT - 1))
                 ready <= 1'b1;
-            // Divide by two from the edge after run: until then chop_en is high with ck low, and
-            // the clock driver holds phase A.
+            // Divide by two from the edge after run; until then ck low holds phase A.
             if (run)
                 ck <= ~ck;
         end

@@ -1,8 +1,7 @@
+// Self-checking testbench of the wake-up sequencer, on the RTL or (NETLIST defined) the flow's netlist.
 `timescale 1ns/1ps
-// Self-checking bench of the wake-up sequencer against a reference model of the sequence, on the
-// RTL or (NETLIST defined) on the flow's netlist with the kit's cell models and, given +sdf=FILE,
-// the flow's delays. The netlist has no parameters: the bench is given the ones it was built with.
 module seq_tb #(
+    // The flow's netlist has no parameters: give the ones it was built with.
     parameter int N_BIAS   = 2,
     parameter int N_STATIC = 8,
     parameter int N_READY  = 12

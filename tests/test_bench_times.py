@@ -1,7 +1,3 @@
-"""Tests of tools/bench_times.py on a made-up signoff folder: CPU time summed per bench and point,
-a fault's reruns listed apart, a command bench's wall time from its two logs, and a folder with no
-ngspice time refused."""
-
 import os
 import sys
 from pathlib import Path

@@ -1,8 +1,4 @@
-"""Tests of the bench code that is not measurement (benches/iin.py's verdicts, benches/deck.py's
-reading of decks) and of the drawn schematics (tools/schgen.py)."""
-
-import filecmp
-import subprocess
+import re
 import sys
 from pathlib import Path
 
@@ -116,13 +112,15 @@ def test_run_all_fails_on_a_broken_deck(tmp_path):
         deck.run_all([bad])
 
 
-# --- the drawn schematics are what tools/schgen.py makes of the committed device lists ----------
+# --- the leaf schematics are drawn with wires, each device its own -------------------------------
 
 
-@pytest.mark.parametrize("block", ["lshift", "clkdrv", "bias", "ampgen"])
-def test_drawn_schematics_are_up_to_date(block, tmp_path):
-    subprocess.run([sys.executable, str(ROOT / "tools" / "schgen.py"),
-                    str(ROOT / "blocks" / block / f"{block}_devices.py"), str(tmp_path)], check=True)
-    for ext in ("sch", "sym"):
-        assert filecmp.cmp(tmp_path / f"{block}.{ext}", ROOT / "blocks" / block / f"{block}.{ext}", shallow=False), \
-            f"blocks/{block}/{block}.{ext} differs from what tools/schgen.py draws: run make schematics"
+@pytest.mark.parametrize("block", ["chop_in", "pair", "fold", "stage2", "clkdrv", "ampgen", "bias", "lshift"])
+def test_leaf_schematic_has_wires_and_no_multiplier(block):
+    text = (ROOT / "blocks" / block / f"{block}.sch").read_text()
+    devices = re.findall(r"(?m)^C \{sg13g2_pr/[^}]*\}.*$", text)
+    wires = re.findall(r"(?m)^N ", text)
+    assert devices, f"{block}: no kit devices"
+    assert len(wires) >= len(devices) // 2, f"{block}: {len(wires)} wires for {len(devices)} devices"
+    assert all(" m=1 " in d or d.rstrip().endswith("m=1}") for d in devices), f"{block}: a device with m > 1"
+    assert "schgen" not in text

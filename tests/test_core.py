@@ -1,7 +1,3 @@
-"""Tests of benches/core.py's netlist edits (the moves of one device by its mismatch, the first
-cut's switches, mismatch kept in some devices only, the variant core front_v), its levels by corner
-and its decks, and of tools/record.py's iin-mechanism record."""
-
 import re
 import sys
 from pathlib import Path

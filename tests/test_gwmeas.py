@@ -1,6 +1,3 @@
-"""Tests of benches/gwmeas.py: each function on a signal whose answer is known in closed form,
-tight enough to catch a factor of 2, a swapped edge or a swapped sign."""
-
 import math
 import sys
 from pathlib import Path

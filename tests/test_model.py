@@ -1,6 +1,3 @@
-"""The model's equations (model/gwalen.py) and the model bench's readers (benches/model.py) on
-known answers, and their refusal of missing or garbled block runs."""
-
 import functools
 import math
 import sys

@@ -1,6 +1,3 @@
-"""Known answers for the offset bench's ripple figures (benches/offset.sp, design review R47): its own
-lines, run by ngspice on a synthetic out of known peak to peak and fundamental."""
-
 import math
 import re
 import subprocess

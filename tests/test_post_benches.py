@@ -1,7 +1,3 @@
-"""Tests of the closed and wakeup benches' figures (benches/post_closed.py, benches/post_wakeup.py) on
-synthetic waveforms whose answers are worked out by hand: levels held over whole chopping periods,
-so that every period average is exact; and the runs that must give no figure."""
-
 import sys
 from pathlib import Path
 

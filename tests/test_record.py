@@ -1,7 +1,3 @@
-"""Tests of tools/record.py's iin-mc record (make iin-mc): its reading of the log and its
-statistics on values whose answer is worked out by hand, tight enough to catch a factor of 2,
-n in place of n - 1, or a swapped sign; and the logs that must write no record."""
-
 import subprocess
 import sys
 from pathlib import Path

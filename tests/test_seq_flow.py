@@ -1,8 +1,3 @@
-"""The seq_flow command bench on a stand-in flow that writes reports, a netlist of kit cells and SDFs in the
-stock flow's form: it prints the worse corner's register setup, hold, asynchronous slack and die area and
-the netlist's counts at slow and fast, and refuses a failed flow, a missing or unreadable report, a missing
-corner, untimed clear arcs, a netlist it can't probe and an SDF that Icarus can't read (never a zero)."""
-
 import json
 import os
 import re

@@ -1,8 +1,3 @@
-"""The seq_tb command bench on a copy of its sources: it passes on the product with both parameter sets,
-catches a flop that en does not clear, a clear that needs en's edge, and a design that ignores the second
-set, and refuses a missing file, a compile error, N_BIAS 0, a bench that stops early and a count printed
-other than once (never a zero)."""
-
 import os
 import shutil
 import subprocess

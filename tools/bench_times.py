@@ -1,17 +1,5 @@
-"""Print the time of each simulation that signoff runs made, by bench and corner, and the total.
-
-    python3 tools/bench_times.py build/signoff/front build/signoff/gwalen
-
-For each folder (one signoff run): every bench's runs under FOLDER/spec, and each planted fault's
-reruns under FOLDER/faults/NAME/run/spec, listed as fault:NAME/BENCH. CPU s is the sum of the
-"Total analysis time" lines (rusage all, at the end of each deck) of the logs there: a deck's
-run.log, or each ngspice run of a command bench. ngspice counts that time as elapsed time, so it
-grows when more runs than cores share the machine (doc/failures.md, entry 58). Wall s is a command bench's own time, from the
-start of its command (command.log.cmd) to its last output (command.log): it covers what ngspice's
-figure does not (the bench's Python, Icarus builds). The benches that run no ngspice (Icarus's
-seq_tb, the flow's seq_flow) are listed again after the total, with their wall time. Exits 1 if a
-folder holds no such log: a run that printed no time is not reported as taking none.
-"""
+# ngspice's "Total analysis time" is elapsed time: it grows when more runs than cores share the
+# machine. A folder with no such log fails: a run that printed no time did not take none.
 
 import re
 import sys

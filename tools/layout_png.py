@@ -1,7 +1,5 @@
-"""Draws a layout to a PNG with a kit's layer colours (KLayout in batch mode):
-  klayout -b -r tools/layout_png.py -rd gds=build/layout/front.gds -rd png=doc/img/front_layout.png
-Optional: -rd lyp=FILE (the kit's layer properties by default), -rd width=PX, -rd text=false,
--rd max_bytes=N (a larger picture is refused). The picture shows every layer of the flattened cell."""
+# klayout -b -r tools/layout_png.py -rd gds=GDS -rd png=PNG [-rd lyp=FILE -rd width=PX -rd text=false -rd max_bytes=N]
+
 import os
 import sys
 

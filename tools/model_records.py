@@ -1,18 +1,3 @@
-"""The model's records (make model-records): its agreement with the transistors, and what it says
-at the corners and crossings. Writes doc/model/*.md and doc/img/model_*.png.
-
-    python3 tools/model_records.py RUNS FITS
-
-FITS is make model-resolution's folder, whose nominal_CORNER runs (the model_nominal bench at tt,
-slow, fast) give the fits; RUNS is the folder where make model-records put its signoff runs: cross_CROSSING (at the crossings of benches/crossings.toml), iin (the iin
-bench, three corners), vdrop (tt), wake_CASE (the wakeup bench with another electrode). The
-transistors' figures that no run here makes come from committed records, named in each record:
-doc/trim_sweep.md (16 codes, tt), doc/trim_ends.md (codes 0, 8, 15 at slow and fast) and
-doc/iin_mc.md (30 mismatch samples). A fit, run or record that is missing or unread stops the
-script (exit 1); a crossing where the fit failed is written down as such.
-Generated files: rerun make model-records after a change that moves them.
-"""
-
 import datetime
 import json
 import math

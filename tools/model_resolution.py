@@ -1,14 +1,3 @@
-"""The model's agreement row's floor (make model-resolution): the model bench as CI runs it, and again
-with the front_clk, idle and whole-IP runs' tolerances halved, at tt, slow and fast. Writes
-doc/model/resolution.md, which benches/model.py reads ('floor_pa = X').
-
-    python3 tools/model_resolution.py RUNS
-
-RUNS holds nominal_CORNER and halftol_CORNER (signoff sim of model_nominal and model_halftol). A
-run or a figure that is missing stops the script (exit 1), and no record is written.
-Generated files: rerun make model-resolution after a change to the model's block runs or the iin deck.
-"""
-
 import datetime
 import math
 import sys

@@ -1,14 +1,3 @@
-"""Record make offset-mc: the offset bench over mismatch samples at typical, each sample's residual
-offset and output ripple (doc/offset_mc.md). The model's error budget reads the offset's spread
-from this record (tools/model_records.py).
-
-    python3 tools/offset_mc.py RUNS OUT.md
-
-RUNS is the signoff sim folder of the offset bench; each sample's run.log must print vos_uv,
-ripple_pp_mv and ripple_100k_mv once, or the script stops (exit 1) and writes nothing.
-Generated files: rerun make offset-mc after a change to the circuit or the offset bench.
-"""
-
 import datetime
 import math
 import re

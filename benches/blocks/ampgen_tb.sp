@@ -1,14 +1,11 @@
 * ampgen block bench: vamp at the 16 trim codes (range bounds, steps, monotonicity), the replica's and
-* the follower's |V_GS|, the follower source's saturation, supply current, droop under the clock
-* driver's load, shutdown current and levels. Exits with an error when a check fails.
-* Corner: signoff supplies the models and the temperature; the .param line holds the typical vdd,
-* which a corner's vdd replaces.
+* typical vdd, replaced by the corner's
 .param vdd=3.3
 .include ../../build/xschem/ampgen.spice
 .include ../../build/xschem/bias.spice
 .option method=gear reltol=1e-4
 
-* code and enable: enop=1 holds en high (the .op sweep), enop=0 lets en rise at 2 us (transients)
+* enop = 1 holds en high for the .op sweep, 0 lets it rise at 2 us
 .param code=8 enop=1
 .param b0='code - 2*floor(code/2)'
 .param b1='floor(code/2) - 2*floor(code/4)'
@@ -17,14 +14,13 @@
 
 VDDA vdda 0 {vdd}
 VSSA vssa 0 0
-* vbp from the bias block, as in the opamp (its corner current sets the string's I*R); its own
-* supplies, so that the currents below are ampgen's alone; 40 fF of wire, as in netlist/opamp.spice
+* vbp from the bias block on its own supplies, so that the supply currents are ampgen's alone
 VDDB vddb 0 {vdd}
 VSSB vssb 0 0
 XBIAS vddb vssb en en_b vbp vbpc vbn vbnc bias
 CWP vbp 0 40f
 .nodeset v(vbp)={vdd-1.1} v(vbn)=0.9
-* en / en_b and the trim code from level shifters at vdda levels: 1 kOhm, 2 ns edges
+* en, en_b and the trim code from level shifters, 1 kOhm and 2 ns edges
 VEN  en_s  0 PULSE({vdd*enop} {vdd} 2u 2n 2n 1 2)
 VENB enb_s 0 PULSE({vdd*(1-enop)} 0 2u 2n 2n 1 2)
 REN  en_s  en   1k
@@ -46,13 +42,12 @@ RT2B t2b_s t2_b 1k
 RT3 t3_s t3 1k
 RT3B t3b_s t3_b 1k
 XDUT vdda vssa en en_b vbp t0 t0_b t1 t1_b t2 t2_b t3 t3_b vamp ampgen
-* load: the clock driver's last inverters, 0.6 pC per edge from vamp (the first cut's chopper; the
-* redesigned one draws less), two phases at 100 kHz (30 uA for 20 ns each), from 40 us on
+* clock driver load from 40 us, 0.6 pC an edge, more than the present chopper draws
 ILA vamp 0 PULSE(0 30u 40u 5n 5n 15n 10u)
 ILB vamp 0 PULSE(0 30u 45u 5n 5n 15n 10u)
 
 .control
-* ---- the 16 codes, en held high (operating points) ----
+* THE 16 CODES, EN HIGH
 let vamps = vector(16)
 let k = 0
 while k lt 16
@@ -71,7 +66,7 @@ while k lt 16
     set irep = $&tmp
   end
   if k eq 15
-    * saturation margins (V_SD - V_DSsat) at the top code: follower source and follower
+    * saturation margins at the top code
     let tmp = (@n.xdut.xmf1.nsg13_hv_pmos[vds] - @n.xdut.xmf1.nsg13_hv_pmos[vdss])*1e3
     set msrc = $&tmp
     let tmp = (@n.xdut.xmfo.nsg13_hv_pmos[vds] - @n.xdut.xmfo.nsg13_hv_pmos[vdss])*1e3
@@ -96,8 +91,7 @@ while k lt 16
   end
   let k = k + 1
 end
-* bounds (R20): code 0 keeps R_on <= 3 kOhm with margin (dV = 0.93 vamp >= 1.45 V), code 15 keeps
-* 0.3 V of headroom
+* bounds (R20), code 0 for R_on <= 3 kOhm (0.93 vamp >= 1.45 V) and code 15 for 0.3 V of headroom
 let lim_lo = 1.56
 let lim_hi = v(vdda) - 0.3
 let steps = vamps[1,15] - vamps[0,14]
@@ -139,13 +133,13 @@ echo "irep_c08_ua = $irep"
 echo "sat_src_c15_mv = $msrc"
 echo "sat_fol_c15_mv = $mfol"
 echo "ifol_c15_c00 = $&ifol_ratio"
-* kept as variables: the vectors go with this plot
+* Keep the flags as variables, since the vectors go with this plot.
 let tmp = c00 ge lim_lo
 set ok_lo = $&tmp
 let tmp = c15 le lim_hi
 set ok_hi = $&tmp
 set ok_mono = $&mono
-* ---- transient at code 8 and 15: en rises at 2 us, load from 40 us ----
+* TRANSIENTS AT CODES 8 AND 15
 alterparam enop = 0
 foreach c 8 15
   alterparam code = $c
@@ -196,7 +190,7 @@ echo "droop_mv = $&droop_mv"
 echo "idd_ua = $&idd_ua"
 echo "ioff_na = $&ioff_na"
 echo "voff_mv = $&voff_mv"
-* ---- checks: every one must hold, or the run ends with an error ----
+* CHECKS
 let ok_sat = ($msrc gt 0) & ($mfol gt 0)
 let ok_life = ($irep gt 2) & ($irep lt 3)
 let ok_droop = droop_mv le 50

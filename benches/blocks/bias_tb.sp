@@ -1,15 +1,14 @@
 * bias block bench: start-up from en, unit currents, cascode levels, supply and shutdown current
-* Corner: signoff supplies the models and the temperature; the .param line holds the typical vdd,
-* which a corner's vdd replaces.
+* typical vdd, replaced by the corner's
 .param vdd=3.3
 .include ../../build/xschem/bias.spice
 .option method=gear reltol=1e-4
 
-* supplies: the bias block has its own vdda/vssa sources (its current alone); loads have theirs
+* the bias block on its own supplies, the loads on vddl
 VDDB vdda 0 {vdd}
 VSSB vssa 0 0
 VDDL vddl 0 {vdd}
-* en / en_b from a level shifter at vdda levels: 1 kOhm, 2 ns edges, en rises at 5 us
+* en and en_b from a level shifter, 1 kOhm and 2 ns edges, rising at 5 us
 VEN  en_s  0 PULSE(0 {vdd} 5u 2n 2n 1 2)
 VENB enb_s 0 PULSE({vdd} 0 5u 2n 2n 1 2)
 REN  en_s  en   1k
@@ -21,7 +20,7 @@ CWPC vbpc 0 50f
 CWN  vbn  0 50f
 CWNC vbnc 0 50f
 
-* 6 unit PMOS sources (8u/4u) with their cascodes (8u/1u) into a 1.2 V node; #1 has its own ammeter
+* six PMOS units (8u/4u) with cascodes into 1.2 V, the first with its own ammeter
 XPU1 pu1 vbp vddl vddl sg13_hv_pmos w=8u l=4u ng=1 m=1
 XPC1 pd1 vbpc pu1 vddl sg13_hv_pmos w=8u l=1u ng=1 m=1
 VPD1 pd1 0 1.2
@@ -36,12 +35,12 @@ XPC5 pdx vbpc pu5 vddl sg13_hv_pmos w=8u l=1u ng=1 m=1
 XPU6 pu6 vbp vddl vddl sg13_hv_pmos w=8u l=4u ng=1 m=1
 XPC6 pdx vbpc pu6 vddl sg13_hv_pmos w=8u l=1u ng=1 m=1
 VPDX pdx 0 1.2
-* headroom probe: a 7th unit + cascode with its drain at vdda - 0.55 V (2.45 V at slow, vdda = 3.0 V)
+* headroom probe, a seventh unit with its drain at vdda - 0.55 V
 XPU7 pu7 vbp vddl vddl sg13_hv_pmos w=8u l=4u ng=1 m=1
 XPC7 pd7 vbpc pu7 vddl sg13_hv_pmos w=8u l=1u ng=1 m=1
 VPD7 pd7 0 {vdd-0.55}
 
-* 12 unit NMOS sinks (4u/4u) with their cascodes (4u/1u) from a 2.4 V node; #1 has its own ammeter
+* twelve NMOS units (4u/4u) with cascodes from 2.4 V, the first with its own ammeter
 XNU1 nu1 vbn 0 0 sg13_hv_nmos w=4u l=4u ng=1 m=1
 XNC1 nd1 vbnc nu1 0 sg13_hv_nmos w=4u l=1u ng=1 m=1
 VND1 nd1 0 2.4
@@ -72,7 +71,7 @@ VNDX ndx 0 2.4
 .control
 save time vdda vbp vbpc vbn vbnc nu1 pu7 vddl i(VDDB) i(VSSB) i(VPD1) i(VND1) i(VPD7)
 save @n.xpu1.nsg13_hv_pmos[vdss] @n.xnu1.nsg13_hv_nmos[vdss]
-* from an all-zero state (uic): supplies step up with en low, en rises at 5 us
+* from an all-zero state (uic), en rising at 5 us
 tran 10n 40u uic
 let ten = 5.001u
 meas tran ipf  avg i(VPD1) from=38u to=40u
@@ -86,7 +85,7 @@ let vsd = v(vddl) - v(pu7)
 meas tran vsdp  find vsd at=40u
 meas tran vdsn  find @n.xnu1.nsg13_hv_nmos[vdss] at=40u
 meas tran vdsp  find @n.xpu1.nsg13_hv_pmos[vdss] at=40u
-* start-up: last time either unit current is outside +-5 % of its final value
+* start-up time, the last exit of either unit current from +-5 % of its final value
 let ip = i(VPD1)
 let in = -i(VND1)
 let ipfin = ipf

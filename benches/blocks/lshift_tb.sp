@@ -1,7 +1,5 @@
 lshift block bench: vddd to vdda level shifter, delays, skew, quiescent current
-* Corner: signoff supplies the models and the temperature; the .param line holds typical defaults,
-* which a corner's vdd and vddd replace. The R7 crossing (ss, -40 C, vdd 3.6, vddd 1.08):
-* signoff sim signoff/gwalen.toml lshift_blk --corner slow --at vdd=3.6 --at vddd=1.08
+* typical supplies, replaced by the corner's
 .param vdd=3.3 vddd=1.2
 .include ../../build/xschem/lshift.spice
 
@@ -10,9 +8,8 @@ lshift block bench: vddd to vdda level shifter, delays, skew, quiescent current
 Vdda vdda 0 {vdd}
 Vssa vssa 0 0
 
-* The sequencer's true/complement outputs: 0.2 ns edges through the cell's ~1 kOhm.
-* Two periods at 100 kHz (edges at 2, 7, 12, 17 us), then in held high 22-47 us and low
-* from 47 us: static windows 25-45 us (in high) and 50-70 us (in low).
+* sequencer outputs, 0.2 ns edges through the cell's 1 kOhm
+* two periods at 100 kHz, then in high over 22-47 us and low after it
 .param te=0.2n
 Vin  ini  0 PWL(0 0 2u 0 {2u+te} {vddd} 7u {vddd} {7u+te} 0 12u 0 {12u+te} {vddd}
 + 17u {vddd} {17u+te} 0 22u 0 {22u+te} {vddd} 47u {vddd} {47u+te} 0)
@@ -23,9 +20,8 @@ Rinb inbi in_b 1k
 
 X1 vdda vssa in in_b out out_b lshift
 
-* R7 strength check on two more copies, fed apart: n2 held at 0 V (load PMOS M3 fully on) and n1
-* held at vdda/2. In X2 the pull-down is on (in = vddd), in X3 off, so I(Vn1_3) is the load alone
-* and I(Vn1_2) the pull-down less the load: pd_ratio = I(pull-down)/I(load).
+* R7 strength check on two more copies, n2 held at 0 V (load PMOS on) and n1 at vdda/2
+* X2's pull-down on and X3's off, so pd_ratio is I(pull-down)/I(load)
 Vdda2 vdda2 0 {vdd}
 Vhi   vhi   0 {vddd}
 X2 vdda2 vssa vhi vssa o2 o2b lshift
@@ -35,14 +31,14 @@ Vn2_3 x3.n2 0 0
 Vn1_2 x2.n1 0 {vdd/2}
 Vn1_3 x3.n1 0 {vdd/2}
 
-* Next stage: up to 0.3 pF of gates and wiring on each output.
+* next stage, up to 0.3 pF on each output
 Cout  out   0 0.3p
 Coutb out_b 0 0.3p
 
 .control
 save v(in) v(in_b) v(out) v(out_b) v(vdda) i(Vdda) i(Vn1_2) i(Vn1_3)
 tran 0.1n 72u 0 20n
-* a failed measure keeps its old value: preset each to a value that fails the checks
+* Preset each measure to a failing value, since a failed measure keeps its old one.
 let t_r = 1
 let t_f = 1
 let tb_f = 1
@@ -51,7 +47,7 @@ meas tran vsup avg v(vdda) from=0 to=1u
 meas tran vin_hi max v(in) from=2u to=7u
 let hin = vin_hi/2
 let hout = vsup/2
-* edges of the second period (12 us rising, 17 us falling), out and out_b
+* edges of the second period
 meas tran t_r  trig v(in) val=$&hin rise=2 targ v(out)   val=$&hout rise=2
 meas tran t_f  trig v(in) val=$&hin fall=2 targ v(out)   val=$&hout fall=2
 meas tran tb_f trig v(in) val=$&hin rise=2 targ v(out_b) val=$&hout fall=2
@@ -71,7 +67,7 @@ let skew_ns = 1e9*abs(t_r - t_f)
 let skew_b_ns = 1e9*abs(tb_f - tb_r)
 let pd_ratio = (i_x2 - i_x3)/(-i_x3)
 let iq_na = 1e9*max(abs(i_hi), abs(i_lo))
-* works: every edge seen (both delays under 1 us) and both static states within 10 % of the rails
+* every edge within 1 us, static states within 10 % of the rails
 let ok_lvl = (o_hi gt 0.9*vsup) & (ob_hi lt 0.1*vsup) & (o_lo lt 0.1*vsup) & (ob_lo gt 0.9*vsup)
 let works = ok_lvl & (delay_rise_ns lt 1000) & (delay_fall_ns lt 1000)
 print delay_rise_ns delay_fall_ns skew_ns skew_b_ns iq_na pd_ratio works

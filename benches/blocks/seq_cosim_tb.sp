@@ -1,33 +1,24 @@
 * seq_cosim_tb: the wake-up sequencer through d_cosim (netlist seq_a), at vddd levels.
-* clk 200 kHz, 50 %, rising edges at 0, 5, 10 ... us; en rises at 10.2 us (just after the edge
-* at 10 us, the slow case for the synchroniser) and falls at 197 us, while ck is high (ck must
-* then fall at once, not at the next clk edge). Sources through 1 kOhm with 1 ns edges, 2 fF at
-* each input (one cell input), 5 fF on each output (a level shifter's hv NMOS gate and its
-* wire). Printed in us, relative to en's crossing of vddd/2:
-*   t_bias_en_us, t_chop_en_us, t_ck_first_us, t_ready_us, chop_lead_us (chop_en before ck's
-*   first rise), ck_pulses, ck_short_pulses (high or low phase of ck < 0.45 T while en is high,
-*   T = 10 us the ck period), ck_min_high_us, ck_min_low_us, trim_q_code (trim_q read back at
-*   100 us), clear_ok (1 if every true output is low and every complement high 10 ns after en
-*   falls), unknown_outputs (samples of any output away from both rails, en low and high),
-*   complement_errors.
-* Compile first: make rtl (iverilog -g2012 -Wall -o build/rtl/seq.vvp rtl/seq.sv).
 
 .param vddd=1.2
 .param trim_code=8
 
+* needs build/rtl/seq.vvp from make rtl
 .include $ROOT/netlist/seq_cosim.spice
 
 vvddd vddd 0 {vddd}
 vvssd vssd 0 0
 
-* clk: 50 % duty, mid-level to mid-level 2.5 us high
+* clk 200 kHz, 50 % duty
 vclk clk_s 0 PULSE(0 {vddd} 0 1n 1n {2.5u-1n} 5u)
 rclk clk_s clk 1k
 cclk clk 0 2f
+* en just after the clk edge at 10 us, the synchroniser's slow case, and falling at 197 us
+* while ck is high, where ck must fall at once
 ven en_s 0 PWL(0 0 10.2u 0 {10.2u+1n} {vddd} 197u {vddd} {197u+1n} 0)
 ren en_s en 1k
 cen en 0 2f
-* trim: static code, one source a bit
+* static trim code, one source a bit
 vt0 t0_s 0 {vddd*(floor(trim_code/1)-2*floor(trim_code/2))}
 vt1 t1_s 0 {vddd*(floor(trim_code/2)-2*floor(trim_code/4))}
 vt2 t2_s 0 {vddd*(floor(trim_code/4)-2*floor(trim_code/8))}
@@ -44,6 +35,7 @@ ct3 trim3 0 2f
 xseq vddd vssd clk en trim0 trim1 trim2 trim3 bias_en bias_en_b chop_en chop_en_b ck ck_b
 + trim_q0 trim_q0_b trim_q1 trim_q1_b trim_q2 trim_q2_b trim_q3 trim_q3_b ready seq_a
 
+* a level shifter's NMOS gate and its wire on each output
 cl1 bias_en 0 5f
 cl2 bias_en_b 0 5f
 cl3 chop_en 0 5f
@@ -72,7 +64,7 @@ let vth = vd/2
 * ck period (clk / 2)
 let tper = 10u
 
-* --- edges, relative to en's rise ---
+* EDGES FROM EN'S RISE
 meas tran t_en when v(en)=$&vth rise=1
 meas tran t_enf when v(en)=$&vth fall=1
 meas tran t_bias when v(bias_en)=$&vth rise=1
@@ -85,7 +77,7 @@ let t_ck_first_us = (t_ckr - t_en)*1e6
 let t_ready_us = (t_rdy - t_en)*1e6
 let chop_lead_us = (t_ckr - t_chop)*1e6
 
-* --- ck pulses: every crossing of vddd/2, widths of high and low phases while en is high ---
+* CK PULSES WHILE EN IS HIGH
 let ckv = v(ck)
 let tv = time
 let n = length(tv)
@@ -129,14 +121,15 @@ while i < n
   let i = i + 1
 end
 
-* --- trim read back while en is high ---
+* TRIM READ BACK
 meas tran q0 find v(trim_q0) at=100u
 meas tran q1 find v(trim_q1) at=100u
 meas tran q2 find v(trim_q2) at=100u
 meas tran q3 find v(trim_q3) at=100u
 let trim_q_code = (q0 gt vth) + 2*(q1 gt vth) + 4*(q2 gt vth) + 8*(q3 gt vth)
 
-* --- clear: 10 ns after en falls; a failed measure leaves vth, which fails both tests ---
+* CLEAR, 10 NS AFTER EN FALLS
+* Preset to vth, which fails both tests, since a failed measure keeps the old value.
 let tclr = t_enf + 10n
 let clear_ok = 1
 foreach s bias_en chop_en ck ready trim_q0 trim_q1 trim_q2 trim_q3
@@ -154,7 +147,8 @@ foreach s bias_en_b chop_en_b ck_b trim_q0_b trim_q1_b trim_q2_b trim_q3_b
   end
 end
 
-* --- no unknown output (an X shows as vddd/2), true and complement opposite ---
+* UNKNOWN OUTPUTS AND COMPLEMENTS
+* An unknown output shows as vddd/2.
 let unknown_outputs = 0
 let complement_errors = 0
 foreach tsm 1u 11u 13u 56u 101u 196u 198u 205u 209u

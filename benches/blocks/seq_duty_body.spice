@@ -1,38 +1,22 @@
-* seq_duty_body: the body of the clk duty benches seq_duty40 and seq_duty60 (each sets .param duty
-* and includes this file). The sequencer through d_cosim (netlist seq_a) at vddd levels, clk
-* 200 kHz at the given duty, rising edges at 0, 5, 10 ... us; en rises at 10.2 us and stays high
-* (chop_en at about 30 us, first ck rise at about 75 us after the static phase A); trim 0. Sources through 1 kOhm,
-* 2 fF at each input, 5 fF on each output, as in seq_cosim_tb; clk has 0.1 ns edges (as a kit
-* cell's output at vddd): the adc_bridge passes a crossing at the first time point past vddd/2,
-* late by up to the edge time, so clk's edge time sets this bench's resolution (with 1 ns edges
-* it read 0.19 ns of |t_high - t_low| that is not in the design).
-* ck divides clk by two on its rising edges, so its high and low times are each one clk period
-* (5 us) whatever clk's duty. Over every complete ck period while chopping (a rise of ck, its
-* fall and the next rise, all in the run), printed:
-*   clk_duty_pct    clk's own duty (one period, mid-level to mid-level), to show what was applied
-*   ck_pulses       the number of complete ck periods (about 22)
-*   ck_high_us      the mean high time of ck
-*   ck_low_us       the mean low time of ck
-*   ck_duty_err_ns  max over the periods of |t_high - t_low|, to 1 ps: |2D - 1| times ck's
-*                   10 us period, D its duty (chopping leaves Vos*(2D - 1) of the offset)
-* Fewer than 10 complete periods (ck dead or stuck): ck_duty_err_ns = 1e6 and no mean times.
-* Compile first: make rtl (iverilog -g2012 -Wall -o build/rtl/seq.vvp rtl/seq.sv).
+* Body of the clk duty benches, the deck sets duty
 
 .param vddd=1.2
 
+* needs build/rtl/seq.vvp from make rtl
 .include $ROOT/netlist/seq_cosim.spice
 
 vvddd vddd 0 {vddd}
 vvssd vssd 0 0
 
-* clk: mid-level to mid-level duty*5 us high, 0.1 ns edges
+* Give clk 0.1 ns edges, since the adc_bridge passes a crossing up to one edge time late
+* (1 ns edges read 0.19 ns of duty error that is not in the design).
 vclk clk_s 0 PULSE(0 {vddd} 0 100p 100p {duty*5u-100p} 5u)
 rclk clk_s clk 1k
 cclk clk 0 2f
 ven en_s 0 PWL(0 0 10.2u 0 {10.2u+1n} {vddd})
 ren en_s en 1k
 cen en 0 2f
-* trim 0: all four bits low
+* trim code 0
 rt0 vssd trim0 1k
 rt1 vssd trim1 1k
 rt2 vssd trim2 1k
@@ -69,12 +53,13 @@ tran 1n 300u 0 20n
 let vd = v(vddd)[0]
 let vth = vd/2
 
-* --- clk's applied duty: its fifth period ---
+* CLK'S APPLIED DUTY, ITS FIFTH PERIOD
 meas tran t_clkr when v(clk)=$&vth rise=5
 meas tran t_clkf when v(clk)=$&vth fall=5
 let clk_duty_pct = (t_clkf - t_clkr)/5u*100
 
-* --- ck: crossings of vddd/2; a period is a rise, its fall and the next rise ---
+* CK PERIODS
+* a period is a rise, its fall and the next rise
 let ckv = v(ck)
 let tv = time
 let n = length(tv)

@@ -1,0 +1,124 @@
+import datetime
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BLOCKS = ["chop_in", "pair", "fold", "stage2", "clkdrv", "ampgen", "bias", "lshift"]
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech"
+XSCHEMRC = PDK / "xschem" / "xschemrc"
+SETUP = PDK / "netgen" / "ihp-sg13g2_setup.tcl"
+# Nets inside a leaf that a bench or the model names, so they keep their labels.
+PROBED = {"chop_in": ["ip", "in"], "ampgen": ["tp15", "d", "g"], "lshift": ["n1", "n2"]}
+
+
+# Nets drawn as wires get new names (net1, net2), so a text compare would fail a correct redraw:
+# the circuits are compared by netgen, and the port line and the devices' order and sizes (which
+# the levels above and the kit's mismatch draws rely on) beside it.
+
+
+def netlist(sch, out_dir):
+    """The leaf's SPICE netlist as the Makefile makes it (xschem, then its .subckt uncommented)."""
+    raw = out_dir / "raw"
+    raw.mkdir(parents=True, exist_ok=True)
+    name = sch.stem
+    subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(XSCHEMRC), "--tcl", "set undo_type memory",
+                    "-o", str(raw), "-N", f"{name}.spice", str(sch)], check=True, capture_output=True)
+    text = (raw / f"{name}.spice").read_text()
+    text = re.sub(r"(?m)^\*\*\.subckt ", ".subckt ", text)
+    text = re.sub(r"(?m)^\*\*\.ends", ".ends", text)
+    text = re.sub(r"(?m)^\.end$\n?", "", text)
+    path = out_dir / f"{name}.spice"
+    path.write_text(text)
+    return path
+
+
+def ports(text):
+    m = re.search(r"(?m)^\.subckt\s+(.*)$", text)
+    if not m:
+        raise SystemExit(f"no .subckt line in {text[:200]}")
+    return m[1].split()
+
+
+def devices(text):
+    """(instance, model, sizes) in netlist order: what the kit's mismatch draws follow."""
+    out = []
+    for line in text.splitlines():
+        if line[:1].lower() == "x":
+            words = line.split()
+            plain = [w for w in words if "=" not in w]
+            out.append((plain[0], plain[-1], " ".join(w for w in words if "=" in w)))
+    return out
+
+
+def nets(text):
+    return {w.lower() for line in text.splitlines() if line[:1].lower() == "x"
+            for w in line.split()[1:] if "=" not in w}
+
+
+def netgen(old, new, name, out_dir):
+    report = out_dir / f"{name}.netgen.txt"
+    run = subprocess.run(["netgen", "-batch", "lvs", f"{old} {name}", f"{new} {name}", str(SETUP), str(report)],
+                         capture_output=True, text=True)
+    if run.returncode != 0 or not report.exists():
+        raise SystemExit(f"{name}: netgen failed ({run.returncode}): {run.stderr[-500:]}")
+    text = report.read_text()
+    final = re.findall(r"(?m)^Final result: (.*)$", text)
+    match = re.findall(r"(?m)^(Netlists match.*|Netlists do not match.*)$", text)
+    if not final or not match:
+        raise SystemExit(f"{name}: no result in netgen's report {report}")
+    good = final[-1].startswith("Circuits match") and all("property errors" not in m for m in match) \
+        and "Property errors were found" not in text and not any("do not match" in m for m in match)
+    return good, f"{final[-1]} / {match[-1]}"
+
+
+def main():
+    if len(sys.argv) < 3:
+        raise SystemExit("usage: redraw_equiv.py REF OUT.md [BLOCK ...]")
+    ref, out_md = sys.argv[1], Path(sys.argv[2])
+    blocks = sys.argv[3:] or BLOCKS
+    work = ROOT / "build" / ("redraw" if blocks == BLOCKS else "redraw_" + "_".join(blocks))
+    old_tree = work / "old"
+    subprocess.run(["rm", "-rf", str(work)], check=True)
+    old_tree.mkdir(parents=True)
+    sha = subprocess.run(["git", "rev-parse", "--short", ref], cwd=ROOT, check=True, capture_output=True,
+                         text=True).stdout.strip()
+    archive = subprocess.run(["git", "archive", ref, "blocks"], cwd=ROOT, check=True, capture_output=True).stdout
+    subprocess.run(["tar", "-x", "-C", str(old_tree)], input=archive, check=True)
+    rows, bad = [], 0
+    for b in blocks:
+        old = netlist(old_tree / "blocks" / b / f"{b}.sch", work / "old_net")
+        new = netlist(ROOT / "blocks" / b / f"{b}.sch", work / "new_net")
+        ot, nt = old.read_text(), new.read_text()
+        same_ports = ports(ot) == ports(nt)
+        od, nd = devices(ot), devices(nt)
+        same_devs = od == nd
+        good, result = netgen(old, new, b, work)
+        lost = [n for n in PROBED.get(b, []) if n not in nets(nt)]
+        ok = good and same_ports and same_devs and not lost
+        bad += not ok
+        rows.append(f"| {b} | {len(od)} / {len(nd)} | {'same' if same_ports else 'DIFFERENT'} | "
+                    f"{'same' if same_devs else 'DIFFERENT'} | {', '.join(PROBED.get(b, [])) or '-'}"
+                    f"{' (lost: ' + ', '.join(lost) + ')' if lost else ''} | {result} | {'equal' if ok else 'NOT EQUAL'} |")
+    date = datetime.date.today().isoformat()
+    out_md.write_text(
+        "<!-- Generated by tools/redraw_equiv.py (make redraw-equiv); rerun it to renew. -->\n"
+        "# Redrawn schematics against the label grids they replace\n\n"
+        f"Run on {date}: `python3 tools/redraw_equiv.py {ref} {out_md}` (`make redraw-equiv REF={ref}`), "
+        f"each leaf's `.sch` at commit {sha} against the working tree's, both netlisted by xschem as the "
+        "Makefile does. netgen compares the two SPICE netlists as circuits with the kit's setup "
+        "(`ihp-sg13g2_setup.tcl`); its report is under build/redraw/. Beside it, the `.subckt` line (the "
+        "port order the levels above rely on) and the devices' names, models and sizes in netlist order "
+        "(the order of the kit's mismatch draws) must be the same, and the nets inside a leaf that a bench "
+        "or the model names must keep their names.\n\n"
+        "| leaf | devices (old / new) | ports | devices in order | probed nets kept | netgen | verdict |\n"
+        "|---|---|---|---|---|---|---|\n" + "\n".join(rows) + "\n\n"
+        + (f"{bad} leaf(s) NOT EQUAL.\n" if bad else "Every leaf compared is the same circuit.\n"))
+    print(out_md.read_text())
+    sys.exit(1 if bad else 0)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,361 @@
+# Gwalen datasheet
+
+Gwalen is a chopper operational amplifier IP for IHP SG13G2, built on sg13_hv devices from a
+3.0–3.6 V supply over −40 to 85 °C. It is meant for electrochemical and ion-selective electrodes
+with a source impedance near 1 MΩ, where input current turns directly into error: Gwalen holds its
+period-averaged input current at well under 1 pA at every corner (limit 100 pA) over 0.5–1.6 V of
+common mode while chopping at 100 kHz. The input chopper is a capacitively coupled PMOS chopper
+whose gate clock rides on the input through MIM capacitors, with a 4-bit trimmed clock amplitude.
+
+It is the front end of a duty-cycled sensor chip. A wake-up sequencer on the chip's 1.2 V logic
+supply brings up the bias, closes the loop, starts chopping after a set count of clocks and
+raises `ready`. The user adds the gain network (the benches use rhigh resistors, Rf/Rg = 99, into
+10 pF), the 200 kHz clock, `en` and the trim code.
+
+Every figure below names its run (the README's results list the runs) and its view: the model,
+the schematic, or the extracted layout. "Extracted core" means a whole-IP simulation in which the
+input core (chop_in and pair, drawn in Magic) is its extracted netlist, capacitance only, and every
+other leaf is its schematic.
+
+## Block diagram
+
+```
+            ┌──────────────────────────── opamp (analog, vdda 3.0-3.6 V) ──────────────────────────────┐
+ inp ──R_s─┬┤ chop_in: 4 PMOS switches of │ pair: PMOS,   │ fold: sinks, NMOS cascodes, CH2,│ stage2:    │
+ inn ──R_s─┼┤ 4×1 µm units, Cc, clamps, cm├─g1,g2─► tail ─┼─d1,d2─► PMOS mirror with CH3 ───o1─► class A, ├─► out
+          C_s  (R_sense from inn)        │ 20 µA         │ (chopped mirror)                 │ Miller Cc  │
+            │   ▲ ca, cb (0…vamp)                          ▲ p1_b, p2_b (0…vdda)                        │
+            │ clkdrv: break-before-make (input, 60-84 ns gap; output, ~1.6 ns) ◄── ck, chop_en         │
+            │ ampgen: replica diode + current-fed rppd string, tap = trim, PMOS follower ──► vamp     │
+            │ bias: self-biased reference with start-up ──► vbp, vbpc, vbn, vbnc (every block)        │
+            └────────────▲─────────────────▲──────────────────▲──────────────────────────────────────┘
+                 lshift ×7 (vddd → vdda): ck, chop_en, bias_en, trim_q[3:0]
+                         ▲
+ clk, en, trim[3:0] ──► seq (SystemVerilog, vddd 1.08-1.32 V) ──► ready
+```
+
+## Pins
+
+| Pin | Type | Direction | Range | Notes |
+|---|---|---|---|---|
+| vdda, vssa | supply | — | 3.0–3.6 V | analog supply and ground |
+| vddd, vssd | supply | — | 1.08–1.32 V | the sequencer's supply and ground, always on |
+| inp | analog | in | 0.5–1.6 V | the electrode |
+| inn | analog | in | 0.5–1.6 V | the feedback network |
+| out | analog | out | 0.3 V to vdda − 0.3 V | high impedance in shutdown; closed-loop gain ≥ 10 into 10 pF |
+| en | vddd logic | in | — | enable, low is shutdown; power-up rule below |
+| clk | vddd logic | in | 200 kHz, duty 40–60 % | divided by two inside: the chopping clock is 100 kHz at 50 % |
+| trim[3:0] | vddd logic | in | static | clock-amplitude code; hold 8 |
+| ready | vddd logic | out | — | the output has settled (a count, see Wake-up) |
+
+**Power-up rule.** Hold en low while vdda or vddd ramps, and raise it only once both are in
+range. The sequencer's flops are cleared by en low and have no other reset, so a power-up with en
+already high leaves them in an arbitrary state (design review R22). Every bench keeps en low
+through the supplies' ramp.
+
+## Operating conditions
+
+| Condition | Range | Corners simulated |
+|---|---|---|
+| vdda | 3.0–3.6 V | tt 3.3 V, slow 3.0 V, fast 3.6 V |
+| vddd | 1.08–1.32 V | tt 1.2 V, slow 1.08 V, fast 1.32 V |
+| Temperature | −40 to 85 °C | tt 27 °C, slow −40 °C, fast 85 °C |
+| Process | sg13_hv, kit corners | tt with typical passives; slow: ss with wcs passives; fast: ff with bcs passives |
+| Source | ~1 MΩ electrode | benches: 1 MΩ ∥ 5 pF, 5 pF from the pad to ground |
+| Load | 10 pF | with the gain network |
+| Clock | 200 kHz, 40–60 % duty | |
+
+The corner crossings outside the three corners (slow and cold at 3.6 V, fast and hot at 3.0 V,
+passives against transistors) were run on the schematic (`doc/crossings.md`, run J); what misses
+there is listed in `signoff/pending`.
+
+## Electrical characteristics
+
+Run Y is the clean-clone CI run of commit 5be703b (`signoff run` on both configurations). The
+specification's rows, with their limits:
+
+| Row | Limit | tt | slow | fast | View | Run |
+|---|---|---|---|---|---|---|
+| Input current, worse pin, 0.5–1.6 V, after trim | ≤ 100 pA | 0.604 | 0.744 | 0.674 | extracted core | Y |
+| Slope of input current over 0.5–1.6 V | ≤ 20 pA/V | 0.083 | 0.134 | 0.100 | extracted core | Y |
+| Input current of the drawn core alone, worse pin, 1.0 V | ≤ 100 pA | 0.275 | 0.223 | 0.443 | extracted (core alone) | P, Y |
+| Input current over mismatch, inp, 1.0 V, mean ± 3σ of 10 samples | ±100 pA | −11.01 … 12.52 | — | — | extracted core | Y |
+| Input current over mismatch, inn, the same | ±100 pA | −12.45 … 11.13 | — | — | extracted core | Y |
+| Stretch: input current at typical | ≤ 20 pA | 0.604 | — | — | extracted core | Y |
+| Residual offset, mean ± 3σ of 30 samples, 10 kΩ sources, untrimmed | ±20 µV | 2.23 … 12.90 | — | — | extracted core | Y |
+| Noise floor at 100 kHz (.noise, choppers static) | ≤ 30 nV/√Hz | 25.4 | 21.9 | 28.1 | extracted core | Y |
+| Wake-up, en to output within 0.1 % | ≤ 150 µs | 74.8 | 74.8 | 74.8 | extracted core | Y |
+| Supply current while chopping | ≤ 160 µA | 89.1 | — | — | extracted core | Y |
+| Shutdown current (vdda and vssa), 1.6 V, network attached | ≤ 100 nA | — | — | 3.24 | extracted core | Y |
+| Gain error, gain 100, chopping, sequencer acting | ±0.5 % | −0.022 | −0.019 | −0.034 | extracted core | Y |
+| Phase margin, gain-100 loop into 10 pF (static) | ≥ 60° | 87.7 | 87.5 | 87.7 | extracted core | Y |
+| Bias start-up, en to within 5 % | ≤ 20 µs | 0.52 | 0.63 | 0.46 | extracted core | Y |
+| Trim: committed code less the code of least current | 0 | 1 (unmet, out of reach) | — | — | extracted core | Y, Q |
+| Model against transistors, input current at 1.0 V | ≤ 20 pA | 0.033 | 0.014 | 0.065 | model; extracted core | Y |
+
+Mismatch as mean and σ (the kit's mismatch draws, fixed seeds, typical):
+
+| Quantity | Samples | Mean | σ | Run |
+|---|---|---|---|---|
+| I(inp), 1.0 V, code 8 | 10 | 0.76 pA | 3.92 pA | Y |
+| I(inn), 1.0 V, code 8 | 10 | −0.66 pA | 3.93 pA | Y |
+| I(inp) / I(inn), the same | 30 | −0.41 / 0.51 pA | 4.42 / 4.42 pA | R (`doc/iin_mc.md`) |
+| Residual offset, 10 kΩ sources | 30 | 7.57 µV | 1.78 µV | Y |
+| Residual offset, 10 kΩ sources | 10 | 7.72 µV | 1.08 µV | L (`doc/offset_mc.md`) |
+
+The pins' currents over mismatch are nearly equal and opposite (the chopper hands charge between
+the inputs), and their spread is set by the input switches' channel-length mismatch: each switch
+is four 1 µm units so that four draws average (`doc/iin_mechanism.md`, run N, schematic).
+
+Project rows beside the specification's (run Y, extracted core unless said):
+
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| Offset with clk at 45 % duty, two samples | ±20 µV | 9.24, 7.77 | Y |
+| ck's high less low time, clk at 40 / 60 % (co-simulation) | ≤ 1 ns | 0.086 / 0.086 | Y |
+| Wake-up with en just before a clk edge, slow | ≤ 150 µs | 75.2 | Y |
+| Model against the whole IP where it was not fitted, tt / slow / fast | ≤ 1 | 0.119 / 0.049 / 0.235 | Y |
+| Sequencer bench and reset test, RTL and the flow's netlist at slow and fast SDF | 0 | 0 failures, 0 unknown | Y |
+| Sequencer through the stock flow: routing violations; setup, async and hold slack | 0; ≥ 0 ns | 0; 4994.23, 13.53, 0.122 ns | Y |
+
+### The model beside the transistors
+
+The model (`model/gwalen.py`) is fitted at each corner on four block runs of the drawn core on
+the IP's own clock path, bias and fold, at trim codes 0 and 15 and at 0.5 and 1.6 V, and is judged
+at 1.0 V and code 8, which it never sees:
+
+| Figure at 1.0 V, code 8 | tt | slow | fast | Run |
+|---|---|---|---|---|
+| I(inp) / I(inn), model, pA | −0.448 / 0.540 | −0.544 / 0.665 | −0.366 / 0.596 | Z |
+| I(inp) / I(inn), whole IP, pA | −0.481 / 0.571 | −0.559 / 0.677 | −0.427 / 0.661 | Z |
+| Codes 0 and 15 against the whole IP, worse difference, pA | 0.095 / 0.041 | 0.065 / 0.043 | 0.141 / 0.009 | Z |
+| Noise, model / .noise, nV/√Hz | 26.1 / 25.4 | 22.6 / 21.9 | 28.8 / 28.1 | Z |
+
+Its spread over mismatch holds the input switches' channel length alone (3.0 pA a pin against
+4.4 pA recorded), and its offset spread is mostly missing (0.16 µV against 1.08 µV recorded):
+the error budget below takes the recorded spreads, and the gap stands in `signoff/pending`
+(model_offset_spread).
+
+## Input current
+
+The pins' meters integrate each pin's current over whole chopping periods. At typical, 1.0 V,
+code 8, I(inp) is −0.48 pA and I(inn) +0.57 pA (run Y): a differential current, since the
+chopper's edges hand the pair's gate charge between the inputs, plus what the switches' channel
+and overlap charge leaves at each pin. Over the common-mode range it moves by at most 0.134 pA/V.
+
+The reference's voltage-drop procedure (section 4.2, Equation 22 of the technique's reference)
+measures the current as the output's change between a 1 Ω source and the 1 MΩ electrode, divided
+by the electrode's resistance and the gain. On the whole IP at typical it reads −2.748 pA, in the
+procedure's sign (current out of the pin), where the pin meter reads −0.480 pA into inp (run Z,
+`doc/model/agree_vdrop.md`). The model accounts for the difference: its reading, −2.745 pA, is the
+pin's own drop (+0.45 pA in the procedure's sign) plus the change of the core's intrinsic offset
+between the two sources (−3.2 µV over 1 MΩ), which the procedure cannot tell apart from a current.
+An integrator who measures input current on silicon this way should expect a few pA that are
+offset, not current.
+
+The error budget from the model (run Z, `doc/model/budget.md`; the recorded spreads at typical
+taken at every corner):
+
+| Corner | Input current, model + 3σ, pA (≤ 100) | Offset, µV (≤ 20) | Noise, nV/√Hz (≤ 30) | Wake-up, µs (≤ 150) |
+|---|---|---|---|---|
+| tt | 13.80 | 8.57 | 26.13 | 74.8 |
+| slow | 13.92 | 7.13 | 22.59 | 74.8 |
+| fast | 13.85 | 10.61 | 28.82 | 74.8 |
+
+The offset column understates the offset by about 2.4 µV (the model's mean is under the
+recorded mean); the recorded offset is 7.72 + 3 × 1.08 = 10.96 µV at typical.
+
+![Input current against common mode, three corners](img/iin_vcm.png)
+![Input current over mismatch](img/iin_mc.png)
+
+## Trim
+
+The trim code sets ampgen's clock amplitude vamp in 16 steps of about 36 mV (schematic, run of
+`make blocks`, `doc/blocks.md`):
+
+| Code | tt, V | slow, V | fast, V |
+|---|---|---|---|
+| 0 | 1.846 | 2.080 | 1.611 |
+| 8 | 2.134 | 2.384 | 1.886 |
+| 15 | 2.387 | 2.649 | 2.127 |
+
+Its effect on the input current is small at every corner (extracted core):
+
+| Code | tt, I(inp) / I(inn), pA (run Q) | slow (run T) | fast (run T) |
+|---|---|---|---|
+| 0 | −0.42 / 0.51 | −0.46 / 0.57 | −0.43 / 0.65 |
+| 8 (held) | −0.48 / 0.57 | −0.56 / 0.67 | −0.43 / 0.66 |
+| 15 | −0.51 / 0.61 | −0.65 / 0.75 | −0.44 / 0.67 |
+
+At typical the worse pin moves from 0.51 to 0.61 pA across the 16 codes (least 0.50 pA at code 1),
+every step under the trim bench's 0.1 pA resolution (run Q, `doc/trim_sweep.md`; slow and fast
+at three codes in `doc/trim_ends.md`). Per code, the model (run Z, `doc/model/iin_trim.md`, fitted
+at codes 0 and 15 and linear between them) moves the worse pin by 0.016 pA a code at tt, 0.018
+at slow and 0.009 at fast, each the same sign: more amplitude, more current. Code 8 is held: the curve has no minimum that the bench
+can resolve, so no code is better than another by more than the measurement, and the middle code
+keeps the most headroom for vamp at both ends of the corners (code 0 must stay above the
+switches' threshold at fast, code 15 below vdda − 0.3 V at slow). The specification's trim row
+therefore stands unmet and out of reach after three recorded attempts (`doc/attempts/`).
+
+![Input current against the trim code](img/trim_sweep.png)
+
+## Wake-up and ready
+
+The sequencer counts rising edges of clk (T = 5 µs). With en rising just after a clk edge t0:
+
+```
+ clk    _|‾|_|‾|_|‾|_|‾|_|‾|_ ... _|‾|_|‾|_ ... _|‾|_ ...
+ en     __|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+ bias_en__|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾   at en
+ chop_en_____________________|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾   t0 + (2 + N_BIAS) T   = 20 µs
+ ck     ______________________________________________|‾‾‾‾|____|‾‾‾‾|____ ...   t0 + (3 + N_BIAS + N_STATIC) T = 65 µs
+ ready  ______________________________________________________________|‾‾‾‾‾   t0 + (2 + N_BIAS + N_STATIC + N_READY) T = 120 µs
+```
+
+| RTL parameter | Default | What it counts |
+|---|---|---|
+| N_BIAS | 2 | clk periods from the synchroniser to chop_en: bias and clock amplitude settle |
+| N_STATIC | 8 | clk periods of static phase A with the loop closed: the electrode settles |
+| N_READY | 12 | clk periods of chopping before ready |
+
+en low clears every flop at once: ck, chop_en, ready and the trim register go low. bias_en
+follows en with no clock. The chopping clock is clk divided by two on its rising edges, so it is
+50 % at any clk duty from 40 to 60 %.
+
+With the bench's electrode (1 MΩ ∥ 5 pF, 5 pF from the pad) the period-averaged output is within
+0.1 % 74.8 µs after en at every corner (run Y), and ready rises 45 µs later.
+
+**Ready for other electrodes (design review R37).** ready is a count, not a measurement of the
+output. A larger source time constant settles later, and the default count then raises ready
+before the output has settled. From the model's wake-up record (run Z, `doc/model/wakeup_rc.md`),
+checked against whole-IP runs with 20 pF from the pad at tt and slow and 35 pF at slow
+(`doc/model/agree_wakeup.md`):
+
+| Source: R_m, C_p from the pad | τ, µs | Settled, tt / slow / fast, µs (model) | N_READY needed |
+|---|---|---|---|
+| 1 MΩ, 5 pF (the bench's) | 15.6 | 74.8 / 74.8 / 74.8 | 3 |
+| 1 MΩ, 10 pF | 20.6 | 84.8 / 84.8 / 84.8 | 5 |
+| 1 MΩ, 20 pF | 30.6 | 104.8 / 114.8 / 104.8 | 11 |
+| 1 MΩ, 30 pF | 40.6 | 124.8 / 134.8 / 124.8 | 15 |
+| 1 MΩ, 50 pF | 60.6 | 154.8 / 164.8 / 154.8 | 21 |
+| 3 MΩ, 20 pF | 91.8 | 274.8 / 284.8 / 264.8 | 45 |
+| 10 MΩ, 20 pF | 305.9 | 854.8 / 884.8 / 834.8 | 165 |
+
+τ is R_m (C_m + C_p + C_s) with C_s the core's 5.1 pF. **The default count serves source time
+constants up to 30.6 µs at every corner**; with 20 pF at slow the margin is 5 µs. Above that, set
+N_READY to at least (t_settle − 59.8 µs) / 5 µs from the table, and add margin: the model read one
+chopping period early against the whole IP with 35 pF at slow (134.8 against 144.8 µs; the IP
+needed N_READY 17 where the model gave 15). A chip with a cable of tens of pF should take N_READY
+from a whole-IP run at its own electrode.
+
+**The output during wake-up** (run Y, wake-up bench, extracted core; gain 100, final value 1.5 V):
+
+| Interval | tt | slow | fast |
+|---|---|---|---|
+| en to chop_en: out, V | 0.43 … 1.00 | 0.43 … 1.00 | 0.43 … 1.00 |
+| 5 µs after chop_en: least out, V | 0.086 | 0.050 | 0.130 |
+| time below the pin's 0.3 V range after chop_en, µs | 1.2 | 1.4 | 1.0 |
+
+When stage 2 turns on at chop_en, out dips below the pin's 0.3 V range for about 1–1.5 µs, to
+0.05 V at slow. A load that must not see this should ignore out until ready. The first enable
+after a power-up waits longer than the table: the supplies' ramp moves the electrode's node by
+about −12 mV, which settles with the electrode's own time constant (measured on the schematic);
+allow about 120 µs between the supplies reaching their range and en.
+
+![Wake-up](img/wakeup.png)
+
+## Output ripple
+
+The chopped amplifier leaves a ripple at the chopping frequency on out. Over the offset bench's 30
+mismatch samples at gain 100 (run Y, extracted core, typical):
+
+| Ripple | Mean | σ | Least | Largest |
+|---|---|---|---|---|
+| peak to peak, mV | 104 | 67 | 6.7 | 290 |
+| 100 kHz component, mV | 45 | 29 | 2.7 | 126 |
+
+The ripple scales with the residual offset before demodulation and so differs part to part. A
+reading averaged over whole chopping periods (10 µs) removes it, as the benches do; a filter
+after out needs a corner well under 100 kHz. A ripple-reduction loop is the next step of the IP
+(the architecture, "After the specification") and is not in this release.
+
+## Stability
+
+The least stable closed-loop gain is the one to avoid. Of the gains run (1, 2, 5, 10, 20 and 100),
+**gain 10 is the least with PM ≥ 60° at every corner** (66.5° at slow by the stability bench's
+break, 70.2° by double injection). Gain 5 misses (46.6° / 57.6° at slow) and a follower oscillates
+(−25.9° / −16.7° at slow). Gains between 5 and 10 were not run (`doc/least_gain.md`, run X,
+extracted core). Use Gwalen at a closed-loop gain of 10 or more into 10 pF.
+
+![Loop gain at the least stable gain](img/loop_least_gain.png)
+
+## Noise
+
+The noise floor is a .noise estimate with the choppers static (ngspice has no periodic noise
+analysis): 25.4 / 21.9 / 28.1 nV/√Hz at 100 kHz at tt / slow / fast (run Y). The curve below is
+run Y's noise decks swept from 10 Hz to 10 MHz (`make plots`): below the chopping frequency it
+shows the amplifier's own flicker noise, which chopping moves up to 100 kHz and beyond, so it is
+not the chopped amplifier's density at low frequency.
+
+![Noise density, choppers static](img/noise_density.png)
+
+## Supply and shutdown current
+
+| Current | Figure | View | Run |
+|---|---|---|---|
+| vdda while chopping, tt | 89.1 µA | extracted core | Y |
+| vdda and vssa in shutdown, fast, 1.6 V, network attached | 3.24 nA | extracted core | Y |
+| vddd leakage, the sequencer (slow library, 1.08 V, 125 °C) | 58.7 nW, about 54 nA | the flow's report_power on the routed sequencer | O |
+| vddd leakage, the sequencer (fast library, 1.32 V, −40 °C) | 37.0 nW, about 28 nA | the same | O |
+
+The shutdown row meters vdda and vssa only. The sequencer is co-simulated as logic in ngspice, so
+vddd's current is not simulated; its leakage is OpenSTA's figure from the kit's liberty files, at
+the flow's corners (the slow library is characterised at 125 °C, above the IP's range).
+
+## Area
+
+| Part | Area | Source |
+|---|---|---|
+| Input core (chop_in, pair), drawn | 148.7 µm × 201.0 µm = 29,903 µm² | signoff's figure, run P |
+| Sequencer as a macro | 2,099 µm² die, 1,065 µm² of cells | the stock flow, run O |
+| Other leaves (clkdrv, ampgen, bias, 7 × lshift, fold, stage2) | about 68,000 µm², an estimate | their devices' drawn W × L from the schematics, 19,000 µm² (10,800 of it ampgen's and 4,000 stage 2's MIM), times 3.6, the drawn core's ratio of cell area to device area (29,903 to 8,303 µm²) |
+
+The whole IP is therefore an estimated 0.1 mm². The estimate is not a layout: fold, stage2 and
+the rest are not drawn yet.
+
+![The drawn input core](img/front_layout.png)
+![The sequencer, routed](img/seq_layout.png)
+
+## Schematics
+
+Each leaf is an xschem schematic (`blocks/NAME/NAME.sch`) with the reason for each size beside its
+device. The pictures are xschem's own export (`make schematic-png`).
+
+![chop_in](img/sch_chop_in.png)
+![pair](img/sch_pair.png)
+![fold](img/sch_fold.png)
+![stage2](img/sch_stage2.png)
+![clkdrv](img/sch_clkdrv.png)
+![ampgen](img/sch_ampgen.png)
+![bias](img/sch_bias.png)
+![lshift](img/sch_lshift.png)
+
+## What was not verified
+
+- No silicon. Every figure is a simulation with the kit's models.
+- No periodic noise analysis: the noise floor is a static .noise estimate.
+- Only the input core is drawn and extracted; the other leaves are schematics with estimated wire
+  loads, and the area of the rest is an estimate.
+- The extraction is capacitance only: no resistance of the core's wires.
+- Mismatch was run at typical only (10 and 30 samples); the corners run the nominal die.
+- The corner crossings were run on the schematic, not on the extracted core (`doc/crossings.md`);
+  the misses there are listed in `signoff/pending`.
+- The trim has no resolvable minimum (out of reach, above).
+- The model's mismatch holds only the input switches' length, and its offset spread is mostly
+  missing (model_offset_spread, pending).
+- The co-simulated sequencer toggles ck about 9 ns late at some clk edges, a bench effect
+  (cosim_ck_edges, pending).
+- vddd's current is not simulated (the sequencer is logic in ngspice).
+- Gains between 5 and 10, and loads other than 10 pF, were not run for stability.
+- Source time constants above 30.6 µs were judged on the model with three whole-IP checks, not on
+  the transistors at every point.
