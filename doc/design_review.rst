@@ -623,8 +623,8 @@ clean-clone run named in the README.
        each stage and labels at ports, bias lines and between stages, the reason for each size beside
        its device. File openings and comments trimmed to the specification's style, with no change
        of code (each file compared with the commit before, comments and docstrings taken out).
-     - equiv; the unit test that every leaf has wires and no multiplier; LVS of the drawn core; CI
-       figures unchanged.
+     - equiv; the unit test that every leaf has wires and no multiplier; LVS of the drawn core
+       (run AA); CI figures unchanged but for the input current's numerical moves (R52).
    * - R35
      - A text compare of the redrawn netlists fails a correct redraw, since wired nets get new names.
      - M
@@ -643,7 +643,10 @@ clean-clone run named in the README.
      - L
      - The redraw keeps every device's instance line in its old order, so the netlists list the
        devices in the same order with the same sizes and the samples do not move.
-     - equiv (devices in order: same); the mismatch rows in CI against run Y's.
+     - equiv (devices in order: same); run AA: the mismatch rows read run Y's samples (inp
+       -11.008 ... 12.521 against -11.01 ... 12.52 pA, the offset 2.23 ... 12.90 uV as before).
+       The input-current rows moved by up to 0.022 pA with the nets' new names alone (ngspice's
+       node order), within the benches' resolution (failures list, entry 62).
 
 The run of R9's check
 ---------------------

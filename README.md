@@ -34,35 +34,38 @@ whole-IP bench simulates its extracted netlist.
 
 ## Results
 
-Run Y is the clean-clone CI run of commit 5be703b; the other runs are make targets whose records
-are in `doc/` (`doc/runs.md` lists every run). "Extracted core" means the input core's extracted
-netlist (capacitance only) with every other leaf as its schematic.
+Run AA is the clean-clone CI run of commit c722437 (the schematics redrawn with wires); the other
+runs are make targets whose records are in `doc/` (`doc/runs.md` lists every run). "Extracted
+core" means the input core's extracted netlist (capacitance only) with every other leaf as its
+schematic. Run AA read the figures of run Y, the run before the redraw, except the input-current
+rows, which moved by up to 0.022 pA: the wired nets' new names change ngspice's node order, and
+with it the numerical path of the transient (`doc/failures.md`, entry 62).
 
 | Row (specification) | Limit | tt | slow | fast | View | Run |
 |---|---|---|---|---|---|---|
-| Input current, worse pin, 0.5–1.6 V, after trim | ≤ 100 pA | 0.604 | 0.744 | 0.674 | extracted core | Y |
-| Input current of the drawn core alone, worse pin, 1.0 V | ≤ 100 pA | 0.275 | 0.223 | 0.443 | extracted core alone | Y |
-| Slope of input current over 0.5–1.6 V | ≤ 20 pA/V | 0.083 | 0.134 | 0.100 | extracted core | Y |
-| Input current over mismatch, inp, mean ± 3σ, 10 samples | ±100 pA | −11.01 … 12.52 | — | — | extracted core | Y |
-| Input current over mismatch, inn, mean ± 3σ, 10 samples | ±100 pA | −12.45 … 11.13 | — | — | extracted core | Y |
-| Stretch: input current at typical | ≤ 20 pA | 0.604 | — | — | extracted core | Y |
-| Residual offset, mean ± 3σ, 30 samples, 10 kΩ sources | ±20 µV | 2.23 … 12.90 | — | — | extracted core | Y |
-| Noise floor at 100 kHz (.noise, choppers static) | ≤ 30 nV/√Hz | 25.4 | 21.9 | 28.1 | extracted core | Y |
-| Wake-up, en to output within 0.1 % | ≤ 150 µs | 74.8 | 74.8 | 74.8 | extracted core | Y |
-| Supply current while chopping | ≤ 160 µA | 89.1 | — | — | extracted core | Y |
-| Shutdown current, 1.6 V, network attached | ≤ 100 nA | — | — | 3.24 | extracted core | Y |
-| Gain error, gain 100, chopping, sequencer acting | ±0.5 % | −0.022 | −0.019 | −0.034 | extracted core | Y |
-| Phase margin, gain-100 loop into 10 pF (static) | ≥ 60° | 87.7 | 87.5 | 87.7 | extracted core | Y |
-| Bias start-up, en to within 5 % | ≤ 20 µs | 0.52 | 0.63 | 0.46 | extracted core | Y |
-| Trim: committed code less the code of least current | 0 | 1 (unmet, out of reach) | — | — | extracted core | Y, Q |
-| Model against transistors, input current at 1.0 V | ≤ 20 pA | 0.033 | 0.014 | 0.065 | model; extracted core | Y |
-| Model against the whole IP where not fitted (project rows) | ≤ 1 | 0.119 | 0.049 | 0.235 | model; extracted core | Y |
-| Sequencer bench and reset test, RTL and routed netlist, failures and unknowns | 0 | 0 | — | — | RTL; routed sequencer | Y |
-| Sequencer through the stock flow: routing violations / setup / hold slack | 0 / ≥ 0 / ≥ 0 ns | 0 / 4994.23 / 0.122 | — | — | routed sequencer | Y |
+| Input current, worse pin, 0.5–1.6 V, after trim | ≤ 100 pA | 0.603 | 0.766 | 0.674 | extracted core | AA |
+| Input current of the drawn core alone, worse pin, 1.0 V | ≤ 100 pA | 0.288 | 0.214 | 0.464 | extracted core alone | AA |
+| Slope of input current over 0.5–1.6 V | ≤ 20 pA/V | 0.085 | 0.19 | 0.098 | extracted core | AA |
+| Input current over mismatch, inp, mean ± 3σ, 10 samples | ±100 pA | −11.01 … 12.52 | — | — | extracted core | AA |
+| Input current over mismatch, inn, mean ± 3σ, 10 samples | ±100 pA | −12.45 … 11.13 | — | — | extracted core | AA |
+| Stretch: input current at typical | ≤ 20 pA | 0.603 | — | — | extracted core | AA |
+| Residual offset, mean ± 3σ, 30 samples, 10 kΩ sources | ±20 µV | 2.23 … 12.90 | — | — | extracted core | AA |
+| Noise floor at 100 kHz (.noise, choppers static) | ≤ 30 nV/√Hz | 25.4 | 21.9 | 28.1 | extracted core | AA |
+| Wake-up, en to output within 0.1 % | ≤ 150 µs | 74.8 | 74.8 | 74.8 | extracted core | AA |
+| Supply current while chopping | ≤ 160 µA | 89.1 | — | — | extracted core | AA |
+| Shutdown current, 1.6 V, network attached | ≤ 100 nA | — | — | 3.24 | extracted core | AA |
+| Gain error, gain 100, chopping, sequencer acting | ±0.5 % | −0.022 | −0.019 | −0.034 | extracted core | AA |
+| Phase margin, gain-100 loop into 10 pF (static) | ≥ 60° | 87.7 | 87.5 | 87.7 | extracted core | AA |
+| Bias start-up, en to within 5 % | ≤ 20 µs | 0.52 | 0.63 | 0.46 | extracted core | AA |
+| Trim: committed code less the code of least current | 0 | 1 (unmet, out of reach) | — | — | extracted core | AA, Q |
+| Model against transistors, input current at 1.0 V | ≤ 20 pA | 0.032 | 0.007 | 0.063 | model; extracted core | AA |
+| Model against the whole IP where not fitted (project rows) | ≤ 1 | 0.118 | 0.025 | 0.236 | model; extracted core | AA |
+| Sequencer bench and reset test, RTL and routed netlist, failures and unknowns | 0 | 0 | — | — | RTL; routed sequencer | AA |
+| Sequencer through the stock flow: routing violations / setup / hold slack | 0 / ≥ 0 / ≥ 0 ns | 0 / 4994.23 / 0.122 | — | — | routed sequencer | AA |
 
 The trim row stands unmet and out of reach (three recorded attempts in `doc/attempts/`): the
 input current moves less than the trim bench can resolve across the 16 codes, so code 8 is held.
-All five planted faults (two circuit, one layout, one logic, one model) are caught in run Y.
+All five planted faults (two circuit, one layout, one logic, one model) are caught in run AA.
 What is not met or not built yet is listed in `signoff/pending`, which CI prints.
 
 ## Use

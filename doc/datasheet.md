@@ -71,52 +71,53 @@ there is listed in `signoff/pending`.
 
 ## Electrical characteristics
 
-Run Y is the clean-clone CI run of commit 5be703b (`signoff run` on both configurations). The
-specification's rows, with their limits:
+Run AA is the clean-clone CI run of commit c722437 (`signoff run` on both configurations); run Y
+is the one before it, on the same circuits drawn as label grids. The specification's rows, with
+their limits:
 
 | Row | Limit | tt | slow | fast | View | Run |
 |---|---|---|---|---|---|---|
-| Input current, worse pin, 0.5–1.6 V, after trim | ≤ 100 pA | 0.604 | 0.744 | 0.674 | extracted core | Y |
-| Slope of input current over 0.5–1.6 V | ≤ 20 pA/V | 0.083 | 0.134 | 0.100 | extracted core | Y |
-| Input current of the drawn core alone, worse pin, 1.0 V | ≤ 100 pA | 0.275 | 0.223 | 0.443 | extracted (core alone) | P, Y |
-| Input current over mismatch, inp, 1.0 V, mean ± 3σ of 10 samples | ±100 pA | −11.01 … 12.52 | — | — | extracted core | Y |
-| Input current over mismatch, inn, the same | ±100 pA | −12.45 … 11.13 | — | — | extracted core | Y |
-| Stretch: input current at typical | ≤ 20 pA | 0.604 | — | — | extracted core | Y |
-| Residual offset, mean ± 3σ of 30 samples, 10 kΩ sources, untrimmed | ±20 µV | 2.23 … 12.90 | — | — | extracted core | Y |
-| Noise floor at 100 kHz (.noise, choppers static) | ≤ 30 nV/√Hz | 25.4 | 21.9 | 28.1 | extracted core | Y |
-| Wake-up, en to output within 0.1 % | ≤ 150 µs | 74.8 | 74.8 | 74.8 | extracted core | Y |
-| Supply current while chopping | ≤ 160 µA | 89.1 | — | — | extracted core | Y |
-| Shutdown current (vdda and vssa), 1.6 V, network attached | ≤ 100 nA | — | — | 3.24 | extracted core | Y |
-| Gain error, gain 100, chopping, sequencer acting | ±0.5 % | −0.022 | −0.019 | −0.034 | extracted core | Y |
-| Phase margin, gain-100 loop into 10 pF (static) | ≥ 60° | 87.7 | 87.5 | 87.7 | extracted core | Y |
-| Bias start-up, en to within 5 % | ≤ 20 µs | 0.52 | 0.63 | 0.46 | extracted core | Y |
-| Trim: committed code less the code of least current | 0 | 1 (unmet, out of reach) | — | — | extracted core | Y, Q |
-| Model against transistors, input current at 1.0 V | ≤ 20 pA | 0.033 | 0.014 | 0.065 | model; extracted core | Y |
+| Input current, worse pin, 0.5–1.6 V, after trim | ≤ 100 pA | 0.603 | 0.766 | 0.674 | extracted core | AA |
+| Slope of input current over 0.5–1.6 V | ≤ 20 pA/V | 0.085 | 0.19 | 0.098 | extracted core | AA |
+| Input current of the drawn core alone, worse pin, 1.0 V | ≤ 100 pA | 0.288 | 0.214 | 0.464 | extracted (core alone) | AA |
+| Input current over mismatch, inp, 1.0 V, mean ± 3σ of 10 samples | ±100 pA | −11.01 … 12.52 | — | — | extracted core | AA |
+| Input current over mismatch, inn, the same | ±100 pA | −12.45 … 11.13 | — | — | extracted core | AA |
+| Stretch: input current at typical | ≤ 20 pA | 0.603 | — | — | extracted core | AA |
+| Residual offset, mean ± 3σ of 30 samples, 10 kΩ sources, untrimmed | ±20 µV | 2.23 … 12.90 | — | — | extracted core | AA |
+| Noise floor at 100 kHz (.noise, choppers static) | ≤ 30 nV/√Hz | 25.4 | 21.9 | 28.1 | extracted core | AA |
+| Wake-up, en to output within 0.1 % | ≤ 150 µs | 74.8 | 74.8 | 74.8 | extracted core | AA |
+| Supply current while chopping | ≤ 160 µA | 89.1 | — | — | extracted core | AA |
+| Shutdown current (vdda and vssa), 1.6 V, network attached | ≤ 100 nA | — | — | 3.24 | extracted core | AA |
+| Gain error, gain 100, chopping, sequencer acting | ±0.5 % | −0.022 | −0.019 | −0.034 | extracted core | AA |
+| Phase margin, gain-100 loop into 10 pF (static) | ≥ 60° | 87.7 | 87.5 | 87.7 | extracted core | AA |
+| Bias start-up, en to within 5 % | ≤ 20 µs | 0.52 | 0.63 | 0.46 | extracted core | AA |
+| Trim: committed code less the code of least current | 0 | 1 (unmet, out of reach) | — | — | extracted core | AA, Q |
+| Model against transistors, input current at 1.0 V | ≤ 20 pA | 0.032 | 0.007 | 0.063 | model; extracted core | AA |
 
 Mismatch as mean and σ (the kit's mismatch draws, fixed seeds, typical):
 
 | Quantity | Samples | Mean | σ | Run |
 |---|---|---|---|---|
-| I(inp), 1.0 V, code 8 | 10 | 0.76 pA | 3.92 pA | Y |
-| I(inn), 1.0 V, code 8 | 10 | −0.66 pA | 3.93 pA | Y |
+| I(inp), 1.0 V, code 8 | 10 | 0.76 pA | 3.92 pA | AA |
+| I(inn), 1.0 V, code 8 | 10 | −0.66 pA | 3.93 pA | AA |
 | I(inp) / I(inn), the same | 30 | −0.41 / 0.51 pA | 4.42 / 4.42 pA | R (`doc/iin_mc.md`) |
-| Residual offset, 10 kΩ sources | 30 | 7.57 µV | 1.78 µV | Y |
+| Residual offset, 10 kΩ sources | 30 | 7.57 µV | 1.78 µV | AA |
 | Residual offset, 10 kΩ sources | 10 | 7.72 µV | 1.08 µV | L (`doc/offset_mc.md`) |
 
 The pins' currents over mismatch are nearly equal and opposite (the chopper hands charge between
 the inputs), and their spread is set by the input switches' channel-length mismatch: each switch
 is four 1 µm units so that four draws average (`doc/iin_mechanism.md`, run N, schematic).
 
-Project rows beside the specification's (run Y, extracted core unless said):
+Project rows beside the specification's (extracted core unless said):
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| Offset with clk at 45 % duty, two samples | ±20 µV | 9.24, 7.77 | Y |
-| ck's high less low time, clk at 40 / 60 % (co-simulation) | ≤ 1 ns | 0.086 / 0.086 | Y |
-| Wake-up with en just before a clk edge, slow | ≤ 150 µs | 75.2 | Y |
-| Model against the whole IP where it was not fitted, tt / slow / fast | ≤ 1 | 0.119 / 0.049 / 0.235 | Y |
-| Sequencer bench and reset test, RTL and the flow's netlist at slow and fast SDF | 0 | 0 failures, 0 unknown | Y |
-| Sequencer through the stock flow: routing violations; setup, async and hold slack | 0; ≥ 0 ns | 0; 4994.23, 13.53, 0.122 ns | Y |
+| Offset with clk at 45 % duty, two samples | ±20 µV | 9.24, 7.77 | AA |
+| ck's high less low time, clk at 40 / 60 % (co-simulation) | ≤ 1 ns | 0.086 / 0.086 | AA |
+| Wake-up with en just before a clk edge, slow | ≤ 150 µs | 75.2 | AA |
+| Model against the whole IP where it was not fitted, tt / slow / fast | ≤ 1 | 0.118 / 0.025 / 0.236 | AA |
+| Sequencer bench and reset test, RTL and the flow's netlist at slow and fast SDF | 0 | 0 failures, 0 unknown | AA |
+| Sequencer through the stock flow: routing violations; setup, async and hold slack | 0; ≥ 0 ns | 0; 4994.23, 13.53, 0.122 ns | AA |
 
 ### The model beside the transistors
 
@@ -139,9 +140,11 @@ the error budget below takes the recorded spreads, and the gap stands in `signof
 ## Input current
 
 The pins' meters integrate each pin's current over whole chopping periods. At typical, 1.0 V,
-code 8, I(inp) is −0.48 pA and I(inn) +0.57 pA (run Y): a differential current, since the
+code 8, I(inp) is −0.48 pA and I(inn) +0.57 pA (run Z): a differential current, since the
 chopper's edges hand the pair's gate charge between the inputs, plus what the switches' channel
-and overlap charge leaves at each pin. Over the common-mode range it moves by at most 0.134 pA/V.
+and overlap charge leaves at each pin. Over the common-mode range it moves by at most 0.19 pA/V (run AA). Figures closer than about
+0.03 pA are not different: renaming nets alone moved them by up to 0.022 pA (`doc/failures.md`,
+entry 62).
 
 The reference's voltage-drop procedure (section 4.2, Equation 22 of the technique's reference)
 measures the current as the output's change between a 1 Ω source and the 1 MΩ electrode, divided

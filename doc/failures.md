@@ -420,3 +420,13 @@ Each entry: what failed, in which run, why, and what changed. Figures are from t
     ngspice clamps a vector's index range silently and `meas pp` takes whatever data there is.
     Fix: a length check before the DFT. `ripple_pp_mv` also printed empty after `linearize`,
     since a vector belongs to its plot: the value is carried in a `set` variable first.
+62. **The redrawn schematics moved the input-current figures by up to 0.02 pA although the circuit
+    is the same** (run AA against run Y: iin at slow 0.744 → 0.766 pA, its slope 0.134 → 0.19 pA/V;
+    core_iin 0.275 / 0.223 / 0.443 → 0.288 / 0.214 / 0.464 pA). netgen finds every leaf the same
+    circuit with its devices in the same order (make redraw-equiv), and the mismatch rows' samples
+    did not move. Nets drawn as wires get new names, which changes ngspice's node order and so its
+    numerical path through the transient. Shown on the core bench at tt: the redrawn tree gives
+    0.288 pA, the same tree with the old netlists (old net names) 0.275 pA; the iin bench at slow on
+    commit 1a11bcb, rerun, reads 0.744 pA again, so the runs are repeatable. The moves are within what
+    halving the benches' tolerances moves them (0.03 pA, doc/iin_window.md). Fix: none needed;
+    the figures are quoted from run AA, and a figure under about 0.03 pA apart is not a difference.

@@ -9,8 +9,22 @@ extracted core alone. The model row compares the model (fitted at each corner fr
 that its bench makes) with one whole-IP run; the model's own records are in `doc/model.md`. The
 core is the second drawing:
 gb's feed from C2 moved away from the pair's gate runs (design review R36; `doc/failures.md`,
-entry 40). Runs, on 2026-12-22 (K to U) and 2026-12-23 (V to Z, L, M, O):
+entry 40). Runs, on 2026-12-22 (K to U) and 2026-12-23 (V to Z, L, M, O, AA):
 
+- **AA**: `bash .ci/run` on a fresh clone (commit c722437: the schematics redrawn with wires, the
+  generator retired, the files in the specification's style) with an empty HOME: SIGNOFF PASS on
+  `signoff/front.toml`, SIGNOFF OPEN on `signoff/gwalen.toml` (only the trim row open, out of
+  reach), all five planted faults caught, 2999 s on 8 cores, 238.3 CPU-min of ngspice, the flow
+  46.3 s and Icarus 0.2 s of wall time. Every row read run Y's figure (the mismatch rows' samples
+  did not move, since the devices kept their order) except the input-current rows: iin 0.603 /
+  0.766 / 0.674 pA (Y: 0.604 / 0.744 / 0.674), its slope 0.085 / 0.19 / 0.098 pA/V (Y: 0.083 /
+  0.134 / 0.100), core_iin 0.288 / 0.214 / 0.464 pA (0.275 / 0.223 / 0.443 at commit 1a11bcb),
+  the model row 0.032 / 0.007 / 0.063 pA and model_agree 0.118 / 0.025 / 0.236. The wired nets'
+  new names change ngspice's node order: the core bench at tt read 0.288 pA on the redrawn tree
+  and 0.275 pA on the same tree with the old netlists (`doc/failures.md`, entry 62);
+- **equiv**: `make redraw-equiv` (`doc/redraw_equiv.md`): every leaf's netlist at commit 1a11bcb
+  against the redrawn one, by netgen, with the ports, the devices' order and sizes and the probed
+  nets compared beside it: every leaf equal;
 - **Y**: `bash .ci/run` on a fresh clone (commit 5be703b, the model's and the sequencer's repairs)
   with an empty HOME: SIGNOFF PASS on `signoff/front.toml`, SIGNOFF OPEN on `signoff/gwalen.toml`
   (only the trim row open, out of reach), all five planted faults caught, 2984 s on 8 cores,
