@@ -332,7 +332,10 @@ the rest are not drawn yet.
 ## Schematics
 
 Each leaf is an xschem schematic (`blocks/NAME/NAME.sch`) with the reason for each size beside its
-device. The pictures are xschem's own export (`make schematic-png`).
+device. The pictures are xschem's own export (`make schematic-png`). Two limits of the pictures,
+found while drawing them: xschem 3.4.7 prints the kit's rppd and rhigh values as the symbol's
+unevaluated expression (the long `R=expr_eng(...)` lines), and its SVG export fits the page to the
+devices and wires only, so a text outside them is cut off. Every netlist is unaffected.
 
 ![chop_in](img/sch_chop_in.png)
 ![pair](img/sch_pair.png)
