@@ -9,7 +9,6 @@ import gwmeas as gm
 
 PERIOD = 10e-6           # the chopping period (clk at 200 kHz, divided by two)
 T_FIRST = 5e-6           # averaging windows start here, on clk's 5 us grid
-VIN = 5e-3
 COUPLING = 0.84
 READY_MAX = 150e-6       # ready within 150 us of en (R13)
 BAND = 1e-3
@@ -25,8 +24,10 @@ def figures(d, t_en, vddd, fig):
     avgs = gm.period_averages(t, d["v(out)"], T_FIRST, PERIOD, count)
     final = float(avgs[-2:].mean())
     ref = float(gm.period_averages(t, d["v(ref)"], T_FIRST, PERIOD, count).mean())
+    # The electrode's EMF against V_cm, read from the bench's own source (decks set it per case)
+    vin = float(gm.period_averages(t, d["v(emf)"] - d["v(ref)"], t[-1] - 2 * PERIOD, PERIOD, 2).mean())
     fig["out_final_v"] = final
-    gm.require_near(final, ref + 100 * VIN, 0.01 * (ref + 100 * VIN), "final output")
+    gm.require_near(final, ref + 100 * vin, 0.01 * (ref + 100 * vin), "final output")
     vth = 0.5 * vddd
     up = np.flatnonzero((t > t_en) & (d["v(ready)"] > vth))
     if not up.size or d["v(ready)"][-1] < vth:
@@ -68,11 +69,11 @@ def main():
     # just before.
     ap = argparse.ArgumentParser()
     ap.add_argument("--t-en", type=float, required=True)
-    t_en = ap.parse_args().t_en
+    args = ap.parse_args()
     d = gm.run_data("wakeup.dat")
     fig = {}
     try:
-        figures(d, t_en, float(os.environ["SIGNOFF_VDDD"]), fig)
+        figures(d, args.t_en, float(os.environ["SIGNOFF_VDDD"]), fig)
     finally:
         for name, value in fig.items():
             print(f"{name} = {value:{FORMATS[name]}}")

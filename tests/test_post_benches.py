@@ -47,7 +47,7 @@ def wakeup_data(shift=0.0):
     k_185 = 18                                  # the period [185, 195) us
     levels = [1.0] * k_185 + [FINAL + 4e-3, FINAL + 0.9e-3] + [FINAL + shift] * 10
     out = held(t, np.array(levels), start=5e-6)
-    return {"time": t, "v(out)": out, "v(ref)": np.full_like(t, 1.0), "v(ready)": np.where(t > 240e-6, VDDD, 0.0),
+    return {"time": t, "v(out)": out, "v(ref)": np.full_like(t, 1.0), "v(emf)": np.full_like(t, 1.005), "v(ready)": np.where(t > 240e-6, VDDD, 0.0),
             "v(xdut.ga)": chopping(t), "v(xdut.gb)": 2.0 - chopping(t), "v(xdut.xop.vamp)": np.full_like(t, 2.35),
             "v(xdut.ce_h)": np.where(t >= 140e-6, 3.3, 0.0), "i(vinp)": np.where((t >= 140e-6) & (t <= 146e-6), 1e-9, 0.0)}
 
@@ -75,6 +75,27 @@ def test_wakeup_final_moved_past_the_margin_moves_t_wake_a_period():
     fig = {}
     post_wakeup.figures(wakeup_data(shift=-0.7e-3), T_EN, VDDD, fig)
     assert fig["t_wake_us"] == pytest.approx(215 - 120.2, abs=1e-6)
+
+
+def test_wakeup_target_follows_the_source():
+    # the same output against an EMF 2 mV below V_cm: its target is 0.8 V, not 1.5 V
+    d = wakeup_data()
+    d["v(emf)"] = np.full_like(d["time"], 0.998)
+    fig = {}
+    with pytest.raises(gm.Dead):
+        post_wakeup.figures(d, T_EN, VDDD, fig)
+    assert "t_wake_us" not in fig
+    d["v(out)"] = d["v(out)"] - 0.7
+    fig = {}
+    post_wakeup.figures(d, T_EN, VDDD, fig)
+    assert fig["out_final_v"] == pytest.approx(0.8, abs=1e-9)
+
+
+def test_wakeup_without_the_source_gives_no_figure():
+    d = wakeup_data()
+    del d["v(emf)"]
+    with pytest.raises(KeyError):
+        post_wakeup.figures(d, T_EN, VDDD, {})
 
 
 @pytest.mark.parametrize("spoil", ["ready", "gates", "out"])
