@@ -298,3 +298,21 @@ iin-window-point: all
 	echo "command: $(IWP_MC)" >> $(IWP_LOG); $(IWP_MC) --out $(IWP_OUT)/mc | tee -a $(IWP_LOG) || status=1; \
 	for run in $(IWP_OUT)/*/spec/iin_window_point/*/; do sed "s|^|iin_window_point/$$(basename $$run): |" $$run/command.log || exit 1; done >> $(IWP_LOG) && \
 	$(PYTHON) tools/record.py iin-window-point $(IWP_LOG) doc/iin_window_point.md && exit $$status
+
+# Wake-up over the pin's common-mode and output ranges at the three corners, the bottom case at the
+# corner crossings, and on mismatch samples at typical (outside CI; CI runs the bottom case alone).
+.PHONY: wakeup-range
+WR_LOG := $(BUILD)/wakeup_range.log
+WR_OUT := $(BUILD)/signoff/wakeup_range
+
+wakeup-range: all
+	rm -rf $(WR_OUT) && mkdir -p $(WR_OUT) && : > $(WR_LOG); status=0; \
+	wr() { tag=$$1; shift; echo "command: signoff sim $$*" >> $(WR_LOG); \
+	  signoff sim "$$@" --out $(WR_OUT)/$$tag | tee -a $(WR_LOG) || status=1; \
+	  for dir in $(WR_OUT)/$$tag/spec/*/*/; do run=$${dir#$(WR_OUT)/$$tag/spec/}; run=$${run%/}; \
+	    cat $$dir/post.log 2>/dev/null | grep -E '^[A-Za-z_][A-Za-z0-9_]* = |no figure' | sed "s|^|$$tag/$$run: |"; done >> $(WR_LOG); }; \
+	wr range $(CONFIG) wakeup_low --corner tt,slow,fast --at vcm=0.5,1.6 --at vout=0.3,2.7 -j 6; \
+	wr early $(CONFIG) wakeup_low_early --corner tt,slow,fast -j 3; \
+	wr crossings benches/crossings.toml wakeup_low --corner ss_cold_3v6,ff_hot_3v0,ff_rescap_wcs,ss_rescap_bcs -j 4; \
+	wr mismatch $(CONFIG) wakeup_low --corner tt --samples 5 -j 5; \
+	$(PYTHON) tools/record.py wakeup-range $(WR_LOG) doc/wakeup_range.md && exit $$status

@@ -14,7 +14,9 @@
 #  - R_s and C_s (R2, C4 on ip; R3, C5 on in) are mirror images.
 # Asymmetric by the circuit itself: R_sense (R1, inn -> cm) and C3 on the right; the rest devices
 # MR1, MR2 (both sources on in) at the right end of the switch row, two shorted dummies at its
-# left end in their place; MR5 to MR7 (gr) on the right. The clamps M5 (drain ga) and M6 (drain
+# left end in their place; their NMOS halves MR9, MR10 right of the well at the ends of the in, g1
+# and g2 tracks, two shorted NMOS dummies at the left ends in their place; MR5 to MR8 (gr) on the
+# right. The clamps M5 (drain ga) and M6 (drain
 # gb) are a mirrored pair 2.2 um either side of the axis.
 
 set root [pwd]
@@ -91,12 +93,14 @@ proc put {cd x y {orient ""}} {
 #   CLP clamp 1/0.45 (M5, M6): gate contact above
 #   RL  rest pull 0.5/4 (MR3, MR4): gate contact below
 #   NL  hv NMOS 0.5/5 (MR6, MR7): gate contact above
+#   NS  hv NMOS 1/0.45 (MR8, MR9, MR10): as SW, gate contact below
 #   PU  pair unit 20/2: M1, M2 are ten each (200 um, ng 10 in the schematic)
 #   T3  tail source unit 8/4 (M3: four), T4 tail cascode unit 8/1 (M4: four)
 set SW  [defdev SW  sg13_hv_pmos w 1 l 0.45 nf 1 topc 0 botc 1]
 set CLP [defdev CLP sg13_hv_pmos w 1 l 0.45 nf 1 topc 1 botc 0]
 set RL  [defdev RL  sg13_hv_pmos w 0.5 l 4 nf 1 topc 0 botc 1]
 set NL  [defdev NL  sg13_hv_nmos w 0.5 l 5 nf 1 topc 1 botc 0]
+set NS  [defdev NS  sg13_hv_nmos w 1 l 0.45 nf 1 topc 0 botc 1]
 set PU  [defdev PU  sg13_hv_pmos w 20 l 2 nf 1 topc 1 botc 0]
 set T3  [defdev T3  sg13_hv_pmos w 8 l 4 nf 1 topc 1 botc 0]
 set T4  [defdev T4  sg13_hv_pmos w 8 l 1 nf 1 topc 1 botc 0]
@@ -150,7 +154,7 @@ rise2 [expr {$xmr1-0.415}] 0.5 $ygb_t   ;# g1 on the right half's upper track
 rise2 [expr {$xmr2-0.415}] 0.5 $yga_t   ;# g2 on the right half's lower track
 rise2 $xmr1 -0.5 $yce 0.23
 rise2 $xmr2 -0.5 $yce 0.23
-hw metal3 $yce [expr {$xmr1-0.3}] [expr {$xmr2+0.3}]
+hw metal3 $yce [expr {$xmr1-0.3}] 28.8
 foreach xd [list [expr {-$xmr1}] [expr {-$xmr2}]] {
     put $SW $xd 0
     # drain, source and gate all on cm: a Metal2 bar over the stripes, the gate riser to the cm track
@@ -160,15 +164,40 @@ foreach xd [list [expr {-$xmr1}] [expr {-$xmr2}]] {
     rise2 $xd -0.5 $ycm 0.23
     rise4 [expr {$xd-0.415}] 0.1 $ycm
 }
+# MR9 (g1 <- in) and MR10 (g2 <- in), gates chop_en_b: hv NMOS outside the well, on the tracks'
+# right ends; two NMOS dummies on vssa at the left ends in their place (their ties come with MR8).
+set xn9 35.8
+set xn10 38.4
+set xtr 39.3 ;# the tracks' ends
+set yng -2.5 ;# chop_en_b to MR9 and MR10
+put $NS $xn9 0
+put $NS $xn10 0
+rise2 [expr {$xn9-0.415}] 0.5 $ygb_t    ;# g1 on the right half's upper track
+rise2 [expr {$xn10-0.415}] 0.5 $yga_t   ;# g2 on the right half's lower track
+rise2 [expr {$xn9+0.415}] 0.5 $yio
+rise2 [expr {$xn10+0.415}] 0.5 $yio
+rise2 $xn9 -0.5 $yng 0.23
+rise2 $xn10 -0.5 $yng 0.23
+hw metal3 $yng [expr {$xn9-0.3}] [expr {$xn10+0.3}]
+foreach xd [list [expr {-$xn9}] [expr {-$xn10}]] {
+    # drain, source and gate on the tie below: a Metal2 bar over the stripes and down its left side
+    hw metal2 0.75 [expr {$xd-1.05}] [expr {$xd+0.515}] 0.3
+    vw metal2 [expr {$xd-0.415}] 0.5 0.9 0.2
+    vw metal2 [expr {$xd+0.415}] 0.5 0.9 0.2
+    vw metal2 [expr {$xd-0.95}] -4.1 0.9 0.2
+    vw metal2 $xd -4.1 -0.5 0.23
+    via via1 [expr {$xd-0.95}] -4.1
+    via via1 $xd -4.1
+}
 # Tracks over the row (Metal3)
 set xio_in 3.3
 # (each as long as its mirror image: the left half's run over the dummies)
-hw metal3 $yio [expr {-$xmr2-0.7}] -$xio_in
-hw metal3 $yio $xio_in [expr {$xmr2+0.7}]
-hw metal3 $yga_t [expr {-$xmr2-0.7}] -1.0
-hw metal3 $ygb_t [expr {-$xmr2-0.7}] -1.0
-hw metal3 $yga_t 1.0 [expr {$xmr2+0.7}]
-hw metal3 $ygb_t 1.0 [expr {$xmr2+0.7}]
+hw metal3 $yio -$xtr -$xio_in
+hw metal3 $yio $xio_in $xtr
+hw metal3 $yga_t -$xtr -1.0
+hw metal3 $ygb_t -$xtr -1.0
+hw metal3 $yga_t 1.0 $xtr
+hw metal3 $ygb_t 1.0 $xtr
 # the crossing: g1 from the left lower track to the right upper one over Metal4; g2 from the right
 # lower track to the left upper one over Metal2 (the same path mirrored)
 via via3 -1.0 $yga_t
@@ -213,7 +242,7 @@ put $SW $xmr5 $yc
 rise4 [expr {$xmr5-0.415}] [expr {$yc+0.1}] $ygr
 rise4 [expr {$xmr5+0.415}] [expr {$yc+0.1}] $ycm
 rise2 $xmr5 [expr {$yc-0.5}] $yceb 0.23
-hw metal3 $ygr -6.8 [expr {$xmr5+4.0}]
+hw metal3 $ygr -6.8 27.7
 
 # The cm well and its tap ring (cm)
 proc well {x1 y1 x2 y2} { rect nwell $x1 $y1 $x2 $y2 }
@@ -247,6 +276,30 @@ hw metal2 [expr {$yn-0.25}] 17.59 18.41 0.3         ;# gn: MR6's source to MR7's
 rise2 15.0 [expr {$yn+0.4}] $yceb 0.23
 rise2 21.0 [expr {$yn+0.4}] $yceb 0.23
 hw metal3 $yceb [expr {$xmr5-0.3}] 21.3
+
+# MR8 (gr <- cm, gate chop_en): NS unit below the well, source up to gr, drain up to the well's tie
+# ring (cm), gate down and round to the chop_en track
+set xn8 27.0
+put $NS $xn8 $yn
+rise2 [expr {$xn8+0.415}] [expr {$yn+0.5}] $ygr
+vw metal2 [expr {$xn8-0.415}] [expr {$yn+0.5}] -9.1 0.2
+via via1 [expr {$xn8-0.415}] -9.1
+vw metal2 $xn8 -15.3 [expr {$yn-0.5}] 0.23
+hw metal2 -15.3 [expr {$xn8-0.115}] 28.615 0.3
+vw metal2 28.5 -15.3 $yce 0.23
+via via2 28.5 $yce
+# chop_en_b over Metal5 to MR9 and MR10 (Metal3 at x = 34 carries cm down, Metal4 at x = 24 g2)
+stack 19.6 $yceb 3 5
+hw metal5 $yceb 19.6 37.1
+stack 37.1 $yceb 3 5
+vw metal3 37.1 $yceb $yng
+# a substrate tie under MR9, MR10 and under their dummies (no n+ more than 20 um from a tie, LU.b):
+# the right one down to the vssa line at y = -16, the left one along to the ring
+foreach sgn {-1 1} {
+    tapstrip hvpsd hvpsc [expr {$sgn > 0 ? 34.8 : -40.0}] -4.4 [expr {$sgn > 0 ? 40.0 : -34.8}] -3.8
+}
+vw metal1 39.7 -16.0 -3.8 0.3
+hw metal1 -4.1 -73.8 -40.0 0.3
 
 # ---------------------------------------------------------------------------------------------
 # Coupling caps on the axis: C1 (top plate ga, bottom plate ca) and C2 (gb; cb). C13: Metal5 plate

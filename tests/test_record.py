@@ -116,3 +116,33 @@ def test_record_command_exits_nonzero(tmp_path):
     assert done.returncode != 0
     assert "no figure" in done.stderr
     assert not out.exists()
+
+
+WAKEUP_RANGE_LOG = """command: signoff sim signoff/gwalen.toml wakeup_low --corner tt --at vcm=0.5 --at vout=0.3
+command: signoff sim signoff/gwalen.toml wakeup_low_early --corner tt
+command: signoff sim benches/crossings.toml wakeup_low --corner ff_hot_3v0
+command: signoff sim signoff/gwalen.toml wakeup_low --corner tt --samples 2
+range/wakeup_low/tt_a: out_final_v = 0.300420
+range/wakeup_low/tt_a: t_ready_us = 119.801
+range/wakeup_low/tt_a: ready_after_us = 15.001
+range/wakeup_low/tt_a: t_settle_us = 104.800
+range/wakeup_low/tt_a: t_wake_us = 104.800
+early/wakeup_low_early/tt: t_settle_us = 115.200
+early/wakeup_low_early/tt: wakeup: no figure: ready rose 0.1 us before the output settled
+crossings/wakeup_low/ff_hot_3v0: t_settle_us = 164.800
+mismatch/wakeup_low/tt_1: t_settle_us = 94.800
+mismatch/wakeup_low/tt_1: t_wake_us = 94.800
+"""
+
+
+def test_wakeup_range_lists_each_miss():
+    body = "\n".join(record.wakeup_range_body(WAKEUP_RANGE_LOG))
+    assert "| range | wakeup_low/tt_a | 0.3004 | 104.8 | 119.8 | 15.0 | 104.8 |" in body
+    assert "- early wakeup_low_early/tt: wakeup: no figure: ready rose 0.1 us before the output settled" in body
+    assert "- crossings wakeup_low/ff_hot_3v0: settled at 164.8 us, over 150 us" in body
+    assert "mismatch wakeup_low/tt_1:" not in body.split("Misses:")[1]
+
+
+def test_wakeup_range_refuses_a_missing_group():
+    with pytest.raises(SystemExit):
+        record.wakeup_range_body(WAKEUP_RANGE_LOG.replace("mismatch/", "other/"))

@@ -25,6 +25,7 @@ TITLES = {
     "least-gain": "The least stable closed-loop gain: the stability loop at gains 1 to 100 (design review R17, R27, outside CI)",
     "closed-window": "The closed bench's timeline against one 40 us shorter (design review R29, R34, outside CI)",
     "wakeup-window": "The wake-up benches' shorter run: their decks against their stop before the cut (design review R29, R34, outside CI)",
+    "wakeup-range": "Wake-up over the common-mode and output ranges, at the corner crossings and over mismatch (outside CI)",
     "iin-window-point": "The trim and iin_mc benches' window: their point run to 300 us, nominal and on mismatch samples (design review R29, R34, outside CI)",
 }
 MOVES = {
@@ -807,6 +808,53 @@ def least_gain_body(text):
             body.append(f"- {run[1]}: {line}")
     return body + [""]
 
+WR_GROUPS = {"range": "the three corners, V_cm 0.5 and 1.6 V, output settling to 0.3 and 2.7 V",
+             "early": "the three corners, V_cm 0.5 V, output 0.3 V, en just before a clk edge (wakeup_low_early)",
+             "crossings": "the corner crossings of benches/crossings.toml, V_cm 0.5 V, output 0.3 V",
+             "mismatch": "mismatch samples at typical (signoff's seeds), V_cm 0.5 V, output 0.3 V"}
+
+
+def wakeup_range_body(text):
+    """One row a run of the wake-up bench wakeup_low: its figures, and a miss where t_wake is over the
+    limit, or the bench gave none (its own message, for instance ready before the output settled)."""
+    used = ["blocks", "netlist", "rtl", "layout", "benches/wakeup_low.sp", "benches/wakeup_low_early.sp", "benches/wakeup_run.spice",
+            "benches/post_wakeup.py", "benches/rig.spice", "benches/gainnet.spice", "benches/trim_code.spice",
+            "benches/crossings.toml"]
+    commands = re.findall(r"(?m)^command: (signoff sim .*)$", text)
+    if len(commands) != len(WR_GROUPS):
+        sys.exit(f"record: the log holds {len(commands)} command lines, not {len(WR_GROUPS)}")
+    runs, figures, other = [], {}, {}
+    for group, run, rest in re.findall(rf"(?m)^({'|'.join(WR_GROUPS)})/(wakeup_low\w*/\S+): (.*)$", text):
+        if (group, run) not in runs:
+            runs.append((group, run))
+        figure = re.fullmatch(rf"\s*(\w+) = ({NUMBER})\s*", rest)
+        if figure:
+            figures.setdefault((group, run), {})[figure[1]] = float(figure[2])
+        else:
+            other.setdefault((group, run), []).append(rest.strip())
+    for group in WR_GROUPS:
+        if not any(g == group for g, _ in runs):
+            sys.exit(f"record: the log holds no run of {group}")
+    body = [sources_line(used), "", "Commands (not run by CI):", ""] + [f"    {c}" for c in commands]
+    body += ["", "Runs: " + "; ".join(f"{g}, {what}" for g, what in WR_GROUPS.items()) + ". Each is the wake-up bench "
+             "benches/wakeup_low.sp (en just after a clk edge) or wakeup_low_early.sp, gain 100, the bench's electrode; t_settle is the end of "
+             "the chopping period after the period-averaged output's last exit from its 0.1 % band, less en; "
+             "t_wake is printed only where ready rose after that and within 150 us of en (benches/post_wakeup.py).", "",
+             "| runs | run | final, V | t_settle, us | ready, us | ready after settling, us | t_wake, us |",
+             "|---|---|---|---|---|---|---|"]
+    limit = limits("wakeup.t_wake_us")[0][1]
+    misses = []
+    for group, run in runs:
+        fig = figures.get((group, run), {})
+        cells = [f"{fig[k]:{f}}" if k in fig else "-" for k, f in
+                 (("out_final_v", ".4f"), ("t_settle_us", ".1f"), ("t_ready_us", ".1f"), ("ready_after_us", ".1f"), ("t_wake_us", ".1f"))]
+        body.append(f"| {group} | {run} | " + " | ".join(cells) + " |")
+        if fig.get("t_settle_us", math.inf) > limit:
+            misses.append(f"- {group} {run}: settled at {fig.get('t_settle_us', 'no figure')} us, over {limit:g} us")
+        misses += [f"- {group} {run}: {line}" for line in other.get((group, run), [])]
+    body += ["", "Misses:" if misses else f"No miss: every run settled within {limit:g} us and raised ready after it.", ""]
+    return body + misses + [""]
+
 
 def source_of(kind, text):
     """Which netlists the figures come from: front (the drawn core) is simulated from its extracted
@@ -875,6 +923,8 @@ def main(kind, log, out):
         body += closed_window_body(text)
     if kind == "wakeup-window":
         body += wakeup_window_body(text)
+    if kind == "wakeup-range":
+        body += wakeup_range_body(text)
     if kind == "iin-window-point":
         chosen, = bench_constants("iin", "TT_METER")
         body += window_body(text, "iin_window_point", "pa", IIN_RESOLUTION_PA,

@@ -29,7 +29,10 @@ T {Rest state (chop_en low: bias phase and shutdown), design review R15: every n
 MR1, MR2 (the switch unit) tie both pair gates to in, the low-impedance side, so the bias
 start-up's ~0.4 pC gate charge goes to the network, not the electrode. MR3, MR4 0.5 um / 4 um
 hold ga, gb at cm (off current ~0.3 pA while chopping). MR5-MR7: gr = cm while chopping, vssa at
-rest; MR6, MR7 0.5 um / 5 um in series draw 0.17 pA from cm at ff 85 C.} 900 460 0 0 0.2 0.2 {}
+rest; MR6, MR7 0.5 um / 5 um in series draw 0.17 pA from cm at ff 85 C.
+A PMOS tie with its gate at 0 V has only V_cm of drive, too little at 0.5 V and slow: MR5 then
+left gr near 0 V, MR3 drained ga in the static phase and the switches opened. So MR1, MR2 and
+MR5 each have an hv NMOS of the same size in parallel (MR8-MR10), gates on the complement.} 900 460 0 0 0.2 0.2 {}
 T {chop_in: capacitively coupled PMOS input chopper. Phase A (ca low): ga = cm - dV, S1 and S4 on.
 Phase B (cb low): gb low, S2 and S3 on. dV ~ vamp Cc / (Cc + 2 Cgg + Cclamp). Every n-well is cm.
 No DC path on the gate side, so I(inp) = -I(inn) apart from junction leakage.} -800 -640 0 0 0.3 0.3 {}
@@ -82,6 +85,20 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 1120 120 0 0 {name=MR4 l=4u w=0.5u ng=1 m=1 model
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 160 0 0 {name=MR5 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 260 0 0 {name=MR6 l=5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 360 0 0 {name=MR7 l=5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1480 160 0 0 {name=MR8 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1480 -60 0 0 {name=MR9 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1660 -60 0 0 {name=MR10 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1500 -120 0 1 {name=l59 sig_type=std_logic lab=g1}
+C {lab_pin.sym} 1500 0 0 1 {name=l60 sig_type=std_logic lab=in}
+C {lab_pin.sym} 1440 -60 0 0 {name=l61 sig_type=std_logic lab=chop_en_b}
+C {lab_pin.sym} 1530 -60 0 1 {name=l62 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1680 -120 0 1 {name=l63 sig_type=std_logic lab=g2}
+C {lab_pin.sym} 1680 0 0 1 {name=l64 sig_type=std_logic lab=in}
+C {lab_pin.sym} 1620 -60 0 0 {name=l65 sig_type=std_logic lab=chop_en_b}
+C {lab_pin.sym} 1710 -60 0 1 {name=l66 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1500 100 0 1 {name=l67 sig_type=std_logic lab=cm}
+C {lab_pin.sym} 1440 160 0 0 {name=l68 sig_type=std_logic lab=chop_en}
+C {lab_pin.sym} 1530 160 0 1 {name=l69 sig_type=std_logic lab=vssa}
 C {ipin.sym} 890 -60 0 0 {name=p11 lab=chop_en}
 C {ipin.sym} 1220 300 0 0 {name=p12 lab=chop_en_b}
 C {lab_pin.sym} -300 -320 0 1 {name=l1 sig_type=std_logic lab=ip}
@@ -265,3 +282,16 @@ N 1280 260 1260 260 {}
 N 1280 360 1260 360 {}
 N 1260 160 1260 360 {}
 N 1220 300 1260 300 {}
+N 1500 -90 1500 -120 {}
+N 1500 -30 1500 0 {}
+N 1440 -60 1460 -60 {}
+N 1500 -60 1530 -60 {}
+N 1680 -90 1680 -120 {}
+N 1680 -30 1680 0 {}
+N 1620 -60 1640 -60 {}
+N 1680 -60 1710 -60 {}
+N 1500 130 1500 100 {}
+N 1440 160 1460 160 {}
+N 1500 160 1530 160 {}
+N 1500 190 1500 220 {}
+N 1320 220 1500 220 {}
