@@ -666,3 +666,21 @@ at tt (signoff sim, schematic, in the work on the rest state). The check was run
 static benches' last change (their .op solved with no .nodeset by gmin stepping from the start, to
 reltol 1e-6, and checked as a solution); with gb forced noise's out at .op is 3.23 V and its
 closed-loop gain -0.109 (doc/r9_check.txt), and stability's loop gain never crosses 0 dB.
+
+The wake-up at the bottom of the output range
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 4 32 27
+
+   * - #
+     - Failing case
+     - Sev.
+     - Fix in the design
+     - Test or run that covers it
+   * - R55
+     - At 0.5 V and slow, PMOS rest devices gated from 0 V cannot release ga: the static phase opens.
+     - M
+     - NMOS beside MR1, MR2 and MR5 (MR8-MR10).
+     - wakeup_low row; make wakeup-range.

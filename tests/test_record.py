@@ -132,6 +132,9 @@ early/wakeup_low_early/tt: wakeup: no figure: ready rose 0.1 us before the outpu
 crossings/wakeup_low/ff_hot_3v0: t_settle_us = 164.800
 mismatch/wakeup_low/tt_1: t_settle_us = 94.800
 mismatch/wakeup_low/tt_1: t_wake_us = 94.800
+mismatch/wakeup_low/tt_2: out_final_v = 0.310596
+mismatch/wakeup_low/tt_2: wakeup: no figure: final output: 0.310596 is not within 0.003 of 0.3
+mismatch/wakeup_low/tt_3: out_final_v = 0.300420
 """
 
 
@@ -140,7 +143,11 @@ def test_wakeup_range_lists_each_miss():
     assert "| range | wakeup_low/tt_a | 0.3004 | 104.8 | 119.8 | 15.0 | 104.8 |" in body
     assert "- early wakeup_low_early/tt: wakeup: no figure: ready rose 0.1 us before the output settled" in body
     assert "- crossings wakeup_low/ff_hot_3v0: settled at 164.8 us, over 150 us" in body
-    assert "mismatch wakeup_low/tt_1:" not in body.split("Misses:")[1]
+    misses = body.split("Misses:")[1]
+    assert "mismatch wakeup_low/tt_1:" not in misses
+    assert "- mismatch wakeup_low/tt_2: wakeup: no figure: final output: 0.310596 is not within 0.003 of 0.3" in misses
+    assert "tt_2: settled" not in misses
+    assert "- mismatch wakeup_low/tt_3: no settling time and no message from the bench" in misses
 
 
 def test_wakeup_range_refuses_a_missing_group():

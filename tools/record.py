@@ -849,8 +849,10 @@ def wakeup_range_body(text):
         cells = [f"{fig[k]:{f}}" if k in fig else "-" for k, f in
                  (("out_final_v", ".4f"), ("t_settle_us", ".1f"), ("t_ready_us", ".1f"), ("ready_after_us", ".1f"), ("t_wake_us", ".1f"))]
         body.append(f"| {group} | {run} | " + " | ".join(cells) + " |")
-        if fig.get("t_settle_us", math.inf) > limit:
-            misses.append(f"- {group} {run}: settled at {fig.get('t_settle_us', 'no figure')} us, over {limit:g} us")
+        if fig.get("t_settle_us", -math.inf) > limit:
+            misses.append(f"- {group} {run}: settled at {fig['t_settle_us']:.1f} us, over {limit:g} us")
+        if "t_settle_us" not in fig and (group, run) not in other:
+            misses.append(f"- {group} {run}: no settling time and no message from the bench")
         misses += [f"- {group} {run}: {line}" for line in other.get((group, run), [])]
     body += ["", "Misses:" if misses else f"No miss: every run settled within {limit:g} us and raised ready after it.", ""]
     return body + misses + [""]

@@ -87,15 +87,15 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 1300 260 0 0 {name=MR6 l=5u w=0.5u ng=1 m=1 model
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 360 0 0 {name=MR7 l=5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1480 160 0 0 {name=MR8 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1480 -60 0 0 {name=MR9 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1660 -60 0 0 {name=MR10 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1720 -60 0 0 {name=MR10 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1500 -120 0 1 {name=l59 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 1500 0 0 1 {name=l60 sig_type=std_logic lab=in}
 C {lab_pin.sym} 1440 -60 0 0 {name=l61 sig_type=std_logic lab=chop_en_b}
 C {lab_pin.sym} 1530 -60 0 1 {name=l62 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 1680 -120 0 1 {name=l63 sig_type=std_logic lab=g2}
-C {lab_pin.sym} 1680 0 0 1 {name=l64 sig_type=std_logic lab=in}
-C {lab_pin.sym} 1620 -60 0 0 {name=l65 sig_type=std_logic lab=chop_en_b}
-C {lab_pin.sym} 1710 -60 0 1 {name=l66 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1740 -120 0 1 {name=l63 sig_type=std_logic lab=g2}
+C {lab_pin.sym} 1740 0 0 1 {name=l64 sig_type=std_logic lab=in}
+C {lab_pin.sym} 1680 -60 0 0 {name=l65 sig_type=std_logic lab=chop_en_b}
+C {lab_pin.sym} 1770 -60 0 1 {name=l66 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1500 100 0 1 {name=l67 sig_type=std_logic lab=cm}
 C {lab_pin.sym} 1440 160 0 0 {name=l68 sig_type=std_logic lab=chop_en}
 C {lab_pin.sym} 1530 160 0 1 {name=l69 sig_type=std_logic lab=vssa}
@@ -286,10 +286,10 @@ N 1500 -90 1500 -120 {}
 N 1500 -30 1500 0 {}
 N 1440 -60 1460 -60 {}
 N 1500 -60 1530 -60 {}
-N 1680 -90 1680 -120 {}
-N 1680 -30 1680 0 {}
-N 1620 -60 1640 -60 {}
-N 1680 -60 1710 -60 {}
+N 1740 -90 1740 -120 {}
+N 1740 -30 1740 0 {}
+N 1680 -60 1700 -60 {}
+N 1740 -60 1770 -60 {}
 N 1500 130 1500 100 {}
 N 1440 160 1460 160 {}
 N 1500 160 1530 160 {}

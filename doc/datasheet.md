@@ -72,7 +72,9 @@ there is listed in `signoff/pending`.
 ## Electrical characteristics
 
 Run AA is the clean-clone CI run of commit c722437 (`signoff run` on both configurations); run Y
-is the one before it, on the same circuits drawn as label grids. The specification's rows, with
+is the one before it, on the same circuits drawn as label grids. Both predate the rest devices'
+NMOS halves (MR8-MR10 in chop_in, design review R55), which are off while chopping; run AB is
+the wake-up record after them. The specification's rows, with
 their limits:
 
 | Row | Limit | tt | slow | fast | View | Run |
@@ -115,6 +117,7 @@ Project rows beside the specification's (extracted core unless said):
 | Offset with clk at 45 % duty, two samples | ±20 µV | 9.24, 7.77 | AA |
 | ck's high less low time, clk at 40 / 60 % (co-simulation) | ≤ 1 ns | 0.086 / 0.086 | AA |
 | Wake-up with en just before a clk edge, slow | ≤ 150 µs | 75.2 | AA |
+| Wake-up at the bottom of the output range: 0.5 V common mode, output settling to 0.3 V, tt / slow / fast | ≤ 150 µs | 104.8 / 114.8 / 114.8 | AB |
 | Model against the whole IP where it was not fitted, tt / slow / fast | ≤ 1 | 0.118 / 0.025 / 0.236 | AA |
 | Sequencer bench and reset test, RTL and the flow's netlist at slow and fast SDF | 0 | 0 failures, 0 unknown | AA |
 | Sequencer through the stock flow: routing violations; setup, async and hold slack | 0; ≥ 0 ns | 0; 4994.23, 13.53, 0.122 ns | AA |
@@ -225,8 +228,30 @@ en low clears every flop at once: ck, chop_en, ready and the trim register go lo
 follows en with no clock. The chopping clock is clk divided by two on its rising edges, so it is
 50 % at any clk duty from 40 to 60 %.
 
-With the bench's electrode (1 MΩ ∥ 5 pF, 5 pF from the pad) the period-averaged output is within
-0.1 % 74.8 µs after en at every corner (run Y), and ready rises 45 µs later.
+With the bench's electrode (1 MΩ ∥ 5 pF, 5 pF from the pad, τ 15.6 µs) and gain 100, the time
+from en to the period-averaged output within 0.1 % of its final value depends on where the output
+settles. The band is 0.1 % of the output, while what is left to settle is a fixed charge: the
+input switches take about 7 fC from the electrode when they first turn on at chop_en, and the
+first chopping edge leaves a smaller one, each settling with τ. The lower the output, the
+narrower the band and the later the output enters it. With en just after a clk edge (run AB,
+`make wakeup-range`, `doc/wakeup_range.md`; extracted core):
+
+| Common mode, final output | tt, µs | slow, µs | fast, µs | ready after settling, µs |
+|---|---|---|---|---|
+| 1.6 V, 2.7 V | 64.8 | 74.8 | 64.8 | 45 to 55 |
+| 0.5 V, 2.7 V | 74.8 | 74.8 | 74.8 | 45 |
+| 1.0 V, 1.5 V (the wakeup row, run AA) | 74.8 | 74.8 | 74.8 | 45 |
+| 1.6 V, 0.3 V | 94.8 | 94.8 | 94.8 | 25 |
+| 0.5 V, 0.3 V (the wakeup_low row) | 104.8 | 114.8 | 114.8 | 5 to 15 |
+
+At the corner crossings (slow and cold at 3.6 V, fast and hot at 3.0 V, passives against
+transistors) the bottom case reads 104.8 to 114.8 µs. With en just before a clk edge it reads
+75.2 / 115.2 / 105.2 µs, and at slow ready rises as the output enters its band (0.001 µs
+after it). Over five mismatch samples at typical, two settled at 124.8 µs, 5 µs after ready, and
+three gave no figure: they settled 6 to 12 mV from 0.3 V, outside the bench's 1 % check of the
+final value. That is the gain network's own mismatch (Rg is one rhigh unit; the same samples at
+1.0 V sit 18 to 27 mV from 1.5 V, the same ratio error), which the check takes at its nominal
+ratio (wakeup_mismatch_check in `signoff/pending`).
 
 **Ready for other electrodes (design review R37).** ready is a count, not a measurement of the
 output. A larger source time constant settles later, and the default count then raises ready
@@ -354,6 +379,8 @@ devices and wires only, so a text outside them is cut off. Every netlist is unaf
   loads, and the area of the rest is an estimate.
 - The extraction is capacitance only: no resistance of the core's wires.
 - Mismatch was run at typical only (10 and 30 samples); the corners run the nominal die.
+- The wake-up rows are the nominal die's: over mismatch the bench's check of the final value
+  takes the gain network at its nominal ratio (wakeup_mismatch_check, pending).
 - The corner crossings were run on the schematic, not on the extracted core (`doc/crossings.md`);
   the misses there are listed in `signoff/pending`.
 - The trim has no resolvable minimum (out of reach, above).

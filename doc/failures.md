@@ -430,3 +430,32 @@ Each entry: what failed, in which run, why, and what changed. Figures are from t
     commit 1a11bcb, rerun, reads 0.744 pA again, so the runs are repeatable. The moves are within what
     halving the benches' tolerances moves them (0.03 pA, doc/iin_window.md). Fix: none needed;
     the figures are quoted from run AA, and a figure under about 0.03 pA apart is not a difference.
+
+## Issue: wake-up at the bottom of the output range
+
+63. **Wake-up missed 150 us at slow with the output at the bottom of its range** (wakeup_low: 0.5 V
+    common mode, output settling to 0.3 V, en just after a clk edge; extracted core: 124.8 / 164.8 /
+    134.8 us at tt / slow / fast, ready 5 / 45 / 15 us before the output settled). The wake-up
+    benches had run 1.0 V common mode alone, where the 0.1 % band is five times wider. Cause: the
+    rest devices were PMOS with their gates at 0 V, so their drive was V_cm alone, about 0.4 V
+    under threshold at 0.5 V and slow. When chop_en rose, MR5 could not pull gr up to cm: gr was
+    coupled to -0.48 V and stayed below 0 V, so MR3 stayed on and drained ga from cm - dV back to
+    cm within about 25 us of the static phase. The input switches opened, the pair's gates floated,
+    the output wandered between 0.0 and 0.9 V, and when ck started the gates' difference went to
+    the electrode, which settled with its 16 us: 13 mV off at the output, 0.32 mV still at 154.8 us.
+    MR1 and MR2 were as weak at rest: the bias start's kick left g1 14 mV off in at chop_en.
+    Attempts (a signoff sim run of the drawn core with devices added to its extracted netlist, each
+    at 0.5 V and the three corners):
+    - an NMOS beside MR5 alone: slow 104.8 us, but tt and fast unchanged (124.8 and 134.8 us, ready
+      still early), their tail the electrode's settling from chop_en;
+    - NMOS beside MR1, MR2 and MR5, 1 um / 0.45 um: 94.8 / 114.8 / 114.8 us;
+    - the same with 0.3 um NMOS beside MR1 and MR2: 104.8 / 114.8 / 114.8 us (their channel charge
+      is not what is left).
+
+    Fix (chop_in, schematic and layout): MR8 beside MR5 and MR9, MR10 beside MR1, MR2, hv NMOS of
+    the switch unit's size with their gates on the complement, so each rest device is a
+    transmission gate whose drive does not fall with the common mode. What is left at the bottom of
+    the range is the switches' own channel charge at chop_en (about 7 fC from the electrode) and the
+    first chopping edge's, each settling with the electrode's time constant. With en just before a
+    clk edge at slow, 1.0 V, the wakeup_early figure moved from 75.2 to 85.2 us: the first chopping
+    period now ends 1.57 mV off, just outside the 1.5 mV band.

@@ -9,8 +9,12 @@ extracted core alone. The model row compares the model (fitted at each corner fr
 that its bench makes) with one whole-IP run; the model's own records are in `doc/model.md`. The
 core is the second drawing:
 gb's feed from C2 moved away from the pair's gate runs (design review R36; `doc/failures.md`,
-entry 40). Runs, on 2026-12-22 (K to U) and 2026-12-23 (V to Z, L, M, O, AA):
+entry 40). Runs, on 2026-12-22 (K to U), 2026-12-23 (V to Z, L, M, O, AA) and 2026-12-24 (AB):
 
+- **AB**: `make wakeup-range` (`doc/wakeup_range.md`, commit acdfa81: the rest devices' NMOS
+  halves MR8-MR10 drawn into the core): the wake-up bench wakeup_low at V_cm 0.5 and 1.6 V with
+  the output settling to 0.3 and 2.7 V at the three corners, with en just before a clk edge, at
+  the four corner crossings and on five mismatch samples at typical;
 - **AA**: `bash .ci/run` on a fresh clone (commit c722437: the schematics redrawn with wires, the
   generator retired, the files in the specification's style) with an empty HOME: SIGNOFF PASS on
   `signoff/front.toml`, SIGNOFF OPEN on `signoff/gwalen.toml` (only the trim row open, out of
