@@ -684,3 +684,9 @@ The wake-up at the bottom of the output range
      - M
      - NMOS beside MR1, MR2 and MR5 (MR8-MR10).
      - wakeup_low row; make wakeup-range.
+   * - R56
+     - The datasheet said ready means settled and gave the wake-up figure without its conditions;
+       at 0.3 V output ready rises with no margin.
+     - M
+     - ready described as a count; each figure names its common mode and output.
+     - datasheet; run AB.

@@ -51,7 +51,8 @@ with it the numerical path of the transient (`doc/failures.md`, entry 62).
 | Stretch: input current at typical | ≤ 20 pA | 0.603 | — | — | extracted core | AA |
 | Residual offset, mean ± 3σ, 30 samples, 10 kΩ sources | ±20 µV | 2.23 … 12.90 | — | — | extracted core | AA |
 | Noise floor at 100 kHz (.noise, choppers static) | ≤ 30 nV/√Hz | 25.4 | 21.9 | 28.1 | extracted core | AA |
-| Wake-up, en to output within 0.1 % | ≤ 150 µs | 74.8 | 74.8 | 74.8 | extracted core | AA |
+| Wake-up, en to output within 0.1 %, gain 100, 1.0 V common mode, output settling to 1.5 V (64.8–74.8 µs for outputs from 1.5 to 2.7 V) | ≤ 150 µs | 74.8 | 74.8 | 74.8 | extracted core | AA |
+| Wake-up at the bottom of the output range: 0.5 V common mode, output settling to 0.3 V | ≤ 150 µs | 104.8 | 114.8 | 114.8 | extracted core | AB |
 | Supply current while chopping | ≤ 160 µA | 89.1 | — | — | extracted core | AA |
 | Shutdown current, 1.6 V, network attached | ≤ 100 nA | — | — | 3.24 | extracted core | AA |
 | Gain error, gain 100, chopping, sequencer acting | ±0.5 % | −0.022 | −0.019 | −0.034 | extracted core | AA |

@@ -46,7 +46,7 @@ other leaf is its schematic.
 | en | vddd logic | in | — | enable, low is shutdown; power-up rule below |
 | clk | vddd logic | in | 200 kHz, duty 40–60 % | divided by two inside: the chopping clock is 100 kHz at 50 % |
 | trim[3:0] | vddd logic | in | static | clock-amplitude code; hold 8 |
-| ready | vddd logic | out | — | the output has settled (a count, see Wake-up) |
+| ready | vddd logic | out | — | N_READY clk periods after chopping starts: a count, not a sign that the output has settled (see Wake-up) |
 
 **Power-up rule.** Hold en low while vdda or vddd ramps, and raise it only once both are in
 range. The sequencer's flops are cleared by en low and have no other reset, so a power-up with en
@@ -87,7 +87,7 @@ their limits:
 | Stretch: input current at typical | ≤ 20 pA | 0.603 | — | — | extracted core | AA |
 | Residual offset, mean ± 3σ of 30 samples, 10 kΩ sources, untrimmed | ±20 µV | 2.23 … 12.90 | — | — | extracted core | AA |
 | Noise floor at 100 kHz (.noise, choppers static) | ≤ 30 nV/√Hz | 25.4 | 21.9 | 28.1 | extracted core | AA |
-| Wake-up, en to output within 0.1 % | ≤ 150 µs | 74.8 | 74.8 | 74.8 | extracted core | AA |
+| Wake-up, en to output within 0.1 %, gain 100, 1.0 V common mode, output settling to 1.5 V (64.8–74.8 µs for outputs from 1.5 to 2.7 V, up to 114.8 µs at 0.3 V: Wake-up below) | ≤ 150 µs | 74.8 | 74.8 | 74.8 | extracted core | AA |
 | Supply current while chopping | ≤ 160 µA | 89.1 | — | — | extracted core | AA |
 | Shutdown current (vdda and vssa), 1.6 V, network attached | ≤ 100 nA | — | — | 3.24 | extracted core | AA |
 | Gain error, gain 100, chopping, sequencer acting | ±0.5 % | −0.022 | −0.019 | −0.034 | extracted core | AA |
@@ -253,13 +253,14 @@ final value. That is the gain network's own mismatch (Rg is one rhigh unit; the 
 1.0 V sit 18 to 27 mV from 1.5 V, the same ratio error), which the check takes at its nominal
 ratio (wakeup_mismatch_check in `signoff/pending`).
 
-**Ready for other electrodes (design review R37).** ready is a count, not a measurement of the
-output. A larger source time constant settles later, and the default count then raises ready
-before the output has settled. From the model's wake-up record (run Z, `doc/model/wakeup_rc.md`),
-checked against whole-IP runs with 20 pF from the pad at tt and slow and 35 pF at slow
-(`doc/model/agree_wakeup.md`):
+**Ready for other electrodes (design review R37).** ready is a count of clk periods, N_READY
+after chopping starts; it does not look at the output. Whether the output has settled when it
+rises depends on the source's time constant and on the output level. At 1.0 V common mode with
+the output settling to 1.5 V, the model's wake-up record (run Z, `doc/model/wakeup_rc.md`, made
+before MR8-MR10), checked against whole-IP runs with 20 pF from the pad at tt and slow and 35 pF
+at slow (`doc/model/agree_wakeup.md`), gives:
 
-| Source: R_m, C_p from the pad | τ, µs | Settled, tt / slow / fast, µs (model) | N_READY needed |
+| Source: R_m, C_p from the pad | τ, µs | Settled at 1.0 V, output 1.5 V, tt / slow / fast, µs (model) | N_READY needed |
 |---|---|---|---|
 | 1 MΩ, 5 pF (the bench's) | 15.6 | 74.8 / 74.8 / 74.8 | 3 |
 | 1 MΩ, 10 pF | 20.6 | 84.8 / 84.8 / 84.8 | 5 |
@@ -269,12 +270,20 @@ checked against whole-IP runs with 20 pF from the pad at tt and slow and 35 pF a
 | 3 MΩ, 20 pF | 91.8 | 274.8 / 284.8 / 264.8 | 45 |
 | 10 MΩ, 20 pF | 305.9 | 854.8 / 884.8 / 834.8 | 165 |
 
-τ is R_m (C_m + C_p + C_s) with C_s the core's 5.1 pF. **The default count serves source time
-constants up to 30.6 µs at every corner**; with 20 pF at slow the margin is 5 µs. Above that, set
-N_READY to at least (t_settle − 59.8 µs) / 5 µs from the table, and add margin: the model read one
-chopping period early against the whole IP with 35 pF at slow (134.8 against 144.8 µs; the IP
-needed N_READY 17 where the model gave 15). A chip with a cable of tens of pF should take N_READY
-from a whole-IP run at its own electrode.
+τ is R_m (C_m + C_p + C_s) with C_s the core's 5.1 pF. **At 1.0 V common mode with the output
+settling to 1.5 V, the default count serves source time constants up to 30.6 µs at every
+corner**; with 20 pF at slow the margin is 5 µs. Above that, set N_READY to at least
+(t_settle − 59.8 µs) / 5 µs from the table, and add margin: the model read one chopping period
+early against the whole IP with 35 pF at slow (134.8 against 144.8 µs; the IP needed N_READY 17
+where the model gave 15). A chip with a cable of tens of pF should take N_READY from a whole-IP
+run at its own electrode and output level.
+
+**At the bottom of the output range ready can rise before the output has settled, even with the
+bench's own electrode** (τ 15.6 µs, 0.5 V common mode, output settling to 0.3 V, run AB): ready
+rises only 5 µs after the output has settled at slow and fast, as the output enters its band with
+en just before a clk edge at slow, and 5 µs before the output has settled on two of five mismatch
+samples at typical. A chip that reads an output near 0.3 V to 0.1 % should wait two clk periods
+beyond ready there, or build the sequencer with N_READY 14, which covers every run of the record.
 
 **The output during wake-up** (run Y, wake-up bench, extracted core; gain 100, final value 1.5 V):
 
@@ -391,4 +400,4 @@ devices and wires only, so a text outside them is cut off. Every netlist is unaf
 - vddd's current is not simulated (the sequencer is logic in ngspice).
 - Gains between 5 and 10, and loads other than 10 pF, were not run for stability.
 - Source time constants above 30.6 µs were judged on the model with three whole-IP checks, not on
-  the transistors at every point.
+  the transistors at every point, and at 1.0 V common mode with the output settling to 1.5 V only.
