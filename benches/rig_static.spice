@@ -8,7 +8,9 @@ renb enbh en_b 1k
 * rest = 1 is the bias phase, its loop closed through the chopper's rest devices (R15).
 * rest = 0 is a static phase A of the running chopper, ca held low and cb high.
 vce ce 0 {rest ? 0 : vdd}
-vceb ceb 0 {rest ? vdd : 0}
+* chop_en_b rises with vdda, as its level shifter's output does: held at vdd over the ramp, it drove
+* MR9 and MR10 above the supply and stopped the start-up bench at slow
+vceb ceb 0 pwl(0 0 2u {rest ? vdd : 0})
 vck ck 0 0
 vckb ckb 0 {vdd}
 .param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)}

@@ -459,3 +459,10 @@ Each entry: what failed, in which run, why, and what changed. Figures are from t
     first chopping edge's, each settling with the electrode's time constant. With en just before a
     clk edge at slow, 1.0 V, the wakeup_early figure moved from 75.2 to 85.2 us: the first chopping
     period now ends 1.57 mV off, just outside the 1.5 mV band.
+64. **The start-up bench stopped at slow after MR8-MR10 went in** (the first clean-clone CI run of
+    this work: "Timestep too small" at 0.41 us, during the supplies' ramp). Cause: the static
+    fixture held chop_en_b at vdd from time 0 while vdda ramped from 0 V, so MR9's and MR10's gates
+    sat up to 3 V above the supply that a level shifter would give them. Fix (rig_static.spice):
+    chop_en_b ramps with vdda, as the level shifter's output does; the start-up row reads 0.52 /
+    0.63 / 0.46 us as before, and its planted fault is still caught at every corner (signoff sim on
+    a patched copy, this work).
