@@ -34,39 +34,40 @@ whole-IP bench simulates its extracted netlist.
 
 ## Results
 
-Run AA is the clean-clone CI run of commit c722437 (the schematics redrawn with wires); the other
-runs are make targets whose records are in `doc/` (`doc/runs.md` lists every run). "Extracted
-core" means the input core's extracted netlist (capacitance only) with every other leaf as its
-schematic. Run AA read the figures of run Y, the run before the redraw, except the input-current
-rows, which moved by up to 0.022 pA: the wired nets' new names change ngspice's node order, and
-with it the numerical path of the transient (`doc/failures.md`, entry 62).
+Run AC is the clean-clone CI run of commit c0e0080 (the input chopper's rest devices made
+transmission gates, MR8-MR10, so that the wake-up holds at the bottom of the output range); run
+AB is the wake-up record over the common-mode and output ranges; the other runs are make targets
+whose records are in `doc/` (`doc/runs.md` lists every run). "Extracted core" means the input
+core's extracted netlist (capacitance only) with every other leaf as its schematic.
 
 | Row (specification) | Limit | tt | slow | fast | View | Run |
 |---|---|---|---|---|---|---|
-| Input current, worse pin, 0.5–1.6 V, after trim | ≤ 100 pA | 0.603 | 0.766 | 0.674 | extracted core | AA |
-| Input current of the drawn core alone, worse pin, 1.0 V | ≤ 100 pA | 0.288 | 0.214 | 0.464 | extracted core alone | AA |
-| Slope of input current over 0.5–1.6 V | ≤ 20 pA/V | 0.085 | 0.19 | 0.098 | extracted core | AA |
-| Input current over mismatch, inp, mean ± 3σ, 10 samples | ±100 pA | −11.01 … 12.52 | — | — | extracted core | AA |
-| Input current over mismatch, inn, mean ± 3σ, 10 samples | ±100 pA | −12.45 … 11.13 | — | — | extracted core | AA |
-| Stretch: input current at typical | ≤ 20 pA | 0.603 | — | — | extracted core | AA |
-| Residual offset, mean ± 3σ, 30 samples, 10 kΩ sources | ±20 µV | 2.23 … 12.90 | — | — | extracted core | AA |
-| Noise floor at 100 kHz (.noise, choppers static) | ≤ 30 nV/√Hz | 25.4 | 21.9 | 28.1 | extracted core | AA |
-| Wake-up, en to output within 0.1 %, gain 100, 1.0 V common mode, output settling to 1.5 V (64.8–74.8 µs for outputs from 1.5 to 2.7 V) | ≤ 150 µs | 74.8 | 74.8 | 74.8 | extracted core | AA |
-| Wake-up at the bottom of the output range: 0.5 V common mode, output settling to 0.3 V | ≤ 150 µs | 104.8 | 114.8 | 114.8 | extracted core | AB |
-| Supply current while chopping | ≤ 160 µA | 89.1 | — | — | extracted core | AA |
-| Shutdown current, 1.6 V, network attached | ≤ 100 nA | — | — | 3.24 | extracted core | AA |
-| Gain error, gain 100, chopping, sequencer acting | ±0.5 % | −0.022 | −0.019 | −0.034 | extracted core | AA |
-| Phase margin, gain-100 loop into 10 pF (static) | ≥ 60° | 87.7 | 87.5 | 87.7 | extracted core | AA |
-| Bias start-up, en to within 5 % | ≤ 20 µs | 0.52 | 0.63 | 0.46 | extracted core | AA |
-| Trim: committed code less the code of least current | 0 | 1 (unmet, out of reach) | — | — | extracted core | AA, Q |
-| Model against transistors, input current at 1.0 V | ≤ 20 pA | 0.032 | 0.007 | 0.063 | model; extracted core | AA |
-| Model against the whole IP where not fitted (project rows) | ≤ 1 | 0.118 | 0.025 | 0.236 | model; extracted core | AA |
-| Sequencer bench and reset test, RTL and routed netlist, failures and unknowns | 0 | 0 | — | — | RTL; routed sequencer | AA |
-| Sequencer through the stock flow: routing violations / setup / hold slack | 0 / ≥ 0 / ≥ 0 ns | 0 / 4994.23 / 0.122 | — | — | routed sequencer | AA |
+| Input current, worse pin, 0.5–1.6 V, after trim | ≤ 100 pA | 0.631 | 0.714 | 0.715 | extracted core | AC |
+| Input current of the drawn core alone, worse pin, 1.0 V | ≤ 100 pA | 0.290 | 0.236 | 0.493 | extracted core alone | AC |
+| Slope of input current over 0.5–1.6 V | ≤ 20 pA/V | 0.104 | 0.095 | 0.104 | extracted core | AC |
+| Input current over mismatch, inp, mean ± 3σ, 10 samples | ±100 pA | −11.02 … 11.44 | — | — | extracted core | AC |
+| Input current over mismatch, inn, mean ± 3σ, 10 samples | ±100 pA | −11.30 … 11.12 | — | — | extracted core | AC |
+| Stretch: input current at typical | ≤ 20 pA | 0.631 | — | — | extracted core | AC |
+| Residual offset, mean ± 3σ, 30 samples, 10 kΩ sources | ±20 µV | 3.19 … 12.46 | — | — | extracted core | AC |
+| Noise floor at 100 kHz (.noise, choppers static) | ≤ 30 nV/√Hz | 25.4 | 21.9 | 28.1 | extracted core | AC |
+| Wake-up, en to output within 0.1 %, gain 100, 1.0 V common mode, output settling to 1.5 V (64.8–84.8 µs for outputs from 1.5 to 2.7 V, runs AB and AC) | ≤ 150 µs | 74.8 | 84.8 | 74.8 | extracted core | AC |
+| Wake-up at the bottom of the output range: 0.5 V common mode, output settling to 0.3 V | ≤ 150 µs | 104.8 | 114.8 | 114.8 | extracted core | AC |
+| Supply current while chopping | ≤ 160 µA | 89.1 | — | — | extracted core | AC |
+| Shutdown current, 1.6 V, network attached | ≤ 100 nA | — | — | 3.24 | extracted core | AC |
+| Gain error, gain 100, chopping, sequencer acting | ±0.5 % | −0.022 | −0.019 | −0.034 | extracted core | AC |
+| Phase margin, gain-100 loop into 10 pF (static) | ≥ 60° | 87.7 | 87.5 | 87.7 | extracted core | AC |
+| Bias start-up, en to within 5 % | ≤ 20 µs | 0.52 | 0.63 | 0.46 | extracted core | AC |
+| Trim: committed code less the code of least current | 0 | 1 (unmet, out of reach) | — | — | extracted core | AC, Q |
+| Model against transistors, input current at 1.0 V | ≤ 20 pA | 0.033 | 0.020 | 0.080 | model; extracted core | AC |
+| Model against the whole IP where not fitted (project rows) | ≤ 1 | 0.118 | 0.069 | 0.258 | model; extracted core | AC |
+| Sequencer bench and reset test, RTL and routed netlist, failures and unknowns | 0 | 0 | — | — | RTL; routed sequencer | AC |
+| Sequencer through the stock flow: routing violations / setup / hold slack | 0 / ≥ 0 / ≥ 0 ns | 0 / 4994.2 / 0.122 | — | — | routed sequencer | AC |
 
-The trim row stands unmet and out of reach (three recorded attempts in `doc/attempts/`): the
-input current moves less than the trim bench can resolve across the 16 codes, so code 8 is held.
-All five planted faults (two circuit, one layout, one logic, one model) are caught in run AA.
+The wake-up at 1.0 V common mode reads 84.8 µs at slow in run AC where run AA read 74.8 µs: its
+first chopping period now ends just outside the 1.5 mV band (`doc/failures.md`, entry 63). The
+trim row stands unmet and out of reach (three recorded attempts in `doc/attempts/`): the input
+current moves less than the trim bench can resolve across the 16 codes, so code 8 is held. All
+five planted faults (two circuit, one layout, one logic, one model) are caught in run AC.
 What is not met or not built yet is listed in `signoff/pending`, which CI prints.
 
 ## Use

@@ -71,39 +71,39 @@ there is listed in `signoff/pending`.
 
 ## Electrical characteristics
 
-Run AA is the clean-clone CI run of commit c722437 (`signoff run` on both configurations); run Y
-is the one before it, on the same circuits drawn as label grids. Both predate the rest devices'
-NMOS halves (MR8-MR10 in chop_in, design review R55), which are off while chopping; run AB is
-the wake-up record after them. The specification's rows, with
-their limits:
+Run AC is the clean-clone CI run of commit c0e0080 (`signoff run` on both configurations), the
+first with the rest devices' NMOS halves (MR8-MR10 in chop_in, design review R55), which are off
+while chopping; runs before it (AA, Y and the records named below) simulated the core without
+them. The specification's rows, with their limits:
 
 | Row | Limit | tt | slow | fast | View | Run |
 |---|---|---|---|---|---|---|
-| Input current, worse pin, 0.5–1.6 V, after trim | ≤ 100 pA | 0.603 | 0.766 | 0.674 | extracted core | AA |
-| Slope of input current over 0.5–1.6 V | ≤ 20 pA/V | 0.085 | 0.19 | 0.098 | extracted core | AA |
-| Input current of the drawn core alone, worse pin, 1.0 V | ≤ 100 pA | 0.288 | 0.214 | 0.464 | extracted (core alone) | AA |
-| Input current over mismatch, inp, 1.0 V, mean ± 3σ of 10 samples | ±100 pA | −11.01 … 12.52 | — | — | extracted core | AA |
-| Input current over mismatch, inn, the same | ±100 pA | −12.45 … 11.13 | — | — | extracted core | AA |
-| Stretch: input current at typical | ≤ 20 pA | 0.603 | — | — | extracted core | AA |
-| Residual offset, mean ± 3σ of 30 samples, 10 kΩ sources, untrimmed | ±20 µV | 2.23 … 12.90 | — | — | extracted core | AA |
-| Noise floor at 100 kHz (.noise, choppers static) | ≤ 30 nV/√Hz | 25.4 | 21.9 | 28.1 | extracted core | AA |
-| Wake-up, en to output within 0.1 %, gain 100, 1.0 V common mode, output settling to 1.5 V (64.8–74.8 µs for outputs from 1.5 to 2.7 V, up to 114.8 µs at 0.3 V: Wake-up below) | ≤ 150 µs | 74.8 | 74.8 | 74.8 | extracted core | AA |
-| Supply current while chopping | ≤ 160 µA | 89.1 | — | — | extracted core | AA |
-| Shutdown current (vdda and vssa), 1.6 V, network attached | ≤ 100 nA | — | — | 3.24 | extracted core | AA |
-| Gain error, gain 100, chopping, sequencer acting | ±0.5 % | −0.022 | −0.019 | −0.034 | extracted core | AA |
-| Phase margin, gain-100 loop into 10 pF (static) | ≥ 60° | 87.7 | 87.5 | 87.7 | extracted core | AA |
-| Bias start-up, en to within 5 % | ≤ 20 µs | 0.52 | 0.63 | 0.46 | extracted core | AA |
-| Trim: committed code less the code of least current | 0 | 1 (unmet, out of reach) | — | — | extracted core | AA, Q |
-| Model against transistors, input current at 1.0 V | ≤ 20 pA | 0.032 | 0.007 | 0.063 | model; extracted core | AA |
+| Input current, worse pin, 0.5–1.6 V, after trim | ≤ 100 pA | 0.631 | 0.714 | 0.715 | extracted core | AC |
+| Slope of input current over 0.5–1.6 V | ≤ 20 pA/V | 0.104 | 0.095 | 0.104 | extracted core | AC |
+| Input current of the drawn core alone, worse pin, 1.0 V | ≤ 100 pA | 0.290 | 0.236 | 0.493 | extracted (core alone) | AC |
+| Input current over mismatch, inp, 1.0 V, mean ± 3σ of 10 samples | ±100 pA | −11.02 … 11.44 | — | — | extracted core | AC |
+| Input current over mismatch, inn, the same | ±100 pA | −11.30 … 11.12 | — | — | extracted core | AC |
+| Stretch: input current at typical | ≤ 20 pA | 0.631 | — | — | extracted core | AC |
+| Residual offset, mean ± 3σ of 30 samples, 10 kΩ sources, untrimmed | ±20 µV | 3.19 … 12.46 | — | — | extracted core | AC |
+| Noise floor at 100 kHz (.noise, choppers static) | ≤ 30 nV/√Hz | 25.4 | 21.9 | 28.1 | extracted core | AC |
+| Wake-up, en to output within 0.1 %, gain 100, 1.0 V common mode, output settling to 1.5 V (64.8–84.8 µs for outputs from 1.5 to 2.7 V, up to 114.8 µs at 0.3 V: Wake-up below) | ≤ 150 µs | 74.8 | 84.8 | 74.8 | extracted core | AC |
+| Supply current while chopping | ≤ 160 µA | 89.1 | — | — | extracted core | AC |
+| Shutdown current (vdda and vssa), 1.6 V, network attached | ≤ 100 nA | — | — | 3.24 | extracted core | AC |
+| Gain error, gain 100, chopping, sequencer acting | ±0.5 % | −0.022 | −0.019 | −0.034 | extracted core | AC |
+| Phase margin, gain-100 loop into 10 pF (static) | ≥ 60° | 87.7 | 87.5 | 87.7 | extracted core | AC |
+| Bias start-up, en to within 5 % | ≤ 20 µs | 0.52 | 0.63 | 0.46 | extracted core | AC |
+| Trim: committed code less the code of least current | 0 | 1 (unmet, out of reach) | — | — | extracted core | AC, Q |
+| Model against transistors, input current at 1.0 V | ≤ 20 pA | 0.033 | 0.020 | 0.080 | model; extracted core | AC |
 
-Mismatch as mean and σ (the kit's mismatch draws, fixed seeds, typical):
+Mismatch as mean and σ (the kit's mismatch draws, fixed seeds, typical). The kit draws mismatch in
+the netlist's device order, so MR8-MR10 gave run AC new samples:
 
 | Quantity | Samples | Mean | σ | Run |
 |---|---|---|---|---|
-| I(inp), 1.0 V, code 8 | 10 | 0.76 pA | 3.92 pA | AA |
-| I(inn), 1.0 V, code 8 | 10 | −0.66 pA | 3.93 pA | AA |
+| I(inp), 1.0 V, code 8 | 10 | 0.21 pA | 3.74 pA | AC |
+| I(inn), 1.0 V, code 8 | 10 | −0.09 pA | 3.74 pA | AC |
 | I(inp) / I(inn), the same | 30 | −0.41 / 0.51 pA | 4.42 / 4.42 pA | R (`doc/iin_mc.md`) |
-| Residual offset, 10 kΩ sources | 30 | 7.57 µV | 1.78 µV | AA |
+| Residual offset, 10 kΩ sources | 30 | 7.83 µV | 1.54 µV | AC |
 | Residual offset, 10 kΩ sources | 10 | 7.72 µV | 1.08 µV | L (`doc/offset_mc.md`) |
 
 The pins' currents over mismatch are nearly equal and opposite (the chopper hands charge between
@@ -114,13 +114,13 @@ Project rows beside the specification's (extracted core unless said):
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| Offset with clk at 45 % duty, two samples | ±20 µV | 9.24, 7.77 | AA |
-| ck's high less low time, clk at 40 / 60 % (co-simulation) | ≤ 1 ns | 0.086 / 0.086 | AA |
-| Wake-up with en just before a clk edge, slow | ≤ 150 µs | 75.2 | AA |
-| Wake-up at the bottom of the output range: 0.5 V common mode, output settling to 0.3 V, tt / slow / fast | ≤ 150 µs | 104.8 / 114.8 / 114.8 | AB |
-| Model against the whole IP where it was not fitted, tt / slow / fast | ≤ 1 | 0.118 / 0.025 / 0.236 | AA |
-| Sequencer bench and reset test, RTL and the flow's netlist at slow and fast SDF | 0 | 0 failures, 0 unknown | AA |
-| Sequencer through the stock flow: routing violations; setup, async and hold slack | 0; ≥ 0 ns | 0; 4994.23, 13.53, 0.122 ns | AA |
+| Offset with clk at 45 % duty, two samples | ±20 µV | 8.54, 3.85 | AC |
+| ck's high less low time, clk at 40 / 60 % (co-simulation) | ≤ 1 ns | 0.086 / 0.086 | AC |
+| Wake-up with en just before a clk edge, slow | ≤ 150 µs | 85.2 | AC |
+| Wake-up at the bottom of the output range: 0.5 V common mode, output settling to 0.3 V, tt / slow / fast | ≤ 150 µs | 104.8 / 114.8 / 114.8 | AC |
+| Model against the whole IP where it was not fitted, tt / slow / fast | ≤ 1 | 0.118 / 0.069 / 0.258 | AC |
+| Sequencer bench and reset test, RTL and the flow's netlist at slow and fast SDF | 0 | 0 failures, 0 unknown | AC |
+| Sequencer through the stock flow: routing violations; setup, async and hold slack | 0; ≥ 0 ns | 0; 4994.2, 13.53, 0.122 ns | AC |
 
 ### The model beside the transistors
 
@@ -145,7 +145,7 @@ the error budget below takes the recorded spreads, and the gap stands in `signof
 The pins' meters integrate each pin's current over whole chopping periods. At typical, 1.0 V,
 code 8, I(inp) is −0.48 pA and I(inn) +0.57 pA (run Z): a differential current, since the
 chopper's edges hand the pair's gate charge between the inputs, plus what the switches' channel
-and overlap charge leaves at each pin. Over the common-mode range it moves by at most 0.19 pA/V (run AA). Figures closer than about
+and overlap charge leaves at each pin. Over the common-mode range it moves by at most 0.104 pA/V (run AC). Figures closer than about
 0.03 pA are not different: renaming nets alone moved them by up to 0.022 pA (`doc/failures.md`,
 entry 62).
 
@@ -162,7 +162,7 @@ offset, not current.
 The error budget from the model (run Z, `doc/model/budget.md`; the recorded spreads at typical
 taken at every corner):
 
-| Corner | Input current, model + 3σ, pA (≤ 100) | Offset, µV (≤ 20) | Noise, nV/√Hz (≤ 30) | Wake-up, µs (≤ 150) |
+| Corner | Input current, model + 3σ, pA (≤ 100) | Offset, µV (≤ 20) | Noise, nV/√Hz (≤ 30) | Wake-up at 1.0 V, output 1.5 V, µs (≤ 150) |
 |---|---|---|---|---|
 | tt | 13.80 | 8.57 | 26.13 | 74.8 |
 | slow | 13.92 | 7.13 | 22.59 | 74.8 |
@@ -234,13 +234,13 @@ settles. The band is 0.1 % of the output, while what is left to settle is a fixe
 input switches take about 7 fC from the electrode when they first turn on at chop_en, and the
 first chopping edge leaves a smaller one, each settling with τ. The lower the output, the
 narrower the band and the later the output enters it. With en just after a clk edge (run AB,
-`make wakeup-range`, `doc/wakeup_range.md`; extracted core):
+`make wakeup-range`, `doc/wakeup_range.md`, and the CI run AC for 1.5 V; extracted core):
 
 | Common mode, final output | tt, µs | slow, µs | fast, µs | ready after settling, µs |
 |---|---|---|---|---|
 | 1.6 V, 2.7 V | 64.8 | 74.8 | 64.8 | 45 to 55 |
 | 0.5 V, 2.7 V | 74.8 | 74.8 | 74.8 | 45 |
-| 1.0 V, 1.5 V (the wakeup row, run AA) | 74.8 | 74.8 | 74.8 | 45 |
+| 1.0 V, 1.5 V (the wakeup row, run AC) | 74.8 | 84.8 | 74.8 | 35 to 45 |
 | 1.6 V, 0.3 V | 94.8 | 94.8 | 94.8 | 25 |
 | 0.5 V, 0.3 V (the wakeup_low row) | 104.8 | 114.8 | 114.8 | 5 to 15 |
 
@@ -304,12 +304,12 @@ allow about 120 µs between the supplies reaching their range and en.
 ## Output ripple
 
 The chopped amplifier leaves a ripple at the chopping frequency on out. Over the offset bench's 30
-mismatch samples at gain 100 (run Y, extracted core, typical):
+mismatch samples at gain 100 (run AC, extracted core, typical):
 
 | Ripple | Mean | σ | Least | Largest |
 |---|---|---|---|---|
-| peak to peak, mV | 104 | 67 | 6.7 | 290 |
-| 100 kHz component, mV | 45 | 29 | 2.7 | 126 |
+| peak to peak, mV | 103 | 69 | 11.9 | 251 |
+| 100 kHz component, mV | 45 | 30 | 4.9 | 109 |
 
 The ripple scales with the residual offset before demodulation and so differs part to part. A
 reading averaged over whole chopping periods (10 µs) removes it, as the benches do; a filter
@@ -329,7 +329,7 @@ extracted core). Use Gwalen at a closed-loop gain of 10 or more into 10 pF.
 ## Noise
 
 The noise floor is a .noise estimate with the choppers static (ngspice has no periodic noise
-analysis): 25.4 / 21.9 / 28.1 nV/√Hz at 100 kHz at tt / slow / fast (run Y). The curve below is
+analysis): 25.4 / 21.9 / 28.1 nV/√Hz at 100 kHz at tt / slow / fast (runs Y and AC). The curve below is
 run Y's noise decks swept from 10 Hz to 10 MHz (`make plots`): below the chopping frequency it
 shows the amplifier's own flicker noise, which chopping moves up to 100 kHz and beyond, so it is
 not the chopped amplifier's density at low frequency.
@@ -340,8 +340,8 @@ not the chopped amplifier's density at low frequency.
 
 | Current | Figure | View | Run |
 |---|---|---|---|
-| vdda while chopping, tt | 89.1 µA | extracted core | Y |
-| vdda and vssa in shutdown, fast, 1.6 V, network attached | 3.24 nA | extracted core | Y |
+| vdda while chopping, tt | 89.1 µA | extracted core | AC |
+| vdda and vssa in shutdown, fast, 1.6 V, network attached | 3.24 nA | extracted core | AC |
 | vddd leakage, the sequencer (slow library, 1.08 V, 125 °C) | 58.7 nW, about 54 nA | the flow's report_power on the routed sequencer | O |
 | vddd leakage, the sequencer (fast library, 1.32 V, −40 °C) | 37.0 nW, about 28 nA | the same | O |
 

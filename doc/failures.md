@@ -456,9 +456,9 @@ Each entry: what failed, in which run, why, and what changed. Figures are from t
     the switch unit's size with their gates on the complement, so each rest device is a
     transmission gate whose drive does not fall with the common mode. What is left at the bottom of
     the range is the switches' own channel charge at chop_en (about 7 fC from the electrode) and the
-    first chopping edge's, each settling with the electrode's time constant. With en just before a
-    clk edge at slow, 1.0 V, the wakeup_early figure moved from 75.2 to 85.2 us: the first chopping
-    period now ends 1.57 mV off, just outside the 1.5 mV band.
+    first chopping edge's, each settling with the electrode's time constant. At 1.0 V and slow the
+    first chopping period now ends just outside the 1.5 mV band, so the wakeup row moved from 74.8
+    to 84.8 us (1.514 mV off) and wakeup_early from 75.2 to 85.2 us (1.57 mV off), run AC.
 64. **The start-up bench stopped at slow after MR8-MR10 went in** (the first clean-clone CI run of
     this work: "Timestep too small" at 0.41 us, during the supplies' ramp). Cause: the static
     fixture held chop_en_b at vdd from time 0 while vdda ramped from 0 V, so MR9's and MR10's gates

@@ -9,8 +9,22 @@ extracted core alone. The model row compares the model (fitted at each corner fr
 that its bench makes) with one whole-IP run; the model's own records are in `doc/model.md`. The
 core is the second drawing:
 gb's feed from C2 moved away from the pair's gate runs (design review R36; `doc/failures.md`,
-entry 40). Runs, on 2026-12-22 (K to U), 2026-12-23 (V to Z, L, M, O, AA) and 2026-12-24 (AB):
+entry 40). Runs, on 2026-12-22 (K to U), 2026-12-23 (V to Z, L, M, O, AA) and 2026-12-24 (AB, AC).
+Runs AB and AC simulate the core with the rest devices' NMOS halves MR8-MR10 (design review
+R55); the others simulate it without them.
 
+- **AC**: `bash .ci/run` on a fresh clone (commit c0e0080) with an empty HOME: SIGNOFF PASS on
+  `signoff/front.toml`, SIGNOFF OPEN on `signoff/gwalen.toml` (only the trim row open, out of
+  reach), all five planted faults caught, 3774 s on 8 cores, 312.5 CPU-min of ngspice (the new
+  wakeup_low bench 12.4 of it), the flow 56.3 s and Icarus 0.3 s of wall time. Against run AA:
+  iin 0.631 / 0.714 / 0.715 pA, its slope 0.104 / 0.095 / 0.104 pA/V, core_iin 0.290 / 0.236 /
+  0.493 pA, the model row 0.033 / 0.020 / 0.080 pA and model_agree 0.118 / 0.069 / 0.258; the
+  wake-up at slow 84.8 µs and with en before a clk edge 85.2 µs (74.8 and 75.2 in run AA,
+  `doc/failures.md`, entry 63); wakeup_low 104.8 / 114.8 / 114.8 µs; the mismatch rows drew new
+  samples (the kit draws in the netlist's device order): inp −11.02 … 11.44 pA, inn −11.30 …
+  11.12 pA, the offset 3.19 … 12.46 µV. Every other row read run AA's figure. A first clean-clone
+  run of commit ae4ba57 stopped the start-up bench at slow (`doc/failures.md`, entry 64) and
+  printed 347.9 CPU-min;
 - **AB**: `make wakeup-range` (`doc/wakeup_range.md`, commit acdfa81: the rest devices' NMOS
   halves MR8-MR10 drawn into the core): the wake-up bench wakeup_low at V_cm 0.5 and 1.6 V with
   the output settling to 0.3 and 2.7 V at the three corners, with en just before a clk edge, at
